@@ -1,0 +1,14 @@
+* receiver coil
+
+* Series L-R at Q 30 with its EMF, tuned by a parallel capacitor across the terminals. The EMF is set so that
+* the open-circuit peak across TP-TN is vpeak. vtank0 presets the tank voltage (used with uic), at the phase
+* where the inductor current is zero.
+.subckt coil TP TN params: freq=6.78e6 lcoil=12n vpeak=1.7 vtank0=0 cin=2p qcoil=30
+.param w0='2*3.141592653589793*freq' rcoil='w0*lcoil/qcoil' ctune='1/(w0*w0*lcoil)-cin'
+.param ctotal='ctune+cin'
+.param emf='vpeak*sqrt((1-w0*w0*lcoil*ctotal)**2+(w0*rcoil*ctotal)**2)'
+vemf e1 TN sin(0 {emf} {freq})
+lcoil e1 c1 {lcoil} ic=0
+rcoil c1 TP {rcoil}
+ctune TP TN {ctune} ic={vtank0}
+.ends coil

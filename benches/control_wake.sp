@@ -1,0 +1,43 @@
+* violin-bridge control at the wake threshold
+
+.include netlist/violin_bridge.spice
+
+* bench conditions, fast range
+.param freq=6.78e6
+.csparam p_freq={freq}
+
+* rail ramped slowly through the wake threshold, 0.8 V to 1.1 V in 40 us
+vsup sup 0 pwl(0 0.8 5u 0.8 45u 1.1)
+rsup sup vddc 1
+
+* coil terminal of the active diode under test crosses the rail near its 1.2 V peak
+vacp acpsrc 0 sin(0.55 0.65 {freq})
+racp acpsrc acp 10
+
+* control of one active diode, the other one idle, loaded by the bridge's gates
+xref range nb wake vddc 0 reference
+xcmp1 acp vddc out1 range nb vddc 0 comparator
+xcmp2 0 vddc out2 range nb vddc 0 comparator
+xdrv1 out1 wake range 0 gp1f gp1s vddc 0 driver
+xdrv2 out2 wake range acp gp2f gp2s vddc 0 driver
+xload1f vddc gp1f vddc vddc sky130_fd_pr__pfet_01v8 w=560 l=0.15 nf=56
+xload1s vddc gp1s vddc vddc sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2
+xload2f vddc gp2f vddc vddc sky130_fd_pr__pfet_01v8 w=560 l=0.15 nf=56
+xload2s vddc gp2s vddc vddc sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2
+rrange range vddc 1k
+
+* replica of the NB diode reads the unit current
+vrep vddc drep 0
+xrep drep nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
+
+.tran 0.25n 45u 0 0.25n uic
+.save v(vddc) v(wake) v(gp1f) v(gp1s) i(vrep)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata control_wake.txt v(vddc) v(wake) v(gp1f) v(gp1s) i(vrep)
+echo "freq_hz $&p_freq" > params.txt
+.endc
+.end

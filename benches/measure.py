@@ -1,0 +1,386 @@
+# Rectifier measurements
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+
+class MeasureError(Exception):
+    pass
+
+
+# read waveforms and parameters
+
+def read_waves(path):
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(header) < 2 or len(rows) < 2:
+        raise MeasureError(f"{path}: no waveform")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name.lower(): data[:, column] for column, name in enumerate(header)}
+
+
+def read_params(path):
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    params = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasureError(f"{path}: cannot read '{line.strip()}'")
+            try:
+                params[fields[0]] = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}: '{fields[1]}' is not a number") from None
+    return params
+
+
+def column(waves, name):
+    key = name.lower()
+    if key not in waves:
+        raise MeasureError(f"no vector {name} in the waveform file")
+    return waves[key]
+
+
+# integrals over a window
+
+def _clip_to(time, values, start, stop):
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(f"window {start:.4g} s to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return t, y
+
+
+def integral(time, values, start, stop):
+    t, y = _clip_to(time, values, start, stop)
+    return float(trapezoid(y, t))
+
+
+def mean(time, values, start, stop):
+    return integral(time, values, start, stop) / (stop - start)
+
+
+def signed_charges(time, current, start, stop):
+    """Charge carried in the positive and in the negative direction, with zero crossings interpolated."""
+    t, y = _clip_to(time, current, start, stop)
+    crossing = np.nonzero(y[:-1] * y[1:] < 0)[0]
+    t_zero = t[crossing] - y[crossing] * (t[crossing + 1] - t[crossing]) / (y[crossing + 1] - y[crossing])
+    t = np.insert(t, crossing + 1, t_zero)
+    y = np.insert(y, crossing + 1, 0.0)
+    forward = float(trapezoid(np.clip(y, 0, None), t))
+    reverse = float(trapezoid(np.clip(-y, 0, None), t))
+    return forward, reverse
+
+
+def last_cycles(time, period, cycles):
+    """The last whole number of input cycles of the run, on the cycle grid of t = 0."""
+    stop = math.floor(time[-1] / period + 1e-9) * period
+    start = stop - cycles * period
+    if start < time[0]:
+        raise MeasureError(f"the run holds fewer than {cycles} cycles")
+    return start, stop
+
+
+# steady-state figures
+
+def steady_state(waves, params, cycles):
+    period = 1.0 / params["freq_hz"]
+    time = column(waves, "time")
+    start, stop = last_cycles(time, period, cycles)
+    vout = column(waves, "v(store)")
+    vac = column(waves, "v(acp)") - column(waves, "v(acn)")
+    iin = column(waves, "i(vin)")
+    iout = column(waves, "i(vmout)")
+    ictl = column(waves, "i(vctl)")
+
+    v_first = mean(time, vout, start, start + period)
+    v_last = mean(time, vout, stop - period, stop)
+    v_start = np.interp(start, time, vout)
+    v_stop = np.interp(stop, time, vout)
+
+    p_out = mean(time, vout ** 2, start, stop) / params["rload_ohm"]
+    p_out += params["cstore_f"] * (v_stop ** 2 - v_start ** 2) / (2 * (stop - start))
+    p_in = mean(time, vac * iin, start, stop)
+    if p_in <= 0:
+        raise MeasureError(f"input power {p_in:.4g} W is not positive")
+    forward, reverse = signed_charges(time, iout, start, stop)
+    if forward <= 0:
+        raise MeasureError("no forward charge reached the output")
+
+    return {
+        "pce_pct": 100 * p_out / p_in,
+        "vcr": mean(time, vout, start, stop) / params["vcoil_v"],
+        "reverse_pct": 100 * reverse / forward,
+        "ictl_ua": 1e6 * mean(time, ictl, start, stop),
+        "drift_mv": 1e3 * abs(v_last - v_first),
+        "pout_mw": 1e3 * p_out,
+        "pin_mw": 1e3 * p_in,
+    }
+
+
+# gate closings
+
+def falling_edges(time, values, threshold):
+    """Times at which values fall through threshold (a number, or an array that moves with the rail)."""
+    above = values - threshold
+    below = above < 0
+    index = np.nonzero(~below[:-1] & below[1:])[0]
+    fraction = above[index] / (above[index] - above[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def closings_per_cycle(edges, start, period, cycles):
+    """Fewest and most closings in any one cycle.
+
+    The cycle boundaries are put half a period away from the mean phase of the closings, so that edge
+    jitter cannot move a closing across a boundary. A window of N cycles holds N - 1 such whole cycles.
+    """
+    stop = start + cycles * period
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size == 0:
+        return 0, 0
+    phase = np.angle(np.mean(np.exp(2j * np.pi * (inside - start) / period))) / (2 * np.pi)
+    first = start + ((phase + 0.5) % 1.0) * period
+    bounds = first + period * np.arange(cycles)
+    bounds = bounds[bounds + period <= stop + 1e-12 * period]
+    counts = [int(np.count_nonzero((edges >= b) & (edges < b + period))) for b in bounds]
+    if not counts:
+        raise MeasureError("no whole cycle in the window")
+    return min(counts), max(counts)
+
+
+def wake_held(time, wake, supply, start, stop):
+    t, w = _clip_to(time, wake, start, stop)
+    _, s = _clip_to(time, supply, start, stop)
+    return bool(np.all(w > 0.5 * s))
+
+
+# start-up
+
+def cycle_mean(time, values, period):
+    """Mean over the cycle that ends at each sample, from the running integral."""
+    running = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    earlier = np.interp(time - period, time, running)
+    valid = time - period >= time[0]
+    return np.where(valid, (running - earlier) / period, np.nan)
+
+
+def t90(time, vout, period, final_cycles, vcoil, gate_edges):
+    """Time to 90% of the final output, or None when the final value is not an active one."""
+    start, stop = last_cycles(time, period, final_cycles)
+    final = mean(time, vout, start, stop)
+    if final < 0.85 * vcoil:
+        return None, final
+    for edges in gate_edges:
+        fewest, _ = closings_per_cycle(edges, start, period, final_cycles)
+        if fewest < 1:
+            return None, final
+    averaged = cycle_mean(time, vout, period)
+    reached = np.nonzero(averaged >= 0.9 * final)[0]
+    if reached.size == 0:
+        return None, final
+    return float(time[reached[0]]), final
+
+
+def settle_time(time, values, live, tolerance=0.1):
+    """First time after which the values stay within tolerance of live until the end, or None."""
+    outside = np.abs(values - live) > tolerance * abs(live)
+    if outside[-1]:
+        return None
+    if not np.any(outside):
+        return float(time[0])
+    last = np.nonzero(outside)[0][-1]
+    return float(time[last + 1])
+
+
+# figures of each bench
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def bench_pce(folder, cycles):
+    waves = read_waves(os.path.join(folder, "pce.txt"))
+    params = read_params(os.path.join(folder, "params.txt"))
+    figures = steady_state(waves, params, cycles)
+    print(f"steady state over the last {cycles} cycles: drift {figures['drift_mv']:.3f} mV, "
+          f"input {figures['pin_mw']:.4f} mW, output {figures['pout_mw']:.4f} mW")
+    if figures["drift_mv"] >= 2.0:
+        raise MeasureError(f"the output moved {figures['drift_mv']:.2f} mV over the window, not settled")
+    report("drift_mv", figures["drift_mv"])
+    for name in ("pce_pct", "vcr", "reverse_pct", "ictl_ua"):
+        report(name, figures[name])
+
+
+GATES_FAST = ("gp1f", "gp1s", "gp2f", "gp2s")
+GATES_SLOW = ("gp1s", "gp2s")
+
+
+def gate_closings(waves, gate):
+    time = column(waves, "time")
+    return falling_edges(time, column(waves, f"v(xdut.{gate})"), 0.5 * column(waves, "v(vddc)"))
+
+
+def bench_startup(folder, final_cycles):
+    waves = read_waves(os.path.join(folder, "startup.txt"))
+    params = read_params(os.path.join(folder, "params.txt"))
+    period = 1.0 / params["freq_hz"]
+    time = column(waves, "time")
+    vout = column(waves, "v(store)")
+    wake = column(waves, "v(xdut.wake)")
+    supply = column(waves, "v(vddc)")
+
+    # report the passive plateau and the rail at the first driven closing
+    awake = np.nonzero(wake > 0.5 * supply)[0]
+    if awake.size:
+        t_wake = float(time[awake[0]])
+        averaged = cycle_mean(time, vout, period)
+        plateau = float(np.interp(t_wake, time, np.nan_to_num(averaged)))
+        driven = [edges[edges > t_wake] for edges in (gate_closings(waves, g) for g in GATES_FAST)]
+        firsts = [float(edges[0]) for edges in driven if edges.size]
+        print(f"WAKE rose at {1e6 * t_wake:.3f} us on a passive plateau of {plateau:.3f} V")
+        report("t_wake_us", 1e6 * t_wake)
+        report("plateau_v", plateau)
+        if firsts:
+            report("v_first_drive_v", float(np.interp(min(firsts), time, vout)))
+    else:
+        print("WAKE never rose")
+
+    start, stop = last_cycles(time, period, final_cycles)
+    if not wake_held(time, wake, supply, start, stop):
+        print(f"WAKE was not held high over the last {final_cycles} cycles, so no t90_us")
+        return
+    edges = [gate_closings(waves, gate) for gate in GATES_FAST]
+    rise, final = t90(time, vout, period, final_cycles, params["vcoil_v"], edges)
+    report("final_v", final)
+    if rise is None:
+        print(f"final output {final:.3f} V is not an active one (at least {0.85 * params['vcoil_v']:.3f} V "
+              "with every driven gate closing in every cycle), so no t90_us")
+        return
+    report("t90_us", 1e6 * rise)
+
+
+def bench_function(folder, cycles):
+    for name, gates in (("fast", GATES_FAST), ("slow", GATES_SLOW)):
+        waves = read_waves(os.path.join(folder, f"function_{name}.txt"))
+        params = read_params(os.path.join(folder, f"params_{name}.txt"))
+        period = 1.0 / params["freq_hz"]
+        time = column(waves, "time")
+        start, stop = last_cycles(time, period, cycles + 1)
+        if not wake_held(time, column(waves, "v(xdut.wake)"), column(waves, "v(vddc)"), start, stop):
+            print(f"{name} range: WAKE was not held high over the window, so no closings are counted")
+            continue
+        for gate in gates:
+            fewest, most = closings_per_cycle(gate_closings(waves, gate), start, period, cycles + 1)
+            print(f"{name} range, {gate.upper()}: {fewest} to {most} closings per cycle")
+            report("pulses_per_cycle", fewest)
+            report("pulses_per_cycle", most)
+        if name == "slow":
+            extra = [gate_closings(waves, gate) for gate in ("gp1f", "gp2f")]
+            count = sum(int(np.count_nonzero((e >= start) & (e < stop))) for e in extra)
+            report("gf_closings_slow", count)
+
+
+def bench_ref_startup(folder):
+    for name in ("fast", "slow"):
+        live = read_params(os.path.join(folder, f"live_{name}.txt"))["iu_live_a"]
+        report(f"iu_live_{name}_ua", 1e6 * live)
+        if live < 0.025e-6:
+            print(f"{name} range: the live operating point carries {1e6 * live:.4f} uA, no live state found")
+            continue
+        short = read_waves(os.path.join(folder, f"ramp2_{name}.txt"))
+        long = read_waves(os.path.join(folder, f"ramp100_{name}.txt"))
+        long_end = float(column(long, "i(vrep)")[-1])
+        report(f"iu_end_100us_{name}_ua", 1e6 * long_end)
+        if abs(long_end - live) > 0.1 * abs(live):
+            print(f"{name} range: the 100 us ramp ends {1e6 * long_end:.4f} uA against {1e6 * live:.4f} uA live")
+            continue
+        settled = settle_time(column(short, "time"), column(short, "i(vrep)"), live)
+        if settled is None:
+            print(f"{name} range: the 2 us ramp does not end within 10% of the live current")
+            continue
+        report("start_us", 1e6 * settled)
+
+
+def bench_control_wake(folder, cycles):
+    waves = read_waves(os.path.join(folder, "control_wake.txt"))
+    params = read_params(os.path.join(folder, "params.txt"))
+    period = 1.0 / params["freq_hz"]
+    time = column(waves, "time")
+    supply = column(waves, "v(vddc)")
+    wake = column(waves, "v(wake)")
+
+    # find WAKE and read the rail and the unit current there
+    awake = np.nonzero(wake > 0.5 * supply)[0]
+    if awake.size == 0:
+        raise MeasureError("WAKE never rose")
+    t_wake = float(time[awake[0]])
+    report("wake_v", float(np.interp(t_wake, time, supply)))
+    report("iu_at_wake_ua", 1e6 * float(np.interp(t_wake, time, column(waves, "i(vrep)"))))
+
+    # count closings in the cycles just after WAKE
+    start = t_wake + period
+    if start + (cycles + 1) * period > time[-1]:
+        raise MeasureError(f"fewer than {cycles + 1} cycles after WAKE")
+    if not wake_held(time, wake, supply, start, start + (cycles + 1) * period):
+        raise MeasureError("WAKE fell again after it rose")
+    for gate in ("gp1f", "gp1s"):
+        edges = falling_edges(time, column(waves, f"v({gate})"), 0.5 * supply)
+        fewest, most = closings_per_cycle(edges, start, period, cycles + 1)
+        print(f"{gate.upper()} after WAKE: {fewest} to {most} closings per cycle")
+        report("closings_at_wake", fewest)
+        report("closings_at_wake", most)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of a violin-bridge testbench run")
+    parser.add_argument("bench", choices=["pce", "startup", "function", "ref_startup", "control_wake"])
+    parser.add_argument("--cycles", type=int, default=10)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        if args.bench == "pce":
+            bench_pce(args.dir, args.cycles)
+        elif args.bench == "startup":
+            bench_startup(args.dir, args.cycles)
+        elif args.bench == "function":
+            bench_function(args.dir, args.cycles)
+        elif args.bench == "control_wake":
+            bench_control_wake(args.dir, args.cycles)
+        else:
+            bench_ref_startup(args.dir)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

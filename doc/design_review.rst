@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before design started, by working concrete cases through it at the worst corner. The
+table keeps each failing case that held, how the plan or the circuit was changed, and the testbench or run
+that covers it. Status says what the project runs today. A case marked *open* is listed in
+``signoff/pending`` or is planned for a later stage of the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 30 22 10
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - VCR at 6.78 MHz with a 47 nH coil (60 ohm tank) and a 20 ohm path was 0.81 at ss_cold.
+     - blocks the specification
+     - 12 nH coil (15 ohm tank). Current path 12 ohm or less at tt and 20 ohm or less at ss_cold with the
+       gates driven from the rail.
+     - ``bridge_ron`` (rows ``bridge_path_typical``, ``bridge_path``), ``pce_fast`` prints ``vcr`` and the
+       drift at every corner.
+     - covered
+   * - At ss_cold the high-side body diodes drop about 0.95 V, so a diode start leaves the rail below the
+       control's least working rail and the gates are never released.
+     - blocks the specification
+     - Until WAKE, each high-side gate is tied to the opposite coil terminal (cross-coupled start). WAKE rises
+       between the control's least working rail and the passive rail.
+     - ``startup`` prints ``plateau_v`` and ``v_first_drive_v``. ``control_wake`` shows the unit current and
+       the gate closings just after WAKE.
+     - covered at tt
+   * - ``t90_us`` taken against the run's own final value passes a rectifier that never wakes.
+     - sign-off gap
+     - The final value counts only if it is at least 0.85 vcoil and every driven gate closes in each of the
+       last 20 cycles, with WAKE held.
+     - ``tests/test_measure.py`` (a trace that settles at the passive level gives no ``t90_us``). Planted
+       fault ``wake_stuck_low``.
+     - covered
+   * - ``start_us`` taken against the run's own final current passes a reference stuck at zero.
+     - sign-off gap
+     - The live current comes from ``.op`` with ``.nodeset`` in the same deck, and a 100 us ramp must also end
+       within 10% of it.
+     - ``ref_startup``, and ``tests/test_measure.py`` (a dead reference gives no settling time).
+     - covered
+   * - WAKE on the rail alone with a stuck reference leaves the comparators unbiased. With OUT high both
+       switches close and short the 1 nF store in about 33 ns.
+     - blocks the specification
+     - WAKE needs the rail and the reference current both good. The comparator's OUT rests low without bias.
+     - ``comparator_dc`` prints ``out_nobias_v``. ``reference_wake`` checks WAKE against the current.
+     - covered at tt
+   * - The slow-range slope was taken 1000 times too low, and the slow comparator delay had no budget.
+     - costs margin
+     - Net turn-off delay 2.5 ns or less (fast) and 80 ns or less (slow) at every corner.
+     - ``comparator_delay`` in both ranges at the real slopes, loaded by its driver.
+     - covered at tt
+   * - ``pulses_per_cycle`` averaged over 10 cycles passes one skipped and one doubled closing.
+     - sign-off gap
+     - Each driven gate prints its fewest and its most closings in any one cycle, only while WAKE is held.
+     - ``tests/test_measure.py`` (skipped and doubled closings in both orders, missing and garbled traces).
+     - covered
+   * - The CI run time was undercounted by half.
+     - costs margin
+     - PCE testbenches preset the tank and the store. Each testbench is timed at ss_cold.
+     - ``doc/runtime.rst``
+     - covered
+   * - With a 100:1 tail ratio the inversion targets can hold for only one device at one corner.
+     - costs margin
+     - Targets restated: the narrow device at IC 0.1 or less at the slow tail, the wide one at 7 or more at
+       the fast tail, at tt.
+     - ``comparator_dc`` prints each pair device's IC at both tails.
+     - covered at tt
+   * - No run starts the slow range from an empty store, so a part that never wakes at 125 kHz meets every
+       row. Before WAKE the cross-coupled high side conducts backwards and the rail follows the coil down
+       twice per cycle, and the driver rules for GF (held high in the slow range, tied to OPP before WAKE)
+       clash.
+     - blocks the specification
+     - The slow half of ``function`` starts from an empty 10 nF store and a coil at rest, and counts closings
+       only while WAKE is held. WAKE has hysteresis. WAKE low overrides RANGE for GF.
+     - ``function`` (rows ``function_typical``, ``function``), ``driver_sleep``.
+     - covered at tt

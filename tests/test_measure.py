@@ -1,0 +1,247 @@
+# Tests of the testbench measurements
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+FREQ = 6.78e6
+PERIOD = 1 / FREQ
+
+
+def write_waves(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.12e")
+
+
+def write_params(path, **values):
+    with open(path, "w") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} {value}\n")
+
+
+def rectifier_run(cycles=20, vout=1.5, rload=1.5e3, amplitude=1.6, current=2.0e-3, reverse_share=0.0):
+    """A run whose input power, output power and charges are known in closed form."""
+    time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+    phase = 2 * np.pi * FREQ * time
+    vac = amplitude * np.sin(phase)
+    iin = current * np.sin(phase)
+    iout = np.where(np.sin(phase) > 0, 1e-3, -reverse_share * 1e-3)
+    return {
+        "time": time,
+        "v(acp)": 0.5 * vac,
+        "v(acn)": -0.5 * vac,
+        "v(store)": np.full_like(time, vout),
+        "i(vin)": iin,
+        "i(vmout)": iout,
+        "i(vctl)": np.full_like(time, 120e-6),
+    }
+
+
+PARAMS = {"freq_hz": FREQ, "rload_ohm": 1.5e3, "cstore_f": 1e-9, "vcoil_v": 1.7}
+
+
+# steady-state figures
+
+def test_pce_known_answer():
+    figures = measure.steady_state(rectifier_run(), PARAMS, 10)
+    expected = 100 * (1.5 ** 2 / 1.5e3) / (1.6 * 2.0e-3 / 2)
+    assert figures["pce_pct"] == pytest.approx(expected, rel=1e-3)
+    assert figures["vcr"] == pytest.approx(1.5 / 1.7, rel=1e-6)
+    assert figures["ictl_ua"] == pytest.approx(120, rel=1e-6)
+
+
+def test_pce_counts_the_store_charging():
+    waves = rectifier_run()
+    waves["v(store)"] = 1.5 + 1e-3 * waves["time"] / waves["time"][-1]
+    figures = measure.steady_state(waves, PARAMS, 10)
+    start, stop = 10 * PERIOD, 20 * PERIOD
+    v_start, v_stop = 1.5 + 0.5e-3, 1.5 + 1e-3
+    stored = 1e-9 * (v_stop ** 2 - v_start ** 2) / (2 * (stop - start))
+    resistive = np.mean(np.linspace(v_start, v_stop, 1001) ** 2) / 1.5e3
+    assert figures["pout_mw"] == pytest.approx(1e3 * (resistive + stored), rel=1e-4)
+    assert figures["drift_mv"] == pytest.approx(0.45, rel=0.02)
+
+
+def test_reverse_charge_ratio_and_sign():
+    figures = measure.steady_state(rectifier_run(reverse_share=0.25), PARAMS, 10)
+    assert figures["reverse_pct"] == pytest.approx(25, rel=1e-2)
+    waves = rectifier_run(reverse_share=0.25)
+    waves["i(vmout)"] = -waves["i(vmout)"]
+    flipped = measure.steady_state(waves, PARAMS, 10)
+    assert flipped["reverse_pct"] == pytest.approx(400, rel=1e-2)
+
+
+def test_input_power_with_sign_flipped_fails():
+    waves = rectifier_run()
+    waves["i(vin)"] = -waves["i(vin)"]
+    with pytest.raises(measure.MeasureError):
+        measure.steady_state(waves, PARAMS, 10)
+
+
+def test_pce_bench_refuses_unsettled_output(tmp_path, capsys):
+    waves = rectifier_run()
+    waves["v(store)"] = 1.4 + 0.1 * waves["time"] / waves["time"][-1]
+    write_waves(tmp_path / "pce.txt", waves)
+    write_params(tmp_path / "params.txt", **PARAMS)
+    assert measure.main(["pce", "--dir", str(tmp_path)]) == 1
+    assert "pce_pct" not in capsys.readouterr().out
+
+
+def test_pce_bench_prints_figures(tmp_path, capsys):
+    write_waves(tmp_path / "pce.txt", rectifier_run())
+    write_params(tmp_path / "params.txt", **PARAMS)
+    assert measure.main(["pce", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "pce_pct = 93.75" in out
+    assert "reverse_pct = 0" in out
+
+
+# gate closings
+
+def test_falling_edges_finds_only_falling_crossings():
+    time = np.linspace(0, 2e-6, 20001)
+    values = np.sin(2 * np.pi * 1e6 * time)
+    edges = measure.falling_edges(time, values, 0.0)
+    assert edges == pytest.approx([0.5e-6, 1.5e-6], abs=1e-10)
+
+
+def test_falling_edges_with_moving_threshold():
+    time = np.linspace(0, 1e-6, 10001)
+    values = 1.0 - time / 1e-6
+    threshold = 0.25 + 0.5 * time / 1e-6
+    assert measure.falling_edges(time, values, threshold) == pytest.approx([0.5e-6], abs=1e-10)
+
+
+def closing_times(counts, offset=0.3):
+    edges = []
+    for cycle, count in enumerate(counts):
+        for k in range(count):
+            edges.append((cycle + offset + 0.05 * k) * PERIOD)
+    return np.array(edges)
+
+
+def test_one_closing_per_cycle():
+    edges = closing_times([1] * 12)
+    assert measure.closings_per_cycle(edges, 0.0, PERIOD, 12) == (1, 1)
+
+
+@pytest.mark.parametrize("counts, expected", [
+    ([1, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1], (0, 1)),
+    ([1, 1, 1, 1, 1, 2, 1, 1, 1, 1, 1, 1], (1, 2)),
+    ([1, 0, 1, 1, 1, 1, 1, 2, 1, 1, 1, 1], (0, 2)),
+    ([1, 2, 1, 1, 1, 1, 1, 0, 1, 1, 1, 1], (0, 2)),
+])
+def test_skipped_and_doubled_closings_in_both_orders(counts, expected):
+    edges = closing_times(counts)
+    assert measure.closings_per_cycle(edges, 0.0, PERIOD, 12) == expected
+
+
+def test_one_skipped_and_one_doubled_do_not_average_out():
+    edges = closing_times([1, 1, 2, 1, 1, 0, 1, 1, 1, 1, 1, 1])
+    fewest, most = measure.closings_per_cycle(edges, 0.0, PERIOD, 12)
+    assert (fewest, most) == (0, 2)
+    assert len(edges) == 12
+
+
+def test_closings_near_the_cycle_grid_are_not_split():
+    edges = closing_times([1] * 12, offset=0.999)
+    edges[::2] -= 0.002 * PERIOD
+    assert measure.closings_per_cycle(edges, 0.0, PERIOD, 12) == (1, 1)
+
+
+def test_no_closings_gives_zero():
+    assert measure.closings_per_cycle(np.array([]), 0.0, PERIOD, 12) == (0, 0)
+
+
+# start-up
+
+def startup_run(final, tau, cycles=85):
+    time = np.linspace(0, cycles * PERIOD, cycles * 200 + 1)
+    vout = final * (1 - np.exp(-time / tau))
+    gates = [closing_times([1] * cycles) for _ in range(4)]
+    return time, vout, gates
+
+
+def test_t90_known_answer():
+    tau = 1e-6
+    time, vout, gates = startup_run(1.55, tau)
+    rise, final = measure.t90(time, vout, PERIOD, 20, 1.7, gates)
+    assert final == pytest.approx(1.55, rel=1e-3)
+    # the cycle mean lags the output by half a period
+    assert rise == pytest.approx(tau * np.log(10) + PERIOD / 2, rel=0.02)
+
+
+def test_t90_refuses_a_passive_plateau():
+    time, vout, gates = startup_run(0.77 * 1.7, 1e-6)
+    rise, final = measure.t90(time, vout, PERIOD, 20, 1.7, gates)
+    assert rise is None
+    assert final == pytest.approx(0.77 * 1.7, rel=1e-3)
+
+
+def test_t90_refuses_a_gate_that_stopped_closing():
+    time, vout, gates = startup_run(1.55, 1e-6)
+    gates[2] = gates[2][gates[2] < 70 * PERIOD]
+    rise, _ = measure.t90(time, vout, PERIOD, 20, 1.7, gates)
+    assert rise is None
+
+
+def test_settle_time_known_answer():
+    time = np.linspace(0, 20e-6, 2001)
+    current = 0.25e-6 * (1 - np.exp(-time / 1e-6))
+    assert measure.settle_time(time, current, 0.25e-6) == pytest.approx(1e-6 * np.log(10), abs=2e-8)
+
+
+def test_settle_time_of_a_dead_reference():
+    time = np.linspace(0, 20e-6, 2001)
+    assert measure.settle_time(time, np.zeros_like(time), 0.25e-6) is None
+
+
+def test_settle_time_of_a_late_excursion():
+    time = np.linspace(0, 20e-6, 2001)
+    current = np.full_like(time, 0.25e-6)
+    current[(time > 12e-6) & (time < 13e-6)] = 0.1e-6
+    assert measure.settle_time(time, current, 0.25e-6) == pytest.approx(13e-6, abs=2e-8)
+
+
+# missing and garbled input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(str(tmp_path / "absent.txt"))
+    assert measure.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert measure.main(["function", "--dir", str(tmp_path)]) == 1
+    assert measure.main(["ref_startup", "--dir", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("name", ["garbled_waves.txt", "truncated_waves.txt"])
+def test_garbled_waves_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(os.path.join(CASES, name))
+
+
+def test_garbled_params_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.read_params(os.path.join(CASES, "garbled_params.txt"))
+
+
+def test_missing_vector_fails():
+    waves = rectifier_run()
+    del waves["i(vctl)"]
+    with pytest.raises(measure.MeasureError):
+        measure.steady_state(waves, PARAMS, 10)
+
+
+def test_short_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.steady_state(rectifier_run(cycles=5), PARAMS, 10)

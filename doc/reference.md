@@ -1,0 +1,137 @@
+# Reference
+
+The reference is a self-biased beta multiplier that sets the unit current Iu on NB, a start-up circuit
+that is idle once the loop runs, and a rail detector that asserts WAKE. Every bias in the control is
+mirrored from NB, and WAKE enables the drivers, so WAKE is held low until the rail is high enough and
+the loop is running.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| RANGE | in | range select, not used by this cell |
+| NB | out | gate and drain of the unit diode M1 (nfet_01v8 W=1 L=1) |
+| WAKE | out | logic high when the rail is above the wake threshold and the loop runs |
+| VDD | inout | control supply (VDDC, tied to VOUT) |
+| VSS | inout | ground |
+
+Iu and both wake thresholds are the same in the two ranges, so RANGE is left unconnected inside the cell.
+
+## Beta multiplier
+
+M1 is the NB diode. M2 (K = 8, eight fingers) has R1 in its source, and the pfet_01v8_lvt pair MP1/MP2
+closes the loop. The loop runs in weak to moderate inversion, where Iu is set by the nearly PTAT drop across R1, so Iu rises
+with temperature. R1 is a single res_high_po W=0.35 L=425 (about 0.39 Mohm).
+
+The regular pfet_01v8 needs about 1 V of gate drive at 0.25 uA for L=1, so the mirror uses the low-Vt
+device. MP1/MP2 are long (L=4) to keep their leakage low at ff_hot. M2 is drawn at L=2 because its
+drain follows the rail, and drain-induced barrier lowering at L=1 moved Iu with the rail.
+
+A 1 pF MIM capacitor (C1) is placed on NB in addition to the about 2 pF of comparator gates. It keeps the
+coupling from the comparator tails small. More capacitance slows the settling after start-up (see the
+notes below).
+
+## Start-up
+
+C2 (0.2 pF MIM) couples the rising rail onto node S. While S is high, MS1 pulls PB down and forces
+current into the loop. Once NB is up, MS2 (four times the unit current) discharges S and holds it at VSS,
+so MS1 has zero gate drive and the start-up draws no current. If the loop is off, nothing discharges
+S, so the circuit also starts from a slow ramp.
+
+## Rail detector and WAKE
+
+MP3 copies Iu/2 into a series stack of four nfet_01v8 W=0.5 L=16 with a common gate on node A, which
+acts as one diode of L=64. The stack runs at a high
+current density, where the temperature coefficient of its gate voltage is partly offset by the PTAT
+bias current, and its voltage sets the threshold. The matched stack MN5 to MN8 mirrors that current
+onto node Y against the pull-up MP4 (Iu/8), plus MP6 (Iu/8) while WAKE is low. When the rail is too
+low for MP3 to deliver its current, Y goes high. Removing MP6 once WAKE is high halves the pull-up and
+lowers the trip point by about 0.18 V, which gives the hysteresis.
+
+WAKE is the NOR of Y and S, buffered by two inverters. The S input keeps WAKE low until the loop has
+started, because the current comparison on Y is a ratio of mirrored currents and gives no answer while
+the loop is off.
+
+## Sizes
+
+| device | size | reason |
+|---|---|---|
+| M1 | nfet_01v8 W=1 L=1 | the unit diode that the other blocks mirror |
+| M2 | nfet_01v8 W=16 L=2 nf=8 | K = 8, long to keep Iu off the rail |
+| R1 | res_high_po W=0.35 L=425 | sets Iu = 0.25 uA at tt |
+| MP1, MP2 | pfet_01v8_lvt W=8 L=4 | low-Vt so the loop runs at 0.8 V at ss_cold |
+| C1 | cap_mim_m3_1 22 x 22 um | NB bypass, about 1 pF |
+| C2 | cap_mim_m3_1 10 x 10 um | couples the ramp onto S |
+| MS1 | nfet_01v8 W=0.5 L=4 | start-up, current limited |
+| MS2 | nfet_01v8 W=4 L=1 nf=4 | clears S within a few hundred ns |
+| MP3 | pfet_01v8_lvt W=4 L=4 | Iu/2 into the stack |
+| MN1 to MN8 | nfet_01v8 W=0.5 L=16 | threshold stack and its mirror |
+| MP4, MP6 | pfet_01v8_lvt W=1 L=4 | Iu/8 each, the comparison current |
+| MP5 | pfet_01v8 W=1 L=0.15 | hysteresis switch |
+| logic | pfet_01v8 W=1 to 2, nfet_01v8 W=0.42 to 1, L=0.15 | skewed to hold WAKE low at a weak rail |
+
+## Results
+
+The figures below come from the schematic netlist (build/sch/reference.spice), from the run
+`signoff sim <configuration> reference_wake --corner <corner>` of the testbench benches/reference_wake.sp.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Iu at vdd (iu_ua, uA) | 0.250 | 0.199 | 0.325 |
+| Iu at a 0.95 V rail (iu_ss_095_ua, uA) | 0.213 | 0.169 | 0.270 |
+| WAKE rise (wake_rise_v, V) | 0.961 | 0.965 | 0.985 |
+| WAKE fall (wake_fall_v, V) | 0.783 | 0.802 | 0.783 |
+| Iu when WAKE rises (iu_at_wake_ua, uA) | 0.213 | 0.172 | 0.273 |
+| Iu when WAKE falls (iu_at_fall_ua, uA) | 0.197 | 0.154 | 0.254 |
+| supply current, slow range (i_total_slow_ua, uA) | 0.603 | 0.497 | 0.812 |
+| supply current, fast range (i_total_fast_ua, uA) | 0.603 | 0.497 | 0.812 |
+| Iu within 10 %, 2 us ramp (t_start_2us_us, us) | 4.08 | 4.59 | 3.37 |
+| Iu error at the end of the 100 us ramp (err_100us_pct, %) | 0.016 | 0.041 | 0.005 |
+
+Iu is read through the testbench replica, whose drain sits at the rail. At tt the replica reads
+0.250 uA while M1 itself carries 0.217 uA (operating point of the schematic at 1.45 V), because the
+replica's drain-induced barrier lowering at L=1 adds about 15 %. A mirror of NB with a lower drain
+voltage carries correspondingly less.
+
+## Testbench
+
+benches/reference_wake.sp runs four copies of the cell in one transient.
+
+| copy | rail | purpose |
+|---|---|---|
+| xw | 0 to vdd in 100 us, held 20 us, down to 0.6 V in 100 us | thresholds, Iu, slow-range current |
+| xf | vdd, found by an operating point with a nodeset on NB | live Iu and fast-range current |
+| x2 | 0 to vdd in 2 us | start-up time |
+| x100 | 0 to vdd in 100 us | start-up from a slow ramp |
+
+Each copy has its NB loaded with 2 pF and a replica nfet_01v8 W=1 L=1 whose drain current is read
+through a 0 V source to the rail. The ramped rails are fed through 100 ohm. The start-up figures compare
+each copy's replica current with that of xf.
+
+The testbench does not cover the removal of the start-up device. To check it, you delete MS1 from the
+netlist and run the same deck. In that run of the schematic at tt and ff_hot, the loop stays off
+(Iu below 1e-5 uA) and WAKE stays below 25 mV for any rail above 0.36 V.
+
+## Limits and notes
+
+- Below a rail of about 0.35 V every device is in leakage and WAKE follows a fraction of the rail
+  (up to 0.19 V at a 0.27 V rail at ff_hot, from the xw copy of the same runs). No gate in the drivers
+  can switch at that rail. Above 0.35 V, WAKE stays below 50 mV until the threshold.
+- In a separate transient of the schematic at ss_cold, with the rail swinging between 0.84 and 1.40 V
+  at 125 kHz and 6.78 MHz, WAKE stays high and the average Iu is unchanged. Iu varies by 37 nA peak to
+  peak with the 125 kHz swing, because Iu on the replica follows the rail by about 15 % per 0.5 V.
+- The supply current at ff_hot (0.81 uA) is above the slow-range budget of 0.8 uA, which is set
+  at tt, because Iu is PTAT.
+
+## Design notes
+
+- The first loop used the regular pfet_01v8, which needs about 1 V of gate drive at this current. The
+  loop could not run at a 0.9 V rail, so the mirror was changed to pfet_01v8_lvt.
+- The rail detector compares mirrored currents, so with the loop off the leakage currents kept their
+  ratio and Y read the rail as high. The S node of the start-up was added as a second input of the NOR.
+- M2 at L=1 let Iu rise by 20 % from a 0.95 V to a 1.45 V rail. At L=2 the change is about 15 % on the
+  replica, most of which is the replica itself.
+- With a pull-up of Iu/16 once WAKE was high, WAKE fell only at 0.68 V at tt. The pull-up was raised to
+  Iu/8, which gives a fall near 0.78 V.
+- With 1.8 pF on NB, the 2 us ramp overshot and took 4.5 us (tt) and 5.3 us (ss_cold) to settle within
+  10 %. The bypass was reduced to 1 pF.
