@@ -176,6 +176,20 @@ def closings_per_cycle(edges, start, period, cycles):
     return min(counts), max(counts)
 
 
+def wake_time(time, wake, supply):
+    """Start of the last stretch in which WAKE stays high to the end of the run, or None.
+
+    WAKE follows part of a rail of a few hundred mV before the reference can hold it low, so the first
+    crossing is no wake-up.
+    """
+    low = np.nonzero(~(wake > 0.5 * supply))[0]
+    if low.size == 0:
+        return float(time[0])
+    if low[-1] == time.size - 1:
+        return None
+    return float(time[low[-1] + 1])
+
+
 def wake_held(time, wake, supply, start, stop):
     t, w = _clip_to(time, wake, start, stop)
     _, s = _clip_to(time, supply, start, stop)
@@ -258,9 +272,8 @@ def bench_startup(folder, final_cycles):
     supply = column(waves, "v(vddc)")
 
     # report the passive plateau and the rail at the first driven closing
-    awake = np.nonzero(wake > 0.5 * supply)[0]
-    if awake.size:
-        t_wake = float(time[awake[0]])
+    t_wake = wake_time(time, wake, supply)
+    if t_wake is not None:
         averaged = cycle_mean(time, vout, period)
         plateau = float(np.interp(t_wake, time, np.nan_to_num(averaged)))
         driven = [edges[edges > t_wake] for edges in (gate_closings(waves, g) for g in GATES_FAST)]
@@ -271,7 +284,7 @@ def bench_startup(folder, final_cycles):
         if firsts:
             report("v_first_drive_v", float(np.interp(min(firsts), time, vout)))
     else:
-        print("WAKE never rose")
+        print("WAKE is low at the end of the run")
 
     start, stop = last_cycles(time, period, final_cycles)
     if not wake_held(time, wake, supply, start, stop):
@@ -338,10 +351,9 @@ def bench_control_wake(folder, cycles):
     wake = column(waves, "v(wake)")
 
     # find WAKE and read the rail and the unit current there
-    awake = np.nonzero(wake > 0.5 * supply)[0]
-    if awake.size == 0:
-        raise MeasureError("WAKE never rose")
-    t_wake = float(time[awake[0]])
+    t_wake = wake_time(time, wake, supply)
+    if t_wake is None:
+        raise MeasureError("WAKE is low at the end of the run")
     report("wake_v", float(np.interp(t_wake, time, supply)))
     report("iu_at_wake_ua", 1e6 * float(np.interp(t_wake, time, column(waves, "i(vrep)"))))
 

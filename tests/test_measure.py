@@ -245,3 +245,94 @@ def test_missing_vector_fails():
 def test_short_run_fails():
     with pytest.raises(measure.MeasureError):
         measure.steady_state(rectifier_run(cycles=5), PARAMS, 10)
+
+
+# whole benches on synthetic runs
+
+def gate_wave(time, edges, supply, period=PERIOD):
+    """A gate that falls at each edge and rises again a tenth of a period later."""
+    closed = np.zeros_like(time, dtype=bool)
+    for edge in edges:
+        closed |= (time >= edge) & (time < edge + 0.1 * period)
+    return np.where(closed, 0.0, supply)
+
+
+def test_control_wake_counts_closings_after_wake(tmp_path, capsys):
+    time = np.linspace(0, 30 * PERIOD, 30 * 400 + 1)
+    supply = np.full_like(time, 1.0)
+    wake = np.where(time > 5 * PERIOD, 1.0, 0.0)
+    edges = closing_times([1] * 30)
+    write_waves(tmp_path / "control_wake.txt", {
+        "time": time, "v(vddc)": supply, "v(wake)": wake,
+        "v(gp1f)": gate_wave(time, edges, supply), "v(gp1s)": gate_wave(time, edges, supply),
+        "i(vrep)": np.full_like(time, 0.2e-6)})
+    write_params(tmp_path / "params.txt", freq_hz=FREQ)
+    assert measure.main(["control_wake", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "wake_v = 1" in out
+    assert "iu_at_wake_ua = 0.2" in out
+    assert out.count("closings_at_wake = 1") == 4
+
+
+def test_control_wake_without_wake_fails(tmp_path):
+    time = np.linspace(0, 30 * PERIOD, 30 * 400 + 1)
+    zeros = np.zeros_like(time)
+    write_waves(tmp_path / "control_wake.txt", {
+        "time": time, "v(vddc)": zeros + 1.0, "v(wake)": zeros, "v(gp1f)": zeros, "v(gp1s)": zeros,
+        "i(vrep)": zeros})
+    write_params(tmp_path / "params.txt", freq_hz=FREQ)
+    assert measure.main(["control_wake", "--dir", str(tmp_path)]) == 1
+
+
+def function_files(folder, wake_from, skip_cycle=None):
+    for name, freq in (("fast", FREQ), ("slow", 125e3)):
+        period = 1 / freq
+        time = np.linspace(0, 30 * period, 30 * 400 + 1)
+        supply = np.full_like(time, 1.45)
+        counts = [1] * 30
+        if skip_cycle is not None:
+            counts[skip_cycle] = 0
+        edges = np.array([(c + 0.3) * period for c in range(30) if counts[c]])
+        columns = {"time": time, "v(vddc)": supply,
+                   "v(xdut.wake)": np.where(time > wake_from * period, 1.45, 0.0),
+                   "v(store)": supply}
+        for gate in ("gp1f", "gp1s", "gp2f", "gp2s"):
+            held = name == "slow" and gate.endswith("f")
+            columns[f"v(xdut.{gate})"] = supply if held else gate_wave(time, edges, supply, period)
+        write_waves(folder / f"function_{name}.txt", columns)
+        write_params(folder / f"params_{name}.txt", freq_hz=freq, vcoil_v=1.7)
+
+
+def test_function_prints_fewest_and_most(tmp_path, capsys):
+    function_files(tmp_path, wake_from=2)
+    assert measure.main(["function", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert out.count("pulses_per_cycle = 1") == 12
+    assert "gf_closings_slow = 0" in out
+
+
+def test_function_catches_a_skipped_closing(tmp_path, capsys):
+    function_files(tmp_path, wake_from=2, skip_cycle=25)
+    assert measure.main(["function", "--dir", str(tmp_path)]) == 0
+    assert "pulses_per_cycle = 0" in capsys.readouterr().out
+
+
+def test_function_prints_nothing_before_wake(tmp_path, capsys):
+    function_files(tmp_path, wake_from=25)
+    assert measure.main(["function", "--dir", str(tmp_path)]) == 0
+    assert "pulses_per_cycle" not in capsys.readouterr().out
+
+
+def test_wake_time_skips_a_glitch_on_a_low_rail():
+    time = np.linspace(0, 10e-6, 1001)
+    supply = np.clip(time / 4e-6, 0, 1.4)
+    wake = np.where(time < 0.5e-6, 0.8 * supply, 0.0)
+    wake[time > 5e-6] = supply[time > 5e-6]
+    assert measure.wake_time(time, wake, supply) == pytest.approx(5e-6, abs=2e-8)
+
+
+def test_wake_time_of_a_wake_that_falls_again():
+    time = np.linspace(0, 10e-6, 1001)
+    supply = np.full_like(time, 1.4)
+    wake = np.where((time > 2e-6) & (time < 9e-6), 1.4, 0.0)
+    assert measure.wake_time(time, wake, supply) is None
