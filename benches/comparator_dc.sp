@@ -105,8 +105,7 @@ but ut 0 v = 8.617333e-5 * (temper + 273.15)
 .meas tran margin_tail_fast_mv param = '(vdstf - sattf) * 1000'
 
 * read OUT without bias
-.meas tran outzs max v(outzs) from = 10u to = 20u
-.meas tran outzf max v(outzf) from = 10u to = 20u
-.meas tran out_nobias_v param = 'max(outzs, outzf)'
+.meas tran out_nobias_slow_v max v(outzs) from = 10u to = 20u
+.meas tran out_nobias_fast_v max v(outzf) from = 10u to = 20u
 
 .end

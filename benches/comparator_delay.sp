@@ -43,17 +43,21 @@ cnbs nbs 0 1p
 xfast inpf innf outf rangef nbf vddf 0 comparator
 xslow inps inns outs ranges nbs vdds 0 comparator
 
-* load each output with the driver's first stage
-xlnf drvf outf 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
-xlpf drvf outf vbench vbench sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
-xlns drvs outs 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
-xlps drvs outs vbench vbench sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
+* load each output with its driver, awake, and each driver with the bridge's gates
+rwake vbench wake 1k
+xdrvf outf wake rangef 0 inpf gff gsf vbench 0 driver
+xdrvs outs wake ranges 0 inps gfs gss vbench 0 driver
+xgff vbench gff vbench vbench sky130_fd_pr__pfet_01v8 W=560 L=0.15 nf=56
+xgsf vbench gsf vbench vbench sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=2
+xgfs vbench gfs vbench vbench sky130_fd_pr__pfet_01v8 W=560 L=0.15 nf=56
+xgss vbench gss vbench vbench sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=2
 
 * form the input difference for the crossing events
 bdiff_fast diff_fast 0 v = v(inpf) - v(innf)
 bdiff_slow diff_slow 0 v = v(inps) - v(inns)
 
 .save v(ramp_src) v(outrf) v(outrs) v(inpf) v(innf) v(outf) v(inps) v(inns) v(outs) v(diff_fast) v(diff_slow) i(vddf) i(vdds)
+.save v(gff) v(gss)
 
 * ramp INP slowly on a copy of each comparator to find its static trip point
 .param ramp_start = 3u
@@ -79,6 +83,7 @@ xlprs drvrs outrs vbench vbench sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 .meas tran t_out_off_fast when v(outf) = '0.5 * vdd' fall = 1 td = {start_fast}
 .meas tran t_cross_on_fast when v(diff_fast) = 0 rise = 1 td = {start_fast}
 .meas tran t_out_on_fast when v(outf) = '0.5 * vdd' rise = 1 td = {start_fast}
+.meas tran t_gate_off_fast when v(gff) = '0.5 * vdd' rise = 1 td = {start_fast}
 .meas tran iavg_fast avg i(vddf) from = {start_fast} to = {start_fast + 20 * period_fast}
 
 * measure the slow range from the first trough of INP
@@ -86,6 +91,7 @@ xlprs drvrs outrs vbench vbench sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 .meas tran t_out_off_slow when v(outs) = '0.5 * vdd' fall = 1 td = {start_slow}
 .meas tran t_cross_on_slow when v(diff_slow) = 0 rise = 1 td = {start_slow}
 .meas tran t_out_on_slow when v(outs) = '0.5 * vdd' rise = 1 td = {start_slow}
+.meas tran t_gate_off_slow when v(gss) = '0.5 * vdd' rise = 1 td = {start_slow}
 .meas tran iavg_slow avg i(vdds) from = {start_slow} to = {start_slow + period_slow}
 
 * read the static trip points
@@ -101,6 +107,8 @@ xlprs drvrs outrs vbench vbench sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 .meas tran net_off_slow_ns param = '(t_out_off_slow - t_cross_off_slow) * 1e9'
 .meas tran t_off_fast_ns param = 'net_off_fast_ns + (trip_fast - vdd) / slope_fast * 1e9'
 .meas tran t_off_slow_ns param = 'net_off_slow_ns + (trip_slow - vdd) / slope_slow * 1e9'
+.meas tran net_off_gate_fast_ns param = '(t_gate_off_fast - t_cross_off_fast) * 1e9'
+.meas tran net_off_gate_slow_ns param = '(t_gate_off_slow - t_cross_off_slow) * 1e9'
 .meas tran t_on_fast_ns param = '(t_out_on_fast - t_cross_on_fast) * 1e9'
 .meas tran t_on_slow_ns param = '(t_out_on_slow - t_cross_on_slow) * 1e9'
 .meas tran i_fast_ua param = '-iavg_fast * 1e6'

@@ -36,10 +36,10 @@ rops1 opss1 opps1 100
 rops2 opss2 opps2 100
 
 * place the drivers of both high-side switches in each range
-xf1 inf1 wakef rangef oppf1 gff1 gsf1 vddf 0 driver
-xf2 inf2 wakef rangef oppf2 gff2 gsf2 vddf 0 driver
-xs1 ins1 wakes ranges opps1 gfs1 gss1 vdds 0 driver
-xs2 ins2 wakes ranges opps2 gfs2 gss2 vdds 0 driver
+xf1 inf1 wakef rangef oppf1 oppf2 gff1 gsf1 vddf 0 driver
+xf2 inf2 wakef rangef oppf2 oppf1 gff2 gsf2 vddf 0 driver
+xs1 ins1 wakes ranges opps1 opps2 gfs1 gss1 vdds 0 driver
+xs2 ins2 wakes ranges opps2 opps1 gfs2 gss2 vdds 0 driver
 
 * load the gates with the bridge segments, F 560 um and S 20 um
 xlff1 vddl gff1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=560 nf=56

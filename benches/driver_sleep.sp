@@ -1,7 +1,7 @@
 driver asleep, gates passed to the opposite coil terminal
 
 .param period = {1/6.78e6}
-.param vstart = 0.8
+.param vstart = 0.5
 
 * supply a start-up level and the corner level, each with its own load rail
 vstart vdda 0 {vstart}
@@ -24,8 +24,8 @@ rina srcina ina 2k
 rinc srcinc inc 2k
 
 * swing OPP from -0.1 V to the rail plus 0.1 V through 100 ohm
-vopaf srcaf 0 sin({vstart/2} {vstart/2+0.1} 6.78e6)
-vopas srcas 0 sin({vstart/2} {vstart/2+0.1} 6.78e6)
+vopaf srcaf 0 sin({vcoil/2-0.05} {vcoil/2+0.05} 6.78e6)
+vopas srcas 0 sin({vcoil/2-0.05} {vcoil/2+0.05} 6.78e6)
 vopcf srccf 0 sin({vdd/2} {vdd/2+0.1} 6.78e6)
 vopcs srccs 0 sin({vdd/2} {vdd/2+0.1} 6.78e6)
 ropaf srcaf oppaf 100
@@ -33,11 +33,17 @@ ropas srcas oppas 100
 ropcf srccf oppcf 100
 ropcs srccs oppcs 100
 
+* swing each driver's own terminal against OPP
+vtma srctma 0 sin({vcoil/2-0.05} {-vcoil/2-0.05} 6.78e6)
+vtmc srctmc 0 sin({vdd/2} {-vdd/2-0.1} 6.78e6)
+rtma srctma terma 100
+rtmc srctmc termc 100
+
 * place a fast-range and a slow-range driver on each supply
-xaf ina wakea rangeaf oppaf gfaf gsaf vdda 0 driver
-xas ina wakea rangeas oppas gfas gsas vdda 0 driver
-xcf inc wakec rangecf oppcf gfcf gscf vddc 0 driver
-xcs inc wakec rangecs oppcs gfcs gscs vddc 0 driver
+xaf ina wakea rangeaf oppaf terma gfaf gsaf vdda 0 driver
+xas ina wakea rangeas oppas terma gfas gsas vdda 0 driver
+xcf inc wakec rangecf oppcf termc gfcf gscf vddc 0 driver
+xcs inc wakec rangecs oppcs termc gfcs gscs vddc 0 driver
 
 * load the gates with the bridge segments
 xlfaf vddla gfaf vddla vddla sky130_fd_pr__pfet_01v8 L=0.15 W=560 nf=56

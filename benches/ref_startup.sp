@@ -13,8 +13,8 @@ rsup sup vddc 1
 xref range nb wake vddc 0 reference
 xcmp1 0 vddc out1 range nb vddc 0 comparator
 xcmp2 0 vddc out2 range nb vddc 0 comparator
-xdrv1 out1 wake range 0 gp1f gp1s vddc 0 driver
-xdrv2 out2 wake range 0 gp2f gp2s vddc 0 driver
+xdrv1 out1 wake range 0 0 gp1f gp1s vddc 0 driver
+xdrv2 out2 wake range 0 0 gp2f gp2s vddc 0 driver
 rrange_high range vddc {rhigh}
 rrange_low range 0 {rlow}
 

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {written by cells/comparator_sch.py from its device table, edit the table and run it again} 0 -220 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=INN}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=OUT}

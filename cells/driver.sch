@@ -4,15 +4,17 @@ K {}
 V {}
 S {}
 E {}
+T {written by cells/driver_sch.py from its device table, edit the table and run it again} 0 -220 0 0 0.25 0.25 {}
 T {high-side gate driver} 0 -120 0 0 0.5 0.5 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=IN}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=WAKE}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=RANGE}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=OPP}
-C {opin.sym} -400 160 0 0 {name=p5 lab=GF}
-C {opin.sym} -400 200 0 0 {name=p6 lab=GS}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=TERM}
+C {opin.sym} -400 200 0 0 {name=p6 lab=GF}
+C {opin.sym} -400 240 0 0 {name=p7 lab=GS}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=VSS}
 T {input stage, fixed by the comparator load} 0 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 80 0 0 {name=MP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 80 0 0 {name=l1 lab=IN}
@@ -274,43 +276,71 @@ C {lab_pin.sym} 1520 1970 0 1 {name=l166 lab=OPP}
 C {lab_pin.sym} 1520 2030 0 1 {name=l167 lab=GS}
 C {lab_pin.sym} 1520 2000 0 1 {name=l168 lab=VDD}
 T {low Vt, the S gate is 25 times smaller} 1650 1990 0 0 0.2 0.2 {}
-T {estimated route loads, 0.1 fF per um} 0 2140 0 0 0.3 0.3 {}
-C {capa.sym} 0 2240 0 0 {name=C1 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 0 2210 0 0 {name=l169 lab=inb}
-C {lab_pin.sym} 0 2270 0 0 {name=l170 lab=VSS}
-C {capa.sym} 200 2240 0 0 {name=C2 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 200 2210 0 0 {name=l171 lab=open_s}
-C {lab_pin.sym} 200 2270 0 0 {name=l172 lab=VSS}
-C {capa.sym} 400 2240 0 0 {name=C3 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 400 2210 0 0 {name=l173 lab=sleep}
-C {lab_pin.sym} 400 2270 0 0 {name=l174 lab=VSS}
-C {capa.sym} 600 2240 0 0 {name=C4 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 600 2210 0 0 {name=l175 lab=awake}
-C {lab_pin.sym} 600 2270 0 0 {name=l176 lab=VSS}
-C {capa.sym} 800 2240 0 0 {name=C5 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 800 2210 0 0 {name=l177 lab=in_buf}
-C {lab_pin.sym} 800 2270 0 0 {name=l178 lab=VSS}
-C {capa.sym} 1000 2240 0 0 {name=C6 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1000 2210 0 0 {name=l179 lab=open_f}
-C {lab_pin.sym} 1000 2270 0 0 {name=l180 lab=VSS}
-C {capa.sym} 1200 2240 0 0 {name=C7 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 1200 2210 0 0 {name=l181 lab=fast}
-C {lab_pin.sym} 1200 2270 0 0 {name=l182 lab=VSS}
-C {capa.sym} 1400 2240 0 0 {name=C8 m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 1400 2210 0 0 {name=l183 lab=gate_pf}
-C {lab_pin.sym} 1400 2270 0 0 {name=l184 lab=VSS}
-C {capa.sym} 1600 2240 0 0 {name=C9 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1600 2210 0 0 {name=l185 lab=gate_nf}
-C {lab_pin.sym} 1600 2270 0 0 {name=l186 lab=VSS}
-C {capa.sym} 1800 2240 0 0 {name=C10 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 1800 2210 0 0 {name=l187 lab=gate_ps}
-C {lab_pin.sym} 1800 2270 0 0 {name=l188 lab=VSS}
-C {capa.sym} 2000 2240 0 0 {name=C11 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 2000 2210 0 0 {name=l189 lab=gate_ns}
-C {lab_pin.sym} 2000 2270 0 0 {name=l190 lab=VSS}
-C {capa.sym} 2200 2240 0 0 {name=C12 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 2200 2210 0 0 {name=l191 lab=GF}
-C {lab_pin.sym} 2200 2270 0 0 {name=l192 lab=VSS}
-C {capa.sym} 2400 2240 0 0 {name=C13 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 2400 2210 0 0 {name=l193 lab=GS}
-C {lab_pin.sym} 2400 2270 0 0 {name=l194 lab=VSS}
+T {start-up pull-down to OPP, driven from the own coil terminal} 0 2140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2240 0 0 {name=MPB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2240 0 0 {name=l169 lab=WAKE}
+C {lab_pin.sym} 20 2210 0 1 {name=l170 lab=TERM}
+C {lab_pin.sym} 20 2270 0 1 {name=l171 lab=boost}
+C {lab_pin.sym} 20 2240 0 1 {name=l172 lab=VDD}
+T {lifts boost to TERM while WAKE is low} 150 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2240 0 0 {name=MNB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 2240 0 0 {name=l173 lab=WAKE}
+C {lab_pin.sym} 520 2210 0 1 {name=l174 lab=boost}
+C {lab_pin.sym} 520 2270 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 520 2240 0 1 {name=l176 lab=VSS}
+T {holds boost low once awake} 650 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2240 0 0 {name=MNBF W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2240 0 0 {name=l177 lab=boost}
+C {lab_pin.sym} 1020 2210 0 1 {name=l178 lab=GF}
+C {lab_pin.sym} 1020 2270 0 1 {name=l179 lab=OPP}
+C {lab_pin.sym} 1020 2240 0 1 {name=l180 lab=VSS}
+T {closes F on a rail too low for the pass gates} 1150 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2240 0 0 {name=MNBS W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2240 0 0 {name=l181 lab=boost}
+C {lab_pin.sym} 1520 2210 0 1 {name=l182 lab=GS}
+C {lab_pin.sym} 1520 2270 0 1 {name=l183 lab=OPP}
+C {lab_pin.sym} 1520 2240 0 1 {name=l184 lab=VSS}
+T {the same for S} 1650 2230 0 0 0.2 0.2 {}
+T {estimated route loads, 0.1 fF per um} 0 2380 0 0 0.3 0.3 {}
+C {capa.sym} 0 2480 0 0 {name=C1 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 0 2450 0 0 {name=l185 lab=inb}
+C {lab_pin.sym} 0 2510 0 0 {name=l186 lab=VSS}
+C {capa.sym} 200 2480 0 0 {name=C2 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 200 2450 0 0 {name=l187 lab=open_s}
+C {lab_pin.sym} 200 2510 0 0 {name=l188 lab=VSS}
+C {capa.sym} 400 2480 0 0 {name=C3 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 400 2450 0 0 {name=l189 lab=sleep}
+C {lab_pin.sym} 400 2510 0 0 {name=l190 lab=VSS}
+C {capa.sym} 600 2480 0 0 {name=C4 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 600 2450 0 0 {name=l191 lab=awake}
+C {lab_pin.sym} 600 2510 0 0 {name=l192 lab=VSS}
+C {capa.sym} 800 2480 0 0 {name=C5 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 800 2450 0 0 {name=l193 lab=in_buf}
+C {lab_pin.sym} 800 2510 0 0 {name=l194 lab=VSS}
+C {capa.sym} 1000 2480 0 0 {name=C6 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1000 2450 0 0 {name=l195 lab=open_f}
+C {lab_pin.sym} 1000 2510 0 0 {name=l196 lab=VSS}
+C {capa.sym} 1200 2480 0 0 {name=C7 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 1200 2450 0 0 {name=l197 lab=fast}
+C {lab_pin.sym} 1200 2510 0 0 {name=l198 lab=VSS}
+C {capa.sym} 1400 2480 0 0 {name=C8 m=1 value=4f lvs_ignore=open}
+C {lab_pin.sym} 1400 2450 0 0 {name=l199 lab=gate_pf}
+C {lab_pin.sym} 1400 2510 0 0 {name=l200 lab=VSS}
+C {capa.sym} 1600 2480 0 0 {name=C9 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1600 2450 0 0 {name=l201 lab=gate_nf}
+C {lab_pin.sym} 1600 2510 0 0 {name=l202 lab=VSS}
+C {capa.sym} 1800 2480 0 0 {name=C10 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 1800 2450 0 0 {name=l203 lab=gate_ps}
+C {lab_pin.sym} 1800 2510 0 0 {name=l204 lab=VSS}
+C {capa.sym} 2000 2480 0 0 {name=C11 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 2000 2450 0 0 {name=l205 lab=gate_ns}
+C {lab_pin.sym} 2000 2510 0 0 {name=l206 lab=VSS}
+C {capa.sym} 2200 2480 0 0 {name=C12 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2200 2450 0 0 {name=l207 lab=boost}
+C {lab_pin.sym} 2200 2510 0 0 {name=l208 lab=VSS}
+C {capa.sym} 2400 2480 0 0 {name=C13 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 2400 2450 0 0 {name=l209 lab=GF}
+C {lab_pin.sym} 2400 2510 0 0 {name=l210 lab=VSS}
+C {capa.sym} 2600 2480 0 0 {name=C14 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 2600 2450 0 0 {name=l211 lab=GS}
+C {lab_pin.sym} 2600 2510 0 0 {name=l212 lab=VSS}

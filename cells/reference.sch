@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {written by cells/reference_sch.py from its device table, edit the table and run it again} 0 -220 0 0 0.25 0.25 {}
 T {Reference} -600 -620 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -520 0 0 {name=p1 lab=RANGE}
 C {opin.sym} -600 -480 0 0 {name=p2 lab=NB}

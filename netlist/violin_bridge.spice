@@ -7,11 +7,11 @@ xbridge ACP ACN VOUT VSS GP1F GP1S GP2F GP2S bridge
 
 * active diode on ACP
 xcmp1 ACP VOUT OUT1 RANGE NB VDDC VSS comparator
-xdrv1 OUT1 WAKE RANGE ACN GP1F GP1S VDDC VSS driver
+xdrv1 OUT1 WAKE RANGE ACN ACP GP1F GP1S VDDC VSS driver
 
 * active diode on ACN
 xcmp2 ACN VOUT OUT2 RANGE NB VDDC VSS comparator
-xdrv2 OUT2 WAKE RANGE ACP GP2F GP2S VDDC VSS driver
+xdrv2 OUT2 WAKE RANGE ACP ACN GP2F GP2S VDDC VSS driver
 
 * bias and wake-up
 xref RANGE NB WAKE VDDC VSS reference
