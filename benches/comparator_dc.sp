@@ -53,7 +53,7 @@ but ut 0 v = 8.617333e-5 * (temper + 273.15)
 .save @m.xslow.xmts.msky130_fd_pr__nfet_01v8[vds] @m.xslow.xmts.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xfast.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xfast.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xfast.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xfast.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xfast.xmtf.msky130_fd_pr__nfet_01v8[vds] @m.xfast.xmtf.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xfast.xmtf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfast.xmtf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xfast.xmts.msky130_fd_pr__nfet_01v8[vds] @m.xfast.xmts.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xslow.xm1.msky130_fd_pr__nfet_01v8[w] @m.xslow.xm1.msky130_fd_pr__nfet_01v8[l]
 .save @m.xslow.xm2.msky130_fd_pr__nfet_01v8[w] @m.xslow.xm2.msky130_fd_pr__nfet_01v8[l]
@@ -95,8 +95,8 @@ but ut 0 v = 8.617333e-5 * (temper + 273.15)
 .meas tran sat1f find @m.xfast.xm1.msky130_fd_pr__nfet_01v8[vdsat] at = 20u
 .meas tran vds2f find @m.xfast.xm2.msky130_fd_pr__nfet_01v8[vds] at = 20u
 .meas tran sat2f find @m.xfast.xm2.msky130_fd_pr__nfet_01v8[vdsat] at = 20u
-.meas tran vdstf find @m.xfast.xmtf.msky130_fd_pr__nfet_01v8[vds] at = 20u
-.meas tran sattf find @m.xfast.xmtf.msky130_fd_pr__nfet_01v8[vdsat] at = 20u
+.meas tran vdstf find @m.xfast.xmtf.msky130_fd_pr__nfet_01v8_lvt[vds] at = 20u
+.meas tran sattf find @m.xfast.xmtf.msky130_fd_pr__nfet_01v8_lvt[vdsat] at = 20u
 .meas tran margin_inp_slow_mv param = '(vds1s - sat1s) * 1000'
 .meas tran margin_inn_slow_mv param = '(vds2s - sat2s) * 1000'
 .meas tran margin_tail_slow_mv param = '(vdsts - satts) * 1000'

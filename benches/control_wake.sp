@@ -20,9 +20,9 @@ xcmp1 acp vddc out1 range nb vddc 0 comparator
 xcmp2 0 vddc out2 range nb vddc 0 comparator
 xdrv1 out1 wake range 0 acp gp1f gp1s vddc 0 driver
 xdrv2 out2 wake range acp 0 gp2f gp2s vddc 0 driver
-xload1f vddc gp1f vddc vddc sky130_fd_pr__pfet_01v8 w=560 l=0.15 nf=56
+xload1f vddc gp1f vddc vddc sky130_fd_pr__pfet_01v8 w=700 l=0.18 nf=70
 xload1s vddc gp1s vddc vddc sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2
-xload2f vddc gp2f vddc vddc sky130_fd_pr__pfet_01v8 w=560 l=0.15 nf=56
+xload2f vddc gp2f vddc vddc sky130_fd_pr__pfet_01v8 w=700 l=0.18 nf=70
 xload2s vddc gp2s vddc vddc sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2
 rrange range vddc 1k
 

@@ -42,13 +42,13 @@ xs1 ins1 wakes ranges opps1 opps2 gfs1 gss1 vdds 0 driver
 xs2 ins2 wakes ranges opps2 opps1 gfs2 gss2 vdds 0 driver
 
 * load the gates with the bridge segments, F 560 um and S 20 um
-xlff1 vddl gff1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=560 nf=56
+xlff1 vddl gff1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.18 W=700 nf=70
 xlsf1 vddl gsf1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2
-xlff2 vddl gff2 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=560 nf=56
+xlff2 vddl gff2 vddl vddl sky130_fd_pr__pfet_01v8 L=0.18 W=700 nf=70
 xlsf2 vddl gsf2 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2
-xlfs1 vddl gfs1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=560 nf=56
+xlfs1 vddl gfs1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.18 W=700 nf=70
 xlss1 vddl gss1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2
-xlfs2 vddl gfs2 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=560 nf=56
+xlfs2 vddl gfs2 vddl vddl sky130_fd_pr__pfet_01v8 L=0.18 W=700 nf=70
 xlss2 vddl gss2 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2
 
 .save v(inf1) v(gff1) v(gsf1) v(gfs1) i(vfast) i(vslow)

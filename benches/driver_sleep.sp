@@ -46,13 +46,13 @@ xcf inc wakec rangecf oppcf termc gfcf gscf vddc 0 driver
 xcs inc wakec rangecs oppcs termc gfcs gscs vddc 0 driver
 
 * load the gates with the bridge segments
-xlfaf vddla gfaf vddla vddla sky130_fd_pr__pfet_01v8 L=0.15 W=560 nf=56
+xlfaf vddla gfaf vddla vddla sky130_fd_pr__pfet_01v8 L=0.18 W=700 nf=70
 xlsaf vddla gsaf vddla vddla sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2
-xlfas vddla gfas vddla vddla sky130_fd_pr__pfet_01v8 L=0.15 W=560 nf=56
+xlfas vddla gfas vddla vddla sky130_fd_pr__pfet_01v8 L=0.18 W=700 nf=70
 xlsas vddla gsas vddla vddla sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2
-xlfcf vddlc gfcf vddlc vddlc sky130_fd_pr__pfet_01v8 L=0.15 W=560 nf=56
+xlfcf vddlc gfcf vddlc vddlc sky130_fd_pr__pfet_01v8 L=0.18 W=700 nf=70
 xlscf vddlc gscf vddlc vddlc sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2
-xlfcs vddlc gfcs vddlc vddlc sky130_fd_pr__pfet_01v8 L=0.15 W=560 nf=56
+xlfcs vddlc gfcs vddlc vddlc sky130_fd_pr__pfet_01v8 L=0.18 W=700 nf=70
 xlscs vddlc gscs vddlc vddlc sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2
 
 .save v(oppaf) v(gfaf) v(gsaf) v(gfas) v(oppcf) v(gfcf) v(gscf) v(gfcs) i(vstart) i(vrun) i(vopcf)

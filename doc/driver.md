@@ -1,7 +1,7 @@
 # Driver
 
 The driver turns the comparator output into the gate drive of one high-side PMOS switch of the bridge. The
-switch has two segments in parallel: F (pfet_01v8, W=560 um, nf=56, gate GF) and S (W=20 um, nf=2, gate GS).
+switch has two segments in parallel: F (pfet_01v8, W=700 um, L=0.18 um, nf=70, gate GF) and S (W=20 um, nf=2, gate GS).
 A low gate closes its segment. In normal operation both gates follow the inverse of IN in the fast range, and
 only GS switches in the slow range while GF is held at VDD. During start-up, before the reference raises WAKE,
 the driven outputs are released and both gates are connected to the opposite coil terminal OPP, so the high
@@ -15,7 +15,8 @@ side works as a gate-cross-coupled pair.
 | WAKE | input | high once the reference is good, low during start-up |
 | RANGE | input | static level referred to VDD, high selects the fast range |
 | OPP | input | opposite coil terminal, swings from about -0.1 V to VDD + 0.1 V |
-| GF | output | gate of the F segment (about 1 pF) |
+| TERM | input | own coil terminal, the source of the switch that GF and GS drive |
+| GF | output | gate of the F segment (about 1.5 pF) |
 | GS | output | gate of the S segment (about 40 fF) |
 | VDD | supply | VDDC, tied to VOUT outside the cell |
 | VSS | supply | ground |
@@ -46,6 +47,10 @@ turn-off edge is sized for that edge, and its opposite device is smaller.
   gates.
 - The wake buffer forms sleep as the inverse of WAKE and awake as the inverse of sleep.
 - A low-Vt transmission gate from OPP to each gate is closed while WAKE is low.
+- A start-up pull-down joins each gate to OPP through an NMOS whose gate (boost) is lifted to TERM by a small
+  PMOS while WAKE is low, and held at VSS by an NMOS once WAKE is high. It takes its gate drive from the coil,
+  so it closes the switch while the own terminal is high even when the rail is too low for the transmission
+  gates (0.5 V at ss_cold, where the body diodes of the switches drop about 0.95 V).
 
 Each output stage has split gates. While WAKE is low, gate_pf and gate_ps are held at VDD and gate_nf and
 gate_ns at VSS, so both output devices are off and nothing fights OPP. The same split keeps crowbar
@@ -79,6 +84,8 @@ All regular-Vt devices use L=0.15. The low-Vt NMOS devices use L=0.35, where the
 | MP2 | pfet_01v8_lvt | 2 (L=0.7) | holds sleep, and the pass NMOS gates, at VDD at start-up |
 | MNPF, MPPF | nfet_01v8_lvt, pfet_01v8_lvt | 16 (nf=4, L=0.35), 64 (nf=8, L=0.7) | GF pass switch |
 | MNPS, MPPS | nfet_01v8_lvt, pfet_01v8_lvt | 1 (L=0.35), 3 (L=0.7) | GS pass switch |
+| MPB, MNB | pfet, nfet | 1, 1 | lift boost to TERM asleep, hold it low awake |
+| MNBF, MNBS | nfet | 4, 1 | start-up pull-down of GF and GS to OPP |
 
 The remaining devices are static gating and hold devices of minimum or near-minimum size. Route loads of
 0.1 fF per um are placed on the internal nets, with 20 fF on GF and 10 fF on GS for the route to the bridge.
@@ -92,9 +99,10 @@ pair toggles at 6.78 MHz and the slow pair at 125 kHz, each on its own supply. D
 crossing VDD/2 at the pin to the gate crossing VDD/2, in the third fast cycle. The supply currents are
 averaged over five whole fast cycles and one whole slow cycle, and cover both drivers.
 
-`benches/driver_sleep.sp` holds WAKE low and drives OPP with a 6.78 MHz sine from -0.1 V to VDD + 0.1 V
-through 100 ohm, with IN still toggling. Four drivers run side by side: fast and slow range, each at VDD =
-0.8 V (start-up) and at the corner's vdd. GF and GS are sampled at the OPP trough and peak of the fourth
+`benches/driver_sleep.sp` holds WAKE low and drives OPP with a 6.78 MHz sine through 100 ohm, and TERM with
+the same sine in antiphase, with IN still toggling. Four drivers run side by side: fast and slow range, each at
+VDD = 0.5 V with the coil swinging from -0.1 V to vcoil (start-up on the body diodes) and at the corner's vdd
+with the coil swinging from -0.1 V to VDD + 0.1 V. GF and GS are sampled at the OPP trough and peak of the fourth
 cycle, and the worst distance from OPP over three whole cycles is also printed (the `_error_mv` figures).
 The slow range uses the same 6.78 MHz OPP because that is the harder case for the pass switches.
 
@@ -105,29 +113,34 @@ benches. The transient step is 0.1 ns. A 0.5 ns step moves t_off_gf by about 2%.
 ## Results
 
 All figures come from the schematic (build/sch/driver.spice) in the `driver_delay` and `driver_sleep` runs
-at each corner.
+of `signoff/violin_bridge.toml` at each corner, with the F load at 700 um and L = 0.18 um.
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
-| t_off_gf_ns | 0.432 | 0.881 | 0.301 | 0.6 at tt, 1.0 at ss_cold |
-| t_off_gs_ns | 0.421 | 0.871 | 0.289 | 0.6 at tt, 1.0 at ss_cold |
-| t_on_gf_ns | 0.686 | 1.400 | 0.493 | slower allowed |
-| t_on_gs_ns | 0.569 | 1.186 | 0.378 | slower allowed |
-| i_fast_ua (both drivers, 6.78 MHz) | 19.8 | 15.5 | 27.6 | 40 at tt |
+| t_off_gf_ns | 0.452 | 0.917 | 0.314 | 0.6 at tt, 1.0 at ss_cold |
+| t_off_gs_ns | 0.419 | 0.864 | 0.283 | 0.6 at tt, 1.0 at ss_cold |
+| t_on_gf_ns | 0.709 | 1.437 | 0.512 | slower allowed |
+| t_on_gs_ns | 0.551 | 1.193 | 0.378 | slower allowed |
+| i_fast_ua (both drivers, 6.78 MHz) | 23.9 | 18.5 | 32.8 | 40 at tt |
 | i_slow_ua (both drivers, 125 kHz) | 0.040 | 0.030 | 1.32 | 0.6 at tt |
 | gf_slow_min_v | 1.450 | 1.280 | 1.660 | VDD |
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gf_low_v, gs_low_v (OPP at -0.1 V) | -0.100, -0.100 | -0.100, -0.100 | -0.099, -0.099 |
+| gf_low_v, gs_low_v (OPP at -0.1 V) | -0.100, -0.100 | -0.100, -0.100 | -0.099, -0.100 |
 | gf_high_v (OPP at vdd + 0.1 V) | 1.550 | 1.380 | 1.760 |
 | gf_slow_low_v, gf_slow_high_v | -0.100, 1.550 | -0.100, 1.380 | -0.099, 1.760 |
-| gf_low_startup_v, gs_low_startup_v (VDD = 0.8 V) | -0.100, -0.100 | -0.100, -0.100 | -0.100, -0.100 |
-| gf_high_startup_v, gf_slow_high_startup_v | 0.899, 0.899 | 0.899, 0.899 | 0.900, 0.900 |
-| gf_error_mv, gs_error_mv (corner vdd) | 19, 22 | 143, 159 | 11, 13 |
-| gf_error_startup_mv, gs_error_startup_mv (VDD = 0.8 V) | 190, 194 | 407, 421 | 62, 61 |
-| i_sleep_ua (two drivers, corner vdd) | 0.81 | 0.66 | 3.02 |
-| i_opp_ua (one OPP source) | -0.008 | -0.002 | -0.82 |
+| gf_low_startup_v, gs_low_startup_v (VDD = 0.5 V) | -0.094, -0.098 | -0.100, -0.100 | -0.100, -0.100 |
+| gf_high_startup_v (OPP at vcoil, VDD = 0.5 V) | 0.805 | 1.266 | 0.708 |
+| gf_error_mv, gs_error_mv (corner vdd) | 23, 22 | 156, 161 | 13, 13 |
+| i_sleep_ua (two drivers, corner vdd) | 0.79 | 0.65 | 3.00 |
+| i_opp_ua (one OPP source) | -0.010 | -0.003 | -0.82 |
+
+At the 0.5 V start-up supply the gates reach OPP's trough at every corner, which is what closes the switch.
+Above the rail they follow OPP only to within a few hundred mV, because the wells of the pass PMOS sit at 0.5 V,
+and the own terminal is then low, so the switch stays open. The coil drives current into the 0.5 V supply through
+the source-to-well diodes of MPB and the pass PMOS (i_sleep_startup_ua is negative), which in the rectifier
+charges the store like the body diodes of the bridge.
 
 ## Limitations
 
@@ -144,6 +157,11 @@ logic leaks about 0.6 uA for each driver at ff_hot, which sets i_slow_ua there.
 i_sleep_ua includes the charge of the input stage and the first inverters, which keep toggling with IN.
 
 ## Design notes
+
+- In the whole rectifier at ss_cold, the start-up stopped at a 0.5 V rail. The transmission gates are driven
+  from the rail, and at 0.5 V their gates reached only 0.2 V, so GF and GS stayed between 0.5 and 0.9 V and the
+  switches never closed. The TERM port and the start-up pull-down (MPB, MNB, MNBF, MNBS) were added. In the
+  `startup` debug run at ss_cold of the schematic the passive rail then rose to 1.1 V within 19 cycles.
 
 - The first sizing (MPF 40 um, gate_pf NAND of two 4 um NMOS, a NOR with the range enable right after the
   input inverter) gave t_off_gf of 0.61 ns at tt and 1.28 ns at ss_cold. The NAND stack was too weak for the

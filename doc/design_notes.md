@@ -1,0 +1,42 @@
+# Design notes
+
+Each entry is a failure seen in a simulation of the whole rectifier, with its cause and the fix. The blocks'
+own notes are in `comparator.md`, `driver.md` and `reference.md`. Every figure here comes from the schematic.
+
+## Reverse charge read from integration ringing
+
+The first `pce_fast` run at tt printed a reverse charge of 27% of the forward charge, although the gates opened
+about 1 ns before the coil terminal fell through VOUT. The current through the 0 V meter between the VOUT pin
+and the 1 nF store changed sign at every time step (about 2.4 mA each way) while the switches were open. This is
+the ringing of the trapezoidal rule on a stiff node, and the measurement counted every negative step as reverse
+charge. The benches now run with Gear integration (`method=gear` in the configuration's `[spice]` options). The
+same run then gave 0.46% reverse charge and the same PCE within 0.01 percentage points (run `pce_fast` at tt,
+schematic).
+
+## Start-up stalled at ss_cold
+
+In the first `startup` run at ss_cold the rail stopped at 0.5 V and WAKE never rose. The body diodes of the
+high-side switches drop about 0.95 V at -40 C, and the pass switches that tie each high-side gate to the
+opposite coil terminal before WAKE are gated from the rail. At a 0.5 V rail their gates reached only 0.2 V,
+so the high-side gates stayed between 0.5 and 0.9 V and the switches never closed. The driver now has a port
+TERM on its own coil terminal. While WAKE is low, a small PMOS lifts a node to TERM, and that node drives two
+NMOS from the high-side gates to OPP. When the own terminal is high the gate is pulled to the low opposite
+terminal with the coil's full swing as gate drive, whatever the rail. Once WAKE is high, an NMOS holds the node
+at VSS. In the `startup` debug run at ss_cold the passive rail then rose to 1.1 V within 19 cycles.
+
+## Leakage of the F segment in the slow range at ff_hot
+
+`pce_slow` at ff_hot gave 74.4% PCE and 12.3% reverse charge. Between the conduction windows, about 17 uA flowed
+back out of the VOUT pin into the low coil terminal. The open F segment (560 um of pfet_01v8 at L = 0.15 um)
+leaks about 21 nA per um at 85 C with its gate at VOUT, and it is idle for the whole slow range. At L = 0.18 um
+the same device leaks 0.09 nA per um, and its on-resistance is about 25% higher. The F segments are now 700 um
+at L = 0.18 um, which keeps the current path at 11.1 ohm at tt and 15.0 ohm at ss_cold (run `bridge_ron`). The
+same `pce_slow` run at ff_hot then gave 86.8% PCE and 0.60% reverse charge.
+
+## Control too slow on a rail near WAKE's threshold at ss_cold
+
+With the start-up fixed, WAKE rose at ss_cold on a passive rail of 1.1 V. The rail then fell to about 0.77 V
+and stayed there. At a 1.0 V rail the comparator's fast tail and gain currents collapse (6.2 uA in place of
+41 uA at 1.05 V, run `comparator_delay` at ss_cold with the rail set to 0.95, 1.05, 1.15 and 1.28 V), so its
+output rose only after the coil terminal had peaked, and the switch stayed closed for about 25 ns after the
+terminal fell below VOUT, which emptied the store.
