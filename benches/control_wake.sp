@@ -35,6 +35,7 @@ xrep drep nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 
 .control
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata control_wake.txt v(vddc) v(wake) v(gp1f) v(gp1s) i(vrep)

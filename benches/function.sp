@@ -32,6 +32,7 @@ set wr_vecnames
 
 * run the fast range from a preset tank and store, 30 cycles
 tran 0.25n 4.425u 0 0.25n uic
+rusage time
 wrdata function_fast.txt v(vddc) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake) v(store)
 echo "freq_hz $&p_freq" > params_fast.txt
 echo "vcoil_v $&p_vcoil" >> params_fast.txt
@@ -46,6 +47,7 @@ alterparam rhigh=1e12
 alterparam rlow=1k
 reset
 tran 10n 480u 0 10n uic
+rusage time
 wrdata function_slow.txt v(vddc) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake) v(store)
 echo "freq_hz $&p_freq" > params_slow.txt
 echo "vcoil_v $&p_vcoil" >> params_slow.txt

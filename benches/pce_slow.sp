@@ -32,6 +32,7 @@ rload store 0 {rload}
 
 .control
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata pce.txt v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake)

@@ -56,5 +56,6 @@ alterparam tramp=100u
 reset
 tran 100n 110u 0 100n uic
 wrdata ramp100_slow.txt i(vrep) v(wake) v(vddc)
+rusage time
 .endc
 .end

@@ -26,6 +26,7 @@ rload store 0 {rload}
 
 .control
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(store) v(vddc) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake)

@@ -1,0 +1,89 @@
+# violin-bridge
+
+violin-bridge is an active full-wave rectifier for the wireless-power receiver of a power-management chip, in
+SKY130 at transistor level. It turns the voltage of a tuned receiver coil into a DC rail, and that rail is also
+its only supply. The static pin RANGE selects the fast range at 6.78 MHz (high) or the low-power range at
+125 kHz (low). Each high-side switch is an active diode, closed by an NMOS differential-pair comparator whose
+tail current RANGE moves from weak inversion (slow range, about 0.5 uA) to strong inversion (fast range, about
+40 uA). The low side is a gate-cross-coupled NMOS pair.
+
+```
+ coil                                                                     store and load
+ ACP o----+-------------------------------------------+------------------o VOUT --+-- C_store, R_L
+          |            bridge                         |                            |
+ ACN o----|--+   MP1 ACP->VOUT, MP2 ACN->VOUT (F, S)  |                            |
+          |  |   MN1 ACP->VSS, MN2 ACN->VSS (cross-coupled)                        |
+          |  |                                                                     |
+          +--|--> comparator 1 (INP=ACP, INN=VOUT) --> driver 1 (OPP=ACN) --> GP1F, GP1S
+             +--> comparator 2 (INP=ACN, INN=VOUT) --> driver 2 (OPP=ACP) --> GP2F, GP2S
+   reference (beta multiplier, start-up, WAKE) --> NB, WAKE                         |
+ VDDC o--- comparators, reference, drivers; tied to VOUT outside the IP -----------+
+```
+
+Until the reference raises WAKE, each high-side gate is tied to the opposite coil terminal, so the rail comes up
+passively. WAKE rises once the rail is above about 0.96 V and the reference current is good, and the drivers
+then take the gates.
+
+## Results at tt
+
+The table holds the typical corner (tt, 27 C, coil open-circuit peak 1.7 V). Every figure comes from the
+schematic netlists, in the run `signoff sim signoff/violin_bridge.toml BENCH --corner tt` of the bench named.
+The other corners, the mismatch samples and the rows still open are in `signoff/pending` and in the
+sign-off report.
+
+| Figure | Specification | tt | Bench |
+|---|---|---|---|
+| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 84.3% | `pce_fast` |
+| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.914 | `pce_fast` |
+| Reverse charge at 6.78 MHz | 10% or less | 0.46% | `pce_fast` |
+| Control current, fast range | 200 uA or less | 117 uA | `pce_fast` |
+| PCE at 125 kHz into 20 kohm | 80% or more | 90.4% | `pce_slow` |
+| Reverse charge at 125 kHz | 5% or less | 0.08% | `pce_slow` |
+| Control current, slow range | 6 uA or less | 3.4 uA | `pce_slow` |
+| Start-up to 90% at 6.78 MHz | 10 us or less | 3.48 us | `startup` |
+| Closings per cycle, both ranges | 1 | 1 | `function` |
+| Reference start-up, both ranges | 10 us or less | 2.66 us | `ref_startup` |
+
+The coil is a 12 nH inductor at Q 30 for 6.78 MHz (8.2 uH for 125 kHz), tuned by a parallel capacitor, with the
+EMF set so that the open-circuit peak across ACP and ACN is the corner's coil amplitude. The voltage conversion
+ratio depends on the coil's resistance, so it holds for this coil.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ACP, ACN | input | Coil terminals, each swinging from about -0.1 V to VOUT + 0.1 V |
+| VOUT | output | Rectified output, 1.28 V to about 1.9 V, also the n-well of the high-side switches |
+| VDDC | supply | Supply of the comparators, reference and drivers, tied to VOUT outside the IP |
+| RANGE | input | Static CMOS level referred to VDDC, high for 6.78 MHz and low for 125 kHz |
+| VSS | supply | Ground and substrate |
+
+## Using it
+
+You need the SKY130 PDK (sky130A) under `$PDK_ROOT`, xschem, ngspice, GNU make, Python 3 with numpy, scipy and
+pytest, and `signoff`, the sign-off command of this machine. `signoff` runs the testbenches at the corners of
+`signoff/corners.toml` and holds every figure to the limits in `signoff/violin_bridge.limits.toml`. Only a run
+whose last line is SIGNOFF PASS is signed off.
+
+Run the PCE at 6.78 MHz at the typical corner:
+
+    make pce_fast
+
+Run the tests and the whole sign-off:
+
+    make check
+
+`make` netlists the leaf cells from `cells/*.sch` into `build/sch` (with estimated wire loads) and `build/lvs`
+(without them). `make check` runs the measurement tests with pytest, prints `signoff/pending`, and then runs
+`signoff run signoff/violin_bridge.toml`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | the leaf cells as xschem schematics; three of them are written by the `*_sch.py` script beside them |
+| `netlist/` | the top cell `violin_bridge` with its wire loads between cells |
+| `benches/` | ngspice testbenches, the coil, and `measure.py`, which takes the figures from the waveforms |
+| `tests/` | pytest tests of the measurements, their inputs in `cases/`, and the planted faults in `faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
+| `doc/` | design notes, the design review table and the notes of each block |
