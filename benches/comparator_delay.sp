@@ -47,9 +47,9 @@ xslow inps inns outs ranges nbs vdds 0 comparator
 rwake vbench wake 1k
 xdrvf outf wake rangef 0 inpf gff gsf vbench 0 driver
 xdrvs outs wake ranges 0 inps gfs gss vbench 0 driver
-xgff vbench gff vbench vbench sky130_fd_pr__pfet_01v8 W=560 L=0.15 nf=56
+xgff vbench gff vbench vbench sky130_fd_pr__pfet_01v8 W=700 L=0.18 nf=70
 xgsf vbench gsf vbench vbench sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=2
-xgfs vbench gfs vbench vbench sky130_fd_pr__pfet_01v8 W=560 L=0.15 nf=56
+xgfs vbench gfs vbench vbench sky130_fd_pr__pfet_01v8 W=700 L=0.18 nf=70
 xgss vbench gss vbench vbench sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=2
 
 * form the input difference for the crossing events

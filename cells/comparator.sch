@@ -12,109 +12,109 @@ C {ipin.sym} -400 -280 0 0 {name=p4 lab=RANGE}
 C {ipin.sym} -400 -240 0 0 {name=p5 lab=NB}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MRI1P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MRI1P W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=RANGE}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=RL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {minimum, static} -20 50 0 0 0.2 0.2 {}
+T {low Vt, static} -20 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MRI1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=RANGE}
 C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=RL}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
 T {minimum, static} 380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MRI2P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MRI2P W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=RL}
 C {lab_pin.sym} 820 -30 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=RH}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {minimum, static} 780 50 0 0 0.2 0.2 {}
+T {low Vt, static} 780 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MRI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=RL}
 C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=RH}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
 T {minimum, static} 1180 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MGP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=RH}
-C {lab_pin.sym} 1620 -30 0 1 {name=l18 lab=NB}
-C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=GTF}
-C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
-T {passes NB to the fast mirrors} 1580 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MGN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=RL}
-C {lab_pin.sym} 2020 -30 0 1 {name=l22 lab=GTF}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MOKP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 0 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 1620 -30 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=NOKB}
+C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VDD}
+T {off, leaks far more than MOKN} 1580 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MOKN W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=NB}
+C {lab_pin.sym} 2020 -30 0 1 {name=l22 lab=NOKB}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VSS}
-T {turns the fast mirrors off} 1980 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MOKP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 250 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 20 220 0 1 {name=l26 lab=VDD}
-C {lab_pin.sym} 20 280 0 1 {name=l27 lab=NOKB}
-C {lab_pin.sym} 20 250 0 1 {name=l28 lab=VDD}
-T {off, leaks far more than MOKN} -20 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MOKN W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NB unit, long for low leakage} 1980 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MR1 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 250 0 0 {name=l25 lab=NB}
+C {lab_pin.sym} 20 220 0 1 {name=l26 lab=BP}
+C {lab_pin.sym} 20 280 0 1 {name=l27 lab=RS}
+C {lab_pin.sym} 20 250 0 1 {name=l28 lab=VSS}
+T {two NB units in series, 0.12 uA} -20 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=MR2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 250 0 0 {name=l29 lab=NB}
-C {lab_pin.sym} 420 220 0 1 {name=l30 lab=NOKB}
+C {lab_pin.sym} 420 220 0 1 {name=l30 lab=RS}
 C {lab_pin.sym} 420 280 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 250 0 1 {name=l32 lab=VSS}
-T {NB unit, long for low leakage} 380 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MR1 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 250 0 0 {name=l33 lab=NB}
-C {lab_pin.sym} 820 220 0 1 {name=l34 lab=BP}
-C {lab_pin.sym} 820 280 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 820 250 0 1 {name=l36 lab=VSS}
-T {NB unit, 0.25 uA in both ranges} 780 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=MP0 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 250 0 0 {name=l37 lab=BP}
-C {lab_pin.sym} 1220 220 0 1 {name=l38 lab=VDD}
-C {lab_pin.sym} 1220 280 0 1 {name=l39 lab=DR0}
+T {lower half of the series pair} 380 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 250 0 0 {name=MP0 W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 250 0 0 {name=l33 lab=BP}
+C {lab_pin.sym} 820 220 0 1 {name=l34 lab=VDD}
+C {lab_pin.sym} 820 280 0 1 {name=l35 lab=DR0}
+C {lab_pin.sym} 820 250 0 1 {name=l36 lab=VDD}
+T {PMOS unit, L 0.5 limits leakage at ff_hot} 780 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 250 0 0 {name=MP0C W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 250 0 0 {name=l37 lab=VCP}
+C {lab_pin.sym} 1220 220 0 1 {name=l38 lab=DR0}
+C {lab_pin.sym} 1220 280 0 1 {name=l39 lab=BP}
 C {lab_pin.sym} 1220 250 0 1 {name=l40 lab=VDD}
-T {one unit of MP1C at 0.25 uA} 1180 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 250 0 0 {name=MP0C W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 250 0 0 {name=l41 lab=VCP}
-C {lab_pin.sym} 1620 220 0 1 {name=l42 lab=DR0}
-C {lab_pin.sym} 1620 280 0 1 {name=l43 lab=BP}
-C {lab_pin.sym} 1620 250 0 1 {name=l44 lab=VDD}
-T {copies the VSD of the folding sources} 1580 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=MRF W=1 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 250 0 0 {name=l45 lab=GTF}
+T {copies the VSD of the folding sources} 1180 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MRF W=1 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 250 0 0 {name=l41 lab=NB}
+C {lab_pin.sym} 1620 220 0 1 {name=l42 lab=RFD}
+C {lab_pin.sym} 1620 280 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1620 250 0 1 {name=l44 lab=VSS}
+T {4 NB units, 1 uA} 1580 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 250 0 0 {name=MSF W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 250 0 0 {name=l45 lab=RH}
 C {lab_pin.sym} 2020 220 0 1 {name=l46 lab=BPF}
-C {lab_pin.sym} 2020 280 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 2020 280 0 1 {name=l47 lab=RFD}
 C {lab_pin.sym} 2020 250 0 1 {name=l48 lab=VSS}
-T {4 NB units, 1 uA} 1980 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MPF0 W=1 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drain switch, on in the fast range} 1980 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MPF0 W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l49 lab=BPF}
 C {lab_pin.sym} 20 470 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 20 530 0 1 {name=l51 lab=DRF}
 C {lab_pin.sym} 20 500 0 1 {name=l52 lab=VDD}
 T {one unit of MP1F at 1 uA} -20 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MPFC W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=MPFC W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 500 0 0 {name=l53 lab=VCP}
 C {lab_pin.sym} 420 470 0 1 {name=l54 lab=DRF}
 C {lab_pin.sym} 420 530 0 1 {name=l55 lab=BPF}
 C {lab_pin.sym} 420 500 0 1 {name=l56 lab=VDD}
 T {copies the VSD of the folding sources} 380 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MPFOFF W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 500 0 0 {name=MPFOFF W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 500 0 0 {name=l57 lab=RH}
 C {lab_pin.sym} 820 470 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 820 530 0 1 {name=l59 lab=BPF}
 C {lab_pin.sym} 820 500 0 1 {name=l60 lab=VDD}
 T {holds BPF at VDD in the slow range} 780 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MPFN W=1 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=MPFN W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 500 0 0 {name=l61 lab=BPF}
 C {lab_pin.sym} 1220 470 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 1220 530 0 1 {name=l63 lab=DRN}
 C {lab_pin.sym} 1220 500 0 1 {name=l64 lab=VDD}
 T {1 uA into the tail diode} 1180 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 500 0 0 {name=MPFNC W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 500 0 0 {name=MPFNC W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 500 0 0 {name=l65 lab=VCP}
 C {lab_pin.sym} 1620 470 0 1 {name=l66 lab=DRN}
 C {lab_pin.sym} 1620 530 0 1 {name=l67 lab=VBNF}
 C {lab_pin.sym} 1620 500 0 1 {name=l68 lab=VDD}
 T {same VSD as MPF0} 1580 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=MNF0 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 500 0 0 {name=MNF0 W=1 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 500 0 0 {name=l69 lab=VBNF}
 C {lab_pin.sym} 2020 470 0 1 {name=l70 lab=VBNF}
 C {lab_pin.sym} 2020 530 0 1 {name=l71 lab=VSS}
@@ -132,12 +132,12 @@ C {lab_pin.sym} 420 720 0 1 {name=l78 lab=TAIL}
 C {lab_pin.sym} 420 780 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 420 750 0 1 {name=l80 lab=VSS}
 T {2 NB units, 0.5 uA in both ranges} 380 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MTF W=1 L=1 nf=1 mult=41 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 750 0 0 {name=MTF W=1 L=1 nf=1 mult=36 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 750 0 0 {name=l81 lab=VBNF}
 C {lab_pin.sym} 820 720 0 1 {name=l82 lab=TAIL}
 C {lab_pin.sym} 820 780 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 750 0 1 {name=l84 lab=VSS}
-T {41 units at 1 uA, small tail capacitance} 780 800 0 0 0.2 0.2 {}
+T {36 units at 1 uA, low Vt for headroom at 0.95 V} 780 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=M1 W=2.7 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 750 0 0 {name=l85 lab=INP}
 C {lab_pin.sym} 1220 720 0 1 {name=l86 lab=D1}
@@ -150,145 +150,151 @@ C {lab_pin.sym} 1620 720 0 1 {name=l90 lab=D2}
 C {lab_pin.sym} 1620 780 0 1 {name=l91 lab=TAIL}
 C {lab_pin.sym} 1620 750 0 1 {name=l92 lab=VSS}
 T {wide INN device, W ratio 4/3, 1.4 to 1.5 x the current of M1} 1580 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 750 0 0 {name=MP1C W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 750 0 0 {name=MP1C W=0.5 L=0.5 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 750 0 0 {name=l93 lab=BP}
 C {lab_pin.sym} 2020 720 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} 2020 780 0 1 {name=l95 lab=D1}
 C {lab_pin.sym} 2020 750 0 1 {name=l96 lab=VDD}
-T {2 units, 0.5 uA, 0.25 uA folded in the slow range} 1980 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MP2C W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+T {4 units, 0.5 uA, 0.25 uA folded in the slow range} 1980 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MP2C W=0.5 L=0.5 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1000 0 0 {name=l97 lab=BP}
 C {lab_pin.sym} 20 970 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 20 1030 0 1 {name=l99 lab=D2}
 C {lab_pin.sym} 20 1000 0 1 {name=l100 lab=VDD}
 T {matches MP1C} -20 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MP1F W=1 L=0.3 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MP1F W=0.5 L=0.5 nf=1 mult=26 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1000 0 0 {name=l101 lab=BPF}
 C {lab_pin.sym} 420 970 0 1 {name=l102 lab=VDD}
 C {lab_pin.sym} 420 1030 0 1 {name=l103 lab=D1}
 C {lab_pin.sym} 420 1000 0 1 {name=l104 lab=VDD}
-T {32 units, above M1 at INP = VDD + 0.1 V} 380 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MP2F W=1 L=0.3 nf=1 mult=26 model=pfet_01v8 spiceprefix=X}
+T {26 units, 5 more than MP2F} 380 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MP2F W=0.5 L=0.5 nf=1 mult=21 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 1000 0 0 {name=l105 lab=BPF}
 C {lab_pin.sym} 820 970 0 1 {name=l106 lab=VDD}
 C {lab_pin.sym} 820 1030 0 1 {name=l107 lab=D2}
 C {lab_pin.sym} 820 1000 0 1 {name=l108 lab=VDD}
-T {26 units, above M2 with both inputs at VDD} 780 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MC1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {21 units, near M2 with both inputs at VDD} 780 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MC1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1000 0 0 {name=l109 lab=VCP}
 C {lab_pin.sym} 1220 970 0 1 {name=l110 lab=D1}
 C {lab_pin.sym} 1220 1030 0 1 {name=l111 lab=C1}
 C {lab_pin.sym} 1220 1000 0 1 {name=l112 lab=VDD}
-T {minimum size keeps X and C1 light} 1180 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1000 0 0 {name=MC2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {low Vt, W 2 keeps its VSG below MCB} 1180 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1000 0 0 {name=MC2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1000 0 0 {name=l113 lab=VCP}
 C {lab_pin.sym} 1620 970 0 1 {name=l114 lab=D2}
 C {lab_pin.sym} 1620 1030 0 1 {name=l115 lab=X}
 C {lab_pin.sym} 1620 1000 0 1 {name=l116 lab=VDD}
 T {matches MC1} 1580 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1000 0 0 {name=MCB W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MCB W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 1000 0 0 {name=l117 lab=VCP}
 C {lab_pin.sym} 2020 970 0 1 {name=l118 lab=VDD}
 C {lab_pin.sym} 2020 1030 0 1 {name=l119 lab=VCP}
 C {lab_pin.sym} 2020 1000 0 1 {name=l120 lab=VDD}
-T {longer than MC1, 0.2 to 0.5 V more VSG} 1980 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MCBN1 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {narrow and long, 0.15 to 0.3 V more VSG than MC1} 1980 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MCBN1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1250 0 0 {name=l121 lab=NB}
 C {lab_pin.sym} 20 1220 0 1 {name=l122 lab=VCP}
 C {lab_pin.sym} 20 1280 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 20 1250 0 1 {name=l124 lab=VSS}
-T {long, about 0.12 uA} -20 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1250 0 0 {name=MCBN2 W=1 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1250 0 0 {name=l125 lab=GTF}
-C {lab_pin.sym} 420 1220 0 1 {name=l126 lab=VCP}
+T {long, about 0.06 uA} -20 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1250 0 0 {name=MCBN2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1250 0 0 {name=l125 lab=NB}
+C {lab_pin.sym} 420 1220 0 1 {name=l126 lab=VCD}
 C {lab_pin.sym} 420 1280 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 420 1250 0 1 {name=l128 lab=VSS}
-T {adds 0.5 uA in the fast range} 380 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1250 0 0 {name=MN3 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 1250 0 0 {name=l129 lab=C1}
-C {lab_pin.sym} 820 1220 0 1 {name=l130 lab=C1}
-C {lab_pin.sym} 820 1280 0 1 {name=l131 lab=VSS}
+T {adds 0.25 uA in the fast range} 380 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1250 0 0 {name=MSC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 1250 0 0 {name=l129 lab=RH}
+C {lab_pin.sym} 820 1220 0 1 {name=l130 lab=VCP}
+C {lab_pin.sym} 820 1280 0 1 {name=l131 lab=VCD}
 C {lab_pin.sym} 820 1250 0 1 {name=l132 lab=VSS}
-T {narrow, keeps X and C1 light} 780 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1250 0 0 {name=MN4 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drain switch, on in the fast range} 780 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1250 0 0 {name=MN3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1250 0 0 {name=l133 lab=C1}
-C {lab_pin.sym} 1220 1220 0 1 {name=l134 lab=X}
+C {lab_pin.sym} 1220 1220 0 1 {name=l134 lab=C1}
 C {lab_pin.sym} 1220 1280 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 1220 1250 0 1 {name=l136 lab=VSS}
-T {matches MN3} 1180 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1250 0 0 {name=MI2P W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 1250 0 0 {name=l137 lab=X}
-C {lab_pin.sym} 1620 1220 0 1 {name=l138 lab=VDD}
-C {lab_pin.sym} 1620 1280 0 1 {name=l139 lab=Z}
-C {lab_pin.sym} 1620 1250 0 1 {name=l140 lab=VDD}
-T {small, X carries a few fF} 1580 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1250 0 0 {name=MI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {low Vt, C1 stays below D1 at 0.95 V} 1180 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1250 0 0 {name=MN4 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1250 0 0 {name=l137 lab=C1}
+C {lab_pin.sym} 1620 1220 0 1 {name=l138 lab=X}
+C {lab_pin.sym} 1620 1280 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 1620 1250 0 1 {name=l140 lab=VSS}
+T {matches MN3} 1580 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1250 0 0 {name=MI2P W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 1250 0 0 {name=l141 lab=X}
-C {lab_pin.sym} 2020 1220 0 1 {name=l142 lab=Z}
-C {lab_pin.sym} 2020 1280 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 2020 1250 0 1 {name=l144 lab=VSS}
-T {small, X carries a few fF} 1980 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNO1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1500 0 0 {name=l145 lab=Z}
-C {lab_pin.sym} 20 1470 0 1 {name=l146 lab=OUT}
+C {lab_pin.sym} 2020 1220 0 1 {name=l142 lab=VDD}
+C {lab_pin.sym} 2020 1280 0 1 {name=l143 lab=Z}
+C {lab_pin.sym} 2020 1250 0 1 {name=l144 lab=VDD}
+T {low Vt, turn-off edge at 0.95 V} 1980 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MI2N W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1500 0 0 {name=l145 lab=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l146 lab=Z}
 C {lab_pin.sym} 20 1530 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=l148 lab=VSS}
-T {fast turn-off edge} -20 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MNO2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1500 0 0 {name=l149 lab=NOKB}
+T {small, X carries a few fF} -20 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MNO1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1500 0 0 {name=l149 lab=Z}
 C {lab_pin.sym} 420 1470 0 1 {name=l150 lab=OUT}
 C {lab_pin.sym} 420 1530 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 420 1500 0 1 {name=l152 lab=VSS}
-T {holds OUT low without bias} 380 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MPO1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fast turn-off edge} 380 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MNO2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 1500 0 0 {name=l153 lab=NOKB}
-C {lab_pin.sym} 820 1470 0 1 {name=l154 lab=VDD}
-C {lab_pin.sym} 820 1530 0 1 {name=l155 lab=NO1}
-C {lab_pin.sym} 820 1500 0 1 {name=l156 lab=VDD}
-T {series pair, turn-on may be slower} 780 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MPO2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 1500 0 0 {name=l157 lab=Z}
-C {lab_pin.sym} 1220 1470 0 1 {name=l158 lab=NO1}
-C {lab_pin.sym} 1220 1530 0 1 {name=l159 lab=OUT}
+C {lab_pin.sym} 820 1470 0 1 {name=l154 lab=OUT}
+C {lab_pin.sym} 820 1530 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 820 1500 0 1 {name=l156 lab=VSS}
+T {holds OUT low without bias} 780 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=MPO1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 1500 0 0 {name=l157 lab=NOKB}
+C {lab_pin.sym} 1220 1470 0 1 {name=l158 lab=VDD}
+C {lab_pin.sym} 1220 1530 0 1 {name=l159 lab=NO1}
 C {lab_pin.sym} 1220 1500 0 1 {name=l160 lab=VDD}
-T {series pair, turn-on may be slower} 1180 1550 0 0 0.2 0.2 {}
+T {series pair, low Vt for turn-on at 0.95 V} 1180 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MPO2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1500 0 0 {name=l161 lab=Z}
+C {lab_pin.sym} 1620 1470 0 1 {name=l162 lab=NO1}
+C {lab_pin.sym} 1620 1530 0 1 {name=l163 lab=OUT}
+C {lab_pin.sym} 1620 1500 0 1 {name=l164 lab=VDD}
+T {series pair, low Vt for turn-on at 0.95 V} 1580 1550 0 0 0.2 0.2 {}
 C {capa.sym} 0 2000 0 0 {name=C1 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 0 1970 0 0 {name=l161 lab=D1}
-C {lab_pin.sym} 0 2030 0 0 {name=l162 lab=VSS}
+C {lab_pin.sym} 0 1970 0 0 {name=l165 lab=D1}
+C {lab_pin.sym} 0 2030 0 0 {name=l166 lab=VSS}
 C {capa.sym} 120 2000 0 0 {name=C2 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 120 1970 0 0 {name=l163 lab=D2}
-C {lab_pin.sym} 120 2030 0 0 {name=l164 lab=VSS}
+C {lab_pin.sym} 120 1970 0 0 {name=l167 lab=D2}
+C {lab_pin.sym} 120 2030 0 0 {name=l168 lab=VSS}
 C {capa.sym} 240 2000 0 0 {name=C3 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 240 1970 0 0 {name=l165 lab=TAIL}
-C {lab_pin.sym} 240 2030 0 0 {name=l166 lab=VSS}
+C {lab_pin.sym} 240 1970 0 0 {name=l169 lab=TAIL}
+C {lab_pin.sym} 240 2030 0 0 {name=l170 lab=VSS}
 C {capa.sym} 360 2000 0 0 {name=C4 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 360 1970 0 0 {name=l167 lab=C1}
-C {lab_pin.sym} 360 2030 0 0 {name=l168 lab=VSS}
+C {lab_pin.sym} 360 1970 0 0 {name=l171 lab=C1}
+C {lab_pin.sym} 360 2030 0 0 {name=l172 lab=VSS}
 C {capa.sym} 480 2000 0 0 {name=C5 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 480 1970 0 0 {name=l169 lab=X}
-C {lab_pin.sym} 480 2030 0 0 {name=l170 lab=VSS}
+C {lab_pin.sym} 480 1970 0 0 {name=l173 lab=X}
+C {lab_pin.sym} 480 2030 0 0 {name=l174 lab=VSS}
 C {capa.sym} 600 2000 0 0 {name=C6 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 600 1970 0 0 {name=l171 lab=Z}
-C {lab_pin.sym} 600 2030 0 0 {name=l172 lab=VSS}
+C {lab_pin.sym} 600 1970 0 0 {name=l175 lab=Z}
+C {lab_pin.sym} 600 2030 0 0 {name=l176 lab=VSS}
 C {capa.sym} 720 2000 0 0 {name=C7 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 720 1970 0 0 {name=l173 lab=OUT}
-C {lab_pin.sym} 720 2030 0 0 {name=l174 lab=VSS}
+C {lab_pin.sym} 720 1970 0 0 {name=l177 lab=OUT}
+C {lab_pin.sym} 720 2030 0 0 {name=l178 lab=VSS}
 C {capa.sym} 840 2000 0 0 {name=C8 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 840 1970 0 0 {name=l175 lab=BP}
-C {lab_pin.sym} 840 2030 0 0 {name=l176 lab=VSS}
+C {lab_pin.sym} 840 1970 0 0 {name=l179 lab=BP}
+C {lab_pin.sym} 840 2030 0 0 {name=l180 lab=VSS}
 C {capa.sym} 960 2000 0 0 {name=C9 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 960 1970 0 0 {name=l177 lab=BPF}
-C {lab_pin.sym} 960 2030 0 0 {name=l178 lab=VSS}
+C {lab_pin.sym} 960 1970 0 0 {name=l181 lab=BPF}
+C {lab_pin.sym} 960 2030 0 0 {name=l182 lab=VSS}
 C {capa.sym} 1080 2000 0 0 {name=C10 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1080 1970 0 0 {name=l179 lab=VCP}
-C {lab_pin.sym} 1080 2030 0 0 {name=l180 lab=VSS}
-C {capa.sym} 1200 2000 0 0 {name=C11 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1200 1970 0 0 {name=l181 lab=GTF}
-C {lab_pin.sym} 1200 2030 0 0 {name=l182 lab=VSS}
+C {lab_pin.sym} 1080 1970 0 0 {name=l183 lab=VCP}
+C {lab_pin.sym} 1080 2030 0 0 {name=l184 lab=VSS}
+C {capa.sym} 1200 2000 0 0 {name=C11 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 1200 1970 0 0 {name=l185 lab=RFD}
+C {lab_pin.sym} 1200 2030 0 0 {name=l186 lab=VSS}
 C {capa.sym} 1320 2000 0 0 {name=C12 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1320 1970 0 0 {name=l183 lab=VBNF}
-C {lab_pin.sym} 1320 2030 0 0 {name=l184 lab=VSS}
+C {lab_pin.sym} 1320 1970 0 0 {name=l187 lab=VBNF}
+C {lab_pin.sym} 1320 2030 0 0 {name=l188 lab=VSS}
 C {capa.sym} 1440 2000 0 0 {name=C13 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1440 1970 0 0 {name=l185 lab=NB}
-C {lab_pin.sym} 1440 2030 0 0 {name=l186 lab=VSS}
+C {lab_pin.sym} 1440 1970 0 0 {name=l189 lab=NB}
+C {lab_pin.sym} 1440 2030 0 0 {name=l190 lab=VSS}
 T {estimated wire loads, 0.1 fF per um of route} 0 2060 0 0 0.2 0.2 {}

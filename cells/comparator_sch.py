@@ -9,62 +9,65 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path
 # name, kind, W, L, copies, D, G, S, B, note
 DEV = [
     # range decode
-    ("MRI1P", "p", 0.42, 0.15, 1, "RL", "RANGE", "VDD", "VDD", "minimum, static"),
+    ("MRI1P", "pl", 0.42, 0.35, 1, "RL", "RANGE", "VDD", "VDD", "low Vt, static"),
     ("MRI1N", "n", 0.42, 0.15, 1, "RL", "RANGE", "VSS", "VSS", "minimum, static"),
-    ("MRI2P", "p", 0.42, 0.15, 1, "RH", "RL", "VDD", "VDD", "minimum, static"),
+    ("MRI2P", "pl", 0.42, 0.35, 1, "RH", "RL", "VDD", "VDD", "low Vt, static"),
     ("MRI2N", "n", 0.42, 0.15, 1, "RH", "RL", "VSS", "VSS", "minimum, static"),
-    ("MGP", "n", 1, 0.15, 1, "NB", "RH", "GTF", "VSS", "passes NB to the fast mirrors"),
-    ("MGN", "n", 0.42, 0.15, 1, "GTF", "RL", "VSS", "VSS", "turns the fast mirrors off"),
     # bias present detector
     ("MOKP", "p", 2, 0.15, 1, "NOKB", "VDD", "VDD", "VDD", "off, leaks far more than MOKN"),
     ("MOKN", "n", 1, 1, 1, "NOKB", "NB", "VSS", "VSS", "NB unit, long for low leakage"),
     # slow reference
-    ("MR1", "n", 1, 1, 1, "BP", "NB", "VSS", "VSS", "NB unit, 0.25 uA in both ranges"),
-    ("MP0", "p", 1, 0.15, 1, "DR0", "BP", "VDD", "VDD", "one unit of MP1C at 0.25 uA"),
-    ("MP0C", "p", 4, 0.15, 1, "BP", "VCP", "DR0", "VDD", "copies the VSD of the folding sources"),
+    ("MR1", "n", 1, 1, 1, "BP", "NB", "RS", "VSS", "two NB units in series, 0.12 uA"),
+    ("MR2", "n", 1, 1, 1, "RS", "NB", "VSS", "VSS", "lower half of the series pair"),
+    ("MP0", "pl", 0.5, 0.5, 1, "DR0", "BP", "VDD", "VDD", "PMOS unit, L 0.5 limits leakage at ff_hot"),
+    ("MP0C", "pl", 2, 0.35, 1, "BP", "VCP", "DR0", "VDD", "copies the VSD of the folding sources"),
     # fast reference and local multiplier
-    ("MRF", "n", 1, 1, 4, "BPF", "GTF", "VSS", "VSS", "4 NB units, 1 uA"),
-    ("MPF0", "p", 1, 0.3, 1, "DRF", "BPF", "VDD", "VDD", "one unit of MP1F at 1 uA"),
-    ("MPFC", "p", 4, 0.15, 1, "BPF", "VCP", "DRF", "VDD", "copies the VSD of the folding sources"),
-    ("MPFOFF", "p", 0.42, 0.15, 1, "BPF", "RH", "VDD", "VDD", "holds BPF at VDD in the slow range"),
-    ("MPFN", "p", 1, 0.3, 1, "DRN", "BPF", "VDD", "VDD", "1 uA into the tail diode"),
-    ("MPFNC", "p", 4, 0.15, 1, "VBNF", "VCP", "DRN", "VDD", "same VSD as MPF0"),
-    ("MNF0", "n", 1, 1, 1, "VBNF", "VBNF", "VSS", "VSS", "tail diode, one unit at 1 uA"),
+    ("MRF", "n", 1, 1, 4, "RFD", "NB", "VSS", "VSS", "4 NB units, 1 uA"),
+    ("MSF", "nl", 1, 0.15, 1, "BPF", "RH", "RFD", "VSS", "drain switch, on in the fast range"),
+    ("MPF0", "pl", 0.5, 0.5, 1, "DRF", "BPF", "VDD", "VDD", "one unit of MP1F at 1 uA"),
+    ("MPFC", "pl", 2, 0.35, 1, "BPF", "VCP", "DRF", "VDD", "copies the VSD of the folding sources"),
+    ("MPFOFF", "pl", 0.42, 0.35, 1, "BPF", "RH", "VDD", "VDD", "holds BPF at VDD in the slow range"),
+    ("MPFN", "pl", 0.5, 0.5, 1, "DRN", "BPF", "VDD", "VDD", "1 uA into the tail diode"),
+    ("MPFNC", "pl", 2, 0.35, 1, "VBNF", "VCP", "DRN", "VDD", "same VSD as MPF0"),
+    ("MNF0", "nl", 1, 1, 1, "VBNF", "VBNF", "VSS", "VSS", "tail diode, one unit at 1 uA"),
     ("MNFOFF", "n", 0.42, 0.15, 1, "VBNF", "RL", "VSS", "VSS", "holds VBNF at VSS in the slow range"),
     # tail
     ("MTS", "n", 1, 1, 2, "TAIL", "NB", "VSS", "VSS", "2 NB units, 0.5 uA in both ranges"),
-    ("MTF", "n", 1, 1, 41, "TAIL", "VBNF", "VSS", "VSS", "41 units at 1 uA, small tail capacitance"),
+    ("MTF", "nl", 1, 1, 36, "TAIL", "VBNF", "VSS", "VSS", "36 units at 1 uA, low Vt for headroom at 0.95 V"),
     # input pair
     ("M1", "n", 2.7, 0.5, 1, "D1", "INP", "TAIL", "VSS", "narrow INP device, IC 0.095 in the slow range"),
     ("M2", "n", 3.6, 0.5, 1, "D2", "INN", "TAIL", "VSS", "wide INN device, W ratio 4/3, 1.4 to 1.5 x the current of M1"),
     # folding current sources
-    ("MP1C", "p", 1, 0.15, 2, "D1", "BP", "VDD", "VDD", "2 units, 0.5 uA, 0.25 uA folded in the slow range"),
-    ("MP2C", "p", 1, 0.15, 2, "D2", "BP", "VDD", "VDD", "matches MP1C"),
-    ("MP1F", "p", 1, 0.3, 32, "D1", "BPF", "VDD", "VDD", "32 units, above M1 at INP = VDD + 0.1 V"),
-    ("MP2F", "p", 1, 0.3, 26, "D2", "BPF", "VDD", "VDD", "26 units, above M2 with both inputs at VDD"),
+    ("MP1C", "pl", 0.5, 0.5, 4, "D1", "BP", "VDD", "VDD", "4 units, 0.5 uA, 0.25 uA folded in the slow range"),
+    ("MP2C", "pl", 0.5, 0.5, 4, "D2", "BP", "VDD", "VDD", "matches MP1C"),
+    ("MP1F", "pl", 0.5, 0.5, 26, "D1", "BPF", "VDD", "VDD", "26 units, 5 more than MP2F"),
+    ("MP2F", "pl", 0.5, 0.5, 21, "D2", "BPF", "VDD", "VDD", "21 units, near M2 with both inputs at VDD"),
     # cascodes and their bias
-    ("MC1", "p", 1, 0.15, 1, "C1", "VCP", "D1", "VDD", "minimum size keeps X and C1 light"),
-    ("MC2", "p", 1, 0.15, 1, "X", "VCP", "D2", "VDD", "matches MC1"),
-    ("MCB", "p", 1, 0.5, 1, "VCP", "VCP", "VDD", "VDD", "longer than MC1, 0.2 to 0.5 V more VSG"),
-    ("MCBN1", "n", 1, 2, 1, "VCP", "NB", "VSS", "VSS", "long, about 0.12 uA"),
-    ("MCBN2", "n", 1, 1, 2, "VCP", "GTF", "VSS", "VSS", "adds 0.5 uA in the fast range"),
+    ("MC1", "pl", 2, 0.35, 1, "C1", "VCP", "D1", "VDD", "low Vt, W 2 keeps its VSG below MCB"),
+    ("MC2", "pl", 2, 0.35, 1, "X", "VCP", "D2", "VDD", "matches MC1"),
+    ("MCB", "pl", 0.42, 1, 1, "VCP", "VCP", "VDD", "VDD", "narrow and long, 0.15 to 0.3 V more VSG than MC1"),
+    ("MCBN1", "n", 1, 4, 1, "VCP", "NB", "VSS", "VSS", "long, about 0.06 uA"),
+    ("MCBN2", "n", 1, 1, 1, "VCD", "NB", "VSS", "VSS", "adds 0.25 uA in the fast range"),
+    ("MSC", "nl", 0.42, 0.15, 1, "VCP", "RH", "VCD", "VSS", "drain switch, on in the fast range"),
     # mirror load
-    ("MN3", "n", 0.5, 0.5, 1, "C1", "C1", "VSS", "VSS", "narrow, keeps X and C1 light"),
-    ("MN4", "n", 0.5, 0.5, 1, "X", "C1", "VSS", "VSS", "matches MN3"),
+    ("MN3", "nl", 2, 0.5, 1, "C1", "C1", "VSS", "VSS", "low Vt, C1 stays below D1 at 0.95 V"),
+    ("MN4", "nl", 2, 0.5, 1, "X", "C1", "VSS", "VSS", "matches MN3"),
     # gain to logic
-    ("MI2P", "p", 1, 0.15, 1, "Z", "X", "VDD", "VDD", "small, X carries a few fF"),
-    ("MI2N", "n", 0.42, 0.15, 1, "Z", "X", "VSS", "VSS", "small, X carries a few fF"),
+    ("MI2P", "pl", 2, 0.35, 1, "Z", "X", "VDD", "VDD", "low Vt, turn-off edge at 0.95 V"),
+    ("MI2N", "n", 0.5, 0.15, 1, "Z", "X", "VSS", "VSS", "small, X carries a few fF"),
     ("MNO1", "n", 1, 0.15, 1, "OUT", "Z", "VSS", "VSS", "fast turn-off edge"),
     ("MNO2", "n", 0.42, 0.15, 1, "OUT", "NOKB", "VSS", "VSS", "holds OUT low without bias"),
-    ("MPO1", "p", 2, 0.15, 1, "NO1", "NOKB", "VDD", "VDD", "series pair, turn-on may be slower"),
-    ("MPO2", "p", 2, 0.15, 1, "OUT", "Z", "NO1", "VDD", "series pair, turn-on may be slower"),
+    ("MPO1", "pl", 2, 0.35, 1, "NO1", "NOKB", "VDD", "VDD", "series pair, low Vt for turn-on at 0.95 V"),
+    ("MPO2", "pl", 2, 0.35, 1, "OUT", "Z", "NO1", "VDD", "series pair, low Vt for turn-on at 0.95 V"),
 ]
+
+MODELS = {"n": "nfet_01v8", "p": "pfet_01v8", "nl": "nfet_01v8_lvt", "pl": "pfet_01v8_lvt"}
 
 # net, capacitance, expected route
 CAPS = [
     ("D1", "2f"), ("D2", "2f"), ("TAIL", "2f"), ("C1", "1f"), ("X", "1f"),
-    ("Z", "1f"), ("OUT", "1f"), ("BP", "2f"), ("BPF", "3f"), ("VCP", "2f"),
-    ("GTF", "3f"), ("VBNF", "3f"), ("NB", "3f"),
+    ("Z", "1f"), ("OUT", "1f"), ("BP", "2f"), ("BPF", "3f"), ("VCP", "2f"), ("RFD", "1f"),
+    ("VBNF", "3f"), ("NB", "3f"),
 ]
 
 PORTS = [("ipin", "INP"), ("ipin", "INN"), ("opin", "OUT"), ("ipin", "RANGE"),
@@ -80,10 +83,10 @@ def main():
     for i, (name, kind, w, l, nf, d, g, s, b, note) in enumerate(DEV):
         x = (i % columns) * 400
         y = (i // columns) * 250
-        model = "nfet_01v8" if kind == "n" else "pfet_01v8"
+        model = MODELS[kind]
         lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 "
                      f"{{name={name} W={w} L={l} nf=1 mult={nf} model={model} spiceprefix=X}}")
-        top, bottom = (d, s) if kind == "n" else (s, d)
+        top, bottom = (d, s) if kind.startswith("n") else (s, d)
         for px, py, net, flip in ((-20, 0, g, 0), (20, -30, top, 1), (20, 30, bottom, 1), (20, 0, b, 1)):
             label += 1
             lines.append(f"C {{lab_pin.sym}} {x + px} {y + py} 0 {flip} {{name=l{label} lab={net}}}")
