@@ -6,8 +6,8 @@
 .param freq=6.78e6
 .csparam p_freq={freq}
 
-* rail ramped slowly through the wake threshold, 0.8 V to 1.1 V in 40 us
-vsup sup 0 pwl(0 0.8 5u 0.8 45u 1.1)
+* rail ramped slowly through the wake threshold, 0.85 V to 1.05 V in 20 us
+vsup sup 0 pwl(0 0.85 3u 0.85 23u 1.05)
 rsup sup vddc 1
 
 * coil terminal of the active diode under test crosses the rail near its 1.2 V peak
@@ -30,15 +30,15 @@ rrange range vddc 1k
 vrep vddc drep 0
 xrep drep nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 
-.tran 0.25n 45u 0 0.25n uic
-.save v(vddc) v(wake) v(gp1f) v(gp1s) i(vrep)
+.tran 0.25n 23u 0 0.25n uic
+.save v(vddc) v(wake) v(gp1f) v(gp1s) i(vrep) v(acp)
 
 .control
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata control_wake.txt v(vddc) v(wake) v(gp1f) v(gp1s) i(vrep)
+wrdata control_wake.txt v(vddc) v(wake) v(gp1f) v(gp1s) i(vrep) v(acp)
 echo "freq_hz $&p_freq" > params.txt
 .endc
 .end

@@ -156,6 +156,25 @@ def falling_edges(time, values, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def rising_edges(time, values, threshold):
+    return falling_edges(time, -values, -threshold)
+
+
+def net_turn_off(crossings, gate_rises, period):
+    """Gate opening less the terminal's fall through VOUT, for each crossing, in seconds.
+
+    Each crossing is paired with the gate's rising edge nearest to it within a quarter period; a crossing
+    with no such edge is an error, because the switch then never opened near it.
+    """
+    delays = []
+    for crossing in crossings:
+        near = gate_rises[np.abs(gate_rises - crossing) < 0.25 * period]
+        if near.size == 0:
+            raise MeasureError(f"no gate opening within a quarter period of the crossing at {crossing:.4g} s")
+        delays.append(float(near[np.argmin(np.abs(near - crossing))] - crossing))
+    return delays
+
+
 def closings_per_cycle(edges, start, period, cycles):
     """Fewest and most closings in any one cycle.
 
@@ -363,12 +382,22 @@ def bench_control_wake(folder, cycles):
         raise MeasureError(f"fewer than {cycles + 1} cycles after WAKE")
     if not wake_held(time, wake, supply, start, start + (cycles + 1) * period):
         raise MeasureError("WAKE fell again after it rose")
+    stop = start + (cycles + 1) * period
     for gate in ("gp1f", "gp1s"):
         edges = falling_edges(time, column(waves, f"v({gate})"), 0.5 * supply)
         fewest, most = closings_per_cycle(edges, start, period, cycles + 1)
         print(f"{gate.upper()} after WAKE: {fewest} to {most} closings per cycle")
         report("closings_at_wake", fewest)
         report("closings_at_wake", most)
+
+    # time each opening of GP1F against ACP falling through the rail
+    crossings = falling_edges(time, column(waves, "v(acp)"), supply)
+    crossings = crossings[(crossings >= start) & (crossings < stop)]
+    if crossings.size == 0:
+        raise MeasureError("ACP never fell through the rail after WAKE")
+    rises = rising_edges(time, column(waves, "v(gp1f)"), 0.5 * supply)
+    for delay in net_turn_off(crossings, rises, period):
+        report("net_off_at_wake_ns", 1e9 * delay)
 
 
 def main(argv=None):

@@ -262,16 +262,18 @@ def test_control_wake_counts_closings_after_wake(tmp_path, capsys):
     supply = np.full_like(time, 1.0)
     wake = np.where(time > 5 * PERIOD, 1.0, 0.0)
     edges = closing_times([1] * 30)
+    acp = 0.5 + 0.7 * np.sin(2 * np.pi * FREQ * time)
     write_waves(tmp_path / "control_wake.txt", {
         "time": time, "v(vddc)": supply, "v(wake)": wake,
         "v(gp1f)": gate_wave(time, edges, supply), "v(gp1s)": gate_wave(time, edges, supply),
-        "i(vrep)": np.full_like(time, 0.2e-6)})
+        "i(vrep)": np.full_like(time, 0.2e-6), "v(acp)": acp})
     write_params(tmp_path / "params.txt", freq_hz=FREQ)
     assert measure.main(["control_wake", "--dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "wake_v = 1" in out
     assert "iu_at_wake_ua = 0.2" in out
     assert out.count("closings_at_wake = 1") == 4
+    assert "net_off_at_wake_ns" in out
 
 
 def test_control_wake_without_wake_fails(tmp_path):
@@ -279,7 +281,7 @@ def test_control_wake_without_wake_fails(tmp_path):
     zeros = np.zeros_like(time)
     write_waves(tmp_path / "control_wake.txt", {
         "time": time, "v(vddc)": zeros + 1.0, "v(wake)": zeros, "v(gp1f)": zeros, "v(gp1s)": zeros,
-        "i(vrep)": zeros})
+        "i(vrep)": zeros, "v(acp)": zeros})
     write_params(tmp_path / "params.txt", freq_hz=FREQ)
     assert measure.main(["control_wake", "--dir", str(tmp_path)]) == 1
 
@@ -336,3 +338,22 @@ def test_wake_time_of_a_wake_that_falls_again():
     supply = np.full_like(time, 1.4)
     wake = np.where((time > 2e-6) & (time < 9e-6), 1.4, 0.0)
     assert measure.wake_time(time, wake, supply) is None
+
+
+def test_net_turn_off_known_delays_and_signs():
+    crossings = np.array([1.0, 2.0, 3.0]) * PERIOD
+    rises = crossings + np.array([1e-9, -0.5e-9, 2e-9])
+    assert measure.net_turn_off(crossings, rises, PERIOD) == pytest.approx([1e-9, -0.5e-9, 2e-9], abs=1e-15)
+
+
+def test_net_turn_off_ignores_far_edges_and_fails_without_one():
+    crossings = np.array([1.0, 2.0]) * PERIOD
+    rises = np.array([1.0 * PERIOD + 3e-9, 1.5 * PERIOD])
+    with pytest.raises(measure.MeasureError):
+        measure.net_turn_off(crossings, rises, PERIOD)
+
+
+def test_rising_edges_find_only_rising_crossings():
+    time = np.linspace(0.1e-6, 2.2e-6, 21001)
+    values = np.sin(2 * np.pi * 1e6 * time)
+    assert measure.rising_edges(time, values, 0.0) == pytest.approx([1e-6, 2e-6], abs=1e-10)
