@@ -1,0 +1,61 @@
+Run time
+========
+
+Every testbench prints ngspice's analysis time. The figures below come from one run of all benches of
+``signoff/violin_bridge.toml`` on the schematic netlists, with eight runs at a time on eight cores and one
+ngspice thread each. The CPU time per input cycle is taken at ss_cold, as the design review asks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Cycles
+     - Analysis time at ss_cold (s)
+     - CPU time per cycle (s)
+     - Runs in a whole sign-off
+   * - ``pce_fast``
+     - 40 at 6.78 MHz
+     - 66
+     - 1.65
+     - 13 (3 corners, 10 samples)
+   * - ``pce_slow``
+     - 40 at 125 kHz
+     - 56
+     - 1.40
+     - 13
+   * - ``startup``
+     - 85 at 6.78 MHz
+     - 138
+     - 1.63
+     - 13
+   * - ``function``
+     - 30 at 6.78 MHz and 60 at 125 kHz
+     - 50 and 83
+     - 1.65 and 1.38
+     - 3
+   * - ``control_wake``
+     - 305 at 6.78 MHz (before it was cut to 156)
+     - 263
+     - 0.86
+     - 3
+   * - ``comparator_delay``
+     - one slow and several fast cycles
+     - 91
+     - 
+     - 3
+   * - ``driver_delay``
+     - one slow and 63 fast cycles
+     - 156 (tt)
+     - 
+     - 1
+   * - ``ref_startup``, ``reference_wake``, ``driver_sleep``, ``comparator_dc``, ``bridge_ron``
+     - 
+     - 3 to 11 each
+     - 
+     - 3 each
+
+The whole set of benches took 80 CPU-minutes and 14.5 minutes on eight cores. The planted fault reruns the
+``function_typical`` row at tt on a copy of the project, and ``signoff run --only faults`` first repeats the
+rows on a clean copy, which took 75 CPU-minutes and 15.5 minutes. A whole CI run is therefore projected at about
+30 minutes on eight cores and about 100 minutes on two. The startup bench (13 runs of 85 cycles) is the longest
+part, as the plan expected.
