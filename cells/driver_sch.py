@@ -7,67 +7,79 @@ MARKER = 'T {written by cells/driver_sch.py from its device table, edit the tabl
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "driver.sch")
 
 # (name, kind, W, nf, drain, gate, source, body, note)
-# kind: n = nfet_01v8, p = pfet_01v8
+# kind: n and p regular Vt at L 0.15, nl and pl low Vt at the shortest length that drives from a 0.95 V rail,
+# plm, plk, nlp low Vt at longer lengths for low leakage or for the pass switches
 GROUPS = [
-    ("input stage, fixed by the comparator load", [
-        ("MP1", "p", 1, 1, "inb", "IN", "VDD", "VDD", "load the comparator sees"),
-        ("MN1", "n", 0.5, 1, "inb", "IN", "VSS", "VSS", "load the comparator sees"),
+    ("input stage, the comparator's load", [
+        ("MP1", "pl", 3, 1, "inb", "IN", "VDD", "VDD", "low Vt, inb rises early on the turn-off edge"),
+        ("MN1", "nl", 0.5, 1, "inb", "IN", "VSS", "VSS", "low Vt, inb falls early on the turn-on edge"),
     ]),
     ("wake buffer", [
-        ("MP2", "pl", 2, 1, "sleep", "WAKE", "VDD", "VDD", "low Vt, holds the pass gates at start-up"),
+        ("MP2", "plk", 2, 1, "sleep", "WAKE", "VDD", "VDD", "low Vt, holds the pass gates at start-up"),
         ("MN2", "n", 0.5, 1, "sleep", "WAKE", "VSS", "VSS", "static, small input"),
         ("MP3", "p", 2, 1, "awake", "sleep", "VDD", "VDD", "static, gating and pass pfets"),
-        ("MN3", "n", 1, 1, "awake", "sleep", "VSS", "VSS", "static, gating and pass pfets"),
+        ("MN3", "nl", 4, 1, "awake", "sleep", "VSS", "VSS", "holds awake against the pass pfet channel at start-up"),
     ]),
-    ("range decode, fast_n low in the fast range", [
+    ("range decode, fast high and hold_n low when awake", [
         ("MP4", "p", 0.5, 1, "fast_n", "RANGE", "VDD", "VDD", "static"),
         ("MP5", "p", 0.5, 1, "fast_n", "awake", "VDD", "VDD", "static"),
         ("MN4", "n", 1, 1, "fast_n", "RANGE", "fast_mid", "VSS", "static"),
         ("MN5", "n", 1, 1, "fast_mid", "awake", "VSS", "VSS", "static"),
-        ("MP16", "p", 1, 1, "fast", "fast_n", "VDD", "VDD", "static"),
-        ("MN16", "n", 0.5, 1, "fast", "fast_n", "VSS", "VSS", "static"),
+        ("MP16", "p", 2, 1, "fast", "fast_n", "VDD", "VDD", "static, gates the F stacks"),
+        ("MN16", "nl", 2, 1, "fast", "fast_n", "VSS", "VSS", "holds fast low against coupling at start-up"),
+        ("MP18", "p", 0.5, 1, "range_n", "RANGE", "VDD", "VDD", "static"),
+        ("MN18", "n", 0.5, 1, "range_n", "RANGE", "VSS", "VSS", "static"),
+        ("MP19", "p", 0.5, 1, "hold_n", "range_n", "VDD", "VDD", "static"),
+        ("MP20", "p", 0.5, 1, "hold_n", "awake", "VDD", "VDD", "static"),
+        ("MN19", "n", 1, 1, "hold_n", "range_n", "hold_mid", "VSS", "static"),
+        ("MN20", "n", 1, 1, "hold_mid", "awake", "VSS", "VSS", "static"),
     ]),
-    ("F path: open_f high to turn the F segment off", [
-        ("MP6", "p", 2, 1, "in_buf", "inb", "VDD", "VDD", "turn-on edge"),
-        ("MN6", "n", 2, 1, "in_buf", "inb", "VSS", "VSS", "turn-off edge, keeps inb load low"),
-        ("MP7", "p", 12, 1, "open_f", "in_buf", "VDD", "VDD", "turn-off edge, drives 35 um of gates"),
+    ("shared buffer", [
+        ("MP6", "pl", 3, 1, "in_buf", "inb", "VDD", "VDD", "turn-on edge"),
+        ("MN6", "nl", 6, 1, "in_buf", "inb", "VSS", "VSS", "turn-off edge, low Vt trips early"),
+    ]),
+    ("F path, open_f high to turn the F segment off", [
+        ("MP7", "pl", 14, 1, "open_f", "in_buf", "VDD", "VDD", "turn-off edge"),
         ("MP8", "p", 0.5, 1, "open_f", "fast", "VDD", "VDD", "static"),
-        ("MN7", "n", 5, 1, "open_f", "in_buf", "open_f_mid", "VSS", "series pair, turn-on edge"),
-        ("MN8", "n", 6, 1, "open_f_mid", "fast", "VSS", "VSS", "series pair, turn-on edge"),
+        ("MN7", "nl", 4, 1, "open_f", "in_buf", "open_f_mid", "VSS", "series pair, turn-on edge"),
+        ("MN8", "nl", 8, 1, "open_f_mid", "fast", "VSS", "VSS", "series pair, turn-on edge"),
     ]),
-    ("F pre-drivers, split gates for tri-state and skew", [
-        ("MP9", "p", 14, 1, "gate_pf", "open_f", "VDD", "VDD", "fast release of MPF on turn-on"),
-        ("MP10", "p", 0.5, 1, "gate_pf", "awake", "VDD", "VDD", "holds MPF off asleep"),
-        ("MN9", "n", 14, 1, "gate_pf", "open_f", "gate_pf_mid", "VSS", "turn-off edge, MPF is 7 times wider"),
-        ("MN10", "n", 20, 1, "gate_pf_mid", "awake", "VSS", "VSS", "static, wide to hide the stack"),
-        ("MP11", "p", 2.5, 1, "gate_nf", "open_f", "VDD", "VDD", "weak, MNF turns on after MPF is off"),
-        ("MN11", "n", 5, 1, "gate_nf", "open_f", "VSS", "VSS", "strong, MNF off before MPF turns on"),
+    ("F pre-drivers, gate_pf high and gate_nf low outside the fast range", [
+        ("MP9", "pl", 18, 1, "gate_pf", "open_f", "VDD", "VDD", "releases MPF on the turn-on edge"),
+        ("MP10", "plk", 4, 1, "gate_pf", "fast", "VDD", "VDD", "holds MPF off against GF coupling at start-up"),
+        ("MN9", "nl", 20, 1, "gate_pf", "open_f", "gate_pf_mid", "VSS", "turn-off edge"),
+        ("MN10", "nl", 32, 1, "gate_pf_mid", "fast", "VSS", "VSS", "static, wide to hide the stack"),
+        ("MP11", "pl", 3, 1, "gate_nf_mid", "fast_n", "VDD", "VDD", "series pair, weak on purpose"),
+        ("MP21", "pl", 3, 1, "gate_nf", "open_f", "gate_nf_mid", "VDD", "series pair, weak on purpose"),
+        ("MN11", "nl", 6, 1, "gate_nf", "open_f", "VSS", "VSS", "MNF off before MPF turns on"),
+        ("MN21", "n", 0.5, 1, "gate_nf", "fast_n", "VSS", "VSS", "holds MNF off outside the fast range"),
     ]),
-    ("F output stage into about 1 pF", [
-        ("MPF", "p", 100, 10, "GF", "gate_pf", "VDD", "VDD", "GF rise about 0.1 ns at tt, FO about 5"),
-        ("MNF", "n", 20, 4, "GF", "gate_nf", "VSS", "VSS", "turn-on edge may be slower"),
+    ("F output stage into about 1.5 pF", [
+        ("MPF", "pl", 110, 11, "GF", "gate_pf", "VDD", "VDD", "low Vt, GF rise from a 0.95 V rail"),
+        ("MNF", "nl", 24, 4, "GF", "gate_nf", "VSS", "VSS", "turn-on edge, small gate load"),
+        ("MPK", "p", 1, 1, "GF", "hold_n", "VDD", "VDD", "holds GF at VDD in the slow range"),
     ]),
     ("S pre-drivers", [
-        ("MP17", "p", 2, 1, "open_s", "in_buf", "VDD", "VDD", "S branch taken off inb to unload it"),
-        ("MN17", "n", 1, 1, "open_s", "in_buf", "VSS", "VSS", "S branch taken off inb to unload it"),
-        ("MP12", "p", 1.5, 1, "gate_ps", "open_s", "VDD", "VDD", "fast release of MPS"),
-        ("MP13", "p", 0.5, 1, "gate_ps", "awake", "VDD", "VDD", "holds MPS off asleep"),
-        ("MN12", "n", 1.5, 1, "gate_ps", "open_s", "gate_ps_mid", "VSS", "series pair, turn-off edge"),
-        ("MN13", "n", 2, 1, "gate_ps_mid", "awake", "VSS", "VSS", "static, wider to hide the stack"),
-        ("MP14", "p", 1.5, 1, "gate_ns_mid", "sleep", "VDD", "VDD", "series pair, weak on purpose"),
-        ("MP15", "p", 1.5, 1, "gate_ns", "open_s", "gate_ns_mid", "VDD", "series pair, weak on purpose"),
-        ("MN14", "n", 1, 1, "gate_ns", "open_s", "VSS", "VSS", "MNS off before MPS turns on"),
+        ("MP17", "pl", 2, 1, "open_s", "in_buf", "VDD", "VDD", "turn-off edge"),
+        ("MN17", "nl", 1, 1, "open_s", "in_buf", "VSS", "VSS", "turn-on edge"),
+        ("MP12", "plm", 2, 1, "gate_ps", "open_s", "VDD", "VDD", "L 0.5, leaks less in the slow range"),
+        ("MP13", "plk", 1, 1, "gate_ps", "awake", "VDD", "VDD", "holds MPS off asleep"),
+        ("MN12", "nl", 2, 1, "gate_ps", "open_s", "gate_ps_mid", "VSS", "series pair, turn-off edge"),
+        ("MN13", "nl", 2, 1, "gate_ps_mid", "awake", "VSS", "VSS", "series pair, turn-off edge"),
+        ("MP14", "plm", 1.5, 1, "gate_ns_mid", "sleep", "VDD", "VDD", "series pair, weak, L 0.5 for leakage"),
+        ("MP15", "plm", 1.5, 1, "gate_ns", "open_s", "gate_ns_mid", "VDD", "series pair, weak, L 0.5 for leakage"),
+        ("MN14", "nl", 1, 1, "gate_ns", "open_s", "VSS", "VSS", "MNS off before MPS turns on"),
         ("MN15", "n", 0.5, 1, "gate_ns", "sleep", "VSS", "VSS", "holds MNS off asleep"),
     ]),
     ("S output stage into about 40 fF", [
-        ("MPS", "p", 6, 2, "GS", "gate_ps", "VDD", "VDD", "FO about 4 into the S gate"),
-        ("MNS", "n", 2, 1, "GS", "gate_ns", "VSS", "VSS", "turn-on edge may be slower"),
+        ("MPS", "pl", 4, 1, "GS", "gate_ps", "VDD", "VDD", "low Vt, GS rise from a 0.95 V rail"),
+        ("MNS", "nl", 2, 1, "GS", "gate_ns", "VSS", "VSS", "turn-on edge"),
     ]),
     ("pass switches to OPP while asleep", [
-        ("MNPF", "nl", 16, 4, "GF", "sleep", "OPP", "VSS", "low Vt, L 0.35 passes more and leaks less"),
-        ("MPPF", "pl", 64, 8, "GF", "awake", "OPP", "VDD", "passes a high OPP, L 0.7 for low leakage"),
-        ("MNPS", "nl", 1, 1, "GS", "sleep", "OPP", "VSS", "low Vt, the S gate is 25 times smaller"),
-        ("MPPS", "pl", 3, 1, "GS", "awake", "OPP", "VDD", "low Vt, the S gate is 25 times smaller"),
+        ("MNPF", "nlp", 16, 4, "GF", "sleep", "OPP", "VSS", "low Vt, L 0.35 passes more and leaks less"),
+        ("MPPF", "plk", 64, 8, "GF", "awake", "OPP", "VDD", "passes a high OPP, L 0.7 for low leakage"),
+        ("MNPS", "nlp", 1, 1, "GS", "sleep", "OPP", "VSS", "low Vt, the S gate is 25 times smaller"),
+        ("MPPS", "plk", 3, 1, "GS", "awake", "OPP", "VDD", "low Vt, the S gate is 25 times smaller"),
     ]),
     ("start-up pull-down to OPP, driven from the own coil terminal", [
         ("MPB", "p", 1, 1, "boost", "WAKE", "TERM", "VDD", "lifts boost to TERM while WAKE is low"),
@@ -78,12 +90,13 @@ GROUPS = [
 ]
 
 MODELS = {"n": ("nfet_01v8", "0.15"), "p": ("pfet_01v8", "0.15"),
-          "nl": ("nfet_01v8_lvt", "0.35"), "pl": ("pfet_01v8_lvt", "0.7")}
+          "nl": ("nfet_01v8_lvt", "0.15"), "pl": ("pfet_01v8_lvt", "0.35"),
+          "nlp": ("nfet_01v8_lvt", "0.35"), "plk": ("pfet_01v8_lvt", "0.7"), "plm": ("pfet_01v8_lvt", "0.5")}
 
 # net, femtofarads of estimated route
 WIRES = [
     ("inb", 2), ("open_s", 1), ("sleep", 3), ("awake", 3), ("in_buf", 1), ("open_f", 2), ("fast", 1),
-    ("gate_pf", 4), ("gate_nf", 2), ("gate_ps", 1), ("gate_ns", 1), ("boost", 2),
+    ("gate_pf", 4), ("gate_nf", 2), ("hold_n", 1), ("gate_ps", 1), ("gate_ns", 1), ("boost", 2),
     ("GF", 20), ("GS", 10),
 ]
 
