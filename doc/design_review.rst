@@ -27,9 +27,9 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - blocks the specification
      - Until WAKE, each high-side gate is tied to the opposite coil terminal (cross-coupled start). WAKE rises
        between the control's least working rail and the passive rail.
-     - ``startup`` prints ``plateau_v`` and ``v_first_drive_v``. ``control_wake`` shows the unit current and
-       the gate closings just after WAKE.
-     - covered at tt
+     - ``startup`` prints ``plateau_v`` and ``v_first_drive_v``. ``control_wake`` shows the unit current, the
+       gate closings and the turn-off delay just after WAKE (row ``net_turn_off_at_wake``).
+     - covered, the turn-off at the wake threshold is open at ss_cold
    * - ``t90_us`` taken against the run's own final value passes a rectifier that never wakes.
      - sign-off gap
      - The final value counts only if it is at least 0.85 vcoil and every driven gate closes in each of the
@@ -47,13 +47,15 @@ that covers it. Status says what the project runs today. A case marked *open* is
        switches close and short the 1 nF store in about 33 ns.
      - blocks the specification
      - WAKE needs the rail and the reference current both good. The comparator's OUT rests low without bias.
-     - ``comparator_dc`` prints ``out_nobias_v``. ``reference_wake`` checks WAKE against the current.
-     - covered at tt
+     - ``comparator_dc`` prints ``out_nobias_slow_v`` and ``out_nobias_fast_v``. ``reference_wake`` checks WAKE
+       against the current.
+     - covered
    * - The slow-range slope was taken 1000 times too low, and the slow comparator delay had no budget.
      - costs margin
      - Net turn-off delay 2.5 ns or less (fast) and 80 ns or less (slow) at every corner.
-     - ``comparator_delay`` in both ranges at the real slopes, loaded by its driver.
-     - covered at tt
+     - ``comparator_delay`` in both ranges at the real slopes, loaded by its driver (rows
+       ``net_turn_off_fast``, ``net_turn_off_slow``).
+     - covered
    * - ``pulses_per_cycle`` averaged over 10 cycles passes one skipped and one doubled closing.
      - sign-off gap
      - Each driven gate prints its fewest and its most closings in any one cycle, only while WAKE is held.
@@ -62,14 +64,15 @@ that covers it. Status says what the project runs today. A case marked *open* is
    * - The CI run time was undercounted by half.
      - costs margin
      - PCE testbenches preset the tank and the store. Each testbench is timed at ss_cold.
-     - ``doc/runtime.rst``
+     - the run time page
      - covered
    * - With a 100:1 tail ratio the inversion targets can hold for only one device at one corner.
      - costs margin
      - Targets restated: the narrow device at IC 0.1 or less at the slow tail, the wide one at 7 or more at
        the fast tail, at tt.
-     - ``comparator_dc`` prints each pair device's IC at both tails.
-     - covered at tt
+     - ``comparator_dc`` prints each pair device's IC at both tails (rows ``inversion_slow``,
+       ``inversion_fast``).
+     - covered
    * - No run starts the slow range from an empty store, so a part that never wakes at 125 kHz meets every
        row. Before WAKE the cross-coupled high side conducts backwards and the rail follows the coil down
        twice per cycle, and the driver rules for GF (held high in the slow range, tied to OPP before WAKE)
@@ -78,4 +81,4 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - The slow half of ``function`` starts from an empty 10 nF store and a coil at rest, and counts closings
        only while WAKE is held. WAKE has hysteresis. WAKE low overrides RANGE for GF.
      - ``function`` (rows ``function_typical``, ``function``), ``driver_sleep``.
-     - covered at tt
+     - covered

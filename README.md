@@ -27,22 +27,26 @@ then take the gates.
 ## Results at tt
 
 The table holds the typical corner (tt, 27 C, coil open-circuit peak 1.7 V). Every figure comes from the
-schematic netlists, in the run `signoff sim signoff/violin_bridge.toml BENCH --corner tt` of the bench named.
-The other corners, the mismatch samples and the rows still open are in `signoff/pending` and in the
-sign-off report.
+schematic netlists, in one run of `signoff sim signoff/violin_bridge.toml` over all benches, corners and
+samples.
 
 | Figure | Specification | tt | Bench |
 |---|---|---|---|
-| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 84.3% | `pce_fast` |
-| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.914 | `pce_fast` |
-| Reverse charge at 6.78 MHz | 10% or less | 0.46% | `pce_fast` |
-| Control current, fast range | 200 uA or less | 117 uA | `pce_fast` |
+| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 83.3% | `pce_fast` |
+| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.909 | `pce_fast` |
+| Reverse charge at 6.78 MHz | 10% or less | 0.52% | `pce_fast` |
+| Control current, fast range | 200 uA or less | 123 uA | `pce_fast` |
 | PCE at 125 kHz into 20 kohm | 80% or more | 90.4% | `pce_slow` |
-| Reverse charge at 125 kHz | 5% or less | 0.08% | `pce_slow` |
-| Control current, slow range | 6 uA or less | 3.4 uA | `pce_slow` |
-| Start-up to 90% at 6.78 MHz | 10 us or less | 3.48 us | `startup` |
+| Reverse charge at 125 kHz | 5% or less | 0.07% | `pce_slow` |
+| Control current, slow range | 6 uA or less | 3.3 uA | `pce_slow` |
+| Start-up to 90% at 6.78 MHz | 10 us or less | 3.46 us | `startup` |
 | Closings per cycle, both ranges | 1 | 1 | `function` |
-| Reference start-up, both ranges | 10 us or less | 2.66 us | `ref_startup` |
+| Reference start-up, both ranges | 10 us or less | 2.21 us | `ref_startup` |
+
+At ss_cold and ff_hot, and in ten mismatch samples at tt, the same runs meet every row of the specification on
+the schematic. The worst PCE at 6.78 MHz is 80.9% (ff_hot) and at 125 kHz 82.1% (ff_hot). The model's rows and
+the layout are not built yet, and the control misses its own 2.5 ns turn-off target on a rail at the wake
+threshold at ss_cold (2.81 ns). `signoff/pending` lists these.
 
 The coil is a 12 nH inductor at Q 30 for 6.78 MHz (8.2 uH for 125 kHz), tuned by a parallel capacitor, with the
 EMF set so that the open-circuit peak across ACP and ACN is the corner's coil amplitude. The voltage conversion

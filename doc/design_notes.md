@@ -40,3 +40,14 @@ and stayed there. At a 1.0 V rail the comparator's fast tail and gain currents c
 41 uA at 1.05 V, run `comparator_delay` at ss_cold with the rail set to 0.95, 1.05, 1.15 and 1.28 V), so its
 output rose only after the coil terminal had peaked, and the switch stayed closed for about 25 ns after the
 terminal fell below VOUT, which emptied the store.
+
+The comparator was reworked first. Its bias now takes NB straight into switched mirrors and uses low-Vt PMOS
+loads and cascodes, so at a 0.95 V rail at ss_cold its fast tail keeps 25 uA (78% of its value at 1.28 V). The
+driver still failed there, because every pull-up of its chain was a regular-Vt PMOS, which carries about
+2.8 uA per um at that rail. Every device of the driver that switches on an edge is now low-Vt, and the
+comparator and driver together open the switch 2.39 ns after the coil terminal falls through a 0.95 V rail at
+ss_cold (run `comparator_delay` at ss_cold with the rail set to 0.95 V). The row `net_turn_off_at_wake` of
+`control_wake` now times every opening of the switch in the cycles just after WAKE, on a rail ramped through the
+wake threshold, at every corner. The low-Vt devices leak more at ff_hot, where the two drivers draw 62 uA in the
+fast range and 3.9 uA in the slow range (run `driver_delay` at ff_hot), against 33 uA and 1.3 uA before. The
+control-current limits are set at tt, where the drivers draw 29 uA and 0.09 uA.

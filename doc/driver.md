@@ -126,9 +126,8 @@ with the coil swinging from -0.1 V to VDD + 0.1 V. GF and GS are sampled at the 
 cycle, and the worst distance from OPP over three whole cycles is also printed (the `_error_mv` figures).
 The slow range uses the same 6.78 MHz OPP because that is the harder case for the pass switches.
 
-Run them from the project root with `signoff sim CONFIG driver_delay --corner tt` (and `driver_sleep`,
-`ss_cold`, `ff_hot`), where CONFIG is a development configuration that lists the driver cell and both
-benches. The transient step is 0.1 ns. A 0.5 ns step moves t_off_gf by about 2%.
+Run them from the project root with `signoff sim signoff/violin_bridge.toml driver_delay --corner tt` (and
+`driver_sleep`, `ss_cold`, `ff_hot`). The transient step is 0.1 ns. A 0.5 ns step moves t_off_gf by about 2%.
 
 ## Results
 
