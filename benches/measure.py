@@ -276,16 +276,19 @@ GATES_FAST = ("gp1f", "gp1s", "gp2f", "gp2s")
 GATES_SLOW = ("gp1s", "gp2s")
 
 
+def load_run(folder, waves_name, params_name="params.txt"):
+    waves = read_waves(os.path.join(folder, waves_name))
+    params = read_params(os.path.join(folder, params_name))
+    return waves, params, 1.0 / params["freq_hz"], column(waves, "time")
+
+
 def gate_closings(waves, gate):
     time = column(waves, "time")
     return falling_edges(time, column(waves, f"v(xdut.{gate})"), 0.5 * column(waves, "v(vddc)"))
 
 
 def bench_startup(folder, final_cycles):
-    waves = read_waves(os.path.join(folder, "startup.txt"))
-    params = read_params(os.path.join(folder, "params.txt"))
-    period = 1.0 / params["freq_hz"]
-    time = column(waves, "time")
+    waves, params, period, time = load_run(folder, "startup.txt")
     vout = column(waves, "v(store)")
     wake = column(waves, "v(xdut.wake)")
     supply = column(waves, "v(vddc)")
@@ -321,10 +324,7 @@ def bench_startup(folder, final_cycles):
 
 def bench_function(folder, cycles):
     for name, gates in (("fast", GATES_FAST), ("slow", GATES_SLOW)):
-        waves = read_waves(os.path.join(folder, f"function_{name}.txt"))
-        params = read_params(os.path.join(folder, f"params_{name}.txt"))
-        period = 1.0 / params["freq_hz"]
-        time = column(waves, "time")
+        waves, params, period, time = load_run(folder, f"function_{name}.txt", f"params_{name}.txt")
         start, stop = last_cycles(time, period, cycles + 1)
         if not wake_held(time, column(waves, "v(xdut.wake)"), column(waves, "v(vddc)"), start, stop):
             print(f"{name} range: WAKE was not held high over the window, so no closings are counted")
@@ -362,10 +362,7 @@ def bench_ref_startup(folder):
 
 
 def bench_control_wake(folder, cycles):
-    waves = read_waves(os.path.join(folder, "control_wake.txt"))
-    params = read_params(os.path.join(folder, "params.txt"))
-    period = 1.0 / params["freq_hz"]
-    time = column(waves, "time")
+    waves, params, period, time = load_run(folder, "control_wake.txt")
     supply = column(waves, "v(vddc)")
     wake = column(waves, "v(wake)")
 
