@@ -54,8 +54,8 @@ ngspice thread each. The CPU time per input cycle is taken at ss_cold, as the de
      - 
      - 3 each
 
-The whole set of benches took 80 CPU-minutes and 14.5 minutes on eight cores. The planted fault reruns the
-``function_typical`` row at tt on a copy of the project, and ``signoff run --only faults`` first repeats the
-rows on a clean copy, which took 75 CPU-minutes and 15.5 minutes. A whole CI run is therefore projected at about
-30 minutes on eight cores and about 100 minutes on two. The startup bench (13 runs of 85 cycles) is the longest
-part, as the plan expected.
+The whole set of benches took 75 CPU-minutes and 11 minutes on eight cores. A whole CI run in a fresh clone
+(``.ci/run``: install, netlists, the pytest tests, and ``signoff run`` with the planted fault) took 76
+CPU-minutes and 12.1 minutes on eight cores, of which the spec check took 625 s and the fault 97 s. On a
+two-core machine the same run is projected at about 40 minutes. The startup bench (13 runs of 85 cycles) is the
+longest part, as the plan expected.
