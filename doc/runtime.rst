@@ -34,8 +34,8 @@ ngspice thread each. The CPU time per input cycle is taken at ss_cold, as the de
      - 1.65 and 1.38
      - 3
    * - ``control_wake``
-     - 305 at 6.78 MHz (before it was cut to 156)
-     - 263
+     - 156 at 6.78 MHz
+     - 134 (CI run)
      - 0.86
      - 3
    * - ``comparator_delay``
