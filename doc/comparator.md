@@ -159,17 +159,20 @@ the last 10 us of two copies whose NB is held at 0 V.
 
 All figures come from the schematic netlist with estimated wire loads, in the runs `h_tt`,
 `h_ss_cold`, `h_ff_hot` (each corner at its own vdd) and `h_low` (ss_cold with `--at
-vdd=0.95,1.05`) of `signoff sim signoff/violin_bridge.toml comparator_delay comparator_dc`. The
-delay figures include the schematic of the driver as it stood at the time of the runs.
+vdd=0.95,1.05`) of `signoff sim signoff/violin_bridge.toml comparator_delay comparator_dc`. The two
+rows of net_off_gate come from the driver as it is now: at tt, ss_cold and ff_hot from the CI run of
+`signoff run signoff/violin_bridge.toml`, and at 0.95 V and 1.05 V from the run of `comparator_delay` at
+ss_cold with `--at vdd=0.95,1.05` made after the driver's low-Vt rework. The other rows were taken with
+the driver before that rework, which loaded OUT with a smaller input stage.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_cold 1.05 V | ss_cold 0.95 V |
 |---|---|---|---|---|---|---|
 | t_off_fast_ns | 1.5 | 1.86 | 2.08 | 2.16 | 2.58 | 3.29 |
 | net_off_fast_ns |  | -1.16 | -0.29 | -1.20 | 0.36 | 1.16 |
-| net_off_gate_fast_ns | 2.5 | -0.72 | 0.54 | -0.96 | 4.26 | no edge |
+| net_off_gate_fast_ns | 2.5 | -0.74 | 0.27 | -0.90 | 1.32 | 2.39 |
 | t_off_slow_ns | 60 | 48.2 | 47.0 | 21.1 | 58.8 | 69.8 |
 | net_off_slow_ns |  | -44.1 | -25.3 | -142 | -9.46 | 1.05 |
-| net_off_gate_slow_ns | 80 | -43.5 | -24.0 | -142 | -5.32 | 13.5 |
+| net_off_gate_slow_ns | 80 | -43.5 | -24.4 | -142 | -5.32 | 13.5 |
 | t_on_fast_ns |  | 8.11 | 6.32 | 9.72 | 6.43 | 7.48 |
 | t_on_slow_ns |  | 169 | 136 | 248 | 130 | 132 |
 | vos_fast_mv |  | 60.3 | 47.5 | 67.1 | 44.3 | 42.7 |
@@ -203,10 +206,9 @@ capacitance on X than the minimum standard devices did, and X follows the input 
 gain near the trip point. Because the deliberate offset is 45 to 67 mV, OUT still falls 0.3 to
 1.2 ns before INP crosses INN at every corner's own vdd.
 
-At a 0.95 V rail the measure of GF finds no edge, because the driver never pulls GF low: GF stays
-between about 0.8 V and VDD while OUT switches normally. At 1.05 V the driver adds about 3.9 ns
-to the 0.36 ns of the comparator. Both come from the driver, whose standard PMOS pull-ups carry
-little current at that rail.
+With the driver before its low-Vt rework, GF never closed at a 0.95 V rail and the driver added
+about 3.9 ns at 1.05 V. With the driver as it is now, the comparator and driver open the switch
+2.39 ns after INP crosses INN at 0.95 V and 1.32 ns after it at 1.05 V.
 
 In the slow range at ff_hot the off fast folding units still leak about 0.4 uA, so the slow
 offset grows to 49 mV, OUT falls 142 ns before INP crosses INN, and the comparator draws 4.2 uA
