@@ -165,7 +165,7 @@ rows of net_off_gate come from the driver as it is now: at tt, ss_cold and ff_ho
 ss_cold with `--at vdd=0.95,1.05` made after the driver's low-Vt rework. The other rows were taken with
 the driver before that rework, which loaded OUT with a smaller input stage.
 
-| Figure | Limit | tt | ss_cold | ff_hot | ss_cold 1.05 V | ss_cold 0.95 V |
+| Figure | Target | tt | ss_cold | ff_hot | ss_cold 1.05 V | ss_cold 0.95 V |
 |---|---|---|---|---|---|---|
 | t_off_fast_ns | 1.5 | 1.86 | 2.08 | 2.16 | 2.58 | 3.29 |
 | net_off_fast_ns |  | -1.16 | -0.29 | -1.20 | 0.36 | 1.16 |
