@@ -27,21 +27,21 @@ then take the gates.
 ## Results at tt
 
 The table holds the typical corner (tt, 27 C, coil open-circuit peak 1.7 V). Every figure comes from the
-schematic netlists, in one run of `signoff sim signoff/violin_bridge.toml` over all benches, corners and
-samples.
+schematic netlists, in the CI run of `signoff run signoff/violin_bridge.toml` (`.ci/run` in a fresh clone),
+which ends SIGNOFF OPEN.
 
-| Figure | Specification | tt | Bench |
-|---|---|---|---|
-| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 83.3% | `pce_fast` |
-| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.909 | `pce_fast` |
-| Reverse charge at 6.78 MHz | 10% or less | 0.52% | `pce_fast` |
-| Control current, fast range | 200 uA or less | 123 uA | `pce_fast` |
-| PCE at 125 kHz into 20 kohm | 80% or more | 90.4% | `pce_slow` |
-| Reverse charge at 125 kHz | 5% or less | 0.07% | `pce_slow` |
-| Control current, slow range | 6 uA or less | 3.3 uA | `pce_slow` |
-| Start-up to 90% at 6.78 MHz | 10 us or less | 3.46 us | `startup` |
-| Closings per cycle, both ranges | 1 | 1 | `function` |
-| Reference start-up, both ranges | 10 us or less | 2.21 us | `ref_startup` |
+| Figure | Specification | tt | Bench | Source |
+|---|---|---|---|---|
+| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 83.3% | `pce_fast` | schematic |
+| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.909 | `pce_fast` | schematic |
+| Reverse charge at 6.78 MHz | 10% or less | 0.52% | `pce_fast` | schematic |
+| Control current, fast range | 200 uA or less | 123 uA | `pce_fast` | schematic |
+| PCE at 125 kHz into 20 kohm | 80% or more | 90.4% | `pce_slow` | schematic |
+| Reverse charge at 125 kHz | 5% or less | 0.07% | `pce_slow` | schematic |
+| Control current, slow range | 6 uA or less | 3.3 uA | `pce_slow` | schematic |
+| Start-up to 90% at 6.78 MHz | 10 us or less | 3.46 us | `startup` | schematic |
+| Closings per cycle, both ranges | 1 | 1 | `function` | schematic |
+| Reference start-up, both ranges | 10 us or less | 2.21 us | `ref_startup` | schematic |
 
 At ss_cold and ff_hot, and in ten mismatch samples at tt, the same runs meet every row of the specification on
 the schematic. The worst PCE at 6.78 MHz is 80.9% (ff_hot) and at 125 kHz 82.1% (ff_hot). The model's rows and
