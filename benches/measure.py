@@ -179,7 +179,8 @@ def closings_per_cycle(edges, start, period, cycles):
     """Fewest and most closings in any one cycle.
 
     The cycle boundaries are put half a period away from the mean phase of the closings, so that edge
-    jitter cannot move a closing across a boundary. A window of N cycles holds N - 1 such whole cycles.
+    jitter cannot move a closing across a boundary. A window of N cycles holds at least N - 1 such whole
+    cycles.
     """
     stop = start + cycles * period
     inside = edges[(edges >= start) & (edges < stop)]
