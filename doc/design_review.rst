@@ -82,3 +82,19 @@ that covers it. Status says what the project runs today. A case marked *open* is
        only while WAKE is held. WAKE has hysteresis. WAKE low overrides RANGE for GF.
      - ``function`` (rows ``function_typical``, ``function``), ``driver_sleep``.
      - covered
+   * - Found in simulation of the whole circuit: at ss_cold the pass switches of the driver, gated from a
+       0.5 V rail, never close the high-side switches, and the rail stalls on the body diodes.
+     - blocks the specification
+     - The driver has a port TERM on its own coil terminal and a start-up pull-down to OPP driven from it while
+       WAKE is low (design notes, start-up stalled at ss_cold).
+     - ``startup`` and ``function`` at ss_cold, ``driver_sleep`` at a 0.5 V rail.
+     - covered
+   * - Found in simulation of the whole circuit: on a rail at the wake threshold at ss_cold the comparator and
+       driver opened the switch after the coil terminal had fallen through the rail, and the rail collapsed.
+     - blocks the specification
+     - Comparator bias and driver chain reworked with low-Vt devices.
+     - ``control_wake`` (row ``net_turn_off_at_wake``).
+     - open at ss_cold, 2.81 ns against 2.5 ns
+
+The last two rows change the plan: the driver has one port more than the architecture gives it. That change
+has not been through a review of its own by reviewers who had no part in it.
