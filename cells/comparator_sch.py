@@ -40,7 +40,7 @@ DEV = [
     # folding current sources
     ("MP1C", "pl", 0.5, 0.5, 4, "D1", "BP", "VDD", "VDD", "4 units, 0.5 uA, 0.25 uA folded in the slow range"),
     ("MP2C", "pl", 0.5, 0.5, 4, "D2", "BP", "VDD", "VDD", "matches MP1C"),
-    ("MP1F", "pl", 0.5, 0.5, 26, "D1", "BPF", "VDD", "VDD", "26 units, 5 more than MP2F"),
+    ("MP1F", "pl", 0.5, 0.5, 30, "D1", "BPF", "VDD", "VDD", "30 units, 9 more than MP2F for an earlier turn-off"),
     ("MP2F", "pl", 0.5, 0.5, 21, "D2", "BPF", "VDD", "VDD", "21 units, near M2 with both inputs at VDD"),
     # cascodes and their bias
     ("MC1", "pl", 2, 0.35, 1, "C1", "VCP", "D1", "VDD", "low Vt, W 2 keeps its VSG below MCB"),

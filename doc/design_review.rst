@@ -29,7 +29,7 @@ that covers it. Status says what the project runs today. A case marked *open* is
        between the control's least working rail and the passive rail.
      - ``startup`` prints ``plateau_v`` and ``v_first_drive_v``. ``control_wake`` shows the unit current, the
        gate closings and the turn-off delay just after WAKE (row ``net_turn_off_at_wake``).
-     - covered, the turn-off at the wake threshold is open at ss_cold
+     - covered
    * - ``t90_us`` taken against the run's own final value passes a rectifier that never wakes.
      - sign-off gap
      - The final value counts only if it is at least 0.85 vcoil and every driven gate closes in each of the
@@ -92,9 +92,9 @@ that covers it. Status says what the project runs today. A case marked *open* is
    * - Found in simulation of the whole circuit: on a rail at the wake threshold at ss_cold the comparator and
        driver opened the switch after the coil terminal had fallen through the rail, and the rail collapsed.
      - blocks the specification
-     - Comparator bias and driver chain reworked with low-Vt devices.
+     - Comparator bias and driver chain reworked with low-Vt devices, and a larger deliberate offset.
      - ``control_wake`` (row ``net_turn_off_at_wake``).
-     - open at ss_cold, 2.81 ns against 2.5 ns
+     - covered
 
 The last two rows change the plan: the driver has one port more than the architecture gives it. That change
 has not been through a review of its own by reviewers who had no part in it.

@@ -39,9 +39,10 @@ M1 is narrower than M2 (W = 2.7 um against 3.6 um, L = 0.5 um), so with both gat
 side carries more current and OUT is low. OUT therefore falls slightly before INP reaches INN. In
 the slow range the pair runs in weak inversion (IC of M1 is 0.095 at tt) and the offset follows
 n UT ln N. In the fast range it runs in strong inversion (IC of M2 is 7.8 at tt) and the offset
-follows Vov (1 - 1/sqrt N). MP1F has 26 units against 21 for MP2F so that M1 stays below its
-source when INP peaks at VDD + 0.1 V. Note that this asymmetry adds to the offset in the fast
-range (61 mV at tt against about 20 mV from the widths alone).
+follows Vov (1 - 1/sqrt N). MP1F has 30 units against 21 for MP2F so that M1 stays below its
+source when INP peaks at VDD + 0.1 V, and so that the switch opens early enough on a rail at the
+wake threshold. Note that this asymmetry adds to the offset in the fast range (77 mV at tt against
+about 20 mV from the widths alone, run `comparator_delay` at tt).
 
 ### Bias
 
@@ -97,7 +98,7 @@ then held low. With NB at 0.25 uA, MOKN pulls NOKB to within a few millivolts of
 | MSF, MSC | nfet lvt | 1, 0.42 | 0.15 | 1 | drain switches, closed in the fast range |
 | MP0, MPF0, MPFN | pfet lvt | 0.5 | 0.5 | 1 | PMOS unit, references and tail feed |
 | MP1C, MP2C | pfet lvt | 0.5 | 0.5 | 4 | 0.5 uA each, 0.25 uA folded in the slow range |
-| MP1F | pfet lvt | 0.5 | 0.5 | 26 | stays above M1 at INP = VDD + 0.1 V |
+| MP1F | pfet lvt | 0.5 | 0.5 | 30 | stays above M1 at INP = VDD + 0.1 V, early turn-off at the wake threshold |
 | MP2F | pfet lvt | 0.5 | 0.5 | 21 | near M2 with both inputs at VDD |
 | MC1, MC2 | pfet lvt | 2 | 0.35 | 1 | cascodes, VSG below that of MCB |
 | MP0C, MPFC, MPFNC | pfet lvt | 2 | 0.35 | 1 | copy the V_SD of the folding sources |
@@ -215,6 +216,14 @@ offset grows to 49 mV, OUT falls 142 ns before INP crosses INN, and the comparat
 (the budget is set at tt).
 
 ## Design notes
+
+- On a rail at the wake threshold at ss_cold (control_wake), the comparator let OUT fall 1.65 ns and
+  the driver GF rise 1.16 ns after ACP fell through the rail, 2.81 ns against the 2.5 ns target. Five
+  fast reference units in place of four (25% more fast current) gained only 0.07 ns. Two more units
+  on MP1F (28) gave 2.56 ns and four more (30) gave 2.33 ns, by a larger deliberate offset. The
+  table and the results above the delay rows were taken with 26 units. With 30 units the offset at
+  tt is 77 mV and the switch opens 2.36 ns before INP crosses INN (4.14 ns at ff_hot), which costs
+  about 0.7 percentage points of PCE at tt (run `pce_fast` at tt and ff_hot).
 
 - Mirror ratios set by different widths or finger counts did not hold, because each width falls in
   its own model bin (a 0.5 um PMOS diode and a 22 um source gave 11 times instead of 44 times, and an

@@ -51,3 +51,9 @@ ss_cold (run `comparator_delay` at ss_cold with the rail set to 0.95 V). The row
 wake threshold, at every corner. The low-Vt devices leak more at ff_hot, where the two drivers draw 62 uA in the
 fast range and 3.9 uA in the slow range (run `driver_delay` at ff_hot), against 33 uA and 1.3 uA before. The
 control-current limits are set at tt, where the drivers draw 29 uA and 0.09 uA.
+
+The row stayed open at ss_cold after that rework (2.81 ns against 2.5 ns on a 0.96 V rail, `control_wake` in
+the first CI run). Three attempts were made, each in `control_wake` at ss_cold: 25% more fast current in the
+comparator (2.73 ns), two more folding units on the INP side for a larger deliberate offset (2.56 ns), and four
+more such units (2.33 ns). The last one is kept. It makes the switch open earlier at every corner, which costs
+about 0.7 percentage points of PCE at 6.78 MHz at tt (82.6%) and 0.9 at ff_hot (80.0%), run `pce_fast`.
