@@ -55,7 +55,7 @@ ngspice thread each. The CPU time per input cycle is taken at ss_cold, as the de
      - 3 each
 
 The whole set of benches took 75 CPU-minutes and 11 minutes on eight cores. A whole CI run in a fresh clone
-(``.ci/run``: install, netlists, the pytest tests, and ``signoff run`` with the planted fault) took 76
-CPU-minutes and 12.1 minutes on eight cores, of which the spec check took 625 s and the fault 97 s. On a
-two-core machine the same run is projected at about 40 minutes. The startup bench (13 runs of 85 cycles) is the
+(``.ci/run``: install, netlists, the pytest tests, and ``signoff run`` with the planted fault) took 67
+CPU-minutes and 11.1 minutes on eight cores, of which the spec check took 565 s and the fault 94 s. On a
+two-core machine the same run is projected at about 35 minutes. The startup bench (13 runs of 85 cycles) is the
 longest part, as the plan expected.

@@ -32,8 +32,8 @@ which ends SIGNOFF OPEN.
 
 | Figure | Specification | tt | Bench | Source |
 |---|---|---|---|---|
-| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 83.3% | `pce_fast` | schematic |
-| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.909 | `pce_fast` | schematic |
+| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 82.6% | `pce_fast` | schematic |
+| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.904 | `pce_fast` | schematic |
 | Reverse charge at 6.78 MHz | 10% or less | 0.52% | `pce_fast` | schematic |
 | Control current, fast range | 200 uA or less | 123 uA | `pce_fast` | schematic |
 | PCE at 125 kHz into 20 kohm | 80% or more | 90.4% | `pce_slow` | schematic |
@@ -43,10 +43,10 @@ which ends SIGNOFF OPEN.
 | Closings per cycle, both ranges | 1 | 1 | `function` | schematic |
 | Reference start-up, both ranges | 10 us or less | 2.21 us | `ref_startup` | schematic |
 
-At ss_cold and ff_hot, and in ten mismatch samples at tt, the same runs meet every row of the specification on
-the schematic. The worst PCE at 6.78 MHz is 80.9% (ff_hot) and at 125 kHz 82.1% (ff_hot). The model's rows and
-the layout are not built yet, and the control misses its own 2.5 ns turn-off target on a rail at the wake
-threshold at ss_cold (2.81 ns). `signoff/pending` lists these.
+At ss_cold and ff_hot, and in ten mismatch samples at tt, the same run meets every row of the specification on
+the schematic except the model's, which is not built yet. The worst PCE at 6.78 MHz is 80.0% (ff_hot) and at
+125 kHz 81.8% (ff_hot). The layout is not built yet either, so no row is judged on extracted transistors.
+`signoff/pending` lists what is still open.
 
 The coil is a 12 nH inductor at Q 30 for 6.78 MHz (8.2 uH for 125 kHz), tuned by a parallel capacitor, with the
 EMF set so that the open-circuit peak across ACP and ACN is the corner's coil amplitude. The voltage conversion

@@ -56,4 +56,4 @@ The row stayed open at ss_cold after that rework (2.81 ns against 2.5 ns on a 0.
 the first CI run). Three attempts were made, each in `control_wake` at ss_cold: 25% more fast current in the
 comparator (2.73 ns), two more folding units on the INP side for a larger deliberate offset (2.56 ns), and four
 more such units (2.33 ns). The last one is kept. It makes the switch open earlier at every corner, which costs
-about 0.7 percentage points of PCE at 6.78 MHz at tt (82.6%) and 0.9 at ff_hot (80.0%), run `pce_fast`.
+about 0.7 percentage points of PCE at 6.78 MHz at tt (82.6%) and 0.9 at ff_hot (80.0%), run `pce_fast` in CI.
