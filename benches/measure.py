@@ -376,11 +376,11 @@ def bench_control_wake(folder, cycles):
 
     # count closings in the cycles just after WAKE
     start = t_wake + period
-    if start + (cycles + 1) * period > time[-1]:
-        raise MeasureError(f"fewer than {cycles + 1} cycles after WAKE")
-    if not wake_held(time, wake, supply, start, start + (cycles + 1) * period):
-        raise MeasureError("WAKE fell again after it rose")
     stop = start + (cycles + 1) * period
+    if stop > time[-1]:
+        raise MeasureError(f"fewer than {cycles + 1} cycles after WAKE")
+    if not wake_held(time, wake, supply, start, stop):
+        raise MeasureError("WAKE fell again after it rose")
     for gate in ("gp1f", "gp1s"):
         edges = falling_edges(time, column(waves, f"v({gate})"), 0.5 * supply)
         fewest, most = closings_per_cycle(edges, start, period, cycles + 1)
