@@ -72,8 +72,8 @@ the loop is off.
 
 ## Results
 
-The figures below come from the schematic netlist (build/sch/reference.spice), from the run
-`signoff sim <configuration> reference_wake --corner <corner>` of the testbench benches/reference_wake.sp.
+The figures below come from the schematic netlist (build/sch/reference.spice), from the testbench
+benches/reference_wake.sp in the CI run of `signoff run signoff/violin_bridge.toml`.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
