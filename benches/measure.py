@@ -160,19 +160,50 @@ def rising_edges(time, values, threshold):
     return falling_edges(time, -values, -threshold)
 
 
-def net_turn_off(crossings, gate_rises, period):
-    """Gate opening less the terminal's fall through VOUT, for each crossing, in seconds.
+def edge_delays(crossings, edges, period, what="gate opening"):
+    """Time from each crossing to the edge nearest to it within a quarter period, in seconds.
 
-    Each crossing is paired with the gate's rising edge nearest to it within a quarter period; a crossing
-    with no such edge is an error, because the switch then never opened near it.
+    A crossing with no such edge is an error, because the switch then never moved near it.
     """
     delays = []
     for crossing in crossings:
-        near = gate_rises[np.abs(gate_rises - crossing) < 0.25 * period]
+        near = edges[np.abs(edges - crossing) < 0.25 * period]
         if near.size == 0:
-            raise MeasureError(f"no gate opening within a quarter period of the crossing at {crossing:.4g} s")
+            raise MeasureError(f"no {what} within a quarter period of the crossing at {crossing:.4g} s")
         delays.append(float(near[np.argmin(np.abs(near - crossing))] - crossing))
     return delays
+
+
+def net_turn_off(crossings, gate_rises, period):
+    """Gate opening less the terminal's fall through VOUT, for each crossing, in seconds."""
+    return edge_delays(crossings, gate_rises, period)
+
+
+def closing_figures(time, terminal, vout, gate, start, stop, period):
+    """Overdrive across the switch at each closing, turn-on delay and conduction time, in V and s.
+
+    A closing is the gate falling through half the rail, and its conduction lasts until the gate next rises
+    through it. A closing in the last cycle of the run whose opening lies beyond the run is not counted.
+    """
+    falls = falling_edges(time, gate, 0.5 * vout)
+    rises = rising_edges(time, gate, 0.5 * vout)
+    closings = falls[(falls >= start) & (falls < stop - 0.5 * period)]
+    if closings.size == 0:
+        raise MeasureError("no gate closing in the window")
+    counted, conduction = [], []
+    for closing in closings:
+        later = rises[rises > closing]
+        if later.size == 0 and time[-1] - closing < period:
+            continue
+        if later.size == 0 or later[0] - closing > period:
+            raise MeasureError(f"the gate closed at {closing:.4g} s and did not open within a cycle")
+        counted.append(closing)
+        conduction.append(float(later[0] - closing))
+    counted = np.array(counted)
+    overdrive = np.interp(counted, time, terminal - vout)
+    terminal_rises = rising_edges(time, terminal, vout)
+    delays = -np.array(edge_delays(counted, terminal_rises, period, "terminal rising through the rail"))
+    return overdrive, delays, np.array(conduction)
 
 
 def closings_per_cycle(edges, start, period, cycles):
@@ -260,7 +291,7 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def bench_pce(folder, cycles):
+def bench_pce(folder, cycles, gates):
     waves = read_waves(os.path.join(folder, "pce.txt"))
     params = read_params(os.path.join(folder, "params.txt"))
     figures = steady_state(waves, params, cycles)
@@ -271,6 +302,27 @@ def bench_pce(folder, cycles):
     report("drift_mv", figures["drift_mv"])
     for name in ("pce_pct", "vcr", "reverse_pct", "ictl_ua"):
         report(name, figures[name])
+
+    # time the closings of both high-side switches
+    period = 1.0 / params["freq_hz"]
+    time = column(waves, "time")
+    vout = column(waves, "v(store)")
+    start, stop = last_cycles(time, period, cycles)
+    overdrive, delay, conduction = [], [], []
+    for gate, terminal in zip(gates, ("v(acp)", "v(acn)")):
+        gate_overdrive, gate_delay, gate_conduction = closing_figures(
+            time, column(waves, terminal), vout, column(waves, f"v(xdut.{gate})"), start, stop, period)
+        print(f"{gate.upper()}: {gate_overdrive.size} closings, overdrive {1e3 * np.mean(gate_overdrive):.1f} mV, "
+              f"conduction {1e9 * np.mean(gate_conduction):.2f} ns")
+        overdrive.append(gate_overdrive)
+        delay.append(gate_delay)
+        conduction.append(gate_conduction)
+
+    # average each switch, then the two switches
+    report("overdrive_on_mv", 1e3 * float(np.mean([np.mean(values) for values in overdrive])))
+    report("overdrive_on_max_mv", 1e3 * float(max(np.max(values) for values in overdrive)))
+    report("delay_on_ns", 1e9 * float(np.mean([np.mean(values) for values in delay])))
+    report("conduction_ns", 1e9 * float(np.mean([np.mean(values) for values in conduction])))
 
 
 GATES_FAST = ("gp1f", "gp1s", "gp2f", "gp2s")
@@ -402,11 +454,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a violin-bridge testbench run")
     parser.add_argument("bench", choices=["pce", "startup", "function", "ref_startup", "control_wake"])
     parser.add_argument("--cycles", type=int, default=10)
+    parser.add_argument("--gates", default="gp1f,gp2f", help="the gates on ACP and on ACN that pce times")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
         if args.bench == "pce":
-            bench_pce(args.dir, args.cycles)
+            gates = args.gates.split(",")
+            if len(gates) != 2:
+                raise MeasureError(f"--gates takes two gates, not '{args.gates}'")
+            bench_pce(args.dir, args.cycles, gates)
         elif args.bench == "startup":
             bench_startup(args.dir, args.cycles)
         elif args.bench == "function":

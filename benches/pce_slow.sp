@@ -28,14 +28,14 @@ cstore store 0 {cstore} ic={vpreset}
 rload store 0 {rload}
 
 .tran 10n 320u 0 10n uic
-.save v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake)
+.save v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1s) v(xdut.gp2s)
 
 .control
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata pce.txt v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake)
+wrdata pce.txt v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1s) v(xdut.gp2s)
 echo "freq_hz $&p_freq" > params.txt
 echo "rload_ohm $&p_rload" >> params.txt
 echo "cstore_f $&p_cstore" >> params.txt

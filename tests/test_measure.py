@@ -1,5 +1,6 @@
 # Tests of the testbench measurements
 
+import math
 import os
 import sys
 
@@ -30,9 +31,9 @@ def write_params(path, **values):
             handle.write(f"{name} {value}\n")
 
 
-def rectifier_run(cycles=20, vout=1.5, rload=1.5e3, amplitude=1.6, current=2.0e-3, reverse_share=0.0):
+def rectifier_run(cycles=20, vout=1.5, rload=1.5e3, amplitude=1.6, current=2.0e-3, reverse_share=0.0, points=400):
     """A run whose input power, output power and charges are known in closed form."""
-    time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+    time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
     phase = 2 * np.pi * FREQ * time
     vac = amplitude * np.sin(phase)
     iin = current * np.sin(phase)
@@ -98,13 +99,122 @@ def test_pce_bench_refuses_unsettled_output(tmp_path, capsys):
     assert "pce_pct" not in capsys.readouterr().out
 
 
+def switch_gate(time, closes, opens, rail):
+    """A gate at the rail that falls to 0 V over 0.2 ns centred on each closing and rises back likewise."""
+    knots, levels = [time[0]], [rail]
+    for close, open_ in zip(closes, opens):
+        knots += [close - 0.1e-9, close + 0.1e-9, open_ - 0.1e-9, open_ + 0.1e-9]
+        levels += [rail, 0.0, 0.0, rail]
+    knots.append(time[-1])
+    levels.append(rail)
+    return np.interp(time, knots, levels)
+
+
+def switched_run(delays=(5e-9, 5e-9), conduction=(25e-9, 25e-9), cycles=20):
+    """rectifier_run with both terminals crossing the 1.5 V rail and both gates closing a known time later.
+
+    ACP is 1.0 V + 0.8 V sin, so it rises through 1.5 V at sin = 0.625 and ACN does so half a cycle later.
+    """
+    waves = rectifier_run(cycles=cycles, points=4000)
+    time = waves["time"]
+    waves["v(acp)"] = 1.0 + waves["v(acp)"]
+    waves["v(acn)"] = 1.0 + waves["v(acn)"]
+    rise = math.asin(0.625) / (2 * math.pi * FREQ)
+    for index, (gate, shift) in enumerate((("v(xdut.gp1f)", 0.0), ("v(xdut.gp2f)", 0.5 * PERIOD))):
+        crossings = rise + shift + PERIOD * np.arange(cycles)
+        closes = crossings + delays[index]
+        waves[gate] = switch_gate(time, closes, closes + conduction[index], 1.5)
+    return waves
+
+
+def overdrive_after(delay):
+    """Terminal above the 1.5 V rail a given time after it rose through it."""
+    rise = math.asin(0.625) / (2 * math.pi * FREQ)
+    return 1.0 + 0.8 * math.sin(2 * math.pi * FREQ * (rise + delay)) - 1.5
+
+
 def test_pce_bench_prints_figures(tmp_path, capsys):
-    write_waves(tmp_path / "pce.txt", rectifier_run())
+    write_waves(tmp_path / "pce.txt", switched_run())
     write_params(tmp_path / "params.txt", **PARAMS)
-    assert measure.main(["pce", "--dir", str(tmp_path)]) == 0
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f,gp2f"]) == 0
     out = capsys.readouterr().out
     assert "pce_pct = 93.75" in out
     assert "reverse_pct = 0" in out
+    assert printed(out, "delay_on_ns") == pytest.approx(5, abs=0.01)
+    assert printed(out, "conduction_ns") == pytest.approx(25, abs=0.01)
+    assert printed(out, "overdrive_on_mv") == pytest.approx(1e3 * overdrive_after(5e-9), abs=0.2)
+
+
+def printed(out, name):
+    values = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith(f"{name} = ")]
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return values[0]
+
+
+# closing figures
+
+def closing_run(delays, conduction, cycles=20):
+    waves = switched_run(delays, conduction, cycles)
+    time = waves["time"]
+    start, stop = measure.last_cycles(time, PERIOD, 10)
+    return waves, time, start, stop
+
+
+def test_closing_figures_known_answer():
+    waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
+    overdrive, delay, conduction = measure.closing_figures(
+        time, waves["v(acp)"], waves["v(store)"], waves["v(xdut.gp1f)"], start, stop, PERIOD)
+    assert overdrive == pytest.approx(overdrive_after(5e-9), abs=2e-4)
+    assert overdrive_after(5e-9) == pytest.approx(0.1207, abs=1e-4)
+    assert delay == pytest.approx(5e-9, abs=0.01e-9)
+    assert conduction == pytest.approx(25e-9, abs=0.01e-9)
+    assert overdrive.size == 10
+
+
+def test_closing_figures_of_the_wrong_terminal_fail():
+    waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.closing_figures(time, waves["v(acn)"], waves["v(store)"], waves["v(xdut.gp1f)"], start, stop, PERIOD)
+
+
+def test_closing_figures_of_an_inverted_gate_differ():
+    waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
+    inverted = 1.5 - waves["v(xdut.gp1f)"]
+    _, delay, conduction = measure.closing_figures(
+        time, waves["v(acp)"], waves["v(store)"], inverted, start, stop, PERIOD)
+    assert conduction == pytest.approx(PERIOD - 25e-9, abs=0.01e-9)
+    assert delay == pytest.approx(30e-9, abs=0.01e-9)
+
+
+@pytest.mark.parametrize("delays", [(3e-9, 9e-9), (9e-9, 3e-9)])
+def test_pce_bench_worst_overdrive_in_both_orders(tmp_path, capsys, delays):
+    write_waves(tmp_path / "pce.txt", switched_run(delays=delays))
+    write_params(tmp_path / "params.txt", **PARAMS)
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f,gp2f"]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "overdrive_on_max_mv") == pytest.approx(1e3 * overdrive_after(9e-9), abs=0.2)
+    assert printed(out, "overdrive_on_mv") == pytest.approx(
+        500 * (overdrive_after(3e-9) + overdrive_after(9e-9)), abs=0.2)
+    assert printed(out, "delay_on_ns") == pytest.approx(6, abs=0.01)
+
+
+def test_closing_figures_fail_without_closings_or_openings():
+    waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.closing_figures(time, waves["v(acp)"], waves["v(store)"], waves["v(store)"], start, stop, PERIOD)
+    stuck = waves["v(xdut.gp1f)"].copy()
+    stuck[time > start + 0.5 * PERIOD] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.closing_figures(time, waves["v(acp)"], waves["v(store)"], stuck, start, stop, PERIOD)
+
+
+def test_pce_bench_fails_without_a_gate_vector(tmp_path):
+    waves = switched_run()
+    del waves["v(xdut.gp2f)"]
+    write_waves(tmp_path / "pce.txt", waves)
+    write_params(tmp_path / "params.txt", **PARAMS)
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f,gp2f"]) == 1
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f"]) == 1
 
 
 # gate closings
