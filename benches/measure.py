@@ -450,9 +450,90 @@ def bench_control_wake(folder, cycles):
         report("net_off_at_wake_ns", 1e9 * delay)
 
 
+def bench_wrong_range(folder, cycles):
+    waves, params, period, time = load_run(folder, "pce.txt")
+
+    # print the efficiency with its drift, because a wrong range may not settle in a short run
+    figures = steady_state(waves, params, cycles)
+    for name in ("drift_mv", "pce_pct", "vcr", "reverse_pct", "ictl_ua"):
+        report(name, figures[name])
+
+    # count the closings of every gate
+    start, _ = last_cycles(time, period, cycles)
+    supply = column(waves, "v(store)")
+    for gate in GATES_FAST:
+        edges = falling_edges(time, column(waves, f"v(xdut.{gate})"), 0.5 * supply)
+        fewest, most = closings_per_cycle(edges, start, period, cycles)
+        print(f"{gate.upper()}: {fewest} to {most} closings per cycle")
+        report(f"closings_min_{gate}", fewest)
+        report(f"closings_max_{gate}", most)
+
+
+def after_field(waves, params, settle_cycles):
+    """Charge drawn back out of the store through the bridge, and gate closings, once the tank has died."""
+    period = 1.0 / params["freq_hz"]
+    time = column(waves, "time")
+    start = params["tcut_s"] + settle_cycles * period
+    stop = float(time[-1])
+    if stop - start < period:
+        raise MeasureError("less than one cycle after the tank has died")
+    _, reverse = signed_charges(time, column(waves, "i(vmout)"), start, stop)
+    load = integral(time, column(waves, "v(store)"), start, stop) / params["rload_ohm"]
+    supply = column(waves, "v(store)")
+    closings = 0
+    for gate in GATES_FAST:
+        edges = falling_edges(time, column(waves, f"v(xdut.{gate})"), 0.5 * supply)
+        closings += int(np.count_nonzero((edges >= start) & (edges < stop)))
+    return 100 * reverse / load, closings
+
+
+def bench_field_removed(folder, settle_cycles):
+    for name in ("fast", "slow"):
+        waves, params, _, _ = load_run(folder, f"removed_{name}.txt", f"params_{name}.txt")
+        reverse_pct, closings = after_field(waves, params, settle_cycles)
+        print(f"{name} range: {reverse_pct:.3g}% of the load's charge back through the bridge, "
+              f"{closings} gate closings after the field")
+        report(f"reverse_after_field_{name}_pct", reverse_pct)
+        report(f"closings_after_field_{name}", closings)
+
+
+# the terminals of each bridge device: drain, gate, source, body
+BRIDGE_DEVICES = {
+    "mp1f": ("v(vout)", "v(xdut.gp1f)", "v(acp)", "v(vout)"),
+    "mp1s": ("v(vout)", "v(xdut.gp1s)", "v(acp)", "v(vout)"),
+    "mp2f": ("v(vout)", "v(xdut.gp2f)", "v(acn)", "v(vout)"),
+    "mp2s": ("v(vout)", "v(xdut.gp2s)", "v(acn)", "v(vout)"),
+    "mn1": ("v(acp)", "v(acn)", "0", "0"),
+    "mn2": ("v(acn)", "v(acp)", "0", "0"),
+}
+
+
+def device_voltages(waves):
+    """Largest voltage between any two terminals of each bridge device."""
+    def node(name):
+        return np.zeros_like(column(waves, "time")) if name == "0" else column(waves, name)
+
+    largest = {}
+    for device, terminals in BRIDGE_DEVICES.items():
+        values = [node(name) for name in terminals]
+        largest[device] = max(float(np.max(np.abs(a - b))) for i, a in enumerate(values) for b in values[i + 1:])
+    return largest
+
+
+def bench_device_voltages(folder):
+    worst = 0.0
+    for name in ("fast", "slow"):
+        waves = read_waves(os.path.join(folder, f"voltages_{name}.txt"))
+        for device, value in device_voltages(waves).items():
+            report(f"v_{device}_{name}_v", value)
+            worst = max(worst, value)
+    report("v_device_max_v", worst)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a violin-bridge testbench run")
-    parser.add_argument("bench", choices=["pce", "startup", "function", "ref_startup", "control_wake"])
+    parser.add_argument("bench", choices=["pce", "startup", "function", "ref_startup", "control_wake", "wrong_range",
+                                          "field_removed", "device_voltages"])
     parser.add_argument("--cycles", type=int, default=10)
     parser.add_argument("--gates", default="gp1f,gp2f", help="the gates on ACP and on ACN that pce times")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -469,6 +550,12 @@ def main(argv=None):
             bench_function(args.dir, args.cycles)
         elif args.bench == "control_wake":
             bench_control_wake(args.dir, args.cycles)
+        elif args.bench == "wrong_range":
+            bench_wrong_range(args.dir, args.cycles)
+        elif args.bench == "field_removed":
+            bench_field_removed(args.dir, args.cycles)
+        elif args.bench == "device_voltages":
+            bench_device_voltages(args.dir)
         else:
             bench_ref_startup(args.dir)
     except MeasureError as error:

@@ -467,3 +467,95 @@ def test_rising_edges_find_only_rising_crossings():
     time = np.linspace(0.1e-6, 2.2e-6, 21001)
     values = np.sin(2 * np.pi * 1e6 * time)
     assert measure.rising_edges(time, values, 0.0) == pytest.approx([1e-6, 2e-6], abs=1e-10)
+
+
+# special cases
+
+def field_run(reverse_share=0.0, closing_at=None, cycles=40, tcut_cycles=10):
+    """A 1.5 V store on 1.5 kohm whose pin current turns negative by a known share of the load's after the cut."""
+    time = np.linspace(0, cycles * PERIOD, cycles * 200 + 1)
+    tcut = tcut_cycles * PERIOD
+    load = 1.5 / 1.5e3
+    waves = {
+        "time": time,
+        "v(store)": np.full_like(time, 1.5),
+        "i(vmout)": np.where(time < tcut, 2 * load, -reverse_share * load),
+    }
+    for gate in measure.GATES_FAST:
+        waves[f"v(xdut.{gate})"] = np.full_like(time, 1.5)
+    if closing_at is not None:
+        waves["v(xdut.gp2s)"] = np.where(time > closing_at, 0.0, 1.5)
+    params = {"freq_hz": FREQ, "rload_ohm": 1.5e3, "tcut_s": tcut}
+    return waves, params
+
+
+def test_after_field_known_share_and_sign():
+    waves, params = field_run(reverse_share=0.1)
+    reverse_pct, closings = measure.after_field(waves, params, 20)
+    assert reverse_pct == pytest.approx(10, rel=1e-3)
+    assert closings == 0
+    waves["i(vmout)"] = -waves["i(vmout)"]
+    assert measure.after_field(waves, params, 20)[0] == pytest.approx(0, abs=1e-9)
+
+
+def test_after_field_counts_late_closings_only():
+    waves, params = field_run(closing_at=35 * PERIOD)
+    assert measure.after_field(waves, params, 20)[1] == 1
+    waves, params = field_run(closing_at=25 * PERIOD)
+    assert measure.after_field(waves, params, 20)[1] == 0
+
+
+def test_after_field_needs_a_cycle_after_the_tank_died():
+    waves, params = field_run()
+    with pytest.raises(measure.MeasureError):
+        measure.after_field(waves, params, 30)
+
+
+def voltage_run(vout=1.9, swing=1.0, gate=0.0):
+    time = np.linspace(0, 4 * PERIOD, 801)
+    phase = 2 * np.pi * FREQ * time
+    waves = {"time": time, "v(acp)": 1.0 + swing * np.sin(phase), "v(acn)": 1.0 - swing * np.sin(phase),
+             "v(vout)": np.full_like(time, vout)}
+    for name in measure.GATES_FAST:
+        waves[f"v(xdut.{name})"] = np.full_like(time, gate)
+    return waves
+
+
+def test_device_voltages_known_answer():
+    largest = measure.device_voltages(voltage_run())
+    assert largest["mp1f"] == pytest.approx(2.0, abs=1e-3)
+    assert largest["mn1"] == pytest.approx(2.0, abs=1e-3)
+    largest = measure.device_voltages(voltage_run(vout=2.5, swing=0.5))
+    assert largest["mp2s"] == pytest.approx(2.5, abs=1e-3)
+    assert largest["mn2"] == pytest.approx(1.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("fast_vout, slow_vout", [(2.2, 1.9), (1.9, 2.2)])
+def test_device_voltages_worst_in_both_orders(tmp_path, capsys, fast_vout, slow_vout):
+    write_waves(tmp_path / "voltages_fast.txt", voltage_run(vout=fast_vout))
+    write_waves(tmp_path / "voltages_slow.txt", voltage_run(vout=slow_vout))
+    assert measure.main(["device_voltages", "--dir", str(tmp_path)]) == 0
+    assert printed(capsys.readouterr().out, "v_device_max_v") == pytest.approx(2.2, abs=1e-3)
+
+
+def test_device_voltages_missing_run_fails(tmp_path):
+    write_waves(tmp_path / "voltages_fast.txt", voltage_run())
+    assert measure.main(["device_voltages", "--dir", str(tmp_path)]) == 1
+
+
+def test_wrong_range_counts_repeated_closings(tmp_path, capsys):
+    waves = switched_run(delays=(5e-9, 5e-9), conduction=(20e-9, 20e-9))
+    time = waves["time"]
+    waves["v(xdut.gp1s)"] = waves["v(xdut.gp1f)"].copy()
+    waves["v(xdut.gp2s)"] = waves["v(xdut.gp2f)"].copy()
+    rise = math.asin(0.625) / (2 * math.pi * FREQ)
+    again = 17 * PERIOD + rise + 40e-9
+    waves["v(xdut.gp1f)"] = np.minimum(waves["v(xdut.gp1f)"], switch_gate(time, [again], [again + 10e-9], 1.5))
+    write_waves(tmp_path / "pce.txt", waves)
+    write_params(tmp_path / "params.txt", **PARAMS)
+    assert measure.main(["wrong_range", "--dir", str(tmp_path), "--cycles", "8"]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "closings_max_gp1f") == 2
+    assert printed(out, "closings_min_gp1f") == 1
+    assert printed(out, "closings_max_gp2f") == 1
+    assert printed(out, "pce_pct") == pytest.approx(93.75, rel=1e-3)

@@ -1,0 +1,45 @@
+* violin-bridge with RANGE high at 125 kHz
+
+.include netlist/violin_bridge.spice
+.include benches/coil.spice
+
+* bench conditions of pce_slow
+.param freq=125e3 lcoil=8.2e-6 rload=20k cstore=10n
+.param rtank='30*2*3.141592653589793*freq*lcoil'
+.param vtank='vcoil*(rload/2)/(rload/2+rtank)'
+.param vpreset='0.9*vcoil'
+.csparam p_freq={freq}
+.csparam p_rload={rload}
+.csparam p_cstore={cstore}
+.csparam p_vcoil={vcoil}
+
+* coil, preset at its loaded amplitude
+xcoil tp acn coil freq={freq} lcoil={lcoil} vpeak={vcoil} vtank0={-vtank}
+vin tp acp 0
+
+* rectifier with RANGE high, set for 6.78 MHz
+xdut acp acn vout vddc range 0 violin_bridge
+rrange range vddc 1k
+
+* meters to the store
+vmout vout store 0
+vctl store vddc 0
+cstore store 0 {cstore} ic={vpreset}
+rload store 0 {rload}
+
+* 12 cycles, finer steps than pce_slow because the fast comparator re-trips within ns
+.tran 5n 96u 0 5n uic
+.save v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s)
+
+.control
+run
+rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata pce.txt v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s)
+echo "freq_hz $&p_freq" > params.txt
+echo "rload_ohm $&p_rload" >> params.txt
+echo "cstore_f $&p_cstore" >> params.txt
+echo "vcoil_v $&p_vcoil" >> params.txt
+.endc
+.end
