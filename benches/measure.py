@@ -508,10 +508,15 @@ BRIDGE_DEVICES = {
 }
 
 
-def device_voltages(waves):
-    """Largest voltage between any two terminals of each bridge device."""
+def device_voltages(waves, start=0.0):
+    """Largest voltage between any two terminals of each bridge device from start on."""
+    time = column(waves, "time")
+    inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples after {start:.4g} s")
+
     def node(name):
-        return np.zeros_like(column(waves, "time")) if name == "0" else column(waves, name)
+        return np.zeros(np.count_nonzero(inside)) if name == "0" else column(waves, name)[inside]
 
     largest = {}
     for device, terminals in BRIDGE_DEVICES.items():
@@ -521,13 +526,17 @@ def device_voltages(waves):
 
 
 def bench_device_voltages(folder):
-    worst = 0.0
+    """Worst over the second half of each run, and over the whole run with the control's start into a charged store."""
+    worst, worst_run = 0.0, 0.0
     for name in ("fast", "slow"):
         waves = read_waves(os.path.join(folder, f"voltages_{name}.txt"))
-        for device, value in device_voltages(waves).items():
+        time = column(waves, "time")
+        for device, value in device_voltages(waves, 0.5 * float(time[-1])).items():
             report(f"v_{device}_{name}_v", value)
             worst = max(worst, value)
+        worst_run = max(worst_run, max(device_voltages(waves).values()))
     report("v_device_max_v", worst)
+    report("v_device_max_run_v", worst_run)
 
 
 def main(argv=None):

@@ -535,7 +535,18 @@ def test_device_voltages_worst_in_both_orders(tmp_path, capsys, fast_vout, slow_
     write_waves(tmp_path / "voltages_fast.txt", voltage_run(vout=fast_vout))
     write_waves(tmp_path / "voltages_slow.txt", voltage_run(vout=slow_vout))
     assert measure.main(["device_voltages", "--dir", str(tmp_path)]) == 0
-    assert printed(capsys.readouterr().out, "v_device_max_v") == pytest.approx(2.2, abs=1e-3)
+    out = capsys.readouterr().out
+    assert printed(out, "v_device_max_v") == pytest.approx(2.2, abs=1e-3)
+    assert printed(out, "v_device_max_run_v") == pytest.approx(2.2, abs=1e-3)
+
+
+def test_device_voltages_from_a_start_time():
+    waves = voltage_run()
+    waves["v(acp)"] = np.where(waves["time"] < PERIOD, -0.5, waves["v(acp)"])
+    assert measure.device_voltages(waves)["mp1f"] == pytest.approx(2.4, abs=1e-3)
+    assert measure.device_voltages(waves, 2 * PERIOD)["mp1f"] == pytest.approx(2.0, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.device_voltages(waves, 5 * PERIOD)
 
 
 def test_device_voltages_missing_run_fails(tmp_path):
