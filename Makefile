@@ -5,10 +5,13 @@ XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 CELLS = bridge comparator driver reference
 SIM_NETLISTS = $(CELLS:%=build/sch/%.spice)
 LVS_NETLISTS = $(CELLS:%=build/lvs/%.spice)
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = bridge
+LAYOUT_GDS = $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists test signoff check pce_fast clean
+.PHONY: all netlists layout test signoff check pce_fast clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
 
@@ -24,13 +27,23 @@ build/lvs/%.spice: cells/%.sch | $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set lvs_netlist 1; set lvs_ignore 1' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
+layout: $(LAYOUT_GDS)
+
+# draw a cell with Magic from its Tcl script, in its own folder
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@grep '^$*:' $(@D)/$*.log
+	@test -s $@ || { echo "magic wrote no layout for $*, see $(@D)/$*.log"; exit 1; }
+
 $(HOME)/.xschem:
 	mkdir -p $@
 
 test: netlists
 	python3 -m pytest -v tests
 
-signoff: netlists
+signoff: netlists layout
 	@echo "signoff/pending, the rows and parts not met or not built yet:"
 	@cat signoff/pending
 	signoff run signoff/violin_bridge.toml

@@ -46,16 +46,3 @@ C {lab_pin.sym} 380 0 0 0 {name=l21 lab=ACP}
 C {lab_pin.sym} 420 -30 0 1 {name=l22 lab=ACN}
 C {lab_pin.sym} 420 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l24 lab=VSS}
-T {gate routes across the 60 um array} -60 120 0 0 0.2 0.2 {}
-C {capa.sym} 0 200 0 0 {name=C1 m=1 value=6f lvs_ignore=open}
-C {lab_pin.sym} 0 170 0 0 {name=l25 lab=GP1F}
-C {lab_pin.sym} 0 230 0 0 {name=l26 lab=VSS}
-C {capa.sym} 100 200 0 0 {name=C2 m=1 value=6f lvs_ignore=open}
-C {lab_pin.sym} 100 170 0 0 {name=l27 lab=GP2F}
-C {lab_pin.sym} 100 230 0 0 {name=l28 lab=VSS}
-C {capa.sym} 200 200 0 0 {name=C3 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 200 170 0 0 {name=l29 lab=GP1S}
-C {lab_pin.sym} 200 230 0 0 {name=l30 lab=VSS}
-C {capa.sym} 300 200 0 0 {name=C4 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 300 170 0 0 {name=l31 lab=GP2S}
-C {lab_pin.sym} 300 230 0 0 {name=l32 lab=VSS}
