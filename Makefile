@@ -5,11 +5,12 @@ XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 CELLS = bridge comparator driver reference
 SIM_NETLISTS = $(CELLS:%=build/sch/%.spice)
 LVS_NETLISTS = $(CELLS:%=build/lvs/%.spice)
+PYTHON_EXE ?= python3
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = bridge
 LAYOUT_GDS = $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout test signoff check pce_fast clean
+.PHONY: all netlists layout plots test signoff check pce_fast clean
 
 all: netlists layout
 
@@ -36,6 +37,10 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@grep '^$*:' $(@D)/$*.log
 	@test -s $@ || { echo "magic wrote no layout for $*, see $(@D)/$*.log"; exit 1; }
+
+# redraw the layout plot of the documents
+plots: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/bridge.gds doc/bridge_layout.png
 
 $(HOME)/.xschem:
 	mkdir -p $@

@@ -19,8 +19,8 @@ C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=GP1F}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=ACP}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=VOUT}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VOUT}
-T {S: 230 ohm at tt, the slow range's switch} 140 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP1S W=20 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {S: slow-range switch, 229 ohm at tt (209 extracted). L 0.16 keeps it over 200} 140 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP1S W=20 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 -300 0 0 {name=l5 lab=GP1S}
 C {lab_pin.sym} 220 -330 0 1 {name=l6 lab=ACP}
 C {lab_pin.sym} 220 -270 0 1 {name=l7 lab=VOUT}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 380 -300 0 0 {name=l9 lab=GP2F}
 C {lab_pin.sym} 420 -330 0 1 {name=l10 lab=ACN}
 C {lab_pin.sym} 420 -270 0 1 {name=l11 lab=VOUT}
 C {lab_pin.sym} 420 -300 0 1 {name=l12 lab=VOUT}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MP2S W=20 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MP2S W=20 L=0.16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -300 0 0 {name=l13 lab=GP2S}
 C {lab_pin.sym} 620 -330 0 1 {name=l14 lab=ACN}
 C {lab_pin.sym} 620 -270 0 1 {name=l15 lab=VOUT}

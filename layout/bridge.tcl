@@ -80,7 +80,7 @@ set nmos_pad [expr {$yn + $half + 0.275}]
 
 # Place the high-side switches, gate contacts on top
 set fast {w 10 l 0.18 nf 70 guard 0 min_allc 0 topc 1 botc 0}
-set slow {w 10 l 0.15 nf 2 guard 0 min_allc 0 topc 1 botc 0}
+set slow {w 10 l 0.16 nf 2 guard 0 min_allc 0 topc 1 botc 0}
 foreach {name x params nf} [list MP1F $x1f $fast 70 MP1S $x1s $slow 2 MP2S $x2s $slow 2 MP2F $x2f $fast 70] {
     device $name sky130_fd_pr__pfet_01v8 $x $yp 0.18 $params
     gate_bar $x $nf 0 [expr {$nf - 1}] $pmos_pad
