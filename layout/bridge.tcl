@@ -4,11 +4,13 @@ set grid 0.005
 set pitch 0.48
 set finger 10.0
 
+# Convert microns to Magic's internal grid
 proc u {x} {
     global grid
     return [expr {int(round($x / $grid))}]
 }
 
+# Paint one rectangle, corners in microns
 proc rect {layer x1 y1 x2 y2} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     paint $layer
@@ -27,7 +29,7 @@ proc device {name type x y shift params} {
     identify $name
 }
 
-# x of source/drain stripe k of a device of nf fingers centred at x
+# Return the x of source/drain stripe k of a device of nf fingers centred at x
 proc stripe {x nf k} {
     global pitch
     return [expr {$x + ($k - $nf / 2.0) * $pitch}]
@@ -56,6 +58,7 @@ proc guard {diff contact well x1 y1 x2 y2} {
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $rules
 }
 
+# Label a port on metal
 proc pin {name layer x1 y1 x2 y2} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     label $name c $layer
@@ -66,13 +69,15 @@ load bridge -silent
 units internal
 snap internal
 
-# Floorplan: high side on top, low side below, both centred on x = 0
+# Set the floorplan, high side above the low side, both centred on x = 0.
+# The generators put the gate contacts 0.32 um (pfet) and 0.275 um (nfet) beyond the diffusion.
 set yp 16.0
 set yn 0.0
 set half [expr {$finger / 2}]
 set gap 1.2
 set x1s [expr {-($gap / 2 + $pitch)}]
-set x1f [expr {$x1s - $pitch - $gap - 35 * $pitch}]
+set fast_half [expr {35 * $pitch}]
+set x1f [expr {$x1s - $pitch - $gap - $fast_half}]
 set x2s [expr {-$x1s}]
 set x2f [expr {-$x1f}]
 set pmos_pad [expr {$yp + $half + 0.32}]
@@ -105,7 +110,7 @@ for {set j 0} {$j < $units} {incr j} {
 puts "bridge: low side placed"
 
 # Strap the gate contacts of each high-side switch and take its gate up on metal2
-set gate_exit [dict create MP1F [expr {$x1f + 16.8 - 1.0}] MP1S $x1s MP2S $x2s MP2F [expr {$x2f - 16.8 + 1.0}]]
+set gate_exit [dict create MP1F [expr {$x1f + $fast_half - 1.0}] MP1S $x1s MP2S $x2s MP2F [expr {$x2f - $fast_half + 1.0}]]
 set gate_port [dict create MP1F GP1F MP1S GP1S MP2S GP2S MP2F GP2F]
 set top [expr {$yp + 9.0}]
 foreach name {MP1F MP1S MP2S MP2F} {
@@ -133,7 +138,7 @@ foreach name {MP1F MP1S MP2S MP2F} {
 }
 
 # Draw the n-tap ring of the high-side well and tie it to VOUT
-set ring_p [expr {$x1f - 16.8 - 1.4}]
+set ring_p [expr {$x1f - $fast_half - 1.4}]
 guard nsd nsc nwell $ring_p [expr {$yp - 6.0}] [expr {-$ring_p}] [expr {$yp + 7.0}]
 via_column $ring_p {*}$lower
 via_column [expr {-$ring_p}] {*}$lower
@@ -152,7 +157,7 @@ plate [expr {$ring_p - 0.3}] [lindex $lower 0] [expr {-$ring_p + 0.3}] [lindex $
 plate $xa1 [lindex $upper 0] $xa2 [lindex $upper 1]
 plate [expr {-$xa2}] [lindex $upper 0] [expr {-$xa1}] [lindex $upper 1]
 
-# Strap the low-side gates: MN2 on top to ACP, MN1 below to ACN
+# Strap the low-side gates, MN2's on top to ACP and MN1's below to ACN
 set xb1 [expr {[stripe 0 $nmos_nf 0] + 0.095}]
 set xb2 [expr {[stripe 0 $nmos_nf $nmos_nf] - 0.095}]
 foreach side {1 -1} {
