@@ -51,6 +51,7 @@ test: netlists
 signoff: netlists layout
 	@echo "signoff/pending, the rows and parts not met or not built yet:"
 	@cat signoff/pending
+	signoff run signoff/bridge.toml
 	signoff run signoff/violin_bridge.toml
 
 check: test signoff
