@@ -119,6 +119,18 @@ makes the run about six times slower, so the whole rectifier is signed off on th
 extraction. S was lengthened after the RC run, which moves the fast-range path by 0.015 ohm (`bridge_ron` at
 tt, extracted, C).
 
+Two more benches were run once on the capacitance-only extraction, each as `signoff sim
+signoff/violin_bridge.toml BENCH --corner CORNER --samples 0`, at the corners where their margins are
+smallest.
+
+| Run | PCE (%) | VCR | Reverse charge (%) | Schematic PCE (%) |
+|---|---|---|---|---|
+| `pce_fast` at ss_cold | 84.14 | 0.903 | 0.81 | not recorded |
+| `pce_slow` at ff_hot | 82.32 | | 0.21 | 81.8 (README's CI run) |
+
+Run one `signoff` command at a time in a worktree. Two runs started together shared the extraction, and one
+of them simulated the schematic bridge.
+
 ## Design notes
 
 Each entry is a failure met while drawing the bridge, with its cause and the fix.
