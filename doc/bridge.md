@@ -29,7 +29,7 @@ wire loads, because the extracted layout is simulated in its place.
 
 ## Layout
 
-The layout is drawn by `layout/bridge.tcl`, which places the kit's Magic device generators and wires them by
+The layout is drawn by `layout/bridge.tcl`, which places devices from the kit's Magic generators and wires them by
 hand. `make layout` runs it and writes `build/layout/bridge.gds`. The cell is 76.1 um by 32.0 um.
 
 ![Bridge layout, drawn by layout/plot.py from build/layout/bridge.gds](bridge_layout.png)
@@ -147,12 +147,12 @@ places each device by its diffusion centre to keep the bars on the contacts.
 ### Via1 on the narrow stripes
 
 A via1 column on the 0.23 um metal1 stripe failed the metal1 enclosure rule (via.5a) at its ends. Each column
-now widens the stripe to 0.26 um and runs 0.09 um past the last cut.
+now widens the stripe to 0.26 um and runs 0.09 um past the via area.
 
 ### Plate drawn with swapped corners
 
 One plate call passed its corners in the wrong order and painted metal3 and via2 up to 38 um, which Magic
-reported by moving the gate labels onto metal3. The call was corrected and the cell's bounding box checked.
+reported by moving the gate labels onto metal3. The corners are now passed in order.
 
 ### Wide-metal spacing
 
