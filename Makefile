@@ -10,7 +10,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = bridge
 LAYOUT_GDS = $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists layout plots test signoff check pce_fast clean
+.PHONY: all netlists layout plots test signoff check pce_fast crossings special_cases clean
 
 all: netlists layout
 
@@ -55,6 +55,18 @@ signoff: netlists layout
 	signoff run signoff/violin_bridge.toml
 
 check: test signoff
+
+# each block's shortest bench and the whole rectifier at the crossings of the specification's ranges
+CROSSINGS = ss_cold_high_coil,ff_hot_low_coil,ss_hot_low_coil,ss_cold_low_passives,ff_hot_high_passives
+CROSSING_BENCHES = bridge_ron comparator_dc comparator_delay driver_sleep reference_wake ref_startup pce_fast pce_slow startup
+
+crossings: netlists layout
+	signoff sim benches/cases.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# the special cases, at the corners where each is hardest
+special_cases: netlists layout
+	signoff sim benches/cases.toml wrong_range --corner tt --samples 0 --out build/special_cases/tt
+	signoff sim benches/cases.toml field_removed device_voltages --corner ff_hot --samples 0 --out build/special_cases/ff_hot
 
 pce_fast: netlists
 	signoff sim signoff/violin_bridge.toml pce_fast --corner tt
