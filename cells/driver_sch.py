@@ -8,7 +8,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path
 
 # (name, kind, W, nf, drain, gate, source, body, note)
 # kind: n and p regular Vt at L 0.15, nl and pl low Vt at the shortest length that drives from a 0.95 V rail,
-# plm, plk, nlp low Vt at longer lengths for low leakage or for the pass switches
+# plm, plk, nlp low Vt at longer lengths for low leakage, nd and pd regular Vt at L 1 for weak devices
 GROUPS = [
     ("input stage, the comparator's load", [
         ("MP1", "pl", 3, 1, "inb", "IN", "VDD", "VDD", "low Vt, inb rises early on the turn-off edge"),
@@ -17,15 +17,22 @@ GROUPS = [
     ("wake buffer", [
         ("MP2", "plk", 2, 1, "sleep", "WAKE", "VDD", "VDD", "low Vt, holds the pass gates at start-up"),
         ("MN2", "n", 0.5, 1, "sleep", "WAKE", "VSS", "VSS", "static, small input"),
-        ("MP3", "p", 2, 1, "awake", "sleep", "VDD", "VDD", "static, gating and pass pfets"),
-        ("MN3", "nl", 4, 1, "awake", "sleep", "VSS", "VSS", "holds awake against the pass pfet channel at start-up"),
+        ("MP3", "pl", 2, 1, "awake", "sleep", "VDD", "VDD", "low Vt, enables the output stages within 1 ns at 0.96 V"),
+        ("MN3", "nl", 2, 1, "awake", "sleep", "VSS", "VSS", "holds awake low at a 0.5 V rail"),
+    ]),
+    ("release delay, the start-up devices let go after the output stages are live", [
+        ("MP30", "plk", 1, 1, "release_n", "awake", "VDD", "VDD", "holds release_n high at a 0.5 V rail"),
+        ("MN30", "nd", 0.42, 1, "release_n", "awake", "VSS", "VSS", "L 1, slow fall into MC30"),
+        ("MC30", "nd", 12, 2, "VSS", "release_n", "VSS", "VSS", "gate capacitor, release 15 ns after WAKE at ss_cold and 0.96 V"),
+        ("MP31", "pl", 2, 1, "release", "release_n", "VDD", "VDD", "drives the gates of MPH1 and MPH3"),
+        ("MN31", "nl", 1, 1, "release", "release_n", "VSS", "VSS", "holds release low at a 0.5 V rail"),
     ]),
     ("range decode, fast high and hold_n low when awake", [
         ("MP4", "p", 0.5, 1, "fast_n", "RANGE", "VDD", "VDD", "static"),
         ("MP5", "p", 0.5, 1, "fast_n", "awake", "VDD", "VDD", "static"),
         ("MN4", "n", 1, 1, "fast_n", "RANGE", "fast_mid", "VSS", "static"),
         ("MN5", "n", 1, 1, "fast_mid", "awake", "VSS", "VSS", "static"),
-        ("MP16", "p", 2, 1, "fast", "fast_n", "VDD", "VDD", "static, gates the F stacks"),
+        ("MP16", "plm", 2, 1, "fast", "fast_n", "VDD", "VDD", "low Vt, the F stage is live soon after WAKE"),
         ("MN16", "nl", 2, 1, "fast", "fast_n", "VSS", "VSS", "holds fast low against coupling at start-up"),
         ("MP18", "p", 0.5, 1, "range_n", "RANGE", "VDD", "VDD", "static"),
         ("MN18", "n", 0.5, 1, "range_n", "RANGE", "VSS", "VSS", "static"),
@@ -35,7 +42,7 @@ GROUPS = [
         ("MN20", "n", 1, 1, "hold_mid", "awake", "VSS", "VSS", "static"),
     ]),
     ("shared buffer", [
-        ("MP6", "pl", 3, 1, "in_buf", "inb", "VDD", "VDD", "turn-on edge"),
+        ("MP6", "plm", 4, 1, "in_buf", "inb", "VDD", "VDD", "turn-on edge, L 0.5 for slow-range leakage"),
         ("MN6", "nl", 6, 1, "in_buf", "inb", "VSS", "VSS", "turn-off edge, low Vt trips early"),
     ]),
     ("F path, open_f high to turn the F segment off", [
@@ -49,7 +56,7 @@ GROUPS = [
         ("MP10", "plk", 4, 1, "gate_pf", "fast", "VDD", "VDD", "holds MPF off against GF coupling at start-up"),
         ("MN9", "nl", 20, 1, "gate_pf", "open_f", "gate_pf_mid", "VSS", "turn-off edge"),
         ("MN10", "nl", 32, 1, "gate_pf_mid", "fast", "VSS", "VSS", "static, wide to hide the stack"),
-        ("MP11", "pl", 3, 1, "gate_nf_mid", "fast_n", "VDD", "VDD", "series pair, weak on purpose"),
+        ("MP11", "plm", 3, 1, "gate_nf_mid", "fast_n", "VDD", "VDD", "series pair, L 0.5, off in the slow range"),
         ("MP21", "pl", 3, 1, "gate_nf", "open_f", "gate_nf_mid", "VDD", "series pair, weak on purpose"),
         ("MN11", "nl", 6, 1, "gate_nf", "open_f", "VSS", "VSS", "MNF off before MPF turns on"),
         ("MN21", "n", 0.5, 1, "gate_nf", "fast_n", "VSS", "VSS", "holds MNF off outside the fast range"),
@@ -57,13 +64,13 @@ GROUPS = [
     ("F output stage into about 1.5 pF", [
         ("MPF", "pl", 110, 11, "GF", "gate_pf", "VDD", "VDD", "low Vt, GF rise from a 0.95 V rail"),
         ("MNF", "nl", 24, 4, "GF", "gate_nf", "VSS", "VSS", "turn-on edge, small gate load"),
-        ("MPK", "p", 1, 1, "GF", "hold_n", "VDD", "VDD", "holds GF at VDD in the slow range"),
+        ("MPK", "plm", 4, 1, "GF", "hold_n", "VDD", "VDD", "lifts GF within 30 ns once the slow range is set"),
     ]),
     ("S pre-drivers", [
-        ("MP17", "pl", 2, 1, "open_s", "in_buf", "VDD", "VDD", "turn-off edge"),
+        ("MP17", "plm", 3, 1, "open_s", "in_buf", "VDD", "VDD", "turn-off edge, L 0.5 for slow-range leakage"),
         ("MN17", "nl", 1, 1, "open_s", "in_buf", "VSS", "VSS", "turn-on edge"),
         ("MP12", "plm", 2, 1, "gate_ps", "open_s", "VDD", "VDD", "L 0.5, leaks less in the slow range"),
-        ("MP13", "plk", 1, 1, "gate_ps", "awake", "VDD", "VDD", "holds MPS off asleep"),
+        ("MP13", "p", 0.5, 1, "gate_ps", "awake", "VDD", "VDD", "MPS may conduct asleep, GS is held at VDD anyway"),
         ("MN12", "nl", 2, 1, "gate_ps", "open_s", "gate_ps_mid", "VSS", "series pair, turn-off edge"),
         ("MN13", "nl", 2, 1, "gate_ps_mid", "awake", "VSS", "VSS", "series pair, turn-off edge"),
         ("MP14", "plm", 1.5, 1, "gate_ns_mid", "sleep", "VDD", "VDD", "series pair, weak, L 0.5 for leakage"),
@@ -72,31 +79,39 @@ GROUPS = [
         ("MN15", "n", 0.5, 1, "gate_ns", "sleep", "VSS", "VSS", "holds MNS off asleep"),
     ]),
     ("S output stage into about 40 fF", [
-        ("MPS", "pl", 4, 1, "GS", "gate_ps", "VDD", "VDD", "low Vt, GS rise from a 0.95 V rail"),
+        ("MPS", "plm", 5, 1, "GS", "gate_ps", "VDD", "VDD", "low Vt, L 0.5 for slow-range leakage"),
         ("MNS", "nl", 2, 1, "GS", "gate_ns", "VSS", "VSS", "turn-on edge"),
     ]),
-    ("pass switches to OPP while asleep", [
-        ("MNPF", "nlp", 16, 4, "GF", "sleep", "OPP", "VSS", "low Vt, L 0.35 passes more and leaks less"),
-        ("MPPF", "plk", 64, 8, "GF", "awake", "OPP", "VDD", "passes a high OPP, L 0.7 for low leakage"),
-        ("MNPS", "nlp", 1, 1, "GS", "sleep", "OPP", "VSS", "low Vt, the S gate is 25 times smaller"),
-        ("MPPS", "plk", 3, 1, "GS", "awake", "OPP", "VDD", "low Vt, the S gate is 25 times smaller"),
+    ("start-up hold, each gate at VDD while its own terminal is low", [
+        ("MPH1", "plm", 12, 2, "hold_f_mid", "release", "VDD", "VDD", "off once released, L 0.5 for leakage"),
+        ("MPH2", "pl", 12, 2, "GF", "TERM", "hold_f_mid", "VDD", "opens F at a 0.7 V rail within 10 ns"),
+        ("MPH3", "plm", 1.5, 1, "hold_s_mid", "release", "VDD", "VDD", "off once released"),
+        ("MPH4", "pl", 1.5, 1, "GS", "TERM", "hold_s_mid", "VDD", "the S gate is 25 times smaller"),
     ]),
     ("start-up pull-down to OPP, driven from the own coil terminal", [
-        ("MPB", "p", 1, 1, "boost", "WAKE", "TERM", "VDD", "lifts boost to TERM while WAKE is low"),
-        ("MNB", "n", 1, 1, "boost", "WAKE", "VSS", "VSS", "holds boost low once awake"),
-        ("MNBF", "n", 4, 1, "GF", "boost", "OPP", "VSS", "closes F on a rail too low for the pass gates"),
-        ("MNBS", "n", 1, 1, "GS", "boost", "OPP", "VSS", "the same for S"),
+        ("MPB", "p", 1, 1, "boost", "bgate", "TERM", "VDD", "lifts boost to TERM until released"),
+        ("MNB", "n", 1, 1, "boost", "release", "VSS", "VSS", "holds boost low once released"),
+        ("MNBF", "n", 8, 2, "GF", "boost", "OPP", "VSS", "closes F while the own terminal is high"),
+        ("MNBS", "nd", 0.42, 1, "GS", "boost", "OPP", "VSS", "L 1, the S gate is 40 times smaller and MPS must win"),
+    ]),
+    ("boost gate, at TERM once released so that MPB stays off on any rail", [
+        ("MPG1", "pd", 0.42, 1, "bgate", "bgate_n", "TERM", "TERM", "L 1, follows TERM once released, loses to MNG1"),
+        ("MNG1", "nl", 1, 1, "bgate", "release_n", "VSS", "VSS", "low Vt, holds bgate low on a 0.5 V rail"),
+        ("MPG2", "p", 0.5, 1, "bgate_n", "release", "TERM", "TERM", "keeps MPG1 off until released"),
+        ("MNG2", "n", 2, 1, "bgate_n", "release", "VSS", "VSS", "wins over MPG2 with TERM above the rail"),
     ]),
 ]
 
 MODELS = {"n": ("nfet_01v8", "0.15"), "p": ("pfet_01v8", "0.15"),
           "nl": ("nfet_01v8_lvt", "0.15"), "pl": ("pfet_01v8_lvt", "0.35"),
-          "nlp": ("nfet_01v8_lvt", "0.35"), "plk": ("pfet_01v8_lvt", "0.7"), "plm": ("pfet_01v8_lvt", "0.5")}
+          "nlp": ("nfet_01v8_lvt", "0.35"), "plk": ("pfet_01v8_lvt", "0.7"), "plm": ("pfet_01v8_lvt", "0.5"),
+          "nd": ("nfet_01v8", "1"), "pd": ("pfet_01v8", "1")}
 
 # net, femtofarads of estimated route
 WIRES = [
     ("inb", 2), ("open_s", 1), ("sleep", 3), ("awake", 3), ("in_buf", 1), ("open_f", 2), ("fast", 1),
     ("gate_pf", 4), ("gate_nf", 2), ("hold_n", 1), ("gate_ps", 1), ("gate_ns", 1), ("boost", 2),
+    ("release_n", 1), ("release", 3), ("bgate", 1), ("bgate_n", 1), ("hold_f_mid", 2), ("hold_s_mid", 1),
     ("GF", 20), ("GS", 10),
 ]
 
