@@ -398,9 +398,130 @@ def bench_control_wake(folder, cycles):
         report("net_off_at_wake_ns", 1e9 * delay)
 
 
+def wake_rise_and_falls(time, wake, supply, least_rail):
+    """First rise of WAKE on a rail of at least least_rail, and the number of falls after it.
+
+    Below that rail WAKE can follow part of the rail before the reference holds it low, so only a rise on a
+    working rail counts.
+    """
+    high = wake > 0.5 * supply
+    counted = high & (supply >= least_rail)
+    if not np.any(counted):
+        return None, 0
+    first = int(np.argmax(counted))
+    after = high[first:]
+    falls = int(np.count_nonzero(after[:-1] & ~after[1:]))
+    return float(time[first]), falls
+
+
+def overlap_time(time, first, second, start, stop, step):
+    """Time within start to stop in which both boolean functions of the samples hold, on a uniform grid."""
+    grid = np.arange(start, stop, step)
+    if grid.size < 2:
+        raise MeasureError("window too short for the overlap")
+    both = first(grid) & second(grid)
+    return float(np.count_nonzero(both) * step)
+
+
+def side_closed(time, waves, side):
+    """Function of time that is true while either gate of one high-side switch is below half the rail."""
+    supply = column(waves, "v(vddc)")
+    lowest = np.minimum(column(waves, f"v(xdut.gp{side}f)"), column(waves, f"v(xdut.gp{side}s)"))
+    margin = lowest - 0.5 * supply
+    return lambda grid: np.interp(grid, time, margin) < 0
+
+
+WAKE_LEAST_RAIL = 0.8
+
+
+def bench_wake_hold(folder, cycles):
+    waves, params, period, time = load_run(folder, "wake.txt")
+    supply = column(waves, "v(vddc)")
+
+    # find the first wake-up on a working rail and count the falls after it
+    t_rise, falls = wake_rise_and_falls(time, column(waves, "v(xdut.wake)"), supply, WAKE_LEAST_RAIL)
+    if t_rise is None:
+        raise MeasureError(f"WAKE never rose on a rail of {WAKE_LEAST_RAIL} V or more")
+    print(f"WAKE rose at {1e6 * t_rise:.3f} us on a {np.interp(t_rise, time, supply):.3f} V rail, "
+          f"then fell {falls} times")
+    report("t_wake_us", 1e6 * t_rise)
+    report("wake_rail_v", float(np.interp(t_rise, time, supply)))
+    report("wake_falls", falls)
+
+    # count the closings of every gate from the cycle after WAKE to the end
+    start = t_rise + period
+    whole = int(math.floor((time[-1] - start) / period + 1e-9))
+    if whole < cycles:
+        raise MeasureError(f"only {whole} cycles after WAKE, {cycles} needed")
+    for gate in GATES_FAST:
+        fewest, most = closings_per_cycle(gate_closings(waves, gate), start, period, whole)
+        print(f"{gate.upper()} after WAKE: {fewest} to {most} closings per cycle over {whole} cycles")
+        report("closings_after_wake", fewest)
+        report("closings_after_wake", most)
+
+
+def range_run_figures(waves, period, start, stop):
+    time = column(waves, "time")
+    if not wake_held(time, column(waves, "v(xdut.wake)"), column(waves, "v(vddc)"), start, stop):
+        raise MeasureError("WAKE was not held high over the window")
+    both = overlap_time(time, side_closed(time, waves, 1), side_closed(time, waves, 2), start, stop, 0.02e-9)
+    cycles = int(math.floor((stop - start) / period + 1e-9))
+    most = {gate: closings_per_cycle(gate_closings(waves, gate), start, period, cycles)[1] for gate in GATES_FAST}
+    return both, most
+
+
+def bench_range_switch(folder):
+    for name, label in (("switch", "RANGE switched"), ("low", "RANGE held low")):
+        waves, params, period, time = load_run(folder, f"range_{name}.txt", f"params_{name}.txt")
+
+        # skip the first two cycles of the preset tank
+        start = 2 * period
+        stop = math.floor(time[-1] / period + 1e-9) * period
+        both, most = range_run_figures(waves, period, start, stop)
+        print(f"{label}: both sides closed for {1e9 * both:.2f} ns, most closings per cycle "
+              + ", ".join(f"{gate.upper()} {count}" for gate, count in most.items()))
+        suffix = "" if name == "switch" else "_low"
+        report(f"both_closed{suffix}_ns", 1e9 * both)
+        report(f"closings_max{suffix}", max(most.values()))
+        if name == "low":
+            report("gf_closings_low", max(most["gp1f"], most["gp2f"]))
+
+
+def running_mean(time, values, width):
+    """Mean over the preceding width at each sample from width onwards, with its sample times."""
+    running = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    valid = time - width >= time[0]
+    earlier = np.interp(time[valid] - width, time, running)
+    return time[valid], (running[valid] - earlier) / width
+
+
+def bench_charged_store(folder, window=5e-6, settle=5e-9, width=10e-9):
+    waves = read_waves(os.path.join(folder, "charged_store.txt"))
+    params = read_params(os.path.join(folder, "params.txt"))
+    time = column(waves, "time")
+    store = column(waves, "i(vcap)")
+    control = column(waves, "i(vctl)") - column(waves, "i(vmout)")
+    load = column(waves, "v(store)") / params["rload_ohm"]
+    if time[0] > 1e-9 or time[-1] < window - 1e-12:
+        raise MeasureError(f"the run ends at {1e6 * time[-1]:.3f} us, before {1e6 * window:.3f} us")
+
+    # report the store's current and the IP's share of it
+    first = float(time[0])
+    inside = (time >= settle) & (time <= window)
+    report("i_store_mean_ma", 1e3 * mean(time, store, first, window))
+    report("i_store_peak_ma", 1e3 * float(np.max(store[inside])))
+    report("i_load_mean_ma", 1e3 * mean(time, load, first, window))
+    report("i_ip_mean_ua", 1e6 * mean(time, control, first, window))
+    report("i_ip_peak_ua", 1e6 * float(np.max(control[inside])))
+    times, averaged = running_mean(time, control, width)
+    report("i_ip_peak_10ns_ua", 1e6 * float(np.max(averaged[times <= window])))
+    print(f"store at {1e6 * window:.1f} us: {np.interp(window, time, column(waves, 'v(store)')):.3f} V")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a violin-bridge testbench run")
-    parser.add_argument("bench", choices=["pce", "startup", "function", "ref_startup", "control_wake"])
+    parser.add_argument("bench", choices=["pce", "startup", "function", "ref_startup", "control_wake", "wake_hold",
+                                          "range_switch", "charged_store"])
     parser.add_argument("--cycles", type=int, default=10)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
@@ -413,6 +534,12 @@ def main(argv=None):
             bench_function(args.dir, args.cycles)
         elif args.bench == "control_wake":
             bench_control_wake(args.dir, args.cycles)
+        elif args.bench == "wake_hold":
+            bench_wake_hold(args.dir, args.cycles)
+        elif args.bench == "range_switch":
+            bench_range_switch(args.dir)
+        elif args.bench == "charged_store":
+            bench_charged_store(args.dir)
         else:
             bench_ref_startup(args.dir)
     except MeasureError as error:

@@ -357,3 +357,217 @@ def test_rising_edges_find_only_rising_crossings():
     time = np.linspace(0.1e-6, 2.2e-6, 21001)
     values = np.sin(2 * np.pi * 1e6 * time)
     assert measure.rising_edges(time, values, 0.0) == pytest.approx([1e-6, 2e-6], abs=1e-10)
+
+
+# WAKE held through start-up
+
+def wake_files(folder, falls_at=(), skip_cycle=None, wake_rail=1.0, cycles=60):
+    time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+    supply = np.clip(time / (20 * PERIOD), 0, 1) * 1.2
+    wake = np.where(supply >= wake_rail, supply, 0.0)
+    wake[(time > 2 * PERIOD) & (time < 4 * PERIOD)] = supply[(time > 2 * PERIOD) & (time < 4 * PERIOD)]
+    for fall in falls_at:
+        wake[(time > fall * PERIOD) & (time < (fall + 2) * PERIOD)] = 0.0
+    counts = [1] * cycles
+    if skip_cycle is not None:
+        counts[skip_cycle] = 0
+    edges = np.array([(c + 0.3) * PERIOD for c in range(cycles) if counts[c]])
+    columns = {"time": time, "v(store)": supply, "v(vddc)": supply, "v(xdut.wake)": wake}
+    for gate in ("gp1f", "gp1s", "gp2f", "gp2s"):
+        columns[f"v(xdut.{gate})"] = gate_wave(time, edges, supply)
+    write_waves(folder / "wake.txt", columns)
+    write_params(folder / "params.txt", freq_hz=FREQ, vcoil_v=1.5)
+
+
+def test_wake_rise_skips_a_low_rail_and_counts_falls():
+    time = np.linspace(0, 10e-6, 10001)
+    supply = np.clip(time / 4e-6, 0, 1.2)
+    wake = np.where(time < 0.5e-6, 0.9 * supply, 0.0)
+    wake[time > 5e-6] = supply[time > 5e-6]
+    wake[(time > 6e-6) & (time < 6.5e-6)] = 0.0
+    wake[(time > 8e-6) & (time < 8.2e-6)] = 0.0
+    rise, falls = measure.wake_rise_and_falls(time, wake, supply, 0.8)
+    assert rise == pytest.approx(5e-6, abs=2e-9)
+    assert falls == 2
+
+
+def test_wake_rise_absent():
+    time = np.linspace(0, 10e-6, 1001)
+    supply = np.full_like(time, 1.2)
+    assert measure.wake_rise_and_falls(time, np.zeros_like(time), supply, 0.8) == (None, 0)
+
+
+def test_wake_hold_clean_start(tmp_path, capsys):
+    wake_files(tmp_path)
+    assert measure.main(["wake_hold", "--cycles", "20", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "wake_falls = 0" in out
+    assert out.count("closings_after_wake = 1") == 8
+    assert "wake_rail_v = 1" in out
+    assert "t_wake_us = 2.458" in out
+
+
+def test_wake_hold_counts_a_hiccup(tmp_path, capsys):
+    wake_files(tmp_path, falls_at=(30,))
+    assert measure.main(["wake_hold", "--cycles", "20", "--dir", str(tmp_path)]) == 0
+    assert "wake_falls = 1" in capsys.readouterr().out
+
+
+def test_wake_hold_catches_a_skipped_closing(tmp_path, capsys):
+    wake_files(tmp_path, skip_cycle=40)
+    assert measure.main(["wake_hold", "--cycles", "20", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert out.count("closings_after_wake = 0") == 4
+    assert out.count("closings_after_wake = 1") == 4
+
+
+def test_wake_hold_without_wake_fails(tmp_path):
+    wake_files(tmp_path, wake_rail=2.0)
+    assert measure.main(["wake_hold", "--cycles", "20", "--dir", str(tmp_path)]) == 1
+
+
+def test_wake_hold_with_too_few_cycles_fails(tmp_path):
+    wake_files(tmp_path)
+    assert measure.main(["wake_hold", "--cycles", "50", "--dir", str(tmp_path)]) == 1
+
+
+# RANGE changed while running
+
+def overlap_square(time, start, width):
+    return lambda grid: ((grid / PERIOD) % 1.0 >= start) & ((grid / PERIOD) % 1.0 < start + width)
+
+
+def test_overlap_time_known_answer():
+    time = np.linspace(0, 10 * PERIOD, 4001)
+    first = overlap_square(time, 0.1, 0.3)
+    second = overlap_square(time, 0.35, 0.3)
+    both = measure.overlap_time(time, first, second, 0.0, 10 * PERIOD, PERIOD / 2000)
+    assert both == pytest.approx(10 * 0.05 * PERIOD, rel=0.01)
+    apart = measure.overlap_time(time, first, overlap_square(time, 0.5, 0.3), 0.0, 10 * PERIOD, PERIOD / 2000)
+    assert apart == 0.0
+
+
+def range_files(folder, overlap_in=None, double_in=None, wake_fall_in=None):
+    for name in ("switch", "low"):
+        cycles = 45 if name == "switch" else 30
+        time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+        supply = np.full_like(time, 1.5)
+        side1 = np.array([(c + 0.2) * PERIOD for c in range(cycles)])
+        side2 = np.array([(c + 0.7) * PERIOD for c in range(cycles)])
+        width2 = np.full(cycles, 0.1)
+        if overlap_in == name:
+            width2[20] = 0.55
+        columns = {"time": time, "v(vddc)": supply, "v(range)": supply,
+                   "v(xdut.wake)": supply.copy()}
+        if wake_fall_in == name:
+            columns["v(xdut.wake)"][time > 25 * PERIOD] = 0.0
+        gate1 = gate_wave(time, side1, supply)
+        if double_in == name:
+            gate1 = np.minimum(gate1, gate_wave(time, np.array([10.45 * PERIOD]), supply))
+        closed2 = np.zeros_like(time, dtype=bool)
+        for edge, width in zip(side2, width2):
+            closed2 |= (time >= edge) & (time < edge + width * PERIOD)
+        columns["v(xdut.gp1f)"] = gate1
+        columns["v(xdut.gp1s)"] = gate1
+        columns["v(xdut.gp2f)"] = np.where(closed2, 0.0, supply)
+        columns["v(xdut.gp2s)"] = columns["v(xdut.gp2f)"]
+        write_waves(folder / f"range_{name}.txt", columns)
+        write_params(folder / f"params_{name}.txt", freq_hz=FREQ, vcoil_v=1.7)
+
+
+def test_range_switch_clean(tmp_path, capsys):
+    range_files(tmp_path)
+    assert measure.main(["range_switch", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "both_closed_ns = 0\n" in out
+    assert "both_closed_low_ns = 0\n" in out
+    assert "closings_max = 1\n" in out
+    assert "closings_max_low = 1\n" in out
+
+
+@pytest.mark.parametrize("run, figure, other", [
+    ("switch", "both_closed_ns", "both_closed_low_ns"),
+    ("low", "both_closed_low_ns", "both_closed_ns"),
+])
+def test_range_switch_overlap_in_either_run(tmp_path, capsys, run, figure, other):
+    range_files(tmp_path, overlap_in=run)
+    assert measure.main(["range_switch", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    line = next(text for text in out.splitlines() if text.startswith(figure + " ="))
+    assert float(line.split("=")[1]) == pytest.approx(1e9 * 0.05 * PERIOD, rel=0.02)
+    assert f"{other} = 0\n" in out
+
+
+@pytest.mark.parametrize("run, figure, other", [
+    ("switch", "closings_max", "closings_max_low"),
+    ("low", "closings_max_low", "closings_max"),
+])
+def test_range_switch_double_closing_in_either_run(tmp_path, capsys, run, figure, other):
+    range_files(tmp_path, double_in=run)
+    assert measure.main(["range_switch", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert f"{figure} = 2\n" in out
+    assert f"{other} = 1\n" in out
+
+
+def test_range_switch_with_wake_falling_fails(tmp_path):
+    range_files(tmp_path, wake_fall_in="low")
+    assert measure.main(["range_switch", "--dir", str(tmp_path)]) == 1
+
+
+def test_range_switch_missing_run_fails(tmp_path):
+    range_files(tmp_path)
+    os.remove(tmp_path / "range_low.txt")
+    assert measure.main(["range_switch", "--dir", str(tmp_path)]) == 1
+
+
+# charged store with the coil at rest
+
+def store_run(folder, duration=5e-6, control=50e-6, spike=10e-3, pin_share=0.5):
+    time = np.linspace(1e-12, duration, 50001)
+    vstore = 1.66 * np.exp(-time / 1.5e-6)
+    ip = np.full_like(time, control)
+    ip[(time >= 1e-6) & (time < 1e-6 + 1e-9)] += spike
+    write_waves(folder / "charged_store.txt", {
+        "time": time, "v(store)": vstore, "i(vcap)": vstore / 1.5e3 + ip,
+        "i(vmout)": -pin_share * ip, "i(vctl)": (1 - pin_share) * ip})
+    write_params(folder / "params.txt", rload_ohm=1.5e3, vstore_v=1.66)
+
+
+def figures_of(out):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
+def test_charged_store_known_answer(tmp_path, capsys):
+    store_run(tmp_path)
+    assert measure.main(["charged_store", "--dir", str(tmp_path)]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    spike_share = 10e-3 * 1e-9 / 5e-6
+    assert figures["i_ip_mean_ua"] == pytest.approx(1e6 * (50e-6 + spike_share), rel=0.01)
+    assert figures["i_ip_peak_ua"] == pytest.approx(10050, rel=1e-3)
+    assert figures["i_ip_peak_10ns_ua"] == pytest.approx(1e6 * (50e-6 + 10e-3 * 1e-9 / 10e-9), rel=0.02)
+    load = 1.66 * 1.5e-6 * (1 - np.exp(-5e-6 / 1.5e-6)) / 5e-6 / 1.5e3
+    assert figures["i_load_mean_ma"] == pytest.approx(1e3 * load, rel=1e-3)
+    assert figures["i_store_mean_ma"] == pytest.approx(1e3 * (load + 50e-6 + spike_share), rel=1e-3)
+
+
+def test_charged_store_counts_both_pins(tmp_path, capsys):
+    store_run(tmp_path, pin_share=1.0, spike=0.0)
+    assert measure.main(["charged_store", "--dir", str(tmp_path)]) == 0
+    assert figures_of(capsys.readouterr().out)["i_ip_mean_ua"] == pytest.approx(50, rel=1e-3)
+    store_run(tmp_path, pin_share=0.0, spike=0.0)
+    assert measure.main(["charged_store", "--dir", str(tmp_path)]) == 0
+    assert figures_of(capsys.readouterr().out)["i_ip_mean_ua"] == pytest.approx(50, rel=1e-3)
+
+
+def test_charged_store_short_run_fails(tmp_path):
+    store_run(tmp_path, duration=4e-6)
+    assert measure.main(["charged_store", "--dir", str(tmp_path)]) == 1
+
+
+def test_charged_store_missing_and_garbled_fail(tmp_path):
+    assert measure.main(["charged_store", "--dir", str(tmp_path)]) == 1
+    store_run(tmp_path)
+    with open(tmp_path / "charged_store.txt", "a") as handle:
+        handle.write("5.1e-06 1.0 abc 0 0\n")
+    assert measure.main(["charged_store", "--dir", str(tmp_path)]) == 1
