@@ -12,3 +12,14 @@ lcoil e1 c1 {lcoil} ic=0
 rcoil c1 TP {rcoil}
 ctune TP TN {ctune} ic={vtank0}
 .ends coil
+
+* receiver coil whose field ramps up linearly from zero over tramp
+.subckt coil_ramp TP TN params: freq=6.78e6 lcoil=12n vpeak=1.7 tramp=20u cin=2p qcoil=30
+.param w0='2*3.141592653589793*freq' rcoil='w0*lcoil/qcoil' ctune='1/(w0*w0*lcoil)-cin'
+.param ctotal='ctune+cin'
+.param emf='vpeak*sqrt((1-w0*w0*lcoil*ctotal)**2+(w0*rcoil*ctotal)**2)'
+bemf e1 TN v={emf}*min(time/{tramp},1)*sin({w0}*time)
+lcoil e1 c1 {lcoil} ic=0
+rcoil c1 TP {rcoil}
+ctune TP TN {ctune} ic=0
+.ends coil_ramp

@@ -45,6 +45,11 @@ xas ina wakea rangeas oppas terma gfas gsas vdda 0 driver
 xcf inc wakec rangecf oppcf termc gfcf gscf vddc 0 driver
 xcs inc wakec rangecs oppcs termc gfcs gscs vddc 0 driver
 
+* hold both terminals of a coil at rest at 0.6 V, as a charged store pulls them
+vrest srcrest 0 0.6
+rrest srcrest rest 100
+xrest inc wakec rangecf rest rest gfrest gsrest vddc 0 driver
+
 * load the gates with the bridge segments
 xlfaf vddla gfaf vddla vddla sky130_fd_pr__pfet_01v8 L=0.18 W=700 nf=70
 xlsaf vddla gsaf vddla vddla sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2
@@ -54,8 +59,11 @@ xlfcf vddlc gfcf vddlc vddlc sky130_fd_pr__pfet_01v8 L=0.18 W=700 nf=70
 xlscf vddlc gscf vddlc vddlc sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2
 xlfcs vddlc gfcs vddlc vddlc sky130_fd_pr__pfet_01v8 L=0.18 W=700 nf=70
 xlscs vddlc gscs vddlc vddlc sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2
+xlfrest vddlc gfrest vddlc vddlc sky130_fd_pr__pfet_01v8 L=0.18 W=700 nf=70
+xlsrest vddlc gsrest vddlc vddlc sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2
 
-.save v(oppaf) v(gfaf) v(gsaf) v(gfas) v(oppcf) v(gfcf) v(gscf) v(gfcs) i(vstart) i(vrun) i(vopcf)
+.save v(oppaf) v(terma) v(gfaf) v(gsaf) v(gfas) v(oppcf) v(termc) v(gfcf) v(gscf) v(gfcs) v(gfrest) v(gsrest)
++ i(vstart) i(vrun) i(vopcf)
 .tran 0.1n {5*period}
 
 * sample at the OPP peak and trough of the fourth cycle
@@ -81,11 +89,23 @@ xlscs vddlc gscs vddlc vddlc sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2
 .meas tran gf_slow_low_startup_v find v(gfas) at={ttrough}
 .meas tran gf_slow_high_startup_v find v(gfas) at={tpeak}
 
-* find the worst distance from OPP over whole cycles
-.meas tran gf_error_mv max par('abs(v(gfcf)-v(oppcf))*1000') from={2*period} to={5*period}
-.meas tran gs_error_mv max par('abs(v(gscf)-v(oppcf))*1000') from={2*period} to={5*period}
-.meas tran gf_error_startup_mv max par('abs(v(gfaf)-v(oppaf))*1000') from={2*period} to={5*period}
-.meas tran gs_error_startup_mv max par('abs(v(gsaf)-v(oppaf))*1000') from={2*period} to={5*period}
+* find the worst distance from OPP over whole cycles while the own terminal alone is above the rail
+.meas tran gf_error_mv max par('(v(termc) > vdd && v(oppcf) < vdd ? abs(v(gfcf)-v(oppcf)) : 0)*1000') from={2*period} to={5*period}
+.meas tran gs_error_mv max par('(v(termc) > vdd && v(oppcf) < vdd ? abs(v(gscf)-v(oppcf)) : 0)*1000') from={2*period} to={5*period}
+.meas tran gf_error_startup_mv max par('(v(terma) > vstart && v(oppaf) < vstart ? abs(v(gfaf)-v(oppaf)) : 0)*1000')
++ from={2*period} to={5*period}
+.meas tran gs_error_startup_mv max par('(v(terma) > vstart && v(oppaf) < vstart ? abs(v(gsaf)-v(oppaf)) : 0)*1000')
++ from={2*period} to={5*period}
+
+* find how far each gate falls below the rail while the opposite terminal is above it
+.meas tran gf_open_drop_mv max par('(v(oppcf) > vdd ? vdd-v(gfcf) : 0)*1000') from={2*period} to={5*period}
+.meas tran gs_open_drop_mv max par('(v(oppcf) > vdd ? vdd-v(gscf) : 0)*1000') from={2*period} to={5*period}
+
+* check that the gates of a coil at rest stay at the rail
+.meas tran gf_rest_v min v(gfrest) from={2*period} to={5*period}
+.meas tran gs_rest_v min v(gsrest) from={2*period} to={5*period}
+.meas tran gf_rest_drop_mv param='(vdd-gf_rest_v)*1000'
+.meas tran gs_rest_drop_mv param='(vdd-gs_rest_v)*1000'
 
 * average the supply and OPP currents over whole cycles
 .meas tran irun avg i(vrun) from={2*period} to={5*period}

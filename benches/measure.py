@@ -414,7 +414,7 @@ def wake_rise_and_falls(time, wake, supply, least_rail):
     return float(time[first]), falls
 
 
-def overlap_time(time, first, second, start, stop, step):
+def overlap_time(first, second, start, stop, step):
     """Time within start to stop in which both boolean functions of the samples hold, on a uniform grid."""
     grid = np.arange(start, stop, step)
     if grid.size < 2:
@@ -464,7 +464,7 @@ def range_run_figures(waves, period, start, stop):
     time = column(waves, "time")
     if not wake_held(time, column(waves, "v(xdut.wake)"), column(waves, "v(vddc)"), start, stop):
         raise MeasureError("WAKE was not held high over the window")
-    both = overlap_time(time, side_closed(time, waves, 1), side_closed(time, waves, 2), start, stop, 0.02e-9)
+    both = overlap_time(side_closed(time, waves, 1), side_closed(time, waves, 2), start, stop, 0.02e-9)
     cycles = int(math.floor((stop - start) / period + 1e-9))
     most = {gate: closings_per_cycle(gate_closings(waves, gate), start, period, cycles)[1] for gate in GATES_FAST}
     return both, most
@@ -474,8 +474,8 @@ def bench_range_switch(folder):
     for name, label in (("switch", "RANGE switched"), ("low", "RANGE held low")):
         waves, params, period, time = load_run(folder, f"range_{name}.txt", f"params_{name}.txt")
 
-        # skip the first two cycles of the preset tank
-        start = 2 * period
+        # skip the first five cycles, in which the preset tank and store settle
+        start = 5 * period
         stop = math.floor(time[-1] / period + 1e-9) * period
         both, most = range_run_figures(waves, period, start, stop)
         print(f"{label}: both sides closed for {1e9 * both:.2f} ns, most closings per cycle "
@@ -503,7 +503,8 @@ def bench_charged_store(folder, window=5e-6, settle=5e-9, width=10e-9):
     control = column(waves, "i(vctl)") - column(waves, "i(vmout)")
     load = column(waves, "v(store)") / params["rload_ohm"]
     if time[0] > 1e-9 or time[-1] < window - 1e-12:
-        raise MeasureError(f"the run ends at {1e6 * time[-1]:.3f} us, before {1e6 * window:.3f} us")
+        raise MeasureError(f"the run covers {1e6 * time[0]:.3f} to {1e6 * time[-1]:.3f} us, "
+                           f"not 0 to {1e6 * window:.3f} us")
 
     # report the store's current and the IP's share of it
     first = float(time[0])

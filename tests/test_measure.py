@@ -433,17 +433,16 @@ def test_wake_hold_with_too_few_cycles_fails(tmp_path):
 
 # RANGE changed while running
 
-def overlap_square(time, start, width):
+def overlap_square(start, width):
     return lambda grid: ((grid / PERIOD) % 1.0 >= start) & ((grid / PERIOD) % 1.0 < start + width)
 
 
 def test_overlap_time_known_answer():
-    time = np.linspace(0, 10 * PERIOD, 4001)
-    first = overlap_square(time, 0.1, 0.3)
-    second = overlap_square(time, 0.35, 0.3)
-    both = measure.overlap_time(time, first, second, 0.0, 10 * PERIOD, PERIOD / 2000)
+    first = overlap_square(0.1, 0.3)
+    second = overlap_square(0.35, 0.3)
+    both = measure.overlap_time(first, second, 0.0, 10 * PERIOD, PERIOD / 2000)
     assert both == pytest.approx(10 * 0.05 * PERIOD, rel=0.01)
-    apart = measure.overlap_time(time, first, overlap_square(time, 0.5, 0.3), 0.0, 10 * PERIOD, PERIOD / 2000)
+    apart = measure.overlap_time(first, overlap_square(0.5, 0.3), 0.0, 10 * PERIOD, PERIOD / 2000)
     assert apart == 0.0
 
 

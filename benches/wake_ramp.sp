@@ -1,0 +1,36 @@
+* violin-bridge start-up with the field ramped slowly through the wake threshold
+
+.include netlist/violin_bridge.spice
+.include benches/coil.spice
+
+* bench conditions
+.param freq=6.78e6 lcoil=12e-9 rload=1.5k cstore=1n tramp=20u
+.csparam p_freq={freq}
+.csparam p_vcoil={vcoil}
+
+* coil at rest, field ramped to the corner's amplitude over 20 us
+xcoil tp acn coil_ramp freq={freq} lcoil={lcoil} vpeak={vcoil} tramp={tramp}
+vin tp acp 0
+
+* rectifier, fast range, from an empty store
+xdut acp acn vout vddc range 0 violin_bridge
+rrange range vddc 1k
+vmout vout store 0
+vctl store vddc 0
+cstore store 0 {cstore} ic=0
+rload store 0 {rload}
+
+* 190 cycles, 8 us past the end of the ramp
+.tran 0.25n 28u 0 0.25n uic
+.save v(store) v(vddc) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake)
+
+.control
+run
+rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(store) v(vddc) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake)
+echo "freq_hz $&p_freq" > params.txt
+echo "vcoil_v $&p_vcoil" >> params.txt
+.endc
+.end
