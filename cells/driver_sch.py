@@ -11,7 +11,9 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path
 # plm, plk, nlp low Vt at longer lengths for low leakage, nd and pd regular Vt at L 1 for weak devices
 GROUPS = [
     ("input stage, the comparator's load", [
-        ("MP1", "pl", 3, 1, "inb", "IN", "VDD", "VDD", "low Vt, inb rises early on the turn-off edge"),
+        ("MP1", "pl", 3, 1, "inb", "IN", "in_vdd", "VDD", "low Vt, inb rises early on the turn-off edge"),
+        ("MP1H", "pl", 12, 2, "in_vdd", "range_n", "VDD", "VDD", "header, cuts MP1's leakage in the slow range"),
+        ("MP1S", "plm", 0.5, 1, "inb", "IN", "VDD", "VDD", "L 0.5, lifts inb alone in the slow range"),
         ("MN1", "nl", 0.5, 1, "inb", "IN", "VSS", "VSS", "low Vt, inb falls early on the turn-on edge"),
     ]),
     ("wake buffer", [
@@ -109,7 +111,7 @@ MODELS = {"n": ("nfet_01v8", "0.15"), "p": ("pfet_01v8", "0.15"),
 
 # net, femtofarads of estimated route
 WIRES = [
-    ("inb", 2), ("open_s", 1), ("sleep", 3), ("awake", 3), ("in_buf", 1), ("open_f", 2), ("fast", 1),
+    ("inb", 2), ("in_vdd", 1), ("open_s", 1), ("sleep", 3), ("awake", 3), ("in_buf", 1), ("open_f", 2), ("fast", 1),
     ("gate_pf", 4), ("gate_nf", 2), ("hold_n", 1), ("gate_ps", 1), ("gate_ns", 1), ("boost", 2),
     ("release_n", 1), ("release", 3), ("bgate", 1), ("bgate_n", 1), ("hold_f_mid", 2), ("hold_s_mid", 1),
     ("GF", 20), ("GS", 10),
