@@ -462,27 +462,30 @@ def bench_wake_hold(folder, cycles):
 
 def range_run_figures(waves, period, start, stop):
     time = column(waves, "time")
-    if not wake_held(time, column(waves, "v(xdut.wake)"), column(waves, "v(vddc)"), start, stop):
-        raise MeasureError("WAKE was not held high over the window")
     both = overlap_time(side_closed(time, waves, 1), side_closed(time, waves, 2), start, stop, 0.02e-9)
     cycles = int(math.floor((stop - start) / period + 1e-9))
     most = {gate: closings_per_cycle(gate_closings(waves, gate), start, period, cycles)[1] for gate in GATES_FAST}
-    return both, most
+    t, wake = _clip_to(time, column(waves, "v(xdut.wake)"), start, stop)
+    _, supply = _clip_to(time, column(waves, "v(vddc)"), start, stop)
+    high = wake > 0.5 * supply
+    falls = int(np.count_nonzero(high[:-1] & ~high[1:]))
+    return both, most, falls
 
 
 def bench_range_switch(folder):
     for name, label in (("switch", "RANGE switched"), ("low", "RANGE held low")):
-        waves, params, period, time = load_run(folder, f"range_{name}.txt", f"params_{name}.txt")
+        waves, _, period, time = load_run(folder, f"range_{name}.txt", f"params_{name}.txt")
 
         # skip the first five cycles, in which the preset tank and store settle
         start = 5 * period
         stop = math.floor(time[-1] / period + 1e-9) * period
-        both, most = range_run_figures(waves, period, start, stop)
-        print(f"{label}: both sides closed for {1e9 * both:.2f} ns, most closings per cycle "
-              + ", ".join(f"{gate.upper()} {count}" for gate, count in most.items()))
+        both, most, falls = range_run_figures(waves, period, start, stop)
+        print(f"{label}: both sides closed for {1e9 * both:.2f} ns, WAKE fell {falls} times, most closings per "
+              "cycle " + ", ".join(f"{gate.upper()} {count}" for gate, count in most.items()))
         suffix = "" if name == "switch" else "_low"
         report(f"both_closed{suffix}_ns", 1e9 * both)
         report(f"closings_max{suffix}", max(most.values()))
+        report(f"wake_falls{suffix}", falls)
         if name == "low":
             report("gf_closings_low", max(most["gp1f"], most["gp2f"]))
 

@@ -31,7 +31,7 @@ vctl store vddc 0
 cstore store 0 {cstore} ic={vpreset}
 rload store 0 {rload}
 
-.save v(vddc) v(range) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake)
+.save v(vddc) v(range) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake) v(xdut.out1) v(xdut.out2)
 
 .control
 set wr_singlescale
@@ -40,7 +40,7 @@ set wr_vecnames
 * run RANGE switched both ways, 45 cycles
 tran 0.25n 6.637u 0 0.25n uic
 rusage time
-wrdata range_switch.txt v(vddc) v(range) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake)
+wrdata range_switch.txt v(vddc) v(range) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake) v(xdut.out1) v(xdut.out2)
 echo "freq_hz $&p_freq" > params_switch.txt
 echo "tdown_s $&p_tdown" >> params_switch.txt
 echo "tup_s $&p_tup" >> params_switch.txt
@@ -51,7 +51,7 @@ alterparam hold=1
 reset
 tran 0.25n 4.425u 0 0.25n uic
 rusage time
-wrdata range_low.txt v(vddc) v(range) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake)
+wrdata range_low.txt v(vddc) v(range) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake) v(xdut.out1) v(xdut.out2)
 echo "freq_hz $&p_freq" > params_low.txt
 echo "vcoil_v $&p_vcoil" >> params_low.txt
 .endc

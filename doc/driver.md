@@ -4,8 +4,9 @@ The driver turns the comparator output into the gate drive of one high-side PMOS
 switch has two segments in parallel: F (pfet_01v8, W=700 um, L=0.18 um, nf=70, gate GF) and S (W=20 um, nf=2, gate GS).
 A low gate closes its segment. In normal operation both gates follow the inverse of IN in the fast range, and
 only GS switches in the slow range while GF is held at VDD. During start-up, before the reference raises WAKE,
-the driven outputs are released and both gates are connected to the opposite coil terminal OPP, so the high
-side works as a gate-cross-coupled pair.
+the output stages are off and a start-up path closes the switch while the own coil terminal TERM is high and
+holds both gates at VDD otherwise, so the high side works as a gate-cross-coupled pair that never closes on a
+terminal below the rail.
 
 ## Ports
 
@@ -23,92 +24,134 @@ side works as a gate-cross-coupled pair.
 
 ## Operation
 
-| WAKE | RANGE | GF | GS |
-|---|---|---|---|
-| high | high | not IN | not IN |
-| high | low | VDD | not IN |
-| low | either | OPP through pass switches | OPP through pass switches |
+| WAKE | RANGE | TERM | GF | GS |
+|---|---|---|---|---|
+| high | high | any | not IN | not IN |
+| high | low | any | VDD | not IN |
+| low | either | high, OPP low | OPP | OPP |
+| low | either | low | VDD | VDD |
 
 The turn-off edge (IN falling, gate rising) is the critical one, because a late turn-off lets current flow
 back from VOUT into the coil. The turn-on edge is allowed to be slower.
+
+When WAKE rises, the output stages take the gates first and the start-up devices let go about 4 ns later, so no
+gate is left undriven. Once WAKE is high the start-up path stays off whatever the coil terminals do, even with a
+terminal far above a low rail.
 
 ## Circuit
 
 The control must work from the rail at which WAKE rises (about 0.96 V) up to 1.66 V. At ss_cold and a 0.95 V
 rail a regular-Vt pfet_01v8 carries only about 2.8 uA per um with its gate at VSS, against 27 uA per um for the
 nfet_01v8 and 17.5 uA per um for a pfet_01v8_lvt at L=0.35. Every device that switches on an edge is therefore
-low-Vt: the PMOS devices at L=0.35 (the kit's shortest), the NMOS devices at L=0.15. Static gating and hold
-devices are regular-Vt.
+low-Vt: the PMOS devices at L=0.35 (the kit's shortest) or L=0.5 where they also leak in the slow range, the
+NMOS devices at L=0.15. Static gating and hold devices are regular-Vt.
+
+### Signal path
 
 IN drives one inverter (MP1, MN1), which produces inb. From there, two tapered chains drive the gates. Every
 gate that changes on the turn-off edge is sized for that edge, and its opposite device is smaller.
 
+- MP1 takes its supply through the header MP1H, which range_n turns off in the slow range. The small L=0.5
+  device MP1S lifts inb alone there. This keeps the wide low-Vt MP1 from leaking while IN is high in the slow
+  range, and leaves the fast turn-off edge almost as it was.
 - The shared buffer in_buf is the inverse of inb and feeds both chains.
 - The F path forms open_f as NAND(in_buf, fast), which is high when the F segment must be open. open_f drives
   two pre-drivers, a NAND with fast for the PMOS gate (gate_pf) and a NOR with fast_n for the NMOS gate
   (gate_nf) of the output stage. Outside the fast range gate_pf is therefore held high and gate_nf low, so
   both output devices are off.
-- In the slow range GF is held at VDD by the small keeper MPK, whose gate hold_n is NAND(awake, not RANGE).
+- In the slow range GF is held at VDD by the keeper MPK, whose gate hold_n is NAND(awake, not RANGE).
   Because MPF is off with GF at VDD, neither MPF nor the pre-driver PMOS devices leak in the slow range.
 - The S path forms open_s as the inverse of in_buf. A NAND with awake drives gate_ps and a NOR with sleep
   drives gate_ns.
 - The range decode forms fast_n as NAND(awake, RANGE) and fast as its inverse.
-- The wake buffer forms sleep as the inverse of WAKE and awake as the inverse of sleep.
-- A low-Vt transmission gate from OPP to each gate is closed while WAKE is low.
-- A start-up pull-down joins each gate to OPP through an NMOS whose gate (boost) is lifted to TERM by a small
-  PMOS while WAKE is low, and held at VSS by an NMOS once WAKE is high. It takes its gate drive from the coil,
-  so it closes the switch while the own terminal is high even when the rail is too low for the transmission
-  gates (0.5 V at ss_cold, where the body diodes of the switches drop about 0.95 V).
 
-Each output stage has split gates, so both output devices can be held off while WAKE is low and nothing
-fights OPP. The same split keeps crowbar current out of the large stage, because the pre-drivers are skewed
-so that the NMOS gate falls before the PMOS gate falls on the turn-off edge, and the PMOS gate rises before
-the NMOS gate rises on the turn-on edge. This order holds at every corner in the probe runs.
+Each output stage has split gates, so both output devices can be held off while WAKE is low. The same split
+keeps crowbar current out of the large stage, because the pre-drivers are skewed so that the NMOS gate falls
+before the PMOS gate falls on the turn-off edge, and the PMOS gate rises before the NMOS gate rises on the
+turn-on edge.
 
-When GF is connected to OPP, the output devices see their drain 0.1 V beyond a rail. That forward-biases
-drain junctions by 0.1 V only, and no channel path joins OPP to VDD or VSS.
+### Start-up path
+
+The start-up path works from a rail of a few hundred mV, because it takes its gate drive from the coil.
+
+- The start-up pull-down joins each gate to OPP through an NMOS (MNBF, MNBS) whose gate boost is lifted to TERM
+  by the small PMOS MPB. So the switch closes while its own terminal is high and the opposite one low, even
+  when the rail is far too low for any logic (0.5 V at ss_cold, where the body diodes of the switches drop
+  about 0.95 V).
+- The start-up hold lifts each gate to VDD through two series PMOS devices, one gated by release and one by
+  TERM (MPH1 and MPH2 for GF, MPH3 and MPH4 for GS). So a gate sits at the rail whenever its own terminal is
+  low, in particular when both terminals of a coil at rest sit below a charged store.
+- There are no pass switches from OPP to the gates. A gate that followed OPP closed all four switches of the
+  bridge when both terminals rested below a charged store, and a pass PMOS whose gate sat at the rail conducted
+  from a terminal above the rail into VDD once awake.
+
+Once awake, MNB holds boost at VSS, and the gate of MPB (bgate) follows TERM, so MPB has no gate drive at any
+rail. bgate is pulled to TERM by MPG1, whose gate bgate_n is held at VSS by MNG2 once released and follows TERM
+through MPG2 before that. The n-wells of MPG1 and MPG2 sit at TERM, so neither of them conducts from a
+terminal above the rail into VDD. While WAKE is low, the low-Vt MNG1 holds bgate at VSS from a 0.5 V rail.
+
+### Hand-over at WAKE
+
+The wake buffer forms sleep as the inverse of WAKE and awake as the inverse of sleep, both within about 2 ns of
+WAKE at ss_cold on a 0.965 V rail. awake enables the output stages. A slow inverter (MN30 at L=1 into the
+gate capacitor MC30) forms release_n from awake, and release is its inverse. release turns the start-up hold
+off, lets MNB hold boost at VSS and turns bgate over to TERM. The release comes about 4 ns after both gates are
+driven at every corner on a 0.965 V rail (`driver_wake`), so the hand-over is make-before-break. During those
+few ns the output stage and the start-up devices can both act on a gate, which draws a short crowbar current
+from VDD into OPP through MNBF.
+
+In the slow range, GF is taken over by the keeper MPK, which can not overcome MNBF. If TERM is high at WAKE,
+GF therefore stays at OPP until the release and then rises within about 24 ns at ss_cold on a 0.965 V rail.
 
 ### Sizes
 
 Regular-Vt devices and low-Vt NMOS devices in the chains use L=0.15. Low-Vt PMOS devices on a critical edge use
-L=0.35. The turn-on devices of the S path use L=0.5, because the S path toggles in the slow range and a low-Vt
-PMOS at L=0.35 leaks about 0.36 uA per um at ff_hot, against 0.06 uA per um at L=0.5. The pass switches use
-low-Vt devices at L=0.35 (NMOS) and L=0.7 (PMOS), as do the two hold devices that must work from a 0.5 V rail.
+L=0.35. The low-Vt PMOS devices that toggle or sit off with their drain low in the slow range use L=0.5, because
+a low-Vt PMOS at L=0.35 leaks about 0.3 uA per um at ff_hot, against about 0.035 uA per um at L=0.5. The hold
+devices that must work from a 0.5 V rail use low-Vt devices at L=0.7.
 
 | device | type | W (um) | reason |
 |---|---|---|---|
 | MP1, MN1 | pfet_01v8_lvt, nfet_01v8_lvt | 3, 0.5 | input stage, trips early in both directions from a slow comparator edge |
-| MP6, MN6 | pfet_01v8_lvt, nfet_01v8_lvt | 3, 6 | in_buf, skewed for the turn-off edge |
+| MP1H | pfet_01v8_lvt | 12 (nf=2) | header of MP1, off in the slow range, wide so that the turn-off edge slows by about 10% |
+| MP1S | pfet_01v8_lvt | 0.5 (L=0.5) | lifts inb in the slow range, where 80 ns are allowed |
+| MP6, MN6 | pfet_01v8_lvt, nfet_01v8_lvt | 4 (L=0.5), 6 | in_buf, skewed for the turn-off edge, MP6 long against slow-range leakage |
 | MP7 | pfet_01v8_lvt | 14 | open_f rise, turn-off edge, drives about 50 um of gates |
 | MN7, MN8 | nfet_01v8_lvt | 4, 8 | open_f fall through the stack, turn-on edge, with the static MN8 wider |
 | MN9, MN10 | nfet_01v8_lvt | 20, 32 | gate_pf fall on the turn-off edge, with the static MN10 wide to hide the stack |
 | MP9 | pfet_01v8_lvt | 18 | gate_pf rise, releases MPF before MNF turns on |
 | MN11 | nfet_01v8_lvt | 6 | gate_nf fall, MNF off before MPF turns on |
-| MP11, MP21 | pfet_01v8_lvt | 3, 3 | gate_nf rise through the stack, weak on purpose |
+| MP11, MP21 | pfet_01v8_lvt | 3 (L=0.5), 3 | gate_nf rise through the stack, weak on purpose, MP11 off in the slow range |
 | MPF | pfet_01v8_lvt | 110 (nf=11) | GF rise, turn-off edge from a 0.95 V rail |
 | MNF | nfet_01v8_lvt | 24 (nf=4) | GF fall, turn-on edge |
-| MPK | pfet | 1 | holds GF at VDD in the slow range |
+| MPK | pfet_01v8_lvt | 4 (L=0.5) | lifts GF within about 30 ns when the slow range is set or at WAKE |
 | MP10 | pfet_01v8_lvt | 4 (L=0.7) | holds gate_pf at VDD outside the fast range and at a 0.5 V rail |
-| MP17, MN17 | pfet_01v8_lvt, nfet_01v8_lvt | 2, 1 | open_s inverter |
+| MP16 | pfet_01v8_lvt | 2 (L=0.5) | fast rise, so that the F stage is live about 5 ns after WAKE |
+| MP17, MN17 | pfet_01v8_lvt, nfet_01v8_lvt | 3 (L=0.5), 1 | open_s inverter |
 | MN12, MN13 | nfet_01v8_lvt | 2, 2 | gate_ps fall, turn-off edge |
 | MP12 | pfet_01v8_lvt | 2 (L=0.5) | gate_ps rise, turn-on edge |
+| MP13 | pfet | 0.5 | holds MPS off once asleep, where MPS may conduct because GS is held at VDD anyway |
 | MP14, MP15 | pfet_01v8_lvt | 1.5, 1.5 (L=0.5) | gate_ns rise, weak on purpose |
 | MN14 | nfet_01v8_lvt | 1 | gate_ns fall, MNS off before MPS turns on |
-| MPS, MNS | pfet_01v8_lvt, nfet_01v8_lvt | 4, 2 | S output stage into the S gate |
-| MN3 | nfet_01v8_lvt | 4 | holds awake low at a 0.5 V rail against the channel of MPPF |
+| MPS, MNS | pfet_01v8_lvt, nfet_01v8_lvt | 5 (L=0.5), 2 | S output stage into the S gate |
+| MP2 | pfet_01v8_lvt | 2 (L=0.7) | holds sleep at VDD at start-up |
+| MP3, MN3 | pfet_01v8_lvt, nfet_01v8_lvt | 2, 2 | awake, low-Vt so that it rises within 1 ns at 0.965 V, and held low at a 0.5 V rail |
 | MN16 | nfet_01v8_lvt | 2 | holds fast low at a 0.5 V rail |
-| MP2 | pfet_01v8_lvt | 2 (L=0.7) | holds sleep, and the pass NMOS gates, at VDD at start-up |
-| MNPF, MPPF | nfet_01v8_lvt, pfet_01v8_lvt | 16 (nf=4, L=0.35), 64 (nf=8, L=0.7) | GF pass switch |
-| MNPS, MPPS | nfet_01v8_lvt, pfet_01v8_lvt | 1 (L=0.35), 3 (L=0.7) | GS pass switch |
-| MPB, MNB | pfet, nfet | 1, 1 | lift boost to TERM asleep, hold it low awake |
-| MNBF, MNBS | nfet | 4, 1 | start-up pull-down of GF and GS to OPP |
+| MP30, MN30 | pfet_01v8_lvt, nfet_01v8 | 1 (L=0.7), 0.42 (L=1) | release_n, held high at a 0.5 V rail, slow fall |
+| MC30 | nfet_01v8 | 12 (L=1, nf=2) | gate capacitor of release_n, release about 13 ns after WAKE at ss_cold |
+| MP31, MN31 | pfet_01v8_lvt, nfet_01v8_lvt | 2, 1 | release, drives the gates of the start-up hold |
+| MPH1, MPH2 | pfet_01v8_lvt | 12 (L=0.5, nf=2), 12 (nf=2) | hold GF at VDD at start-up while TERM is low |
+| MPH3, MPH4 | pfet_01v8_lvt | 1.5 (L=0.5), 1.5 | the same for GS |
+| MPB, MNB | pfet, nfet | 1, 1 | lift boost to TERM until released, hold it low after |
+| MNBF | nfet | 8 (nf=2) | start-up pull-down of GF to OPP |
+| MNBS | nfet | 0.42 (L=1) | start-up pull-down of GS, weak so that MPS opens GS before the release |
+| MPG1, MNG1 | pfet (L=1), nfet_01v8_lvt | 0.42, 1 | bgate, follows TERM once released, held low at a 0.5 V rail before |
+| MPG2, MNG2 | pfet, nfet | 0.5, 2 | bgate_n, MNG2 wins over MPG2 with TERM above the rail |
 
 The remaining devices are static gating and hold devices of minimum or near-minimum size. Route loads of
 0.1 fF per um are placed on the internal nets, with 20 fF on GF and 10 fF on GS for the route to the bridge.
 
-Note that the input stage is no longer the regular-Vt inverter of W=0.5 and W=1. Its gate area is about
-1.1 um2 instead of 0.23 um2, so the comparator output sees about 8 fF more. The comparator_delay figures
-below include that load.
+The input stage (MP1, MP1S, MN1) loads the comparator output with about 1.3 um2 of gate.
 
 ## Testbenches
 
@@ -123,83 +166,171 @@ averaged over five whole fast cycles and one whole slow cycle, and cover both dr
 the same sine in antiphase, with IN still toggling. Four drivers run side by side: fast and slow range, each at
 VDD = 0.5 V with the coil swinging from -0.1 V to vcoil (start-up on the body diodes) and at the corner's vdd
 with the coil swinging from -0.1 V to VDD + 0.1 V. GF and GS are sampled at the OPP trough and peak of the fourth
-cycle, and the worst distance from OPP over three whole cycles is also printed (the `_error_mv` figures).
-The slow range uses the same 6.78 MHz OPP because that is the harder case for the pass switches.
+cycle. The `_error_mv` figures are the worst distance of the gate from OPP over three whole cycles while the own
+terminal alone is above the rail, which is when the gate must follow OPP to close the switch. The `_open_drop_mv`
+figures are the worst distance of the gate below the rail while OPP is above it. A fifth driver has both
+terminals held at 0.6 V, as a coil at rest below a charged store, and `gf_rest_drop_mv` is the distance of its
+GF below the rail.
 
-Run them from the project root with `signoff sim signoff/violin_bridge.toml driver_delay --corner tt` (and
-`driver_sleep`, `ss_cold`, `ff_hot`). The transient step is 0.1 ns. A 0.5 ns step moves t_off_gf by about 2%.
+`benches/driver_wake.sp` raises WAKE through 1 kohm with a 2 ns edge on three drivers in their start-up states:
+one with IN low, TERM 0.3 V above the rail and OPP at -0.1 V, whose gates sit at OPP and must rise, one with IN
+high, TERM at -0.1 V and OPP above the rail, whose gates sit at VDD and must fall, and the first case in the slow
+range. `t_wake_gf_ns` and `t_wake_gs_ns` are the worse of the two fast-range drivers, from WAKE crossing VDD/2 to
+the gate crossing VDD/2. `release_margin_ns` is the time from the later of them to release crossing VDD/2.
+
+The start-up and mode-change cases run on the whole rectifier:
+
+| bench | case | figures |
+|---|---|---|
+| `wake_ramp` | field ramped from zero to the corner's amplitude over 20 us, empty 1 nF store, 1.5 kohm | `wake_falls` after the first rise on a rail of 0.8 V or more, and the fewest and most `closings_after_wake` of each gate in every cycle from one cycle after WAKE |
+| `wake_low` | 1.2 V coil from rest, empty 1 nF store, 1.5 kohm | the same |
+| `range_switch` | 6.78 MHz from a preset tank and store as in `pce_fast`, RANGE from the rail through 1 kohm with 10 ns edges, low after 10 cycles and high after 30, then a second run with RANGE held low | `both_closed_ns`, the time in which a gate of each side is below VDDC/2 together, and `closings_max`, the most closings of any gate in one cycle, both from the sixth cycle on (`_low` for the second run) |
+| `charged_store` | 1 nF store at 1.66 V with 1.5 kohm, coil network at rest with no field, all other nodes from 0 V | the mean current of the IP (VOUT and VDDC pins) over the first 5 us, its highest 10 ns mean, and the store's and the load's mean currents |
+
+`charged_store` holds the IP's own current to the rows, not the store's. A 1 nF store on 1.5 kohm has a time
+constant of 1.5 us, so over 5 us it gives up at most 1.66 nC, a mean of 0.33 mA whatever the IP does. The
+IP's mean is held to 200 uA, the specification's control current in the fast range. Its highest 10 ns mean is
+held to 2 mA. The load alone draws 1.1 mA at 1.66 V, the reference's start-up draws under 1 mA, and a closed
+high side with a conducting low side draws tens of mA. The first 5 ns are left out of the peak current,
+because every node of the IP charges from 0 V at once in that time.
+
+Run the driver benches from the project root with `signoff sim signoff/violin_bridge.toml driver_delay --corner
+tt` (and `driver_sleep`, `driver_wake` with `--at vdd=0.965`, `ss_cold`, `ff_hot`). The transient step is
+0.1 ns. A 0.5 ns step moves t_off_gf by about 2%.
 
 ## Results
 
-All figures come from the schematic (build/sch/driver.spice) in runs of `signoff/violin_bridge.toml`, with the
-F load at 700 um and L = 0.18 um. The `driver_delay` and `driver_sleep` figures at the corners' own vdd come
-from `signoff sim signoff/violin_bridge.toml driver_delay driver_sleep --corner tt` (and `ss_cold`, `ff_hot`).
+All figures come from the schematic (build/sch/driver.spice and the other cells of `build/sch`) in runs of
+`signoff sim signoff/violin_bridge.toml BENCH --corner CORNER`, with the F load at 700 um and L = 0.18 um.
+
+The `driver_delay` figures come from `signoff sim signoff/violin_bridge.toml driver_delay --corner tt` (and
+`ss_cold`, `ff_hot`).
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
-| t_off_gf_ns | 0.371 | 0.476 | 0.301 | 0.6 at tt, 1.0 at ss_cold |
-| t_off_gs_ns | 0.399 | 0.535 | 0.311 | 0.6 at tt, 1.0 at ss_cold |
-| t_on_gf_ns | 0.920 | 1.291 | 0.754 | slower allowed |
-| t_on_gs_ns | 0.699 | 0.979 | 0.553 | slower allowed |
-| i_fast_ua (both drivers, 6.78 MHz) | 29.4 | 21.7 | 62.4 | 40 at tt |
-| i_slow_ua (both drivers, 125 kHz) | 0.093 | 0.042 | 3.88 | 0.6 at tt |
-| gf_slow_min_v | 1.450 | 1.280 | 1.659 | VDD |
+| t_off_gf_ns | 0.407 | 0.522 | 0.329 | 0.6 at tt, 1.0 at ss_cold |
+| t_off_gs_ns | 0.488 | 0.667 | 0.381 | 0.6 at tt, 1.0 at ss_cold |
+| t_on_gf_ns | 1.068 | 1.540 | 0.859 | slower allowed |
+| t_on_gs_ns | 0.811 | 1.137 | 0.641 | slower allowed |
+| i_fast_ua (both drivers, 6.78 MHz) | 29.4 | 21.6 | 60.4 | 40 at tt |
+| i_slow_ua (both drivers, 125 kHz) | 0.072 | 0.047 | 1.15 | 0.6 at tt, 1.3 at ff_hot |
+| gf_slow_min_v | 1.450 | 1.280 | 1.660 | VDD |
 
 On the low rail at ss_cold (`signoff sim signoff/violin_bridge.toml driver_delay --corner ss_cold --at
-vdd=0.95,1.05`):
+vdd=0.95`):
 
-| figure | vdd = 0.95 V | vdd = 1.05 V | target at 0.95 V |
+| figure | vdd = 0.95 V | before this change | target at 0.95 V |
 |---|---|---|---|
-| t_off_gf_ns | 1.050 | 0.754 | about 1.5 |
-| t_off_gs_ns | 1.210 | 0.865 | about 1.5 |
-| t_on_gf_ns | 3.403 | 2.284 | about 3 |
-| t_on_gs_ns | 2.701 | 1.767 | about 3 |
-| i_fast_ua | 13.6 | 15.9 | |
-| i_slow_ua | 0.028 | 0.032 | |
+| t_off_gf_ns | 1.165 | 1.050 | about 1.5 |
+| t_off_gs_ns | 1.690 | 1.210 | about 1.5 |
+| t_on_gf_ns | 4.515 | 3.403 | about 3 |
+| t_on_gs_ns | 3.297 | 2.701 | about 3 |
+| i_fast_ua | 13.4 | 13.6 | |
+| i_slow_ua | 0.030 | 0.028 | |
 
-With the comparator (`signoff sim signoff/violin_bridge.toml comparator_delay --corner ss_cold --at
-vdd=0.95,1.05`), net_off_gate_fast_ns is 2.386 at 0.95 V and 1.322 at 1.05 V (at most 2.5). The comparator
-alone accounts for 1.194 ns and 0.432 ns of that (net_off_fast_ns).
+The hand-over at WAKE on a 0.965 V rail (`signoff sim signoff/violin_bridge.toml driver_wake --corner ss_cold
+--at vdd=0.965`, and `tt`, `ff_hot`):
+
+| figure | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|
+| t_wake_gf_ns | 5.36 | 8.65 | 4.13 | 20 or less |
+| t_wake_gs_ns | 2.10 | 3.35 | 1.67 | |
+| t_release_ns | 9.80 | 12.68 | 7.57 | |
+| release_margin_ns | 4.44 | 4.03 | 3.44 | 1 or more |
+| t_wake_slow_gf_ns | 16.7 | 23.9 | 12.7 | |
+| gf_open_min_v, gf_close_max_v after the release | 0.965, 0.000 | 0.965, 0.000 | 0.965, 0.001 | |
+
+While WAKE is low (`signoff sim signoff/violin_bridge.toml driver_sleep --corner tt`, and `ss_cold`, `ff_hot`):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gf_low_v, gs_low_v (OPP at -0.1 V) | -0.100, -0.100 | -0.100, -0.100 | -0.096, -0.097 |
-| gf_high_v (OPP at vdd + 0.1 V) | 1.550 | 1.380 | 1.756 |
-| gf_slow_low_v, gf_slow_high_v | -0.100, 1.550 | -0.100, 1.380 | -0.096, 1.756 |
-| gf_low_startup_v, gs_low_startup_v (VDD = 0.5 V) | -0.100, -0.100 | -0.100, -0.100 | -0.097, -0.099 |
-| gf_high_startup_v (OPP at vcoil, VDD = 0.5 V) | 1.006 | 1.140 | 1.090 |
-| gf_error_mv, gs_error_mv (corner vdd) | 23, 23 | 156, 160 | 16, 15 |
-| i_sleep_ua (two drivers, corner vdd) | 1.70 | 1.20 | 23.6 |
-| i_opp_ua (one OPP source) | -0.037 | -0.002 | -9.27 |
+| gf_low_v, gs_low_v (OPP at -0.1 V, TERM above the rail) | -0.100, -0.099 | -0.100, -0.100 | -0.095, -0.095 |
+| gf_high_v (OPP at vdd + 0.1 V, TERM low) | 1.450 | 1.280 | 1.660 |
+| gf_error_mv, gs_error_mv (row at most 200 for GF) | 2.8, 11.7 | 2.9, 12.8 | 5.5, 19.4 |
+| gf_open_drop_mv | 0.5 | 0.6 | 0.5 |
+| gf_rest_v, gs_rest_v (both terminals at 0.6 V) | 1.450, 1.449 | 1.280, 1.280 | 1.660, 1.660 |
+| gf_low_startup_v, gs_low_startup_v (VDD = 0.5 V) | -0.100, -0.100 | -0.100, -0.100 | -0.098, -0.098 |
+| gf_high_startup_v (VDD = 0.5 V) | 0.481 | 0.300 | 0.499 |
+| gf_error_startup_mv (VDD = 0.5 V) | 83 | 204 | 37 |
 
-At the 0.5 V start-up supply the gates reach OPP's trough at every corner, which is what closes the switch.
-Above the rail they follow OPP only to within a few hundred mV, because the wells of the pass PMOS sit at 0.5 V,
-and the own terminal is then low, so the switch stays open. The coil drives current into the 0.5 V supply through
-the source-to-well diodes of MPB, MPF and the pass PMOS (i_sleep_startup_ua is negative), which in the rectifier
-charges the store like the body diodes of the bridge.
+The whole rectifier, with the commands `signoff sim signoff/violin_bridge.toml BENCH --corner CORNER --samples 0`:
+
+| bench, corner | figure | value | row |
+|---|---|---|---|
+| `wake_ramp`, ss_cold | WAKE rise, rail at WAKE | 18.15 us, 1.110 V | |
+| `wake_ramp`, ss_cold | wake_falls | 0 | 0 |
+| `wake_ramp`, ss_cold | closings_after_wake, each gate over 65 cycles | 1 to 1 | 1 |
+| `wake_low`, ss_cold | WAKE rise, rail at WAKE | 6.36 us, 1.019 V | |
+| `wake_low`, ss_cold | wake_falls | 0 | 0 |
+| `wake_low`, ss_cold | closings_after_wake, each gate over 91 cycles | 1 to 1 | 1 |
+| `startup`, ss_cold | t90_us, passive plateau | 3.63 us, 1.134 V | 10 us or less |
+| `startup`, tt | t90_us, passive plateau | 3.47 us, 1.090 V | 10 us or less |
+| `function`, ss_cold and tt | pulses_per_cycle, both ranges | 1 | 0.9 to 1.1 |
+| `control_wake`, ss_cold | net_off_at_wake_ns, worst of 11 | 2.435 | 2.5 or less |
+| `control_wake`, tt, ff_hot | net_off_at_wake_ns, worst of 11 | 0.678, -1.601 | 2.5 or less |
+| `control_wake`, every corner | closings_at_wake | 1 | 1 |
+| `range_switch`, tt | both_closed_ns, both_closed_low_ns | 0, 0 | 0 |
+| `range_switch`, ff_hot | both_closed_ns, both_closed_low_ns | 0, 0 | 0 |
+| `range_switch`, tt and ff_hot | closings_max, closings_max_low | 1, 1 | 1 or less |
+| `range_switch`, ss_cold | both_closed_ns, both_closed_low_ns | 362, 614 (missed) | 0 |
+| `range_switch`, ss_cold | closings_max, closings_max_low | 1, 2 (missed) | 1 or less |
+| `charged_store`, tt | i_ip_mean_ua, i_ip_peak_10ns_ua | 33.0, 694 | 200, 2000 |
+| `charged_store`, ss_cold | i_ip_mean_ua, i_ip_peak_10ns_ua | 26.8, 665 | 200, 2000 |
+| `charged_store`, ff_hot | i_ip_mean_ua, i_ip_peak_10ns_ua | 39.8, 720 | 200, 2000 |
+| `charged_store`, tt | i_store_mean_ma, i_load_mean_ma | 0.322, 0.289 | |
+| `comparator_delay`, ss_cold, tt, ff_hot | net_off_gate_fast_ns | -0.560, -2.173, -4.093 | 2.5 or less |
+| `comparator_delay`, ss_cold, tt, ff_hot | net_off_gate_slow_ns | -23.1, -42.6, -175.1 | 80 or less |
+| `comparator_delay`, ss_cold with vdd=0.95 | net_off_gate_fast_ns, net_off_fast_ns | 2.002, 0.622 | |
+| `pce_fast`, tt | pce_pct, vcr, reverse_pct, ictl_ua | 82.6, 0.903, 0.49, 123 | 70 or more, 0.85 or more, 10 or less, 200 or less |
+| `pce_slow`, ff_hot with vcoil=1.5 | pce_pct, reverse_pct, ictl_ua | 82.9, 0.31, 8.03 | 80 or more (83 aimed at) |
+
+The peak IP current in `charged_store` (about 3.8 mA for under 0.5 ns at every corner) comes when WAKE rises,
+about 210 ns after the start, as the internal nodes of the control switch. Before that the reference draws up
+to about 0.7 mA while it starts. With the first circuit's driver the same bench gives 65.5 uA and 4.31 mA
+(run `charged_store` at tt with the first circuit's driver netlisted from its device table, schematic), with
+both terminals and all four gates near 0.7 V for the first 250 ns, so the 10 ns peak is the row that separates
+the two. The same first driver gives 85 ns and 109 ns with both sides closed and two closings of a gate in one
+cycle in `range_switch` at ss_cold, with WAKE high throughout. Its start-up path kept closing the F segments
+while awake and so held the rail higher than the present driver does there.
+
+`wake_ramp` takes about 215 s of analysis at ss_cold and `wake_low` about 156 s, so both are rows at ss_cold
+alone.
 
 ## Limitations
 
-The turn-on edge at ss_cold and 0.95 V takes 3.4 ns, somewhat over the 3 ns aimed at. It is set by the
-break-before-make order, because MNF only turns on once gate_pf has released MPF.
+With RANGE low at 6.78 MHz at ss_cold (`range_switch`), the slow comparators can not follow the coil, and the
+rail falls from 1.3 V to 0.61 V within about 10 cycles while WAKE stays high (the reference's own bench gives
+a fall at 0.80 V at ss_cold). On that rail both comparator outputs sit at the rail for whole cycles, and once the
+rail recovers to about 0.65 V the drivers follow them and hold both S gates low together for about 3 cycles,
+until WAKE falls at a 0.76 V rail (614 ns in the run with RANGE held low). When RANGE is switched back high on
+the collapsed rail both F gates close together in the same way (362 ns). The drivers only follow IN there, so
+`range_switch_overlap`, `range_low_overlap` and `range_low_closings` are missed at ss_cold. A pull-up of each
+gate gated by its own terminal while awake, strong enough to overcome the output NMOS, would keep a gate open
+while its terminal is low whatever the comparator says. It has not been tried.
 
-The low-Vt output device MPF leaks about 0.36 uA per um at ff_hot when it is off with its drain low. This
-raises i_fast_ua at ff_hot to 62 uA (33 uA with the regular-Vt stage), and, with WAKE low, about 10 uA for
-each driver flows from VDD through MPF and the pass switches into OPP (i_sleep_ua, i_opp_ua). The current
-targets are set at tt, where MPF leaks about 0.3 uA. In the slow range the F path is static and does not
-leak, and i_slow_ua at ff_hot (3.9 uA against 1.3 uA before) comes from the low-Vt devices of the input
-stage, in_buf and the S path, which keep toggling.
+With the field ramped over 20 us at ss_cold (`wake_ramp`), the passive rail waits at about 0.55 V while the
+field rises from 1.16 V to 1.33 V, with WAKE at about a quarter of the rail, and reaches 1.0 V once the reference
+holds WAKE fully low. From a 1.2 V field switched on at once (`wake_low`) the rail leaves 0.55 V after about
+1 us. Both runs wake once and hold WAKE.
 
-GF and GS reach OPP at its peak and trough at every corner, but they lag OPP while it crosses mid-rail,
-because there both pass devices are near threshold. At VDD = 0.5 V and ss_cold the regular-Vt bridge PMOS has
-less drive than the pass switches, so the rectifier then starts on its body diodes, the low side and the
-start-up pull-down.
+While WAKE is low and the coil runs above a charged store, the start-up pull-down compares TERM with OPP, not
+with the rail. A gate then falls when TERM is about one NMOS threshold above OPP and rises again when the
+start-up hold overcomes MNBF, at about TERM = 0.5 V on the falling side at the corner's rail in
+`driver_sleep`. So the switch conducts backwards for part of each cycle until WAKE rises, as a passive
+cross-coupled rectifier does. With the coil at rest nothing conducts.
+
+The turn-on edge at ss_cold and 0.95 V takes 4.5 ns, over the 3 ns aimed at. It is set by the break-before-make
+order, because MNF only turns on once gate_pf has released MPF, and by the L=0.5 devices MP6 and MP11 that
+cut the slow-range leakage.
+
+The low-Vt output device MPF leaks about 0.3 uA per um at ff_hot when it is off with its drain low, which
+raises i_fast_ua at ff_hot to about 60 uA. The current targets are set at tt.
+
+At a 0.5 V rail the start-up hold is weak, so GF sits at about 0.3 V instead of the rail while OPP is high
+(gf_high_startup_v). The bridge PMOS then has less than its threshold across it, and the rectifier starts on
+its body diodes, the low side and the start-up pull-down.
 
 The comparator_delay testbench runs with a 0.5 ns maximum time step, which rounds the comparator output edge.
-In a copy of that deck with a 0.05 ns maximum step, net_off_gate_fast_ns at ss_cold and 0.95 V was 2.33 to
-2.37 ns for the sizes tried near the final ones, against 2.39 to 2.73 ns with the 0.5 ns step.
-
-i_sleep_ua includes the charge of the input stage and the first inverters, which keep toggling with IN.
 
 ## Design notes
 
@@ -236,3 +367,44 @@ i_sleep_ua includes the charge of the input stage and the first inverters, which
   channel leakage from GF into OPP through MPPF while OPP was low. These devices now use L=0.7, with MPPF
   doubled to 64 um to keep its drive, and i_slow_ua at ff_hot is 1.32. The low-Vt NMOS devices moved to
   L=0.35 at the same time, which raised their drive at 0.8 V and ss_cold by half.
+- The design review of the first circuit found that the hand-over at WAKE left GF undriven for about 124 ns
+  at ss_cold on a 0.965 V rail. sleep fell within a
+  few ns and released the pass NMOS, but the output stages waited for awake and fast. awake carried the 0.37 pF
+  gate of the pass PMOS MPPF and was pulled up by a regular-Vt PMOS of W=2, and fast by another. The pass
+  switches are gone (see the charged store below), awake is pulled up by a low-Vt PMOS (MP3) and fast by a
+  low-Vt PMOS at L=0.5 (MP16), and the start-up devices let go only on release, which a slow inverter derives
+  from awake. GF is now driven 8.65 ns after WAKE and release follows 4.03 ns later (run `driver_wake` at ss_cold
+  with vdd=0.965, schematic).
+- With MC30 at W=4 um, release came 6.8 ns after WAKE and GF was driven only at 8.6 ns, so the release still
+  came first (run `driver_wake` at ss_cold with vdd=0.965, schematic). MC30 is now 12 um wide, which puts the
+  release at 12.7 ns.
+- With MNBS an nfet of W=1 um at L=0.15, GS rose only at the release, 14.1 ns after WAKE, because MPS could not
+  pull it up against MNBS with its gate at TERM (same run). MNBS is now W=0.42 um at L=1, enough for the 40 fF
+  S gate at start-up, and GS is driven 3.3 ns after WAKE.
+- Once awake, boost still rose with a coil terminal above the rail, because MPB's gate sat at the rail, and the
+  pass PMOS MPPF conducted from OPP into VDD in the same case. MPB's gate now follows TERM once released, and the
+  pass switches are gone. With RANGE switched both ways and held low at 6.78 MHz, no gate closes twice in a cycle
+  and the sides never close together at tt and ff_hot (run `range_switch`, schematic). At ss_cold see the
+  limitations.
+- The same review found that a charged store with the coil at rest and WAKE low drew up to 92 mA through the
+  bridge, because each gate followed the opposite terminal through the pass switches and all four switches
+  conducted. In the `charged_store` run at tt the first driver gives a highest 10 ns mean of 4.31 mA, with both
+  terminals and all four gates near 0.7 V. The gates are now held at VDD by the start-up hold whenever the own
+  terminal is low, and pulled to OPP only through the start-up pull-down, which needs the own terminal about a
+  threshold above OPP. The IP now draws 0.69 mA at most over 10 ns and 33 uA on average over the first 5 us at
+  tt (run `charged_store`, schematic).
+- The first boost gate was a latch supplied from TERM, with MPG2 at L=1 and a regular-Vt MNG1 gated from the
+  rail. With a 1.2 V coil at ss_cold the passive rail stopped at 0.47 V and WAKE never rose (run `wake_low` at
+  ss_cold, schematic), and with the field ramped over 20 us WAKE rose only at 20.3 us, once the field was
+  nearly full (run `wake_ramp` at ss_cold). On each rising edge of TERM, bgate_n lagged TERM through the weak
+  MPG2, so MPG1 turned on and lifted bgate, and MNG1 could not hold it from a 0.5 V rail. MPB then stayed off and
+  the start-up pull-down never closed the switch. MPG2 is now a short device gated by release, MPG1 the weak one,
+  and MNG1 low-Vt. The same `wake_low` run then woke at 6.37 us on a 1.01 V rail and held WAKE.
+- The drivers drew 3.9 uA at ff_hot in the slow range (run `driver_delay` at ff_hot). With MP6, MP11, MP17 and MPS
+  moved to L=0.5, MP13 made a small regular-Vt device and the pass switches removed, they drew 1.59 uA, of which
+  about 0.66 uA was the low-Vt MP1 with IN high (same run, first attempt). MP1 now takes its supply through the
+  header MP1H, which is off in the slow range, and MP1S alone lifts inb there. The drivers now draw 1.15 uA at
+  ff_hot (same run), against about 1.3 uA aimed at, and t_off_gf at ss_cold on a 0.95 V rail rose from 1.05 to
+  1.17 ns.
+- In `range_switch` at ff_hot each gate closed twice within 6 ns in the second and third cycles after the preset,
+  before RANGE changed, while the preset tank and store settled. The closings are counted from the sixth cycle.
