@@ -509,8 +509,23 @@ def test_range_switch_double_closing_in_either_run(tmp_path, capsys, run, figure
     assert f"{other} = 1\n" in out
 
 
-def test_range_switch_with_wake_falling_fails(tmp_path):
-    range_files(tmp_path, wake_fall_in="low")
+@pytest.mark.parametrize("run, figure, other", [
+    ("switch", "wake_falls", "wake_falls_low"),
+    ("low", "wake_falls_low", "wake_falls"),
+])
+def test_range_switch_counts_wake_falls(tmp_path, capsys, run, figure, other):
+    range_files(tmp_path, wake_fall_in=run)
+    assert measure.main(["range_switch", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert f"{figure} = 1\n" in out
+    assert f"{other} = 0\n" in out
+
+
+def test_range_switch_without_wake_fails(tmp_path):
+    range_files(tmp_path)
+    waves = measure.read_waves(str(tmp_path / "range_low.txt"))
+    del waves["v(xdut.wake)"]
+    write_waves(tmp_path / "range_low.txt", waves)
     assert measure.main(["range_switch", "--dir", str(tmp_path)]) == 1
 
 
