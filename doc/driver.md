@@ -294,7 +294,8 @@ cycle in `range_switch` at ss_cold, with WAKE high throughout. Its start-up path
 while awake and so held the rail higher than the present driver does there.
 
 `wake_ramp` takes about 215 s of analysis at ss_cold and `wake_low` about 156 s, so both are rows at ss_cold
-alone.
+alone. `range_switch` takes 75 to 112 s for its two runs, `charged_store` 57 to 69 s and `driver_wake` about
+10 s at each corner.
 
 ## Limitations
 
