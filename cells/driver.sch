@@ -83,7 +83,7 @@ C {lab_pin.sym} 980 560 0 0 {name=l41 lab=release_n}
 C {lab_pin.sym} 1020 530 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 1020 590 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 560 0 1 {name=l44 lab=VSS}
-T {gate capacitor, release 15 ns after WAKE at ss_cold and 0.96 V} 1150 550 0 0 0.2 0.2 {}
+T {gate capacitor, release 13 ns after WAKE at ss_cold and 0.965 V} 1150 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 560 0 0 {name=MP31 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 560 0 0 {name=l45 lab=release_n}
 C {lab_pin.sym} 1520 530 0 1 {name=l46 lab=VDD}

@@ -8,7 +8,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path
 
 # (name, kind, W, nf, drain, gate, source, body, note)
 # kind: n and p regular Vt at L 0.15, nl and pl low Vt at the shortest length that drives from a 0.95 V rail,
-# plm, plk, nlp low Vt at longer lengths for low leakage, nd and pd regular Vt at L 1 for weak devices
+# plm, plk low Vt at longer lengths for low leakage, nd and pd regular Vt at L 1 for weak devices
 GROUPS = [
     ("input stage, the comparator's load", [
         ("MP1", "pl", 3, 1, "inb", "IN", "in_vdd", "VDD", "low Vt, inb rises early on the turn-off edge"),
@@ -25,7 +25,7 @@ GROUPS = [
     ("release delay, the start-up devices let go after the output stages are live", [
         ("MP30", "plk", 1, 1, "release_n", "awake", "VDD", "VDD", "holds release_n high at a 0.5 V rail"),
         ("MN30", "nd", 0.42, 1, "release_n", "awake", "VSS", "VSS", "L 1, slow fall into MC30"),
-        ("MC30", "nd", 12, 2, "VSS", "release_n", "VSS", "VSS", "gate capacitor, release 15 ns after WAKE at ss_cold and 0.96 V"),
+        ("MC30", "nd", 12, 2, "VSS", "release_n", "VSS", "VSS", "gate capacitor, release 13 ns after WAKE at ss_cold and 0.965 V"),
         ("MP31", "pl", 2, 1, "release", "release_n", "VDD", "VDD", "drives the gates of MPH1 and MPH3"),
         ("MN31", "nl", 1, 1, "release", "release_n", "VSS", "VSS", "holds release low at a 0.5 V rail"),
     ]),
@@ -106,7 +106,7 @@ GROUPS = [
 
 MODELS = {"n": ("nfet_01v8", "0.15"), "p": ("pfet_01v8", "0.15"),
           "nl": ("nfet_01v8_lvt", "0.15"), "pl": ("pfet_01v8_lvt", "0.35"),
-          "nlp": ("nfet_01v8_lvt", "0.35"), "plk": ("pfet_01v8_lvt", "0.7"), "plm": ("pfet_01v8_lvt", "0.5"),
+          "plk": ("pfet_01v8_lvt", "0.7"), "plm": ("pfet_01v8_lvt", "0.5"),
           "nd": ("nfet_01v8", "1"), "pd": ("pfet_01v8", "1")}
 
 # net, femtofarads of estimated route
