@@ -100,6 +100,12 @@ driven at every corner on a 0.965 V rail (`driver_wake`), so the hand-over is ma
 few ns the output stage and the start-up devices can both act on a gate, which draws a short crowbar current
 from VDD into OPP through MNBF.
 
+With TERM 0.7 V above a 0.965 V rail at ss_cold (a copy of `driver_wake` with that TERM, not kept as a
+bench), MPF can not pull GF up against MNBF either, whose gate then sits 1.8 V above OPP. GF is then driven 13.9
+ns after WAKE, 1.2 ns after the release, by MNBF to OPP until the release and by MPF after it. A release 18 ns
+after WAKE (MC30 at 20 um) gave the same order, so MC30 stayed at 12 um. Once released, boost stayed below
+5 mV at every corner in that copy.
+
 In the slow range, GF is taken over by the keeper MPK, which can not overcome MNBF. If TERM is high at WAKE,
 GF therefore stays at OPP until the release and then rises within about 24 ns at ss_cold on a 0.965 V rail.
 
