@@ -5,8 +5,8 @@ switch has two segments in parallel: F (pfet_01v8, W=700 um, L=0.18 um, nf=70, g
 A low gate closes its segment. In normal operation both gates follow the inverse of IN in the fast range, and
 only GS switches in the slow range while GF is held at VDD. During start-up, before the reference raises WAKE,
 the output stages are off and a start-up path closes the switch while the own coil terminal TERM is high and
-holds both gates at VDD otherwise, so the high side works as a gate-cross-coupled pair that never closes on a
-terminal below the rail.
+holds both gates at VDD otherwise. The high side then works as a gate-cross-coupled pair that stays open while
+both terminals rest below a charged store.
 
 ## Ports
 
@@ -34,7 +34,7 @@ terminal below the rail.
 The turn-off edge (IN falling, gate rising) is the critical one, because a late turn-off lets current flow
 back from VOUT into the coil. The turn-on edge is allowed to be slower.
 
-When WAKE rises, the output stages take the gates first and the start-up devices let go about 4 ns later, so no
+When WAKE rises, the output stages take the gates first and the start-up devices let go 3.4 to 4.4 ns later, so no
 gate is left undriven. Once WAKE is high the start-up path stays off whatever the coil terminals do, even with a
 terminal far above a low rail.
 
@@ -95,7 +95,7 @@ terminal above the rail into VDD. While WAKE is low, the low-Vt MNG1 holds bgate
 The wake buffer forms sleep as the inverse of WAKE and awake as the inverse of sleep, both within about 2 ns of
 WAKE at ss_cold on a 0.965 V rail. awake enables the output stages. A slow inverter (MN30 at L=1 into the
 gate capacitor MC30) forms release_n from awake, and release is its inverse. release turns the start-up hold
-off, lets MNB hold boost at VSS and turns bgate over to TERM. The release comes about 4 ns after both gates are
+off, lets MNB hold boost at VSS and turns bgate over to TERM. The release comes 3.4 to 4.4 ns after both gates are
 driven at every corner on a 0.965 V rail (`driver_wake`), so the hand-over is make-before-break. During those
 few ns the output stage and the start-up devices can both act on a gate, which draws a short crowbar current
 from VDD into OPP through MNBF.
