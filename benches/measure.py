@@ -250,7 +250,7 @@ def wake_held(time, wake, supply, start, stop):
 # start-up
 
 def cycle_mean(time, values, period):
-    """Mean over the cycle that ends at each sample, from the running integral."""
+    """Mean over the cycle (or any width) that ends at each sample, from the running integral."""
     running = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
     earlier = np.interp(time - period, time, running)
     valid = time - period >= time[0]
@@ -537,36 +537,153 @@ def bench_device_voltages(folder):
         worst_run = max(worst_run, max(device_voltages(waves).values()))
     report("v_device_max_v", worst)
     report("v_device_max_run_v", worst_run)
+def wake_rise_and_falls(time, wake, supply, least_rail):
+    """First rise of WAKE on a rail of at least least_rail, and the number of falls after it.
+
+    Below that rail WAKE can follow part of the rail before the reference holds it low, so only a rise on a
+    working rail counts.
+    """
+    high = wake > 0.5 * supply
+    counted = high & (supply >= least_rail)
+    if not np.any(counted):
+        return None, 0
+    first = int(np.argmax(counted))
+    after = high[first:]
+    falls = int(np.count_nonzero(after[:-1] & ~after[1:]))
+    return float(time[first]), falls
+
+
+def overlap_time(first, second, start, stop, step):
+    """Time within start to stop in which both boolean functions of the samples hold, on a uniform grid."""
+    grid = np.arange(start, stop, step)
+    if grid.size < 2:
+        raise MeasureError("window too short for the overlap")
+    both = first(grid) & second(grid)
+    return float(np.count_nonzero(both) * step)
+
+
+def side_closed(time, waves, side):
+    """Function of time that is true while either gate of one high-side switch is below half the rail."""
+    supply = column(waves, "v(vddc)")
+    lowest = np.minimum(column(waves, f"v(xdut.gp{side}f)"), column(waves, f"v(xdut.gp{side}s)"))
+    margin = lowest - 0.5 * supply
+    return lambda grid: np.interp(grid, time, margin) < 0
+
+
+WAKE_LEAST_RAIL = 0.8
+
+
+def bench_wake_hold(folder, cycles):
+    waves, params, period, time = load_run(folder, "wake.txt")
+    supply = column(waves, "v(vddc)")
+
+    # find the first wake-up on a working rail and count the falls after it
+    t_rise, falls = wake_rise_and_falls(time, column(waves, "v(xdut.wake)"), supply, WAKE_LEAST_RAIL)
+    if t_rise is None:
+        raise MeasureError(f"WAKE never rose on a rail of {WAKE_LEAST_RAIL} V or more")
+    print(f"WAKE rose at {1e6 * t_rise:.3f} us on a {np.interp(t_rise, time, supply):.3f} V rail, "
+          f"then fell {falls} times")
+    report("t_wake_us", 1e6 * t_rise)
+    report("wake_rail_v", float(np.interp(t_rise, time, supply)))
+    report("wake_falls", falls)
+
+    # count the closings of every gate from the cycle after WAKE to the end
+    start = t_rise + period
+    whole = int(math.floor((time[-1] - start) / period + 1e-9))
+    if whole < cycles:
+        raise MeasureError(f"only {whole} cycles after WAKE, {cycles} needed")
+    for gate in GATES_FAST:
+        fewest, most = closings_per_cycle(gate_closings(waves, gate), start, period, whole)
+        print(f"{gate.upper()} after WAKE: {fewest} to {most} closings per cycle over {whole} cycles")
+        report("closings_after_wake", fewest)
+        report("closings_after_wake", most)
+
+
+def range_run_figures(waves, period, start, stop):
+    time = column(waves, "time")
+    both = overlap_time(side_closed(time, waves, 1), side_closed(time, waves, 2), start, stop, 0.02e-9)
+    cycles = int(math.floor((stop - start) / period + 1e-9))
+    most = {gate: closings_per_cycle(gate_closings(waves, gate), start, period, cycles)[1] for gate in GATES_FAST}
+    t, wake = _clip_to(time, column(waves, "v(xdut.wake)"), start, stop)
+    _, supply = _clip_to(time, column(waves, "v(vddc)"), start, stop)
+    high = wake > 0.5 * supply
+    falls = int(np.count_nonzero(high[:-1] & ~high[1:]))
+    return both, most, falls
+
+
+def bench_range_switch(folder):
+    for name, label in (("switch", "RANGE switched"), ("low", "RANGE held low")):
+        waves, _, period, time = load_run(folder, f"range_{name}.txt", f"params_{name}.txt")
+
+        # skip the first five cycles, in which the preset tank and store settle
+        start = 5 * period
+        stop = math.floor(time[-1] / period + 1e-9) * period
+        both, most, falls = range_run_figures(waves, period, start, stop)
+        print(f"{label}: both sides closed for {1e9 * both:.2f} ns, WAKE fell {falls} times, most closings per "
+              "cycle " + ", ".join(f"{gate.upper()} {count}" for gate, count in most.items()))
+        suffix = "" if name == "switch" else "_low"
+        report(f"both_closed{suffix}_ns", 1e9 * both)
+        report(f"closings_max{suffix}", max(most.values()))
+        report(f"wake_falls{suffix}", falls)
+        if name == "low":
+            report("gf_closings_low", max(most["gp1f"], most["gp2f"]))
+
+
+def bench_charged_store(folder, window=5e-6, settle=5e-9, width=10e-9):
+    waves = read_waves(os.path.join(folder, "charged_store.txt"))
+    params = read_params(os.path.join(folder, "params.txt"))
+    time = column(waves, "time")
+    store = column(waves, "i(vcap)")
+    control = column(waves, "i(vctl)") - column(waves, "i(vmout)")
+    load = column(waves, "v(store)") / params["rload_ohm"]
+    if time[0] > 1e-9 or time[-1] < window - 1e-12:
+        raise MeasureError(f"the run covers {1e6 * time[0]:.3f} to {1e6 * time[-1]:.3f} us, "
+                           f"not 0 to {1e6 * window:.3f} us")
+
+    # report the store's current and the IP's share of it
+    first = float(time[0])
+    inside = (time >= settle) & (time <= window)
+    report("i_store_mean_ma", 1e3 * mean(time, store, first, window))
+    report("i_store_peak_ma", 1e3 * float(np.max(store[inside])))
+    report("i_load_mean_ma", 1e3 * mean(time, load, first, window))
+    report("i_ip_mean_ua", 1e6 * mean(time, control, first, window))
+    report("i_ip_peak_ua", 1e6 * float(np.max(control[inside])))
+    averaged = cycle_mean(time, control, width)
+    report("i_ip_peak_10ns_ua", 1e6 * float(np.nanmax(averaged[time <= window])))
+    print(f"store at {1e6 * window:.1f} us: {np.interp(window, time, column(waves, 'v(store)')):.3f} V")
+
+
+def pce_gates(text):
+    gates = text.split(",")
+    if len(gates) != 2:
+        raise MeasureError(f"--gates takes two gates, not '{text}'")
+    return gates
+
+
+BENCHES = {
+    "pce": lambda args: bench_pce(args.dir, args.cycles, pce_gates(args.gates)),
+    "startup": lambda args: bench_startup(args.dir, args.cycles),
+    "function": lambda args: bench_function(args.dir, args.cycles),
+    "ref_startup": lambda args: bench_ref_startup(args.dir),
+    "control_wake": lambda args: bench_control_wake(args.dir, args.cycles),
+    "wake_hold": lambda args: bench_wake_hold(args.dir, args.cycles),
+    "range_switch": lambda args: bench_range_switch(args.dir),
+    "charged_store": lambda args: bench_charged_store(args.dir),
+    "wrong_range": lambda args: bench_wrong_range(args.dir, args.cycles),
+    "field_removed": lambda args: bench_field_removed(args.dir, args.cycles),
+    "device_voltages": lambda args: bench_device_voltages(args.dir),
+}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a violin-bridge testbench run")
-    parser.add_argument("bench", choices=["pce", "startup", "function", "ref_startup", "control_wake", "wrong_range",
-                                          "field_removed", "device_voltages"])
+    parser.add_argument("bench", choices=list(BENCHES))
     parser.add_argument("--cycles", type=int, default=10)
     parser.add_argument("--gates", default="gp1f,gp2f", help="the gates on ACP and on ACN that pce times")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        if args.bench == "pce":
-            gates = args.gates.split(",")
-            if len(gates) != 2:
-                raise MeasureError(f"--gates takes two gates, not '{args.gates}'")
-            bench_pce(args.dir, args.cycles, gates)
-        elif args.bench == "startup":
-            bench_startup(args.dir, args.cycles)
-        elif args.bench == "function":
-            bench_function(args.dir, args.cycles)
-        elif args.bench == "control_wake":
-            bench_control_wake(args.dir, args.cycles)
-        elif args.bench == "wrong_range":
-            bench_wrong_range(args.dir, args.cycles)
-        elif args.bench == "field_removed":
-            bench_field_removed(args.dir, args.cycles)
-        elif args.bench == "device_voltages":
-            bench_device_voltages(args.dir)
-        else:
-            bench_ref_startup(args.dir)
+        BENCHES[args.bench](args)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
