@@ -458,15 +458,15 @@ def bench_wrong_range(folder, cycles):
     for name in ("drift_mv", "pce_pct", "vcr", "reverse_pct", "ictl_ua"):
         report(name, figures[name])
 
-    # count the closings of every gate
-    start, _ = last_cycles(time, period, cycles)
-    supply = column(waves, "v(store)")
+    # count the closings of every gate and time both sides closed together
+    start, stop = last_cycles(time, period, cycles)
     for gate in GATES_FAST:
-        edges = falling_edges(time, column(waves, f"v(xdut.{gate})"), 0.5 * supply)
-        fewest, most = closings_per_cycle(edges, start, period, cycles)
+        fewest, most = closings_per_cycle(gate_closings(waves, gate), start, period, cycles)
         print(f"{gate.upper()}: {fewest} to {most} closings per cycle")
         report(f"closings_min_{gate}", fewest)
         report(f"closings_max_{gate}", most)
+    both = overlap_time(side_closed(time, waves, 1), side_closed(time, waves, 2), start, stop, 0.02e-9)
+    report("both_closed_ns", 1e9 * both)
 
 
 def after_field(waves, params, settle_cycles):

@@ -29,14 +29,14 @@ rload store 0 {rload}
 
 * 12 cycles, finer steps than pce_slow because the fast comparator re-trips within ns
 .tran 5n 96u 0 5n uic
-.save v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s)
+.save v(acp) v(acn) v(store) v(vddc) i(vin) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s)
 
 .control
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata pce.txt v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s)
+wrdata pce.txt v(acp) v(acn) v(store) v(vddc) i(vin) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s)
 echo "freq_hz $&p_freq" > params.txt
 echo "rload_ohm $&p_rload" >> params.txt
 echo "cstore_f $&p_cstore" >> params.txt

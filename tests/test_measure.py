@@ -562,6 +562,7 @@ def test_wrong_range_counts_repeated_closings(tmp_path, capsys):
     rise = math.asin(0.625) / (2 * math.pi * FREQ)
     again = 17 * PERIOD + rise + 40e-9
     waves["v(xdut.gp1f)"] = np.minimum(waves["v(xdut.gp1f)"], switch_gate(time, [again], [again + 10e-9], 1.5))
+    waves["v(vddc)"] = waves["v(store)"]
     write_waves(tmp_path / "pce.txt", waves)
     write_params(tmp_path / "params.txt", **PARAMS)
     assert measure.main(["wrong_range", "--dir", str(tmp_path), "--cycles", "8"]) == 0
@@ -570,6 +571,7 @@ def test_wrong_range_counts_repeated_closings(tmp_path, capsys):
     assert printed(out, "closings_min_gp1f") == 1
     assert printed(out, "closings_max_gp2f") == 1
     assert printed(out, "pce_pct") == pytest.approx(93.75, rel=1e-3)
+    assert printed(out, "both_closed_ns") == pytest.approx(0, abs=1e-6)
 # WAKE held through start-up
 
 def wake_files(folder, falls_at=(), skip_cycle=None, wake_rail=1.0, cycles=60):
