@@ -24,12 +24,12 @@ C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=RL}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
 T {minimum, static} 380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MRI2P W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MRI2P W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=RL}
 C {lab_pin.sym} 820 -30 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=RH}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {low Vt, static} 780 50 0 0 0.2 0.2 {}
+T {regular Vt, off in the slow range, low leakage at ff_hot} 780 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MRI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=RL}
 C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=RH}
@@ -60,12 +60,12 @@ C {lab_pin.sym} 420 220 0 1 {name=l30 lab=RS}
 C {lab_pin.sym} 420 280 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 250 0 1 {name=l32 lab=VSS}
 T {lower half of the series pair} 380 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 250 0 0 {name=MP0 W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 250 0 0 {name=MP0 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 250 0 0 {name=l33 lab=BP}
 C {lab_pin.sym} 820 220 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 820 280 0 1 {name=l35 lab=DR0}
 C {lab_pin.sym} 820 250 0 1 {name=l36 lab=VDD}
-T {PMOS unit, L 0.5 limits leakage at ff_hot} 780 300 0 0 0.2 0.2 {}
+T {PMOS unit, 1 um2 for matching, L 1 for low leakage at ff_hot} 780 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 250 0 0 {name=MP0C W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 250 0 0 {name=l37 lab=VCP}
 C {lab_pin.sym} 1220 220 0 1 {name=l38 lab=DR0}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 2020 220 0 1 {name=l46 lab=BPF}
 C {lab_pin.sym} 2020 280 0 1 {name=l47 lab=RFD}
 C {lab_pin.sym} 2020 250 0 1 {name=l48 lab=VSS}
 T {drain switch, on in the fast range} 1980 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MPF0 W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MPF0 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l49 lab=BPF}
 C {lab_pin.sym} 20 470 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 20 530 0 1 {name=l51 lab=DRF}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 820 470 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 820 530 0 1 {name=l59 lab=BPF}
 C {lab_pin.sym} 820 500 0 1 {name=l60 lab=VDD}
 T {holds BPF at VDD in the slow range} 780 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=MPFN W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=MPFN W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 500 0 0 {name=l61 lab=BPF}
 C {lab_pin.sym} 1220 470 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 1220 530 0 1 {name=l63 lab=DRN}
@@ -138,37 +138,37 @@ C {lab_pin.sym} 820 720 0 1 {name=l82 lab=TAIL}
 C {lab_pin.sym} 820 780 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 750 0 1 {name=l84 lab=VSS}
 T {36 units at 1 uA, low Vt for headroom at 0.95 V} 780 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=M1 W=2.7 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=M1 W=0.9 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 750 0 0 {name=l85 lab=INP}
 C {lab_pin.sym} 1220 720 0 1 {name=l86 lab=D1}
 C {lab_pin.sym} 1220 780 0 1 {name=l87 lab=TAIL}
 C {lab_pin.sym} 1220 750 0 1 {name=l88 lab=VSS}
-T {narrow INP device, IC 0.095 in the slow range} 1180 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 750 0 0 {name=M2 W=3.6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {3 fingers of the common-centroid pair, IC under 0.1 in the slow range} 1180 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 750 0 0 {name=M2 W=0.9 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 750 0 0 {name=l89 lab=INN}
 C {lab_pin.sym} 1620 720 0 1 {name=l90 lab=D2}
 C {lab_pin.sym} 1620 780 0 1 {name=l91 lab=TAIL}
 C {lab_pin.sym} 1620 750 0 1 {name=l92 lab=VSS}
-T {wide INN device, W ratio 4/3, 1.4 to 1.5 x the current of M1} 1580 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 750 0 0 {name=MP1C W=0.5 L=0.5 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+T {4 fingers, W ratio 4/3 sets the deliberate offset} 1580 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 750 0 0 {name=MP1C W=1 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 750 0 0 {name=l93 lab=BP}
 C {lab_pin.sym} 2020 720 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} 2020 780 0 1 {name=l95 lab=D1}
 C {lab_pin.sym} 2020 750 0 1 {name=l96 lab=VDD}
 T {4 units, 0.5 uA, 0.25 uA folded in the slow range} 1980 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MP2C W=0.5 L=0.5 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MP2C W=1 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1000 0 0 {name=l97 lab=BP}
 C {lab_pin.sym} 20 970 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 20 1030 0 1 {name=l99 lab=D2}
 C {lab_pin.sym} 20 1000 0 1 {name=l100 lab=VDD}
 T {matches MP1C} -20 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MP1F W=0.5 L=0.5 nf=1 mult=30 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MP1F W=1 L=1 nf=1 mult=34 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1000 0 0 {name=l101 lab=BPF}
 C {lab_pin.sym} 420 970 0 1 {name=l102 lab=VDD}
 C {lab_pin.sym} 420 1030 0 1 {name=l103 lab=D1}
 C {lab_pin.sym} 420 1000 0 1 {name=l104 lab=VDD}
-T {30 units, 9 more than MP2F for an earlier turn-off} 380 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MP2F W=0.5 L=0.5 nf=1 mult=21 model=pfet_01v8_lvt spiceprefix=X}
+T {34 units, 13 more than MP2F, early turn-off at the wake threshold} 380 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MP2F W=1 L=1 nf=1 mult=21 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 1000 0 0 {name=l105 lab=BPF}
 C {lab_pin.sym} 820 970 0 1 {name=l106 lab=VDD}
 C {lab_pin.sym} 820 1030 0 1 {name=l107 lab=D2}
@@ -186,12 +186,12 @@ C {lab_pin.sym} 1620 970 0 1 {name=l114 lab=D2}
 C {lab_pin.sym} 1620 1030 0 1 {name=l115 lab=X}
 C {lab_pin.sym} 1620 1000 0 1 {name=l116 lab=VDD}
 T {matches MC1} 1580 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MCB W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MCB W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 1000 0 0 {name=l117 lab=VCP}
 C {lab_pin.sym} 2020 970 0 1 {name=l118 lab=VDD}
 C {lab_pin.sym} 2020 1030 0 1 {name=l119 lab=VCP}
 C {lab_pin.sym} 2020 1000 0 1 {name=l120 lab=VDD}
-T {narrow and long, 0.15 to 0.3 V more VSG than MC1} 1980 1050 0 0 0.2 0.2 {}
+T {narrow and long, VSG well above that of MC1} 1980 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MCBN1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1250 0 0 {name=l121 lab=NB}
 C {lab_pin.sym} 20 1220 0 1 {name=l122 lab=VCP}
@@ -210,13 +210,13 @@ C {lab_pin.sym} 820 1220 0 1 {name=l130 lab=VCP}
 C {lab_pin.sym} 820 1280 0 1 {name=l131 lab=VCD}
 C {lab_pin.sym} 820 1250 0 1 {name=l132 lab=VSS}
 T {drain switch, on in the fast range} 780 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1250 0 0 {name=MN3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1250 0 0 {name=MN3 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1250 0 0 {name=l133 lab=C1}
 C {lab_pin.sym} 1220 1220 0 1 {name=l134 lab=C1}
 C {lab_pin.sym} 1220 1280 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 1220 1250 0 1 {name=l136 lab=VSS}
-T {low Vt, C1 stays below D1 at 0.95 V} 1180 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1250 0 0 {name=MN4 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {4 um2 against offset spread, low Vt for headroom at 0.95 V} 1180 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1250 0 0 {name=MN4 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1250 0 0 {name=l137 lab=C1}
 C {lab_pin.sym} 1620 1220 0 1 {name=l138 lab=X}
 C {lab_pin.sym} 1620 1280 0 1 {name=l139 lab=VSS}
@@ -252,12 +252,12 @@ C {lab_pin.sym} 1220 1470 0 1 {name=l158 lab=VDD}
 C {lab_pin.sym} 1220 1530 0 1 {name=l159 lab=NO1}
 C {lab_pin.sym} 1220 1500 0 1 {name=l160 lab=VDD}
 T {series pair, low Vt for turn-on at 0.95 V} 1180 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MPO2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MPO2 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1500 0 0 {name=l161 lab=Z}
 C {lab_pin.sym} 1620 1470 0 1 {name=l162 lab=NO1}
 C {lab_pin.sym} 1620 1530 0 1 {name=l163 lab=OUT}
 C {lab_pin.sym} 1620 1500 0 1 {name=l164 lab=VDD}
-T {series pair, low Vt for turn-on at 0.95 V} 1580 1550 0 0 0.2 0.2 {}
+T {off while OUT is low, L 0.5 for low leakage at ff_hot} 1580 1550 0 0 0.2 0.2 {}
 C {capa.sym} 0 2000 0 0 {name=C1 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 0 1970 0 0 {name=l165 lab=D1}
 C {lab_pin.sym} 0 2030 0 0 {name=l166 lab=VSS}

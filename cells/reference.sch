@@ -86,43 +86,43 @@ C {lab_pin.sym} 580 140 0 0 {name=l44 lab=PB}
 C {lab_pin.sym} 620 110 0 1 {name=l45 lab=Y2}
 C {lab_pin.sym} 620 170 0 1 {name=l46 lab=Y}
 C {lab_pin.sym} 620 140 0 1 {name=l47 lab=VDD}
-T {stack of four: VGS sets the trip near 0.95 V} -100 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MN1 W=0.5 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {stack of four: VGS sets the trip near 1.0 V} -100 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MN1 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 320 0 0 {name=l48 lab=A}
 C {lab_pin.sym} 20 290 0 1 {name=l49 lab=A}
 C {lab_pin.sym} 20 350 0 1 {name=l50 lab=A1}
 C {lab_pin.sym} 20 320 0 1 {name=l51 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MN5 W=0.5 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MN5 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 320 0 0 {name=l52 lab=A}
 C {lab_pin.sym} 220 290 0 1 {name=l53 lab=Y}
 C {lab_pin.sym} 220 350 0 1 {name=l54 lab=B1}
 C {lab_pin.sym} 220 320 0 1 {name=l55 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MN2 W=0.5 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MN2 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 420 0 0 {name=l56 lab=A}
 C {lab_pin.sym} 20 390 0 1 {name=l57 lab=A1}
 C {lab_pin.sym} 20 450 0 1 {name=l58 lab=A2}
 C {lab_pin.sym} 20 420 0 1 {name=l59 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=MN6 W=0.5 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=MN6 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 420 0 0 {name=l60 lab=A}
 C {lab_pin.sym} 220 390 0 1 {name=l61 lab=B1}
 C {lab_pin.sym} 220 450 0 1 {name=l62 lab=B2}
 C {lab_pin.sym} 220 420 0 1 {name=l63 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MN3 W=0.5 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MN3 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 520 0 0 {name=l64 lab=A}
 C {lab_pin.sym} 20 490 0 1 {name=l65 lab=A2}
 C {lab_pin.sym} 20 550 0 1 {name=l66 lab=A3}
 C {lab_pin.sym} 20 520 0 1 {name=l67 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=MN7 W=0.5 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=MN7 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 520 0 0 {name=l68 lab=A}
 C {lab_pin.sym} 220 490 0 1 {name=l69 lab=B2}
 C {lab_pin.sym} 220 550 0 1 {name=l70 lab=B3}
 C {lab_pin.sym} 220 520 0 1 {name=l71 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MN4 W=0.5 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MN4 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 620 0 0 {name=l72 lab=A}
 C {lab_pin.sym} 20 590 0 1 {name=l73 lab=A3}
 C {lab_pin.sym} 20 650 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 20 620 0 1 {name=l75 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 620 0 0 {name=MN8 W=0.5 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 620 0 0 {name=MN8 W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 620 0 0 {name=l76 lab=A}
 C {lab_pin.sym} 220 590 0 1 {name=l77 lab=B3}
 C {lab_pin.sym} 220 650 0 1 {name=l78 lab=VSS}

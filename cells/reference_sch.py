@@ -89,12 +89,12 @@ mos(PL, 200, 140, "MP4", "Y", "PB", "VDD", "VDD", 1, 4)
 text(380, 40, "hysteresis: + Iu / 8 while WAKE is low")
 mos(P, 400, 140, "MP5", "Y2", "WAKE", "VDD", "VDD", 1, 0.15)
 mos(PL, 600, 140, "MP6", "Y", "PB", "Y2", "VDD", 1, 4)
-text(-100, 220, "stack of four: VGS sets the trip near 0.95 V")
+text(-100, 220, "stack of four: VGS sets the trip near 1.0 V")
 stack_a = ["A", "A1", "A2", "A3", "VSS"]
 stack_b = ["Y", "B1", "B2", "B3", "VSS"]
 for i in range(4):
-    mos(N, 0, 320 + 100 * i, f"MN{i + 1}", stack_a[i], "A", stack_a[i + 1], "VSS", 0.5, 16)
-    mos(N, 200, 320 + 100 * i, f"MN{i + 5}", stack_b[i], "A", stack_b[i + 1], "VSS", 0.5, 16)
+    mos(N, 0, 320 + 100 * i, f"MN{i + 1}", stack_a[i], "A", stack_a[i + 1], "VSS", 0.5, 20)
+    mos(N, 200, 320 + 100 * i, f"MN{i + 5}", stack_b[i], "A", stack_b[i + 1], "VSS", 0.5, 20)
 
 # output logic
 text(800, 0, "WAKE = not (Y or S)")
