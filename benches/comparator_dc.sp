@@ -57,6 +57,7 @@ but ut 0 v = 8.617333e-5 * (temper + 273.15)
 .save @m.xfast.xmts.msky130_fd_pr__nfet_01v8[vds] @m.xfast.xmts.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xslow.xm1.msky130_fd_pr__nfet_01v8[w] @m.xslow.xm1.msky130_fd_pr__nfet_01v8[l]
 .save @m.xslow.xm2.msky130_fd_pr__nfet_01v8[w] @m.xslow.xm2.msky130_fd_pr__nfet_01v8[l]
+.save @m.xslow.xm1.msky130_fd_pr__nfet_01v8[m] @m.xslow.xm2.msky130_fd_pr__nfet_01v8[m]
 
 * settle NB, then read the operating point
 .tran 10n 20u
@@ -69,10 +70,15 @@ but ut 0 v = 8.617333e-5 * (temper + 273.15)
 .meas tran slope_factor param = 'idw / (gmw * utv)'
 .meas tran ispec_na param = '2 * slope_factor * mucox * utv * utv * 1e9'
 
-.meas tran w1 find @m.xslow.xm1.msky130_fd_pr__nfet_01v8[w] at = 20u
+* each pair device is a set of equal fingers, so its width is the finger's times the copy count
+.meas tran wf1 find @m.xslow.xm1.msky130_fd_pr__nfet_01v8[w] at = 20u
+.meas tran m1 find @m.xslow.xm1.msky130_fd_pr__nfet_01v8[m] at = 20u
 .meas tran l1 find @m.xslow.xm1.msky130_fd_pr__nfet_01v8[l] at = 20u
-.meas tran w2 find @m.xslow.xm2.msky130_fd_pr__nfet_01v8[w] at = 20u
+.meas tran wf2 find @m.xslow.xm2.msky130_fd_pr__nfet_01v8[w] at = 20u
+.meas tran m2 find @m.xslow.xm2.msky130_fd_pr__nfet_01v8[m] at = 20u
 .meas tran l2 find @m.xslow.xm2.msky130_fd_pr__nfet_01v8[l] at = 20u
+.meas tran w1 param = 'wf1 * m1'
+.meas tran w2 param = 'wf2 * m2'
 .meas tran id1s find @m.xslow.xm1.msky130_fd_pr__nfet_01v8[id] at = 20u
 .meas tran id2s find @m.xslow.xm2.msky130_fd_pr__nfet_01v8[id] at = 20u
 .meas tran id1f find @m.xfast.xm1.msky130_fd_pr__nfet_01v8[id] at = 20u

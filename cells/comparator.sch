@@ -162,12 +162,12 @@ C {lab_pin.sym} 20 970 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 20 1030 0 1 {name=l99 lab=D2}
 C {lab_pin.sym} 20 1000 0 1 {name=l100 lab=VDD}
 T {matches MP1C} -20 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MP1F W=1 L=1 nf=1 mult=34 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MP1F W=1 L=1 nf=1 mult=36 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1000 0 0 {name=l101 lab=BPF}
 C {lab_pin.sym} 420 970 0 1 {name=l102 lab=VDD}
 C {lab_pin.sym} 420 1030 0 1 {name=l103 lab=D1}
 C {lab_pin.sym} 420 1000 0 1 {name=l104 lab=VDD}
-T {34 units, 13 more than MP2F, early turn-off at the wake threshold} 380 1050 0 0 0.2 0.2 {}
+T {36 units, 15 more than MP2F, early turn-off at the wake threshold} 380 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MP2F W=1 L=1 nf=1 mult=21 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 1000 0 0 {name=l105 lab=BPF}
 C {lab_pin.sym} 820 970 0 1 {name=l106 lab=VDD}

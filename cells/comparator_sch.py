@@ -40,7 +40,7 @@ DEV = [
     # folding current sources
     ("MP1C", "pl", 1, 1, 1, 4, "D1", "BP", "VDD", "VDD", "4 units, 0.5 uA, 0.25 uA folded in the slow range"),
     ("MP2C", "pl", 1, 1, 1, 4, "D2", "BP", "VDD", "VDD", "matches MP1C"),
-    ("MP1F", "pl", 1, 1, 1, 34, "D1", "BPF", "VDD", "VDD", "34 units, 13 more than MP2F, early turn-off at the wake threshold"),
+    ("MP1F", "pl", 1, 1, 1, 36, "D1", "BPF", "VDD", "VDD", "36 units, 15 more than MP2F, early turn-off at the wake threshold"),
     ("MP2F", "pl", 1, 1, 1, 21, "D2", "BPF", "VDD", "VDD", "21 units, near M2 with both inputs at VDD"),
     # cascodes and their bias
     ("MC1", "pl", 2, 0.35, 1, 1, "C1", "VCP", "D1", "VDD", "low Vt, W 2 keeps its VSG below MCB"),
