@@ -162,12 +162,12 @@ C {lab_pin.sym} 20 970 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 20 1030 0 1 {name=l99 lab=D2}
 C {lab_pin.sym} 20 1000 0 1 {name=l100 lab=VDD}
 T {matches MP1C} -20 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MP1F W=1 L=1 nf=1 mult=36 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MP1F W=1 L=1 nf=1 mult=30 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1000 0 0 {name=l101 lab=BPF}
 C {lab_pin.sym} 420 970 0 1 {name=l102 lab=VDD}
 C {lab_pin.sym} 420 1030 0 1 {name=l103 lab=D1}
 C {lab_pin.sym} 420 1000 0 1 {name=l104 lab=VDD}
-T {36 units, 15 more than MP2F, early turn-off at the wake threshold} 380 1050 0 0 0.2 0.2 {}
+T {30 units, 9 more than MP2F, early turn-off, OUT still rises at ff_hot} 380 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MP2F W=1 L=1 nf=1 mult=21 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 1000 0 0 {name=l105 lab=BPF}
 C {lab_pin.sym} 820 970 0 1 {name=l106 lab=VDD}
@@ -210,36 +210,36 @@ C {lab_pin.sym} 820 1220 0 1 {name=l130 lab=VCP}
 C {lab_pin.sym} 820 1280 0 1 {name=l131 lab=VCD}
 C {lab_pin.sym} 820 1250 0 1 {name=l132 lab=VSS}
 T {drain switch, on in the fast range} 780 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1250 0 0 {name=MN3 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1250 0 0 {name=MN3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1250 0 0 {name=l133 lab=C1}
 C {lab_pin.sym} 1220 1220 0 1 {name=l134 lab=C1}
 C {lab_pin.sym} 1220 1280 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 1220 1250 0 1 {name=l136 lab=VSS}
-T {4 um2 against offset spread, low Vt for headroom at 0.95 V} 1180 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1250 0 0 {name=MN4 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {low Vt, C1 stays below D1 at 0.95 V, small for a light X} 1180 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1250 0 0 {name=MN4 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1250 0 0 {name=l137 lab=C1}
 C {lab_pin.sym} 1620 1220 0 1 {name=l138 lab=X}
 C {lab_pin.sym} 1620 1280 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 1620 1250 0 1 {name=l140 lab=VSS}
 T {matches MN3} 1580 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1250 0 0 {name=MI2P W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1250 0 0 {name=MI2P W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 1250 0 0 {name=l141 lab=X}
 C {lab_pin.sym} 2020 1220 0 1 {name=l142 lab=VDD}
 C {lab_pin.sym} 2020 1280 0 1 {name=l143 lab=Z}
 C {lab_pin.sym} 2020 1250 0 1 {name=l144 lab=VDD}
 T {low Vt, turn-off edge at 0.95 V} 1980 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MI2N W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=l145 lab=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l146 lab=Z}
 C {lab_pin.sym} 20 1530 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=l148 lab=VSS}
-T {small, X carries a few fF} -20 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MNO1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum, X carries a few fF} -20 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MNO1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1500 0 0 {name=l149 lab=Z}
 C {lab_pin.sym} 420 1470 0 1 {name=l150 lab=OUT}
 C {lab_pin.sym} 420 1530 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 420 1500 0 1 {name=l152 lab=VSS}
-T {fast turn-off edge} 380 1550 0 0 0.2 0.2 {}
+T {fast turn-off edge into the driver} 380 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MNO2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 1500 0 0 {name=l153 lab=NOKB}
 C {lab_pin.sym} 820 1470 0 1 {name=l154 lab=OUT}
@@ -252,12 +252,12 @@ C {lab_pin.sym} 1220 1470 0 1 {name=l158 lab=VDD}
 C {lab_pin.sym} 1220 1530 0 1 {name=l159 lab=NO1}
 C {lab_pin.sym} 1220 1500 0 1 {name=l160 lab=VDD}
 T {series pair, low Vt for turn-on at 0.95 V} 1180 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MPO2 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MPO2 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1500 0 0 {name=l161 lab=Z}
 C {lab_pin.sym} 1620 1470 0 1 {name=l162 lab=NO1}
 C {lab_pin.sym} 1620 1530 0 1 {name=l163 lab=OUT}
 C {lab_pin.sym} 1620 1500 0 1 {name=l164 lab=VDD}
-T {off while OUT is low, L 0.5 for low leakage at ff_hot} 1580 1550 0 0 0.2 0.2 {}
+T {off while OUT is low, L 0.5 for low leakage, light load on Z} 1580 1550 0 0 0.2 0.2 {}
 C {capa.sym} 0 2000 0 0 {name=C1 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 0 1970 0 0 {name=l165 lab=D1}
 C {lab_pin.sym} 0 2030 0 0 {name=l166 lab=VSS}

@@ -40,7 +40,7 @@ DEV = [
     # folding current sources
     ("MP1C", "pl", 1, 1, 1, 4, "D1", "BP", "VDD", "VDD", "4 units, 0.5 uA, 0.25 uA folded in the slow range"),
     ("MP2C", "pl", 1, 1, 1, 4, "D2", "BP", "VDD", "VDD", "matches MP1C"),
-    ("MP1F", "pl", 1, 1, 1, 36, "D1", "BPF", "VDD", "VDD", "36 units, 15 more than MP2F, early turn-off at the wake threshold"),
+    ("MP1F", "pl", 1, 1, 1, 30, "D1", "BPF", "VDD", "VDD", "30 units, 9 more than MP2F, early turn-off, OUT still rises at ff_hot"),
     ("MP2F", "pl", 1, 1, 1, 21, "D2", "BPF", "VDD", "VDD", "21 units, near M2 with both inputs at VDD"),
     # cascodes and their bias
     ("MC1", "pl", 2, 0.35, 1, 1, "C1", "VCP", "D1", "VDD", "low Vt, W 2 keeps its VSG below MCB"),
@@ -50,15 +50,15 @@ DEV = [
     ("MCBN2", "n", 1, 1, 1, 1, "VCD", "NB", "VSS", "VSS", "adds 0.25 uA in the fast range"),
     ("MSC", "nl", 0.42, 0.15, 1, 1, "VCP", "RH", "VCD", "VSS", "drain switch, on in the fast range"),
     # mirror load
-    ("MN3", "nl", 4, 1, 1, 1, "C1", "C1", "VSS", "VSS", "4 um2 against offset spread, low Vt for headroom at 0.95 V"),
-    ("MN4", "nl", 4, 1, 1, 1, "X", "C1", "VSS", "VSS", "matches MN3"),
+    ("MN3", "nl", 2, 0.5, 1, 1, "C1", "C1", "VSS", "VSS", "low Vt, C1 stays below D1 at 0.95 V, small for a light X"),
+    ("MN4", "nl", 2, 0.5, 1, 1, "X", "C1", "VSS", "VSS", "matches MN3"),
     # gain to logic
-    ("MI2P", "pl", 2, 0.35, 1, 1, "Z", "X", "VDD", "VDD", "low Vt, turn-off edge at 0.95 V"),
-    ("MI2N", "n", 0.5, 0.15, 1, 1, "Z", "X", "VSS", "VSS", "small, X carries a few fF"),
-    ("MNO1", "n", 1, 0.15, 1, 1, "OUT", "Z", "VSS", "VSS", "fast turn-off edge"),
+    ("MI2P", "pl", 3, 0.35, 1, 1, "Z", "X", "VDD", "VDD", "low Vt, turn-off edge at 0.95 V"),
+    ("MI2N", "n", 0.42, 0.15, 1, 1, "Z", "X", "VSS", "VSS", "minimum, X carries a few fF"),
+    ("MNO1", "n", 1.5, 0.15, 1, 1, "OUT", "Z", "VSS", "VSS", "fast turn-off edge into the driver"),
     ("MNO2", "n", 0.42, 0.15, 1, 1, "OUT", "NOKB", "VSS", "VSS", "holds OUT low without bias"),
     ("MPO1", "pl", 2, 0.35, 1, 1, "NO1", "NOKB", "VDD", "VDD", "series pair, low Vt for turn-on at 0.95 V"),
-    ("MPO2", "pl", 2, 0.5, 1, 1, "OUT", "Z", "NO1", "VDD", "off while OUT is low, L 0.5 for low leakage at ff_hot"),
+    ("MPO2", "pl", 1, 0.5, 1, 1, "OUT", "Z", "NO1", "VDD", "off while OUT is low, L 0.5 for low leakage, light load on Z"),
 ]
 
 MODELS = {"n": "nfet_01v8", "p": "pfet_01v8", "nl": "nfet_01v8_lvt", "pl": "pfet_01v8_lvt"}
