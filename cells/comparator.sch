@@ -132,19 +132,19 @@ C {lab_pin.sym} 420 720 0 1 {name=l78 lab=TAIL}
 C {lab_pin.sym} 420 780 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 420 750 0 1 {name=l80 lab=VSS}
 T {2 NB units, 0.5 uA in both ranges} 380 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 750 0 0 {name=MTF W=1 L=1 nf=1 mult=36 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 750 0 0 {name=MTF W=1 L=1 nf=1 mult=38 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 750 0 0 {name=l81 lab=VBNF}
 C {lab_pin.sym} 820 720 0 1 {name=l82 lab=TAIL}
 C {lab_pin.sym} 820 780 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 750 0 1 {name=l84 lab=VSS}
-T {36 units at 1 uA, low Vt for headroom at 0.95 V} 780 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=M1 W=0.9 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+T {38 units at 1 uA, IC of M2 above 7, low Vt for headroom at 0.95 V} 780 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=M1 W=0.93 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 750 0 0 {name=l85 lab=INP}
 C {lab_pin.sym} 1220 720 0 1 {name=l86 lab=D1}
 C {lab_pin.sym} 1220 780 0 1 {name=l87 lab=TAIL}
 C {lab_pin.sym} 1220 750 0 1 {name=l88 lab=VSS}
 T {3 fingers of the common-centroid pair, IC under 0.1 in the slow range} 1180 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 750 0 0 {name=M2 W=0.9 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 750 0 0 {name=M2 W=0.93 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 750 0 0 {name=l89 lab=INN}
 C {lab_pin.sym} 1620 720 0 1 {name=l90 lab=D2}
 C {lab_pin.sym} 1620 780 0 1 {name=l91 lab=TAIL}

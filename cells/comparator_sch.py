@@ -33,10 +33,10 @@ DEV = [
     ("MNFOFF", "n", 0.42, 0.15, 1, 1, "VBNF", "RL", "VSS", "VSS", "holds VBNF at VSS in the slow range"),
     # tail
     ("MTS", "n", 1, 1, 1, 2, "TAIL", "NB", "VSS", "VSS", "2 NB units, 0.5 uA in both ranges"),
-    ("MTF", "nl", 1, 1, 1, 36, "TAIL", "VBNF", "VSS", "VSS", "36 units at 1 uA, low Vt for headroom at 0.95 V"),
+    ("MTF", "nl", 1, 1, 1, 38, "TAIL", "VBNF", "VSS", "VSS", "38 units at 1 uA, IC of M2 above 7, low Vt for headroom at 0.95 V"),
     # input pair
-    ("M1", "n", 0.9, 0.5, 1, 3, "D1", "INP", "TAIL", "VSS", "3 fingers of the common-centroid pair, IC under 0.1 in the slow range"),
-    ("M2", "n", 0.9, 0.5, 1, 4, "D2", "INN", "TAIL", "VSS", "4 fingers, W ratio 4/3 sets the deliberate offset"),
+    ("M1", "n", 0.93, 0.5, 1, 3, "D1", "INP", "TAIL", "VSS", "3 fingers of the common-centroid pair, IC under 0.1 in the slow range"),
+    ("M2", "n", 0.93, 0.5, 1, 4, "D2", "INN", "TAIL", "VSS", "4 fingers, W ratio 4/3 sets the deliberate offset"),
     # folding current sources
     ("MP1C", "pl", 1, 1, 1, 4, "D1", "BP", "VDD", "VDD", "4 units, 0.5 uA, 0.25 uA folded in the slow range"),
     ("MP2C", "pl", 1, 1, 1, 4, "D2", "BP", "VDD", "VDD", "matches MP1C"),

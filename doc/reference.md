@@ -40,8 +40,8 @@ S, so the circuit also starts from a slow ramp.
 
 ## Rail detector and WAKE
 
-MP3 copies Iu/2 into a series stack of four nfet_01v8 W=0.5 L=16 with a common gate on node A, which
-acts as one diode of L=64. The stack runs at a high
+MP3 copies Iu/2 into a series stack of four nfet_01v8 W=0.5 L=20 with a common gate on node A, which
+acts as one diode of L=80. The stack runs at a high
 current density, where the temperature coefficient of its gate voltage is partly offset by the PTAT
 bias current, and its voltage sets the threshold. The matched stack MN5 to MN8 mirrors that current
 onto node Y against the pull-up MP4 (Iu/8), plus MP6 (Iu/8) while WAKE is low. When the rail is too
@@ -65,7 +65,7 @@ the loop is off.
 | MS1 | nfet_01v8 W=0.5 L=4 | start-up, current limited |
 | MS2 | nfet_01v8 W=4 L=1 nf=4 | clears S within a few hundred ns |
 | MP3 | pfet_01v8_lvt W=4 L=4 | Iu/2 into the stack |
-| MN1 to MN8 | nfet_01v8 W=0.5 L=16 | threshold stack and its mirror |
+| MN1 to MN8 | nfet_01v8 W=0.5 L=20 | threshold stack and its mirror, sets WAKE near 1.0 V |
 | MP4, MP6 | pfet_01v8_lvt W=1 L=4 | Iu/8 each, the comparison current |
 | MP5 | pfet_01v8 W=1 L=0.15 | hysteresis switch |
 | logic | pfet_01v8 W=1 to 2, nfet_01v8 W=0.42 to 1, L=0.15 | skewed to hold WAKE low at a weak rail |
@@ -73,19 +73,20 @@ the loop is off.
 ## Results
 
 The figures below come from the schematic netlist (build/sch/reference.spice), from the testbench
-benches/reference_wake.sp in the CI run of `signoff run signoff/violin_bridge.toml`.
+benches/reference_wake.sp in the run of `signoff sim signoff/violin_bridge.toml reference_wake --corner
+tt,ss_cold,ff_hot` made with the stack at L=20.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Iu at vdd (iu_ua, uA) | 0.250 | 0.199 | 0.325 |
-| Iu at a 0.95 V rail (iu_ss_095_ua, uA) | 0.213 | 0.169 | 0.270 |
-| WAKE rise (wake_rise_v, V) | 0.961 | 0.965 | 0.985 |
-| WAKE fall (wake_fall_v, V) | 0.783 | 0.802 | 0.783 |
-| Iu when WAKE rises (iu_at_wake_ua, uA) | 0.213 | 0.172 | 0.273 |
-| Iu when WAKE falls (iu_at_fall_ua, uA) | 0.197 | 0.154 | 0.254 |
+| Iu at a 0.95 V rail (iu_ss_095_ua, uA) | 0.212 | 0.169 | 0.270 |
+| WAKE rise (wake_rise_v, V) | 1.006 | 1.002 | 1.040 |
+| WAKE fall (wake_fall_v, V) | 0.810 | 0.824 | 0.815 |
+| Iu when WAKE rises (iu_at_wake_ua, uA) | 0.217 | 0.176 | 0.277 |
+| Iu when WAKE falls (iu_at_fall_ua, uA) | 0.200 | 0.158 | 0.258 |
 | supply current, slow range (i_total_slow_ua, uA) | 0.603 | 0.497 | 0.812 |
 | supply current, fast range (i_total_fast_ua, uA) | 0.603 | 0.497 | 0.812 |
-| Iu within 10 %, 2 us ramp (t_start_2us_us, us) | 4.08 | 4.59 | 3.37 |
+| Iu within 10 %, 2 us ramp (t_start_2us_us, us) | 4.08 | 4.59 | 3.36 |
 | Iu error at the end of the 100 us ramp (err_100us_pct, %) | 0.016 | 0.041 | 0.005 |
 
 Iu is read through the testbench replica, whose drain sits at the rail. At tt the replica reads
@@ -135,3 +136,13 @@ netlist and run the same deck. In that run of the schematic at tt and ff_hot, th
   Iu/8, which gives a fall near 0.78 V.
 - With 1.8 pF on NB, the 2 us ramp overshot and took 4.5 us (tt) and 5.3 us (ss_cold) to settle within
   10 %. The bypass was reduced to 1 pF.
+- With the stack at L=16, WAKE rose at 0.961 to 0.985 V, and the comparator and driver opened the switch
+  2.33 ns after the coil terminal fell through that rail at ss_cold (`control_wake`). The stack is now
+  L=20, which raises the threshold by about 40 mV (1.002 V at ss_cold) and leaves about 0.1 V below the
+  passive rail of about 1.1 V at ss_cold. A stack of W=0.42 L=20 gave 1.074 V at ff_hot, above the specification's
+  1.05 V, and the kit has no nfet_01v8 model bin above L=20, so the threshold cannot rise further this way.
+- In ten mismatch samples at ss_cold (`control_wake`), Iu at the moment WAKE rises spreads from 0.129 to
+  0.200 uA around 0.177 uA, and the threshold from 0.984 to 1.028 V. The unit diode M1 (W=1 L=1) and the
+  mirror MP1/MP2 set most of that spread. The sample with the lowest Iu is also the one whose switch
+  opens latest at the wake threshold, so a better matched beta multiplier would give the comparator
+  margin too.
