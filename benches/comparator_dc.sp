@@ -66,7 +66,7 @@ but ut 0 v = 8.617333e-5 * (temper + 273.15)
 .meas tran idw find @m.xweak.xm1.msky130_fd_pr__nfet_01v8[id] at = 20u
 .meas tran gmw find @m.xweak.xm1.msky130_fd_pr__nfet_01v8[gm] at = 20u
 * compute IC = ID / (Ispec W / L) with Ispec = 2 n mu Cox UT^2 per square
-* n is ID / (gm UT) of M1 at about 1 nA, and mu Cox is u0 Cox of the model bins that hold M1 and M2 (0.0277 m^2/Vs, toxe 4.148 nm).
+* n is ID / (gm UT) of M1 at about 1 nA, and mu Cox is u0 Cox of the model bins that held M1 and M2 as single 2.7 and 3.6 um devices (0.0277 m^2/Vs, toxe 4.148 nm).
 .meas tran slope_factor param = 'idw / (gmw * utv)'
 .meas tran ispec_na param = '2 * slope_factor * mucox * utv * utv * 1e9'
 

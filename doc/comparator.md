@@ -20,11 +20,11 @@ The static pin RANGE selects a fast, high-current mode for 6.78 MHz and a slow, 
 
 ## Design
 
-The comparator must work from the lowest rail at which the reference raises WAKE (0.95 V at
-ss_cold) up to 1.66 V. At ss_cold a pfet_01v8 needs 0.89 V of VSG for 1 uA at W=1 L=0.15 and
-1.07 V at L=0.3, so every PMOS that carries bias or signal current is a pfet_01v8_lvt, and the
-fast tail mirror is an nfet_01v8_lvt. The input pair, the NB mirrors and the pull-downs of the
-logic stay on the standard devices.
+The comparator must work from the lowest rail at which the reference raises WAKE (about 1.0 V at
+ss_cold) up to 1.66 V, and keep working down to 0.95 V while the rail dips. At ss_cold a pfet_01v8
+needs 0.89 V of VSG for 1 uA at W=1 L=0.15 and 1.07 V at L=0.3, so every PMOS that carries bias or
+signal current is a pfet_01v8_lvt, and the fast tail mirror is an nfet_01v8_lvt. The input pair, the
+NB mirrors and the pull-downs of the logic stay on the standard devices.
 
 ### Input stage
 
@@ -33,62 +33,71 @@ instead of a diode-connected PMOS load. The pair drains D1 and D2 are held below
 current sources (MP1C, MP2C, MP1F, MP2F) and low-Vt PMOS cascodes (MC1, MC2) whose gates sit at
 VCP. The cascodes fold the difference of the two drain currents into a low-Vt NMOS mirror (MN3,
 MN4), and the single-ended output X swings from rail to rail. The pair drains stay in saturation
-whatever the decision is, with 350 mV or more of V_DS - V_DSAT at every corner.
+whatever the decision is, with 150 mV or more of V_DS - V_DSAT at every corner.
 
-M1 is narrower than M2 (W = 2.7 um against 3.6 um, L = 0.5 um), so with both gates at VDD the INN
-side carries more current and OUT is low. OUT therefore falls slightly before INP reaches INN. In
-the slow range the pair runs in weak inversion (IC of M1 is 0.095 at tt) and the offset follows
-n UT ln N. In the fast range it runs in strong inversion (IC of M2 is 7.8 at tt) and the offset
-follows Vov (1 - 1/sqrt N). MP1F has 30 units against 21 for MP2F so that M1 stays below its
-source when INP peaks at VDD + 0.1 V, and so that the switch opens early enough on a rail at the
-wake threshold. Note that this asymmetry adds to the offset in the fast range (77 mV at tt against
-about 20 mV from the widths alone, run `comparator_delay` at tt).
+The pair is one common-centroid device in the layout. M1 is 3 and M2 is 4 fingers of nfet_01v8
+W=0.93 L=0.5, so with both gates at VDD the INN side carries 4/3 of the current of the INP side and
+OUT is low. OUT therefore falls slightly before INP reaches INN. In the slow range the pair runs in
+weak inversion (IC 0.096 at tt) and the offset follows n UT ln N. In the fast range it runs in strong
+inversion (IC of M2 is 7.3 at tt) and the offset follows Vov (1 - 1/sqrt N). MP1F has 30 units
+against 21 for MP2F so that M1 stays below its source when INP peaks at VDD + 0.1 V, and so that
+the switch opens early enough on a rail at the wake threshold. This asymmetry adds to the offset in
+the fast range (71 mV at tt, run `comparator_delay` at tt). It must stay well below the 100 mV by
+which INP rises above INN, or OUT never rises at ff_hot.
+
+Note that the fingers are copies of one finger-wide device (`mult`), not one device with `nf`. The
+kit picks its model bin from the total width, so W=3.6 nf=4 lands in the 3 to 5 um bin and gives
+each 0.9 um finger 39% less current than a drawn finger of its own width. Copies of the finger
+take the bin of the drawn finger and keep the exact 3:4 ratio. The copies share one mismatch draw,
+scaled to the area of the whole side, which is the draw of one common-centroid device.
 
 ### Bias
 
 Every bias current is a copy count of one unit device, because the kit's model bins do not keep a
 ratio between devices of different widths or finger counts. The NMOS unit is the reference's own
-W=1 L=1 device and the PMOS unit is a pfet_01v8_lvt W=0.5 L=0.5. NB drives MR1 and MR2 (two units
+W=1 L=1 device and the PMOS unit is a pfet_01v8_lvt W=1 L=1. NB drives MR1 and MR2 (two units
 in series, about 0.12 uA into the slow PMOS reference BP), MTS (the 0.5 uA slow tail, on in both
 ranges), MCBN1 (about 0.06 uA into VCP), MOKN, MRF (4 units, 1 uA into the fast PMOS reference
 BPF) and MCBN2 (0.25 uA more into VCP). MRF and MCBN2 reach their loads through the drain switches
 MSF and MSC, which RH closes in the fast range. The fast tail comes from a local multiplier: MPFN
-copies BPF into the low-Vt diode MNF0, and MTF mirrors it with 36 units at 1 uA each. The gate
-area on NB is about 14 um2 (about 0.13 pF), well below the 1 pF that two comparators may hang on
-the line.
+copies BPF into the low-Vt diode MNF0, and MTF mirrors it with 38 units at 1 uA each.
 
 The PMOS references BP and BPF are cascoded diodes. MP0C and MPFC hold the drains of MP0 and MPF0
 at the same VCP-derived voltage as the folding sources, so that the units copy their current
 without a channel-length-modulation error. VCP is the gate of MCB, a narrow and long low-Vt diode
-whose VSG is 0.15 to 0.3 V larger than that of the cascodes, so the folding sources keep that much
-V_SD down to a 0.95 V rail.
+whose VSG is larger than that of the cascodes, so the folding sources keep some V_SD down to a
+0.95 V rail.
 
-The PMOS unit is L = 0.5 um rather than the minimum 0.35 um of the low-Vt device. At ff_hot an
-off unit of L = 0.35 um leaks about 66 nA against 8 nA at L = 0.5 um, and the 47 fast units,
-which are off in the slow range, would otherwise swamp the 0.5 uA slow folding currents.
+The PMOS unit is 1 um2 (W = 1 um, L = 1 um). It matches four times better than the earlier
+W = 0.5 um, L = 0.5 um unit, which halves the spread of the slow offset, and an off unit leaks
+about a third as much at ff_hot. In the slow range the 51 fast folding units are off, and their
+leakage at ff_hot would otherwise add to the 0.5 uA slow folding currents.
 
 ### Range decode
 
 Two minimum inverters turn RANGE into RL (high in the slow range) and RH (high in the fast range).
 In the slow range MSF and MSC are open, MPFOFF pulls BPF to VDD and MNFOFF pulls VBNF to VSS, so
-all fast currents are off and the fast folding sources are cut.
+all fast currents are off and the fast folding sources are cut. The pull-up of RH (MRI2P) is a
+regular-Vt device, because it is off for the whole slow range and a low-Vt one leaks 0.3 uA at ff_hot.
 
 ### Output
 
 X drives an inverter (MI2P, MI2N) to Z, and a NOR gate (MNO1, MNO2, MPO1, MPO2) makes OUT from Z
 and NOKB. The pull-ups MI2P, MPO1 and MPO2 are low-Vt devices, because a pfet_01v8 W=1 L=0.15
-gives only 1.4 uA at |VGS| = 0.95 V at ss_cold. NOKB is the bias-present detector. MOKP is an off
-PMOS that leaks far more than the long MOKN, so NOKB is high when NB carries no current and OUT is
-then held low. With NB at 0.25 uA, MOKN pulls NOKB to within a few millivolts of VSS.
+gives only 1.4 uA at |VGS| = 0.95 V at ss_cold. MPO2 is off whenever OUT is low, which is most of
+the slow range, so it is drawn at L = 0.5 um, where it leaks about 80 nA at ff_hot instead of
+0.6 uA. NOKB is the bias-present detector. MOKP is an off PMOS that leaks far more than the long
+MOKN, so NOKB is high when NB carries no current and OUT is then held low. With NB at 0.25 uA, MOKN
+pulls NOKB to within a few millivolts of VSS.
 
 ## Device sizes
 
 | Device | Type | W (um) | L (um) | Copies | Reason |
 |---|---|---|---|---|---|
-| M1 | nfet | 2.7 | 0.5 | 1 | INP side, IC 0.095 in the slow range |
-| M2 | nfet | 3.6 | 0.5 | 1 | INN side, width ratio 4/3 |
+| M1 | nfet | 0.93 | 0.5 | 3 | INP side, 3 fingers of the pair, IC under 0.1 in the slow range |
+| M2 | nfet | 0.93 | 0.5 | 4 | INN side, 4 fingers, width ratio 4/3 |
 | MTS | nfet | 1 | 1 | 2 | slow tail, 0.5 uA from NB |
-| MTF | nfet lvt | 1 | 1 | 36 | fast tail, 36 units at 1 uA, headroom at 0.95 V |
+| MTF | nfet lvt | 1 | 1 | 38 | fast tail, 38 units at 1 uA, IC of M2 above 7, headroom at 0.95 V |
 | MNF0 | nfet lvt | 1 | 1 | 1 | diode for MTF |
 | MR1, MR2 | nfet | 1 | 1 | 1 each | series pair, about 0.12 uA into BP |
 | MOKN | nfet | 1 | 1 | 1 | NB unit |
@@ -96,20 +105,24 @@ then held low. With NB at 0.25 uA, MOKN pulls NOKB to within a few millivolts of
 | MCBN1 | nfet | 1 | 4 | 1 | about 0.06 uA into VCP |
 | MCBN2 | nfet | 1 | 1 | 1 | 0.25 uA more into VCP in the fast range |
 | MSF, MSC | nfet lvt | 1, 0.42 | 0.15 | 1 | drain switches, closed in the fast range |
-| MP0, MPF0, MPFN | pfet lvt | 0.5 | 0.5 | 1 | PMOS unit, references and tail feed |
-| MP1C, MP2C | pfet lvt | 0.5 | 0.5 | 4 | 0.5 uA each, 0.25 uA folded in the slow range |
-| MP1F | pfet lvt | 0.5 | 0.5 | 30 | stays above M1 at INP = VDD + 0.1 V, early turn-off at the wake threshold |
-| MP2F | pfet lvt | 0.5 | 0.5 | 21 | near M2 with both inputs at VDD |
+| MP0, MPF0, MPFN | pfet lvt | 1 | 1 | 1 | PMOS unit, references and tail feed, 1 um2 for matching and low leakage |
+| MP1C, MP2C | pfet lvt | 1 | 1 | 4 | 0.5 uA each, 0.25 uA folded in the slow range |
+| MP1F | pfet lvt | 1 | 1 | 30 | stays above M1 at INP = VDD + 0.1 V, early turn-off at the wake threshold |
+| MP2F | pfet lvt | 1 | 1 | 21 | near M2 with both inputs at VDD |
 | MC1, MC2 | pfet lvt | 2 | 0.35 | 1 | cascodes, VSG below that of MCB |
 | MP0C, MPFC, MPFNC | pfet lvt | 2 | 0.35 | 1 | copy the V_SD of the folding sources |
-| MCB | pfet lvt | 0.42 | 1 | 1 | VCP diode |
+| MCB | pfet lvt | 0.42 | 2 | 1 | VCP diode, VSG well above that of MC1 |
 | MPFOFF | pfet lvt | 0.42 | 0.35 | 1 | holds BPF at VDD in the slow range |
-| MN3, MN4 | nfet lvt | 2 | 0.5 | 1 | mirror load, C1 stays below D1 at 0.95 V |
-| MI2P, MI2N | pfet lvt, nfet | 2, 0.5 | 0.35, 0.15 | 1 | turn-off edge of Z |
-| MNO1 | nfet | 1 | 0.15 | 1 | turn-off edge of OUT |
-| MPO1, MPO2 | pfet lvt | 2 | 0.35 | 1 | series pull-up, turn-on edge |
+| MN3, MN4 | nfet lvt | 2 | 0.5 | 1 | mirror load, C1 stays below D1 at 0.95 V, small for a light X |
+| MI2P, MI2N | pfet lvt, nfet | 3, 0.42 | 0.35, 0.15 | 1 | turn-off edge of Z |
+| MNO1 | nfet | 1.5 | 0.15 | 1 | turn-off edge of OUT into the driver |
+| MNO2 | nfet | 0.42 | 0.15 | 1 | holds OUT low without bias |
+| MPO1 | pfet lvt | 2 | 0.35 | 1 | series pull-up, turn-on edge |
+| MPO2 | pfet lvt | 1 | 0.5 | 1 | series pull-up, off while OUT is low, L 0.5 against leakage |
 | MOKP | pfet | 2 | 0.15 | 1 | off, leaks more than MOKN |
-| MRI1P, MRI2P | pfet lvt | 0.42 | 0.35 | 1 | static range inverters |
+| MRI1P | pfet lvt | 0.42 | 0.35 | 1 | static range inverter, on in the slow range |
+| MRI2P | pfet | 0.42 | 0.35 | 1 | static range inverter, off in the slow range, regular Vt against leakage |
+| MRI1N, MRI2N | nfet | 0.42 | 0.15 | 1 | static range inverters |
 
 The schematic also carries estimated wire loads of 1 to 3 fF on the internal nets, which the LVS
 netlist drops.
@@ -148,82 +161,143 @@ Note that t_off is counted from the trip point so that the deliberate offset doe
 comparator's own delay. A negative net_off means that OUT falls before the current in the switch
 reverses.
 
-`benches/comparator_dc.sp` holds both inputs at VDD and reads the operating point at the end of a
-20 us transient. IC is computed as I_D / (I_spec W/L) with I_spec = 2 n mu Cox UT^2 per square.
-The slope factor n is I_D / (gm UT) of M1 on a third copy biased deep in weak inversion (NB at 0.3 V,
-about 0.2 nA), and mu Cox is u0 Cox of the model bins that hold M1 and M2 (u0 = 0.0277 m^2/Vs, toxe
-4.148 nm, 230 uA/V^2). The margins are V_DS - V_DSAT of M1, M2 and the tail devices (MTS in the slow
-range, MTF in the fast range). out_nobias_slow_v and out_nobias_fast_v are the highest OUT over
-the last 10 us of two copies whose NB is held at 0 V.
+`benches/comparator_dc.sp` holds both inputs at VDD and reads the operating point at the end of a 20
+us transient. IC is computed as I_D / (I_spec W/L) with I_spec = 2 n mu Cox UT^2 per square, where W
+is the finger width times the copy count. The slope factor n is I_D / (gm UT) of M1 on a third copy
+biased deep in weak inversion (NB at 0.3 V, about 0.2 nA), and mu Cox is u0 Cox of the model bins
+that held M1 and M2 as single devices of 2.7 and 3.6 um (u0 = 0.0277 m^2/Vs, toxe 4.148 nm, 230
+uA/V^2). It was not derived again for the bin of the 0.93 um finger. Evaluated from the bin
+parameters at the drawn sizes, u0 of that bin is about 3% below that of the 2.7 um device's bin, so
+the printed IC may read about 3% low. The margins are V_DS - V_DSAT of M1, M2 and the tail devices
+(MTS in the slow range, MTF in the fast range). out_nobias_slow_v and out_nobias_fast_v are the
+highest OUT over the last 10 us of two copies whose NB is held at 0 V.
 
 ## Results
 
-All figures come from the schematic netlist with estimated wire loads, in the runs `h_tt`,
-`h_ss_cold`, `h_ff_hot` (each corner at its own vdd) and `h_low` (ss_cold with `--at
-vdd=0.95,1.05`) of `signoff sim signoff/violin_bridge.toml comparator_delay comparator_dc`. The two
-rows of net_off_gate come from the driver as it is now: at tt, ss_cold and ff_hot from the CI run of
-`signoff run signoff/violin_bridge.toml`, and at 0.95 V and 1.05 V from the run of `comparator_delay` at
-ss_cold with `--at vdd=0.95,1.05` made after the driver's low-Vt rework. The other rows were taken with
-the driver before that rework, which loaded OUT with a smaller input stage.
+All figures come from the schematic netlist with estimated wire loads. The comparator rows are from
+the runs `signoff sim signoff/violin_bridge.toml comparator_delay comparator_dc --corner
+tt,ss_cold,ff_hot` (each corner at its own vdd) and the same benches at ss_cold with `--at
+vdd=0.95,1.05`, all with the driver as it is in this branch.
 
 | Figure | Target | tt | ss_cold | ff_hot | ss_cold 1.05 V | ss_cold 0.95 V |
 |---|---|---|---|---|---|---|
-| t_off_fast_ns | 1.5 | 1.86 | 2.08 | 2.16 | 2.58 | 3.29 |
-| net_off_fast_ns |  | -1.16 | -0.29 | -1.20 | 0.36 | 1.16 |
-| net_off_gate_fast_ns | 2.5 | -0.74 | 0.27 | -0.90 | 1.32 | 2.39 |
-| t_off_slow_ns | 60 | 48.2 | 47.0 | 21.1 | 58.8 | 69.8 |
-| net_off_slow_ns |  | -44.1 | -25.3 | -142 | -9.46 | 1.05 |
-| net_off_gate_slow_ns | 80 | -43.5 | -24.4 | -142 | -5.32 | 13.5 |
-| t_on_fast_ns |  | 8.11 | 6.32 | 9.72 | 6.43 | 7.48 |
-| t_on_slow_ns |  | 169 | 136 | 248 | 130 | 132 |
-| vos_fast_mv |  | 60.3 | 47.5 | 67.1 | 44.3 | 42.7 |
-| vos_slow_mv |  | 27.7 | 21.7 | 49.1 | 20.5 | 20.6 |
-| i_fast_ua | 50 at tt | 48.1 | 42.3 | 52.2 | 37.0 | 33.3 |
-| i_slow_ua | 1.5 at tt | 1.38 | 1.19 | 4.15 | 1.14 | 1.11 |
-| ic_inp_slow | 0.1 at tt | 0.095 | 0.15 | 0.070 | 0.14 | 0.13 |
-| ic_inn_slow |  | 0.11 | 0.17 | 0.077 | 0.16 | 0.15 |
-| ic_inp_fast |  | 7.38 | 10.0 | 5.51 | 8.51 | 7.63 |
-| ic_inn_fast | 7 at tt | 7.78 | 10.8 | 5.71 | 9.12 | 8.17 |
-| tail_slow_ua |  | 0.52 | 0.49 | 0.54 | 0.47 | 0.45 |
-| tail_fast_ua | 40 | 38.7 | 32.3 | 40.9 | 27.8 | 25.1 |
-| margin_inp_slow_mv | 50 | 416 | 475 | 399 | 453 | 445 |
-| margin_inn_slow_mv | 50 | 385 | 439 | 372 | 412 | 401 |
-| margin_tail_slow_mv | 50 | 696 | 499 | 922 | 305 | 222 |
-| margin_inp_fast_mv | 50 | 611 | 670 | 559 | 645 | 636 |
-| margin_inn_fast_mv | 50 | 474 | 558 | 388 | 551 | 550 |
-| margin_tail_fast_mv | 50 | 469 | 317 | 664 | 134 | 58.1 |
+| t_off_fast_ns | 1.5 | 1.47 | 1.83 | 1.78 | 2.36 | 3.05 |
+| net_off_fast_ns |  | -2.10 | -1.10 | -2.05 | -0.479 | 0.250 |
+| net_off_gate_fast_ns | 2.5 | -1.74 | -0.603 | -1.78 | 0.315 | 1.37 |
+| t_off_slow_ns | 60 | 65.9 | 61.9 | 59.8 | 73.9 | 85.9 |
+| net_off_slow_ns |  | -9.65 | 3.91 | -59.4 | 17.3 | 25.9 |
+| net_off_gate_slow_ns | 80 | -9.22 | 4.73 | -59.2 | 18.7 | 27.8 |
+| t_on_fast_ns |  | 9.89 | 8.03 | 12.1 | 8.89 | 11.4 |
+| t_on_slow_ns |  | 168 | 135 | 225 | 133 | 142 |
+| vos_fast_mv |  | 71.2 | 58.5 | 76.6 | 56.9 | 56.1 |
+| vos_slow_mv |  | 22.7 | 17.4 | 35.8 | 17.0 | 18.0 |
+| i_fast_ua | 50 at tt | 48.7 | 44.2 | 50.3 | 39.1 | 35.4 |
+| i_slow_ua | 1.5 at tt | 1.35 | 1.19 | 2.66 | 1.14 | 1.11 |
+| ic_inp_slow | 0.1 at tt | 0.096 | 0.149 | 0.070 | 0.141 | 0.136 |
+| ic_inn_slow |  | 0.096 | 0.148 | 0.070 | 0.139 | 0.135 |
+| ic_inp_fast |  | 7.57 | 10.5 | 5.46 | 9.02 | 8.04 |
+| ic_inn_fast | 7 at tt | 7.32 | 10.3 | 5.11 | 8.85 | 7.90 |
+| tail_slow_ua |  | 0.516 | 0.487 | 0.539 | 0.464 | 0.454 |
+| tail_fast_ua | 40 | 40.0 | 34.1 | 40.6 | 29.6 | 26.7 |
+| margin_inp_slow_mv | 50 | 354 | 432 | 311 | 413 | 407 |
+| margin_inn_slow_mv | 50 | 326 | 400 | 283 | 375 | 365 |
+| margin_tail_slow_mv | 50 | 693 | 493 | 921 | 299 | 216 |
+| margin_inp_fast_mv | 50 | 581 | 654 | 515 | 634 | 631 |
+| margin_inn_fast_mv | 50 | 348 | 494 | 156 | 499 | 509 |
+| margin_tail_fast_mv | 50 | 459 | 301 | 662 | 118 | 42.5 |
 | out_nobias_slow_v | 0.1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | out_nobias_fast_v | 0.1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 
 The comparator meets the current budgets, the inversion targets and the saturation margins at tt,
-and OUT rests low without bias at every corner. The fast tail is 38.7 uA at tt, 3 % below the
-nominal 40 uA, which keeps the supply within its 50 uA budget while IC of M2 stays at 7.8. At a 0.95 V rail at ss_cold the fast tail keeps
-25.1 uA, 78 % of the 32.3 uA it carries at 1.28 V, OUT falls 1.16 ns after INP crosses INN and
-rises 7.5 ns after it, and the slow range turns the S gate off within 13.5 ns.
+and OUT rests low without bias at every corner. The inversion coefficients at tt (0.096 and 7.3)
+sit within 4% of their targets, and the bench's mu Cox may read them about 3% low (see the
+testbench). At a 0.95 V rail at ss_cold the fast tail keeps 26.7 uA, and the comparator and driver
+open the switch 1.37 ns after INP crosses INN. The tail's saturation margin there is 42.5 mV, below
+the 50 mV that the corners require at their own vdd.
 
-The turn-off delay counted from the trip point is 1.86 ns at tt and 2.1 ns at ss_cold and ff_hot,
-above the 1.5 ns first-cut target of the comparator alone. The low-Vt cascodes, mirror and first pull-up put more
-capacitance on X than the minimum standard devices did, and X follows the input with too little
-gain near the trip point. Because the deliberate offset is 45 to 67 mV, OUT still falls 0.3 to
-1.2 ns before INP crosses INN at every corner's own vdd.
+The turn-off delay counted from the trip point is 1.47 ns at tt and 1.8 ns at ss_cold and ff_hot.
+Because the deliberate offset is 59 to 77 mV, OUT falls 1.1 to 2.1 ns before INP crosses INN at
+every corner's own vdd. The same offset delays the turn-on, which takes 8 to 12 ns.
 
-With the driver before its low-Vt rework, GF never closed at a 0.95 V rail and the driver added
-about 3.9 ns at 1.05 V. With the driver as it is now, the comparator and driver open the switch
-2.39 ns after INP crosses INN at 0.95 V and 1.32 ns after it at 1.05 V.
+In the slow range at ff_hot the comparator draws 2.66 uA (4.15 uA before the leakage was cut, the
+budget is set at tt), and the slow offset is 36 mV.
 
-In the slow range at ff_hot the off fast folding units still leak about 0.4 uA, so the slow
-offset grows to 49 mV, OUT falls 142 ns before INP crosses INN, and the comparator draws 4.2 uA
-(the budget is set at tt).
+The rows that check the comparator in the whole control and the whole rectifier give these figures.
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| net_off_at_wake_ns, worst cycle | 2.5 ns | 1.56 ns at ss_cold, -0.20 ns at tt, -2.46 ns at ff_hot | `control_wake --corner tt,ss_cold,ff_hot --samples 0` |
+| net_off_at_wake_ns, worst of ten mismatch samples | 2.5 ns | 2.85 ns at ss_cold (missed, 11 of 110 openings over 2.5 ns) | `control_wake --corner ss_cold` |
+| closings_at_wake | 1 | 1 at every corner and in every sample | both runs above |
+| pce_pct, 125 kHz, ff_hot with a 1.5 V coil | 80% | 83.6% (ictl_ua 7.62 uA) | `pce_slow --corner ff_hot --at vcoil=1.5 --samples 0` |
+| pce_pct, 6.78 MHz | 70% | 82.2% at tt, 79.8% at ff_hot | `pce_fast --corner tt,ff_hot --samples 0` |
+| ictl_ua, 6.78 MHz | 200 uA at tt | 120 uA at tt | same run |
+| t90_us | 10 us | 3.60 us at ss_cold, WAKE on a passive plateau of 1.13 V | `startup --corner ss_cold --samples 0` |
+
+Each command is `signoff sim signoff/violin_bridge.toml` with the bench and options given. The
+mismatch run of `control_wake` was made with the rail ramp ending at 1.05 V and 23 us. The ramp
+now runs on at the same slope to 1.07 V and 25 us so that the cycles after WAKE fit in the run at
+ff_hot, and the run at ss_cold without mismatch gives the same 1.56 ns with either ramp.
+
+The mismatch row `net_turn_off_at_wake_mismatch` is still missed. Nine of the ten samples open the
+switch within 2.19 ns. The tenth has a unit current 27% below nominal when WAKE rises (0.129 uA)
+and opens it 2.85 ns after ACP falls through the rail. The row needs either a better matched unit
+current in the reference or a faster comparator on a 1.0 V rail, and is left open.
 
 ## Design notes
 
+- The deliberate offset at the wake threshold had a spread larger than its margin. In `control_wake`
+  at ss_cold over ten mismatch samples (`signoff sim signoff/violin_bridge.toml control_wake --corner
+  ss_cold`, row `net_turn_off_at_wake_mismatch`), the switch of the earlier design opened up to 3.10 ns
+  after ACP fell through the rail, and 44 of 110 openings were later than 2.5 ns, against 2.33 ns
+  without mismatch. A DC trip-point deck outside the configuration, with 20 mismatch copies of the
+  comparator at a 0.96 V rail at ss_cold, gave a fast-range sigma of 12.2 mV. With the mismatch of
+  the low-Vt NMOS alone it was 10.1 mV, with the regular NMOS alone (the pair) 3.1 mV, and with the
+  low-Vt PMOS alone 4.2 mV. The mirror MN3 and MN4 dominates because the folding sources sit at the
+  edge of triode (V_SD of 0.10 to 0.13 V against a V_DSAT of 0.14 V at 0.96 V and at 1.28 V, since
+  VCP follows the rail). Only about 37% of a change in pair current then reaches X, and the mirror's
+  error is referred to the input about 2.7 times larger. A larger pair alone would have bought little.
+- Attempts on that spread, each in the same DC deck and in `control_wake` at ss_cold without
+  mismatch: MN3 and MN4 at W = 4 um, L = 1 um cut the sigma to 7.9 mV (7.1 mV with MCB at L = 2 um),
+  but the larger X made the switch open 0.36 ns later on a rail at the wake threshold, which costs
+  more than the sigma saves, so the mirror stays at W = 2 um, L = 0.5 um (10.6 mV). A wake threshold
+  of 1.04 V alone left the sigma at 11.7 mV, although every 10 mV of rail makes the opening about
+  0.15 ns earlier. With the larger mirror, 34 units on MP1F gave 1.34 ns without mismatch and
+  2.61 ns in the worst of ten samples (9 of 110 openings over 2.5 ns), but in the DC deck the fast
+  offset rose to 92 mV at tt and 110 mV at ff_hot (83 mV and 99 mV with 32 units). With 36 units OUT
+  never rose at tt and ff_hot in `comparator_delay`, because the offset (99 mV at tt) reached the
+  100 mV by which INP rises above INN. MP1F therefore stays at 30 units.
+- The remaining spread at the wake threshold is not only the comparator's. In the samples of
+  `control_wake` at ss_cold, the unit current when WAKE rises spreads from 0.129 to 0.200 uA around
+  0.177 uA, and the sample with the lowest unit current opened latest. The reference's unit diode
+  and mirror set most of that spread.
+- The pair drawn as W = 2.7 um nf = 3 and W = 3.6 um nf = 4 reversed the offsets: 32 mV in the fast
+  range and -21 mV in the slow range at a 1.0 V rail at ss_cold, against 50 mV and 15 mV with single
+  fingers. The kit selects the model bin from the total width, so the 4-finger device fell in the
+  3 to 5 um bin and each of its fingers carried 39% less current than a 0.9 um device at the same
+  bias (tt, VGS 0.45 V). The pair is now 3 and 4 copies of one finger.
+- In the slow range at ff_hot the comparator drew 4.15 uA against 1.38 uA at tt. An operating point
+  at ff_hot with both inputs at the rail showed where the excess went: MPO2 (off while OUT is low)
+  leaked 0.61 uA, the range inverter's pull-up MRI2P 0.32 uA, and the 51 off fast folding units
+  0.52 uA. The 38 off tail units leaked less than 1 nA, so the tail needs no series switch. MPO2 is
+  now W = 1 um, L = 0.5 um (82 nA), MRI2P is a regular-Vt device (under 1 nA), and the folding units
+  are W = 1 um, L = 1 um (174 nA for all 51). The comparator now draws 2.66 uA at ff_hot in the slow
+  range (run `comparator_delay` at ff_hot), and the slow offset there fell from 49 mV to 36 mV.
+- Folding units of W = 1 um, L = 1 um made the switch open about 0.2 ns later at the wake threshold
+  than the W = 0.5 um, L = 0.5 um units, and an MPO2 of W = 3 um, L = 0.5 um another 0.15 ns, by the
+  load on D1, D2 and Z. A wider MI2P (W = 3 um), a minimum MI2N and a wider MNO1 (W = 1.5 um) won
+  back about 0.1 ns.
+- With the pair as fingers and 36 tail units, the inversion coefficients at tt were 0.0995 (slow,
+  limit 0.1) and 7.20 (fast, limit 7), because equal fingers share the slow tail equally. The fast
+  tail is now 38 units and the fingers 0.93 um wide, which gives 0.096 and 7.3 and a fast current of
+  48.7 uA at tt.
 - On a rail at the wake threshold at ss_cold (control_wake), the comparator let OUT fall 1.65 ns and
-  the driver GF rise 1.16 ns after ACP fell through the rail, 2.81 ns against the 2.5 ns target. Five
-  fast reference units in place of four (25% more fast current) gained only 0.07 ns. Two more units
-  on MP1F (28) gave 2.56 ns and four more (30) gave 2.33 ns, by a larger deliberate offset. The
-  table and the results above the delay rows were taken with 26 units. With 30 units the offset at
-  tt is 77 mV and the switch opens 2.36 ns before INP crosses INN (4.14 ns at ff_hot), which costs
-  about 0.7 percentage points of PCE at tt (run `pce_fast` at tt and ff_hot).
+  the driver GF rise 1.16 ns after ACP fell through the rail, 2.81 ns against the 2.5 ns target.
+  Five fast reference units in place of four (25% more fast current) gained only 0.07 ns. Two more
+  units on MP1F (28) gave 2.56 ns and four more (30) gave 2.33 ns, by a larger deliberate offset.
+  With 30 units the offset at tt was 77 mV and the switch opened 2.36 ns before INP crossed INN
+  (4.14 ns at ff_hot), which cost about 0.7 percentage points of PCE at tt (run `pce_fast` at tt and
+  ff_hot).
 
 - Mirror ratios set by different widths or finger counts did not hold, because each width falls in
   its own model bin (a 0.5 um PMOS diode and a 22 um source gave 11 times instead of 44 times, and an
@@ -254,4 +328,5 @@ offset grows to 49 mV, OUT falls 142 ns before INP crosses INN, and the comparat
   the fast tail keeps 78 % of its current at 1.28 V.
 - Low-Vt folding units of L = 0.35 um leaked about 60 nA each at ff_hot. The 47 fast units, which
   are off in the slow range, then carried 2.9 uA into D1 and D2 against 0.5 uA of slow folding
-  current, and OUT never rose in the slow range. The PMOS unit is now W = 0.5 um, L = 0.5 um (8 nA).
+  current, and OUT never rose in the slow range. The PMOS unit was then made W = 0.5 um, L = 0.5 um
+  (8 nA), and is now W = 1 um, L = 1 um.

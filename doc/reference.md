@@ -136,13 +136,15 @@ netlist and run the same deck. In that run of the schematic at tt and ff_hot, th
   Iu/8, which gives a fall near 0.78 V.
 - With 1.8 pF on NB, the 2 us ramp overshot and took 4.5 us (tt) and 5.3 us (ss_cold) to settle within
   10 %. The bypass was reduced to 1 pF.
-- With the stack at L=16, WAKE rose at 0.961 to 0.985 V, and the comparator and driver opened the switch
-  2.33 ns after the coil terminal fell through that rail at ss_cold (`control_wake`). The stack is now
-  L=20, which raises the threshold by about 40 mV (1.002 V at ss_cold) and leaves about 0.1 V below the
-  passive rail of about 1.1 V at ss_cold. A stack of W=0.42 L=20 gave 1.074 V at ff_hot, above the specification's
-  1.05 V, and the kit has no nfet_01v8 model bin above L=20, so the threshold cannot rise further this way.
-- In ten mismatch samples at ss_cold (`control_wake`), Iu at the moment WAKE rises spreads from 0.129 to
-  0.200 uA around 0.177 uA, and the threshold from 0.984 to 1.028 V. The unit diode M1 (W=1 L=1) and the
-  mirror MP1/MP2 set most of that spread. The sample with the lowest Iu is also the one whose switch
-  opens latest at the wake threshold, so a better matched beta multiplier would give the comparator
-  margin too.
+- With the stack at L=16, WAKE rose at 0.961 to 0.985 V, and the comparator and driver opened the
+  switch 2.33 ns after the coil terminal fell through that rail at ss_cold (`control_wake`). The
+  stack is now L=20, which raises the threshold by about 40 mV (1.002 V at ss_cold). In `startup` at
+  ss_cold (`signoff sim signoff/violin_bridge.toml startup --corner ss_cold --samples 0`, schematic)
+  WAKE then rose at 3.10 us on a passive plateau of 1.13 V, and the output reached 90% at 3.60 us. A
+  stack of W=0.42 L=20 gave 1.074 V at ff_hot, above the 1.05 V of the row wake_rise, and the kit
+  has no nfet_01v8 model bin above L=20, so the threshold cannot rise further this way.
+- In ten mismatch samples at ss_cold (`signoff sim signoff/violin_bridge.toml control_wake --corner
+  ss_cold`, schematic), Iu at the moment WAKE rises spreads from 0.129 to 0.200 uA around 0.177 uA,
+  and the threshold from 0.984 to 1.028 V. The unit diode M1 (W=1 L=1) and the mirror MP1/MP2 set
+  most of that spread. The sample with the lowest Iu is also the one whose switch opens latest at
+  the wake threshold, so a better matched beta multiplier would give the comparator margin too.
