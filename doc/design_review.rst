@@ -95,6 +95,62 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - Comparator bias and driver chain reworked with low-Vt devices, and a larger deliberate offset.
      - ``control_wake`` (row ``net_turn_off_at_wake``).
      - covered
+   * - Found in the review of the first circuit: when WAKE rose, the pass devices let go of GF before the output
+       stage was live, because ``awake`` was pulled up by a small regular-Vt PMOS against the pass PMOS gate. At
+       ss_cold on a 0.965 V rail GF was undriven for about 124 ns and the switch conducted backwards.
+     - sign-off gap
+     - The pass devices are gone. ``awake`` is driven by a low-Vt PMOS, the output stages take the gates first,
+       and a slow ``release`` lets the start-up devices go 3 to 5 ns later (make-before-break).
+     - ``driver_wake`` (rows ``handover_time``, ``handover_order``), ``wake_ramp`` and ``wake_low`` at ss_cold
+       (rows ``wake_ramp_held``, ``wake_ramp_closings``, ``wake_low_held``, ``wake_low_closings``).
+     - covered
+   * - Found in the review of the first circuit: the deliberate offset at the wake threshold was smaller than
+       its mismatch spread, so ``net_turn_off_at_wake`` (2.33 ns against 2.5 ns at ss_cold) would miss in about
+       four parts in ten.
+     - costs margin, sign-off gap
+     - Larger pair, folding and mirror devices, and a wake threshold of about 1.0 V.
+     - ``control_wake`` over the ten mismatch samples at ss_cold (row ``net_turn_off_at_wake_mismatch``).
+     - open, listed in ``signoff/pending``
+   * - Found in the review of the first circuit: in the slow range at ff and 85 C with a 1.5 V coil, the
+       low-Vt devices of the comparators and drivers leaked 9.8 uA, and PCE was 80.8%.
+     - blocks the specification
+     - The comparator's fast tail and fast folding sources are cut off by regular-Vt switches in the slow range,
+       and the driver's devices that sit idle in the slow range are longer or behind a header.
+     - ``pce_slow`` at ff_hot with a 1.5 V coil (row ``pce_slow_low_coil_hot``), ``driver_delay`` (row
+       ``driver_current_slow_hot``).
+     - covered
+   * - Found in the review of the first circuit: the switch closes about 7 ns after the terminal passes VOUT,
+       with about 145 mV across it, because the deliberate offset delays turn-on as much as it advances
+       turn-off.
+     - costs margin
+     - None in this design. An offset that changes sign with the switch state belongs to the later
+       delay-compensation work.
+     - ``pce_fast`` and ``pce_slow`` print ``overdrive_on_mv``, ``delay_on_ns`` and ``conduction_ns``.
+     - recorded
+   * - Found in the review of the first circuit: the start-up boost node followed a coil terminal while WAKE was
+       high, so with RANGE low at 6.78 MHz an F segment closed while awake and both sides closed together, and
+       the pass PMOS carried about 45 uA from a terminal above the rail into VDDC.
+     - blocks the specification (at a mode change)
+     - Once released, the gate of the boost PMOS follows its own terminal, so it has no gate drive at any rail,
+       and the pass devices are gone.
+     - ``range_switch`` at every corner (rows ``range_switch_overlap``, ``range_low_overlap``,
+       ``range_switch_closings``, ``range_low_closings``).
+     - open at ss_cold, listed in ``signoff/pending``
+   * - Found in the review of the first circuit: with a charged store, WAKE low and the coil at rest, each gate
+       followed the opposite terminal and all four switches conducted, up to 92 mA from the store.
+     - costs margin
+     - While WAKE is low, a gate is pulled below the rail only while its own terminal is above it, and held at
+       the rail otherwise.
+     - ``charged_store`` at every corner (rows ``charged_store_mean``, ``charged_store_peak``), ``driver_sleep``
+       (row ``sleep_at_rest``).
+     - covered
+   * - Found in the review of the first circuit: with RANGE high at 125 kHz each closing re-trips the fast
+       comparator, so each gate closes about 60 times in every conduction window and PCE falls to about a
+       third.
+     - costs margin
+     - None. The README's operating conditions state that RANGE must match the input frequency.
+     - ``wrong_range`` in ``benches/cases.toml`` (run outside CI, recorded in the corner cases page).
+     - recorded
 
-The last two rows change the plan: the driver has one port more than the architecture gives it. That change
-has not been through a review of its own by reviewers who had no part in it.
+The driver has one port more than the architecture gives it (TERM). That change has not been through a review
+of its own by reviewers who had no part in it.
