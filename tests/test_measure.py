@@ -1,5 +1,6 @@
 # Tests of the testbench measurements
 
+import math
 import os
 import sys
 
@@ -30,9 +31,9 @@ def write_params(path, **values):
             handle.write(f"{name} {value}\n")
 
 
-def rectifier_run(cycles=20, vout=1.5, rload=1.5e3, amplitude=1.6, current=2.0e-3, reverse_share=0.0):
+def rectifier_run(cycles=20, vout=1.5, rload=1.5e3, amplitude=1.6, current=2.0e-3, reverse_share=0.0, points=400):
     """A run whose input power, output power and charges are known in closed form."""
-    time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+    time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
     phase = 2 * np.pi * FREQ * time
     vac = amplitude * np.sin(phase)
     iin = current * np.sin(phase)
@@ -98,13 +99,122 @@ def test_pce_bench_refuses_unsettled_output(tmp_path, capsys):
     assert "pce_pct" not in capsys.readouterr().out
 
 
+def switch_gate(time, closes, opens, rail):
+    """A gate at the rail that falls to 0 V over 0.2 ns centred on each closing and rises back likewise."""
+    knots, levels = [time[0]], [rail]
+    for close, open_ in zip(closes, opens):
+        knots += [close - 0.1e-9, close + 0.1e-9, open_ - 0.1e-9, open_ + 0.1e-9]
+        levels += [rail, 0.0, 0.0, rail]
+    knots.append(time[-1])
+    levels.append(rail)
+    return np.interp(time, knots, levels)
+
+
+def switched_run(delays=(5e-9, 5e-9), conduction=(25e-9, 25e-9), cycles=20):
+    """rectifier_run with both terminals crossing the 1.5 V rail and both gates closing a known time later.
+
+    ACP is 1.0 V + 0.8 V sin, so it rises through 1.5 V at sin = 0.625 and ACN does so half a cycle later.
+    """
+    waves = rectifier_run(cycles=cycles, points=4000)
+    time = waves["time"]
+    waves["v(acp)"] = 1.0 + waves["v(acp)"]
+    waves["v(acn)"] = 1.0 + waves["v(acn)"]
+    rise = math.asin(0.625) / (2 * math.pi * FREQ)
+    for index, (gate, shift) in enumerate((("v(xdut.gp1f)", 0.0), ("v(xdut.gp2f)", 0.5 * PERIOD))):
+        crossings = rise + shift + PERIOD * np.arange(cycles)
+        closes = crossings + delays[index]
+        waves[gate] = switch_gate(time, closes, closes + conduction[index], 1.5)
+    return waves
+
+
+def overdrive_after(delay):
+    """Terminal above the 1.5 V rail a given time after it rose through it."""
+    rise = math.asin(0.625) / (2 * math.pi * FREQ)
+    return 1.0 + 0.8 * math.sin(2 * math.pi * FREQ * (rise + delay)) - 1.5
+
+
 def test_pce_bench_prints_figures(tmp_path, capsys):
-    write_waves(tmp_path / "pce.txt", rectifier_run())
+    write_waves(tmp_path / "pce.txt", switched_run())
     write_params(tmp_path / "params.txt", **PARAMS)
-    assert measure.main(["pce", "--dir", str(tmp_path)]) == 0
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f,gp2f"]) == 0
     out = capsys.readouterr().out
     assert "pce_pct = 93.75" in out
     assert "reverse_pct = 0" in out
+    assert printed(out, "delay_on_ns") == pytest.approx(5, abs=0.01)
+    assert printed(out, "conduction_ns") == pytest.approx(25, abs=0.01)
+    assert printed(out, "overdrive_on_mv") == pytest.approx(1e3 * overdrive_after(5e-9), abs=0.2)
+
+
+def printed(out, name):
+    values = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith(f"{name} = ")]
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return values[0]
+
+
+# closing figures
+
+def closing_run(delays, conduction, cycles=20):
+    waves = switched_run(delays, conduction, cycles)
+    time = waves["time"]
+    start, stop = measure.last_cycles(time, PERIOD, 10)
+    return waves, time, start, stop
+
+
+def test_closing_figures_known_answer():
+    waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
+    overdrive, delay, conduction = measure.closing_figures(
+        time, waves["v(acp)"], waves["v(store)"], waves["v(xdut.gp1f)"], start, stop, PERIOD)
+    assert overdrive == pytest.approx(overdrive_after(5e-9), abs=2e-4)
+    assert overdrive_after(5e-9) == pytest.approx(0.1207, abs=1e-4)
+    assert delay == pytest.approx(5e-9, abs=0.01e-9)
+    assert conduction == pytest.approx(25e-9, abs=0.01e-9)
+    assert overdrive.size == 10
+
+
+def test_closing_figures_of_the_wrong_terminal_fail():
+    waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.closing_figures(time, waves["v(acn)"], waves["v(store)"], waves["v(xdut.gp1f)"], start, stop, PERIOD)
+
+
+def test_closing_figures_of_an_inverted_gate_differ():
+    waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
+    inverted = 1.5 - waves["v(xdut.gp1f)"]
+    _, delay, conduction = measure.closing_figures(
+        time, waves["v(acp)"], waves["v(store)"], inverted, start, stop, PERIOD)
+    assert conduction == pytest.approx(PERIOD - 25e-9, abs=0.01e-9)
+    assert delay == pytest.approx(30e-9, abs=0.01e-9)
+
+
+@pytest.mark.parametrize("delays", [(3e-9, 9e-9), (9e-9, 3e-9)])
+def test_pce_bench_worst_overdrive_in_both_orders(tmp_path, capsys, delays):
+    write_waves(tmp_path / "pce.txt", switched_run(delays=delays))
+    write_params(tmp_path / "params.txt", **PARAMS)
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f,gp2f"]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "overdrive_on_max_mv") == pytest.approx(1e3 * overdrive_after(9e-9), abs=0.2)
+    assert printed(out, "overdrive_on_mv") == pytest.approx(
+        500 * (overdrive_after(3e-9) + overdrive_after(9e-9)), abs=0.2)
+    assert printed(out, "delay_on_ns") == pytest.approx(6, abs=0.01)
+
+
+def test_closing_figures_fail_without_closings_or_openings():
+    waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.closing_figures(time, waves["v(acp)"], waves["v(store)"], waves["v(store)"], start, stop, PERIOD)
+    stuck = waves["v(xdut.gp1f)"].copy()
+    stuck[time > start + 0.5 * PERIOD] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.closing_figures(time, waves["v(acp)"], waves["v(store)"], stuck, start, stop, PERIOD)
+
+
+def test_pce_bench_fails_without_a_gate_vector(tmp_path):
+    waves = switched_run()
+    del waves["v(xdut.gp2f)"]
+    write_waves(tmp_path / "pce.txt", waves)
+    write_params(tmp_path / "params.txt", **PARAMS)
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f,gp2f"]) == 1
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f"]) == 1
 
 
 # gate closings
@@ -357,3 +467,334 @@ def test_rising_edges_find_only_rising_crossings():
     time = np.linspace(0.1e-6, 2.2e-6, 21001)
     values = np.sin(2 * np.pi * 1e6 * time)
     assert measure.rising_edges(time, values, 0.0) == pytest.approx([1e-6, 2e-6], abs=1e-10)
+
+
+# special cases
+
+def field_run(reverse_share=0.0, closing_at=None, cycles=40, tcut_cycles=10):
+    """A 1.5 V store on 1.5 kohm whose pin current turns negative by a known share of the load's after the cut."""
+    time = np.linspace(0, cycles * PERIOD, cycles * 200 + 1)
+    tcut = tcut_cycles * PERIOD
+    load = 1.5 / 1.5e3
+    waves = {
+        "time": time,
+        "v(store)": np.full_like(time, 1.5),
+        "i(vmout)": np.where(time < tcut, 2 * load, -reverse_share * load),
+    }
+    for gate in measure.GATES_FAST:
+        waves[f"v(xdut.{gate})"] = np.full_like(time, 1.5)
+    if closing_at is not None:
+        waves["v(xdut.gp2s)"] = np.where(time > closing_at, 0.0, 1.5)
+    params = {"freq_hz": FREQ, "rload_ohm": 1.5e3, "tcut_s": tcut}
+    return waves, params
+
+
+def test_after_field_known_share_and_sign():
+    waves, params = field_run(reverse_share=0.1)
+    reverse_pct, closings = measure.after_field(waves, params, 20)
+    assert reverse_pct == pytest.approx(10, rel=1e-3)
+    assert closings == 0
+    waves["i(vmout)"] = -waves["i(vmout)"]
+    assert measure.after_field(waves, params, 20)[0] == pytest.approx(0, abs=1e-9)
+
+
+def test_after_field_counts_late_closings_only():
+    waves, params = field_run(closing_at=35 * PERIOD)
+    assert measure.after_field(waves, params, 20)[1] == 1
+    waves, params = field_run(closing_at=25 * PERIOD)
+    assert measure.after_field(waves, params, 20)[1] == 0
+
+
+def test_after_field_needs_a_cycle_after_the_tank_died():
+    waves, params = field_run()
+    with pytest.raises(measure.MeasureError):
+        measure.after_field(waves, params, 30)
+
+
+def voltage_run(vout=1.9, swing=1.0, gate=0.0):
+    time = np.linspace(0, 4 * PERIOD, 801)
+    phase = 2 * np.pi * FREQ * time
+    waves = {"time": time, "v(acp)": 1.0 + swing * np.sin(phase), "v(acn)": 1.0 - swing * np.sin(phase),
+             "v(vout)": np.full_like(time, vout)}
+    for name in measure.GATES_FAST:
+        waves[f"v(xdut.{name})"] = np.full_like(time, gate)
+    return waves
+
+
+def test_device_voltages_known_answer():
+    largest = measure.device_voltages(voltage_run())
+    assert largest["mp1f"] == pytest.approx(2.0, abs=1e-3)
+    assert largest["mn1"] == pytest.approx(2.0, abs=1e-3)
+    largest = measure.device_voltages(voltage_run(vout=2.5, swing=0.5))
+    assert largest["mp2s"] == pytest.approx(2.5, abs=1e-3)
+    assert largest["mn2"] == pytest.approx(1.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("fast_vout, slow_vout", [(2.2, 1.9), (1.9, 2.2)])
+def test_device_voltages_worst_in_both_orders(tmp_path, capsys, fast_vout, slow_vout):
+    write_waves(tmp_path / "voltages_fast.txt", voltage_run(vout=fast_vout))
+    write_waves(tmp_path / "voltages_slow.txt", voltage_run(vout=slow_vout))
+    assert measure.main(["device_voltages", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "v_device_max_v") == pytest.approx(2.2, abs=1e-3)
+    assert printed(out, "v_device_max_run_v") == pytest.approx(2.2, abs=1e-3)
+
+
+def test_device_voltages_from_a_start_time():
+    waves = voltage_run()
+    waves["v(acp)"] = np.where(waves["time"] < PERIOD, -0.5, waves["v(acp)"])
+    assert measure.device_voltages(waves)["mp1f"] == pytest.approx(2.4, abs=1e-3)
+    assert measure.device_voltages(waves, 2 * PERIOD)["mp1f"] == pytest.approx(2.0, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.device_voltages(waves, 5 * PERIOD)
+
+
+def test_device_voltages_missing_run_fails(tmp_path):
+    write_waves(tmp_path / "voltages_fast.txt", voltage_run())
+    assert measure.main(["device_voltages", "--dir", str(tmp_path)]) == 1
+
+
+def test_wrong_range_counts_repeated_closings(tmp_path, capsys):
+    waves = switched_run(delays=(5e-9, 5e-9), conduction=(20e-9, 20e-9))
+    time = waves["time"]
+    waves["v(xdut.gp1s)"] = waves["v(xdut.gp1f)"].copy()
+    waves["v(xdut.gp2s)"] = waves["v(xdut.gp2f)"].copy()
+    rise = math.asin(0.625) / (2 * math.pi * FREQ)
+    again = 17 * PERIOD + rise + 40e-9
+    waves["v(xdut.gp1f)"] = np.minimum(waves["v(xdut.gp1f)"], switch_gate(time, [again], [again + 10e-9], 1.5))
+    waves["v(vddc)"] = waves["v(store)"]
+    write_waves(tmp_path / "pce.txt", waves)
+    write_params(tmp_path / "params.txt", **PARAMS)
+    assert measure.main(["wrong_range", "--dir", str(tmp_path), "--cycles", "8"]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "closings_max_gp1f") == 2
+    assert printed(out, "closings_min_gp1f") == 1
+    assert printed(out, "closings_max_gp2f") == 1
+    assert printed(out, "pce_pct") == pytest.approx(93.75, rel=1e-3)
+    assert printed(out, "both_closed_ns") == pytest.approx(0, abs=1e-6)
+# WAKE held through start-up
+
+def wake_files(folder, falls_at=(), skip_cycle=None, wake_rail=1.0, cycles=60):
+    time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+    supply = np.clip(time / (20 * PERIOD), 0, 1) * 1.2
+    wake = np.where(supply >= wake_rail, supply, 0.0)
+    wake[(time > 2 * PERIOD) & (time < 4 * PERIOD)] = supply[(time > 2 * PERIOD) & (time < 4 * PERIOD)]
+    for fall in falls_at:
+        wake[(time > fall * PERIOD) & (time < (fall + 2) * PERIOD)] = 0.0
+    counts = [1] * cycles
+    if skip_cycle is not None:
+        counts[skip_cycle] = 0
+    edges = np.array([(c + 0.3) * PERIOD for c in range(cycles) if counts[c]])
+    columns = {"time": time, "v(store)": supply, "v(vddc)": supply, "v(xdut.wake)": wake}
+    for gate in ("gp1f", "gp1s", "gp2f", "gp2s"):
+        columns[f"v(xdut.{gate})"] = gate_wave(time, edges, supply)
+    write_waves(folder / "wake.txt", columns)
+    write_params(folder / "params.txt", freq_hz=FREQ, vcoil_v=1.5)
+
+
+def test_wake_rise_skips_a_low_rail_and_counts_falls():
+    time = np.linspace(0, 10e-6, 10001)
+    supply = np.clip(time / 4e-6, 0, 1.2)
+    wake = np.where(time < 0.5e-6, 0.9 * supply, 0.0)
+    wake[time > 5e-6] = supply[time > 5e-6]
+    wake[(time > 6e-6) & (time < 6.5e-6)] = 0.0
+    wake[(time > 8e-6) & (time < 8.2e-6)] = 0.0
+    rise, falls = measure.wake_rise_and_falls(time, wake, supply, 0.8)
+    assert rise == pytest.approx(5e-6, abs=2e-9)
+    assert falls == 2
+
+
+def test_wake_rise_absent():
+    time = np.linspace(0, 10e-6, 1001)
+    supply = np.full_like(time, 1.2)
+    assert measure.wake_rise_and_falls(time, np.zeros_like(time), supply, 0.8) == (None, 0)
+
+
+def test_wake_hold_clean_start(tmp_path, capsys):
+    wake_files(tmp_path)
+    assert measure.main(["wake_hold", "--cycles", "20", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "wake_falls = 0" in out
+    assert out.count("closings_after_wake = 1") == 8
+    assert "wake_rail_v = 1" in out
+    assert "t_wake_us = 2.458" in out
+
+
+def test_wake_hold_counts_a_hiccup(tmp_path, capsys):
+    wake_files(tmp_path, falls_at=(30,))
+    assert measure.main(["wake_hold", "--cycles", "20", "--dir", str(tmp_path)]) == 0
+    assert "wake_falls = 1" in capsys.readouterr().out
+
+
+def test_wake_hold_catches_a_skipped_closing(tmp_path, capsys):
+    wake_files(tmp_path, skip_cycle=40)
+    assert measure.main(["wake_hold", "--cycles", "20", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert out.count("closings_after_wake = 0") == 4
+    assert out.count("closings_after_wake = 1") == 4
+
+
+def test_wake_hold_without_wake_fails(tmp_path):
+    wake_files(tmp_path, wake_rail=2.0)
+    assert measure.main(["wake_hold", "--cycles", "20", "--dir", str(tmp_path)]) == 1
+
+
+def test_wake_hold_with_too_few_cycles_fails(tmp_path):
+    wake_files(tmp_path)
+    assert measure.main(["wake_hold", "--cycles", "50", "--dir", str(tmp_path)]) == 1
+
+
+# RANGE changed while running
+
+def overlap_square(start, width):
+    return lambda grid: ((grid / PERIOD) % 1.0 >= start) & ((grid / PERIOD) % 1.0 < start + width)
+
+
+def test_overlap_time_known_answer():
+    first = overlap_square(0.1, 0.3)
+    second = overlap_square(0.35, 0.3)
+    both = measure.overlap_time(first, second, 0.0, 10 * PERIOD, PERIOD / 2000)
+    assert both == pytest.approx(10 * 0.05 * PERIOD, rel=0.01)
+    apart = measure.overlap_time(first, overlap_square(0.5, 0.3), 0.0, 10 * PERIOD, PERIOD / 2000)
+    assert apart == 0.0
+
+
+def range_files(folder, overlap_in=None, double_in=None, wake_fall_in=None):
+    for name in ("switch", "low"):
+        cycles = 45 if name == "switch" else 30
+        time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+        supply = np.full_like(time, 1.5)
+        side1 = np.array([(c + 0.2) * PERIOD for c in range(cycles)])
+        side2 = np.array([(c + 0.7) * PERIOD for c in range(cycles)])
+        width2 = np.full(cycles, 0.1)
+        if overlap_in == name:
+            width2[20] = 0.55
+        columns = {"time": time, "v(vddc)": supply, "v(range)": supply,
+                   "v(xdut.wake)": supply.copy()}
+        if wake_fall_in == name:
+            columns["v(xdut.wake)"][time > 25 * PERIOD] = 0.0
+        gate1 = gate_wave(time, side1, supply)
+        if double_in == name:
+            gate1 = np.minimum(gate1, gate_wave(time, np.array([10.45 * PERIOD]), supply))
+        closed2 = np.zeros_like(time, dtype=bool)
+        for edge, width in zip(side2, width2):
+            closed2 |= (time >= edge) & (time < edge + width * PERIOD)
+        columns["v(xdut.gp1f)"] = gate1
+        columns["v(xdut.gp1s)"] = gate1
+        columns["v(xdut.gp2f)"] = np.where(closed2, 0.0, supply)
+        columns["v(xdut.gp2s)"] = columns["v(xdut.gp2f)"]
+        write_waves(folder / f"range_{name}.txt", columns)
+        write_params(folder / f"params_{name}.txt", freq_hz=FREQ, vcoil_v=1.7)
+
+
+def test_range_switch_clean(tmp_path, capsys):
+    range_files(tmp_path)
+    assert measure.main(["range_switch", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "both_closed_ns = 0\n" in out
+    assert "both_closed_low_ns = 0\n" in out
+    assert "closings_max = 1\n" in out
+    assert "closings_max_low = 1\n" in out
+
+
+@pytest.mark.parametrize("run, figure, other", [
+    ("switch", "both_closed_ns", "both_closed_low_ns"),
+    ("low", "both_closed_low_ns", "both_closed_ns"),
+])
+def test_range_switch_overlap_in_either_run(tmp_path, capsys, run, figure, other):
+    range_files(tmp_path, overlap_in=run)
+    assert measure.main(["range_switch", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    line = next(text for text in out.splitlines() if text.startswith(figure + " ="))
+    assert float(line.split("=")[1]) == pytest.approx(1e9 * 0.05 * PERIOD, rel=0.02)
+    assert f"{other} = 0\n" in out
+
+
+@pytest.mark.parametrize("run, figure, other", [
+    ("switch", "closings_max", "closings_max_low"),
+    ("low", "closings_max_low", "closings_max"),
+])
+def test_range_switch_double_closing_in_either_run(tmp_path, capsys, run, figure, other):
+    range_files(tmp_path, double_in=run)
+    assert measure.main(["range_switch", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert f"{figure} = 2\n" in out
+    assert f"{other} = 1\n" in out
+
+
+@pytest.mark.parametrize("run, figure, other", [
+    ("switch", "wake_falls", "wake_falls_low"),
+    ("low", "wake_falls_low", "wake_falls"),
+])
+def test_range_switch_counts_wake_falls(tmp_path, capsys, run, figure, other):
+    range_files(tmp_path, wake_fall_in=run)
+    assert measure.main(["range_switch", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert f"{figure} = 1\n" in out
+    assert f"{other} = 0\n" in out
+
+
+def test_range_switch_without_wake_fails(tmp_path):
+    range_files(tmp_path)
+    waves = measure.read_waves(str(tmp_path / "range_low.txt"))
+    del waves["v(xdut.wake)"]
+    write_waves(tmp_path / "range_low.txt", waves)
+    assert measure.main(["range_switch", "--dir", str(tmp_path)]) == 1
+
+
+def test_range_switch_missing_run_fails(tmp_path):
+    range_files(tmp_path)
+    os.remove(tmp_path / "range_low.txt")
+    assert measure.main(["range_switch", "--dir", str(tmp_path)]) == 1
+
+
+# charged store with the coil at rest
+
+def store_run(folder, duration=5e-6, control=50e-6, spike=10e-3, pin_share=0.5):
+    time = np.linspace(1e-12, duration, 50001)
+    vstore = 1.66 * np.exp(-time / 1.5e-6)
+    ip = np.full_like(time, control)
+    ip[(time >= 1e-6) & (time < 1e-6 + 1e-9)] += spike
+    write_waves(folder / "charged_store.txt", {
+        "time": time, "v(store)": vstore, "i(vcap)": vstore / 1.5e3 + ip,
+        "i(vmout)": -pin_share * ip, "i(vctl)": (1 - pin_share) * ip})
+    write_params(folder / "params.txt", rload_ohm=1.5e3, vstore_v=1.66)
+
+
+def figures_of(out):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
+def test_charged_store_known_answer(tmp_path, capsys):
+    store_run(tmp_path)
+    assert measure.main(["charged_store", "--dir", str(tmp_path)]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    spike_share = 10e-3 * 1e-9 / 5e-6
+    assert figures["i_ip_mean_ua"] == pytest.approx(1e6 * (50e-6 + spike_share), rel=0.01)
+    assert figures["i_ip_peak_ua"] == pytest.approx(10050, rel=1e-3)
+    assert figures["i_ip_peak_10ns_ua"] == pytest.approx(1e6 * (50e-6 + 10e-3 * 1e-9 / 10e-9), rel=0.02)
+    load = 1.66 * 1.5e-6 * (1 - np.exp(-5e-6 / 1.5e-6)) / 5e-6 / 1.5e3
+    assert figures["i_load_mean_ma"] == pytest.approx(1e3 * load, rel=1e-3)
+    assert figures["i_store_mean_ma"] == pytest.approx(1e3 * (load + 50e-6 + spike_share), rel=1e-3)
+
+
+def test_charged_store_counts_both_pins(tmp_path, capsys):
+    store_run(tmp_path, pin_share=1.0, spike=0.0)
+    assert measure.main(["charged_store", "--dir", str(tmp_path)]) == 0
+    assert figures_of(capsys.readouterr().out)["i_ip_mean_ua"] == pytest.approx(50, rel=1e-3)
+    store_run(tmp_path, pin_share=0.0, spike=0.0)
+    assert measure.main(["charged_store", "--dir", str(tmp_path)]) == 0
+    assert figures_of(capsys.readouterr().out)["i_ip_mean_ua"] == pytest.approx(50, rel=1e-3)
+
+
+def test_charged_store_short_run_fails(tmp_path):
+    store_run(tmp_path, duration=4e-6)
+    assert measure.main(["charged_store", "--dir", str(tmp_path)]) == 1
+
+
+def test_charged_store_missing_and_garbled_fail(tmp_path):
+    assert measure.main(["charged_store", "--dir", str(tmp_path)]) == 1
+    store_run(tmp_path)
+    with open(tmp_path / "charged_store.txt", "a") as handle:
+        handle.write("5.1e-06 1.0 abc 0 0\n")
+    assert measure.main(["charged_store", "--dir", str(tmp_path)]) == 1
