@@ -39,6 +39,15 @@ vrep100 rail100 rep100 0
 xrep100 rep100 nb100 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 cnb100 nb100 0 2p
 
+* brown-out: vdd down to 0.6 V in 1.5 us, held 2 us, back in 1 us
+.param tbrown=20u
+vsupb supb 0 pwl(0 {vdd} {tbrown} {vdd} {tbrown+1.5u} 0.6 {tbrown+3.5u} 0.6 {tbrown+4.5u} {vdd})
+rsupb supb railb {rsource}
+xb 0 nbb wakeb railb 0 reference
+cnbb nbb 0 2p
+cwakeb wakeb 0 20f
+bwakeb wakeboff 0 v=v(wakeb)-0.5*v(railb)
+
 * figures in uA, us and percent
 biuw iuw 0 v=i(vrepw)*1e6
 bitw itw 0 v=i(vmw)*1e6
@@ -63,4 +72,10 @@ btime tus 0 v=time*1e6
 .meas tran err_2us_10us_pct find v(err2) at=10u
 .meas tran err_100us_pct find v(err100) at=101u
 .meas tran wake_end_v find v(wakew) at={tstart-1u}
+.meas tran brown_cross_s when v(railb)=0.8 fall=1
+.meas tran brown_fall_s when v(wakeboff)=0 fall=1 from={tbrown}
+.meas tran brown_fall_v find v(railb) when v(wakeboff)=0 fall=1 from={tbrown}
+.meas tran brown_fall_us param='(brown_fall_s-brown_cross_s)*1e6'
+.meas tran brown_rise_s when v(wakeboff)=0 rise=1 from={tbrown+3.5u}
+.meas tran brown_rise_us param='(brown_rise_s-tbrown-4.5u)*1e6'
 .end
