@@ -7,6 +7,7 @@ MARKER = 'T {written by cells/reference_sch.py from its device table, edit the t
 N = "sky130_fd_pr/nfet_01v8.sym"
 P = "sky130_fd_pr/pfet_01v8.sym"
 PL = "sky130_fd_pr/pfet_01v8_lvt.sym"
+NL = "sky130_fd_pr/nfet_01v8_lvt.sym"
 out = []
 lab = [0]
 
@@ -25,7 +26,7 @@ def mos(sym, x, y, name, d, g, s, b, w, l, nf=1):
     out.append(f"C {{{sym}}} {x} {y} 0 0 {{name={name} W={w} L={l} nf={nf} mult=1 "
                f"model={model} spiceprefix=X}}")
     label(x - 20, y, g, 0)
-    top, bot = (d, s) if sym == N else (s, d)
+    top, bot = (d, s) if sym in (N, NL) else (s, d)
     label(x + 20, y - 30, top, 1)
     label(x + 20, y + 30, bot, 1)
     label(x + 20, y, b, 1)
@@ -96,22 +97,33 @@ for i in range(4):
     mos(N, 0, 320 + 100 * i, f"MN{i + 1}", stack_a[i], "A", stack_a[i + 1], "VSS", 0.5, 20)
     mos(N, 200, 320 + 100 * i, f"MN{i + 5}", stack_b[i], "A", stack_b[i + 1], "VSS", 0.5, 20)
 
+# brown-out detector
+text(-100, 800, "Brown-out detector, X low below about 0.8 V at ss_cold")
+text(-100, 840, "regular Vt, carries Iu / 8 at about 0.8 V at ss_cold")
+mos(P, 0, 940, "MP12", "X", "VSS", "VDD", "VDD", 0.42, 0.15)
+text(180, 840, "Iu / 8 from NB, holds while the loop starves")
+mos(N, 200, 1040, "MN14", "X", "NB", "VSS", "VSS", 0.5, 4)
+
 # output logic
-text(800, 0, "WAKE = not (Y or S)")
+text(800, 0, "WAKE = not (Y or S) and X")
 mos(P, 800, 140, "MP7", "N1", "Y", "VDD", "VDD", 1, 0.15)
 mos(P, 800, 240, "MP8", "N", "S", "N1", "VDD", 1, 0.15)
 mos(N, 800, 360, "MN9", "N", "Y", "VSS", "VSS", 1, 0.15)
 mos(N, 1000, 360, "MN10", "N", "S", "VSS", "VSS", 1, 0.15)
 text(1180, 40, "skewed to hold WAKE low at a weak rail")
 mos(P, 1200, 140, "MP9", "NI", "N", "VDD", "VDD", 2, 0.15)
-mos(N, 1200, 360, "MN11", "NI", "N", "VSS", "VSS", 0.42, 0.15)
+text(1180, 440, "low Vt, lifts NI on a 0.6 V rail, L 0.5 against leakage")
+mos(PL, 1200, 540, "MP11", "NI", "X", "VDD", "VDD", 0.42, 0.5)
+mos(N, 1200, 360, "MN11", "NI", "N", "NI1", "VSS", 0.42, 0.15)
+mos(N, 1200, 640, "MN13", "NI1", "X", "VSS", "VSS", 1, 0.15)
 mos(P, 1400, 140, "MP10", "WAKE", "NI", "VDD", "VDD", 1, 0.15)
-mos(N, 1400, 360, "MN12", "WAKE", "NI", "VSS", "VSS", 1, 0.15)
+text(1380, 440, "low Vt, pulls WAKE down on a 0.6 V rail")
+mos(NL, 1400, 360, "MN12", "WAKE", "NI", "VSS", "VSS", 1, 0.15)
 
 # wire loads
-text(-100, 720, "wire loads")
+text(-100, 1220, "wire loads")
 for i, (net, value) in enumerate([("PB", "3f"), ("A", "2f"), ("Y", "2f"), ("S", "1f"),
-                                  ("NR", "1f"), ("N", "1f"), ("NI", "1f")]):
-    wire(100 * i, 820, net, value)
+                                  ("NR", "1f"), ("N", "1f"), ("NI", "1f"), ("X", "1f")]):
+    wire(100 * i, 1320, net, value)
 
 open(sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "reference.sch"), "w").write("\n".join(out[:6] + [MARKER] + out[6:]) + "\n")
