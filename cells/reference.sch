@@ -127,67 +127,95 @@ C {lab_pin.sym} 180 620 0 0 {name=l76 lab=A}
 C {lab_pin.sym} 220 590 0 1 {name=l77 lab=B3}
 C {lab_pin.sym} 220 650 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 220 620 0 1 {name=l79 lab=VSS}
-T {WAKE = not (Y or S)} 800 0 0 0 0.2 0.2 {}
+T {Brown-out detector, X low below about 0.8 V at ss_cold} -100 800 0 0 0.2 0.2 {}
+T {regular Vt, carries Iu / 8 at about 0.8 V at ss_cold} -100 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 940 0 0 {name=MP12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 940 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 20 910 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 20 970 0 1 {name=l82 lab=X}
+C {lab_pin.sym} 20 940 0 1 {name=l83 lab=VDD}
+T {Iu / 8 from NB, holds while the loop starves} 180 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1040 0 0 {name=MN14 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1040 0 0 {name=l84 lab=NB}
+C {lab_pin.sym} 220 1010 0 1 {name=l85 lab=X}
+C {lab_pin.sym} 220 1070 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 220 1040 0 1 {name=l87 lab=VSS}
+T {WAKE = not (Y or S) and X} 800 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 140 0 0 {name=MP7 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 140 0 0 {name=l80 lab=Y}
-C {lab_pin.sym} 820 110 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 820 170 0 1 {name=l82 lab=N1}
-C {lab_pin.sym} 820 140 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} 780 140 0 0 {name=l88 lab=Y}
+C {lab_pin.sym} 820 110 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 820 170 0 1 {name=l90 lab=N1}
+C {lab_pin.sym} 820 140 0 1 {name=l91 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 240 0 0 {name=MP8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 240 0 0 {name=l84 lab=S}
-C {lab_pin.sym} 820 210 0 1 {name=l85 lab=N1}
-C {lab_pin.sym} 820 270 0 1 {name=l86 lab=N}
-C {lab_pin.sym} 820 240 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 780 240 0 0 {name=l92 lab=S}
+C {lab_pin.sym} 820 210 0 1 {name=l93 lab=N1}
+C {lab_pin.sym} 820 270 0 1 {name=l94 lab=N}
+C {lab_pin.sym} 820 240 0 1 {name=l95 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 360 0 0 {name=MN9 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 360 0 0 {name=l88 lab=Y}
-C {lab_pin.sym} 820 330 0 1 {name=l89 lab=N}
-C {lab_pin.sym} 820 390 0 1 {name=l90 lab=VSS}
-C {lab_pin.sym} 820 360 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 780 360 0 0 {name=l96 lab=Y}
+C {lab_pin.sym} 820 330 0 1 {name=l97 lab=N}
+C {lab_pin.sym} 820 390 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 820 360 0 1 {name=l99 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 360 0 0 {name=MN10 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 360 0 0 {name=l92 lab=S}
-C {lab_pin.sym} 1020 330 0 1 {name=l93 lab=N}
-C {lab_pin.sym} 1020 390 0 1 {name=l94 lab=VSS}
-C {lab_pin.sym} 1020 360 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 980 360 0 0 {name=l100 lab=S}
+C {lab_pin.sym} 1020 330 0 1 {name=l101 lab=N}
+C {lab_pin.sym} 1020 390 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 1020 360 0 1 {name=l103 lab=VSS}
 T {skewed to hold WAKE low at a weak rail} 1180 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 140 0 0 {name=MP9 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 140 0 0 {name=l96 lab=N}
-C {lab_pin.sym} 1220 110 0 1 {name=l97 lab=VDD}
-C {lab_pin.sym} 1220 170 0 1 {name=l98 lab=NI}
-C {lab_pin.sym} 1220 140 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 1180 140 0 0 {name=l104 lab=N}
+C {lab_pin.sym} 1220 110 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 1220 170 0 1 {name=l106 lab=NI}
+C {lab_pin.sym} 1220 140 0 1 {name=l107 lab=VDD}
+T {low Vt, lifts NI on a 0.6 V rail, L 0.5 against leakage} 1180 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 540 0 0 {name=MP11 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 540 0 0 {name=l108 lab=X}
+C {lab_pin.sym} 1220 510 0 1 {name=l109 lab=VDD}
+C {lab_pin.sym} 1220 570 0 1 {name=l110 lab=NI}
+C {lab_pin.sym} 1220 540 0 1 {name=l111 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MN11 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 360 0 0 {name=l100 lab=N}
-C {lab_pin.sym} 1220 330 0 1 {name=l101 lab=NI}
-C {lab_pin.sym} 1220 390 0 1 {name=l102 lab=VSS}
-C {lab_pin.sym} 1220 360 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 1180 360 0 0 {name=l112 lab=N}
+C {lab_pin.sym} 1220 330 0 1 {name=l113 lab=NI}
+C {lab_pin.sym} 1220 390 0 1 {name=l114 lab=NI1}
+C {lab_pin.sym} 1220 360 0 1 {name=l115 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MN13 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 640 0 0 {name=l116 lab=X}
+C {lab_pin.sym} 1220 610 0 1 {name=l117 lab=NI1}
+C {lab_pin.sym} 1220 670 0 1 {name=l118 lab=VSS}
+C {lab_pin.sym} 1220 640 0 1 {name=l119 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 140 0 0 {name=MP10 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 140 0 0 {name=l104 lab=NI}
-C {lab_pin.sym} 1420 110 0 1 {name=l105 lab=VDD}
-C {lab_pin.sym} 1420 170 0 1 {name=l106 lab=WAKE}
-C {lab_pin.sym} 1420 140 0 1 {name=l107 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 360 0 0 {name=MN12 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 360 0 0 {name=l108 lab=NI}
-C {lab_pin.sym} 1420 330 0 1 {name=l109 lab=WAKE}
-C {lab_pin.sym} 1420 390 0 1 {name=l110 lab=VSS}
-C {lab_pin.sym} 1420 360 0 1 {name=l111 lab=VSS}
-T {wire loads} -100 720 0 0 0.2 0.2 {}
-C {capa.sym} 0 820 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 0 790 0 0 {name=l112 lab=PB}
-C {lab_pin.sym} 0 850 0 0 {name=l113 lab=VSS}
-C {capa.sym} 100 820 0 0 {name=CW2 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 100 790 0 0 {name=l114 lab=A}
-C {lab_pin.sym} 100 850 0 0 {name=l115 lab=VSS}
-C {capa.sym} 200 820 0 0 {name=CW3 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 200 790 0 0 {name=l116 lab=Y}
-C {lab_pin.sym} 200 850 0 0 {name=l117 lab=VSS}
-C {capa.sym} 300 820 0 0 {name=CW4 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 300 790 0 0 {name=l118 lab=S}
-C {lab_pin.sym} 300 850 0 0 {name=l119 lab=VSS}
-C {capa.sym} 400 820 0 0 {name=CW5 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 400 790 0 0 {name=l120 lab=NR}
-C {lab_pin.sym} 400 850 0 0 {name=l121 lab=VSS}
-C {capa.sym} 500 820 0 0 {name=CW6 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 500 790 0 0 {name=l122 lab=N}
-C {lab_pin.sym} 500 850 0 0 {name=l123 lab=VSS}
-C {capa.sym} 600 820 0 0 {name=CW7 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 600 790 0 0 {name=l124 lab=NI}
-C {lab_pin.sym} 600 850 0 0 {name=l125 lab=VSS}
+C {lab_pin.sym} 1380 140 0 0 {name=l120 lab=NI}
+C {lab_pin.sym} 1420 110 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 1420 170 0 1 {name=l122 lab=WAKE}
+C {lab_pin.sym} 1420 140 0 1 {name=l123 lab=VDD}
+T {low Vt, pulls WAKE down on a 0.6 V rail} 1380 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 360 0 0 {name=MN12 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1380 360 0 0 {name=l124 lab=NI}
+C {lab_pin.sym} 1420 330 0 1 {name=l125 lab=WAKE}
+C {lab_pin.sym} 1420 390 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 1420 360 0 1 {name=l127 lab=VSS}
+T {wire loads} -100 1220 0 0 0.2 0.2 {}
+C {capa.sym} 0 1320 0 0 {name=CW1 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 0 1290 0 0 {name=l128 lab=PB}
+C {lab_pin.sym} 0 1350 0 0 {name=l129 lab=VSS}
+C {capa.sym} 100 1320 0 0 {name=CW2 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 100 1290 0 0 {name=l130 lab=A}
+C {lab_pin.sym} 100 1350 0 0 {name=l131 lab=VSS}
+C {capa.sym} 200 1320 0 0 {name=CW3 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 200 1290 0 0 {name=l132 lab=Y}
+C {lab_pin.sym} 200 1350 0 0 {name=l133 lab=VSS}
+C {capa.sym} 300 1320 0 0 {name=CW4 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 300 1290 0 0 {name=l134 lab=S}
+C {lab_pin.sym} 300 1350 0 0 {name=l135 lab=VSS}
+C {capa.sym} 400 1320 0 0 {name=CW5 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 400 1290 0 0 {name=l136 lab=NR}
+C {lab_pin.sym} 400 1350 0 0 {name=l137 lab=VSS}
+C {capa.sym} 500 1320 0 0 {name=CW6 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 500 1290 0 0 {name=l138 lab=N}
+C {lab_pin.sym} 500 1350 0 0 {name=l139 lab=VSS}
+C {capa.sym} 600 1320 0 0 {name=CW7 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 600 1290 0 0 {name=l140 lab=NI}
+C {lab_pin.sym} 600 1350 0 0 {name=l141 lab=VSS}
+C {capa.sym} 700 1320 0 0 {name=CW8 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 700 1290 0 0 {name=l142 lab=X}
+C {lab_pin.sym} 700 1350 0 0 {name=l143 lab=VSS}
