@@ -52,6 +52,24 @@ WAKE is the NOR of Y and S, buffered by two inverters. The S input keeps WAKE lo
 started, because the current comparison on Y is a ratio of mirrored currents and gives no answer while
 the loop is off.
 
+## Brown-out detector
+
+The rail detector above starves when the rail collapses quickly at ss_cold, so a second detector pulls
+WAKE low on its own. The regular-Vt PMOS MP12 (W=0.42 L=0.15, gate at VSS) pulls node X up against the
+NMOS MN14 (W=0.5 L=4), which mirrors about Iu/8 from NB. X stays near the rail while MP12 carries more
+than that current and falls once the rail drops below about 0.8 V at ss_cold. The trip follows the
+threshold of MP12, so it is lower at the faster corners, where the rail detector already drops WAKE in
+time. NB sits on about 3 pF and decays slowly when the loop starves, so MN14 keeps its pull while the rail
+falls, and X falls within about 0.1 us.
+
+X gates the first inverter of the output, which is now a NAND of N and X. The low-Vt MP11 (W=0.42 L=0.5)
+lifts NI when X falls, and the low-Vt MN12 pulls WAKE down. Both switch on a 0.6 V rail at ss_cold, where
+the regular-Vt devices of the rest of the logic barely conduct. MP11 is at L=0.5 to keep its leakage low
+at ff_hot. The series device MN13 (W=1) keeps NI from being pulled both ways.
+
+The detector draws about Iu/8 from the rail. The reference's slow-range current at tt rose from 0.603 to
+0.658 uA (run `signoff sim signoff/violin_bridge.toml reference_wake --corner tt`, schematic).
+
 ## Sizes
 
 | device | size | reason |
@@ -68,13 +86,18 @@ the loop is off.
 | MN1 to MN8 | nfet_01v8 W=0.5 L=20 | threshold stack and its mirror, sets WAKE near 1.0 V |
 | MP4, MP6 | pfet_01v8_lvt W=1 L=4 | Iu/8 each, the comparison current |
 | MP5 | pfet_01v8 W=1 L=0.15 | hysteresis switch |
+| MP12 | pfet_01v8 W=0.42 L=0.15 | brown-out sensor, carries Iu/8 at about 0.8 V at ss_cold |
+| MN14 | nfet_01v8 W=0.5 L=4 | Iu/8 from NB, the sensor's load |
+| MP11 | pfet_01v8_lvt W=0.42 L=0.5 | lifts NI on a 0.6 V rail, long against leakage at ff_hot |
+| MN13 | nfet_01v8 W=1 L=0.15 | series device of the NAND on NI |
+| MN12 | nfet_01v8_lvt W=1 L=0.15 | pulls WAKE down on a 0.6 V rail |
 | logic | pfet_01v8 W=1 to 2, nfet_01v8 W=0.42 to 1, L=0.15 | skewed to hold WAKE low at a weak rail |
 
 ## Results
 
 The figures below come from the schematic netlist (build/sch/reference.spice), from the testbench
-benches/reference_wake.sp in the run of `signoff sim signoff/violin_bridge.toml reference_wake --corner
-tt,ss_cold,ff_hot` made with the stack at L=20.
+benches/reference_wake.sp in runs of `signoff sim signoff/violin_bridge.toml reference_wake --corner
+CORNER` at tt, ss_cold and ff_hot, made with the brown-out detector.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -84,10 +107,16 @@ tt,ss_cold,ff_hot` made with the stack at L=20.
 | WAKE fall (wake_fall_v, V) | 0.810 | 0.824 | 0.815 |
 | Iu when WAKE rises (iu_at_wake_ua, uA) | 0.217 | 0.176 | 0.277 |
 | Iu when WAKE falls (iu_at_fall_ua, uA) | 0.200 | 0.158 | 0.258 |
-| supply current, slow range (i_total_slow_ua, uA) | 0.603 | 0.497 | 0.812 |
-| supply current, fast range (i_total_fast_ua, uA) | 0.603 | 0.497 | 0.812 |
-| Iu within 10 %, 2 us ramp (t_start_2us_us, us) | 4.08 | 4.59 | 3.36 |
+| supply current, slow range (i_total_slow_ua, uA) | 0.658 | 0.548 | 0.905 |
+| Iu within 10 %, 2 us ramp (t_start_2us_us, us) | 4.08 | 4.60 | 3.37 |
 | Iu error at the end of the 100 us ramp (err_100us_pct, %) | 0.016 | 0.041 | 0.005 |
+| brown-out, WAKE fall after the rail crosses 0.8 V (brown_fall_us, us) | 1.17 | 0.091 | 0.95 |
+| brown-out, rail when WAKE falls (brown_fall_v, V) | 0.600 | 0.759 | 0.600 |
+| brown-out, WAKE rise after the rail is back (brown_rise_us, us) | 1.32 | 2.11 | 1.02 |
+
+The brown-out copy ramps the rail from vdd to 0.6 V in 1.5 us, holds it for 2 us and restores it in
+1 us. At tt and ff_hot the brown-out detector trips below 0.6 V, and WAKE falls through the rail detector
+about 1 us after the crossing, as before. That is still later than the 0.5 us aimed at for every corner.
 
 Iu is read through the testbench replica, whose drain sits at the rail. At tt the replica reads
 0.250 uA while M1 itself carries 0.217 uA (operating point of the schematic at 1.45 V), because the
@@ -146,3 +175,26 @@ netlist and run the same deck. In that run of the schematic at tt and ff_hot, th
   mirror MP1/MP2 set most of that spread. The sample with the lowest Iu is also the one whose switch
   opens latest at the wake threshold, so a better matched beta multiplier would give the comparator
   margin too.
+- With the whole rectifier at 6.78 MHz and RANGE low (`range_switch` at ss_cold, schematic), the rail fell
+  from 1.3 V to about 0.61 V in 10 to 15 cycles while WAKE stayed high and followed the rail. On that rail
+  both comparator outputs sat high, so both high-side switches were closed together for 210 ns (RANGE
+  switched) and 91 ns (RANGE held low). The rail detector starved with the loop, its regular-Vt output
+  gates barely switched on a 0.6 V rail, node A lagged the rail, and the channel charge of the mirror stack
+  held Y low. A first fix in the rail detector, with a short mirror stack and low-Vt output gates, let WAKE
+  fall 1.77 us after the rail crossed 0.8 V at ss_cold, too late, and raised wake_rise_v above 1.05 V at
+  ff_hot. It was dropped.
+- The brown-out detector (MP12, MN14) is the fix. With MP12 at L=0.18 it tripped at 0.845 V on the slow
+  ramp at ss_cold, 5 mV inside the specification's wake fall, so MP12 is now at L=0.15, which gives 0.824 V
+  there (the rail detector's own fall) and a WAKE fall 0.091 us after the rail crossed 0.8 V in the
+  brown-out copy (run `reference_wake` at ss_cold, schematic). In `range_switch` at ss_cold (schematic,
+  `signoff sim signoff/violin_bridge.toml range_switch --corner ss_cold --samples 0`) both sides are no
+  longer closed together in either run (0 ns and 0 ns), and WAKE falls 3 and 4 times. A gate still closes
+  twice in one cycle in both runs (closings_max 2, closings_max_low 2). With RANGE held low, GS of the
+  first side closes at the passive start, opens for about 20 ns when WAKE rises again, because the
+  comparator output has not risen yet on the rail that has just come back, and closes again. With RANGE
+  switched, the second side closes twice within 118 ns while the rail recovers from 0.83 V in the fast
+  range with WAKE high.
+- A slow fall of NI (MN11 at L=4 into a 2x2 um gate capacitor) delayed the WAKE rise after a brown-out by
+  about 46 ns, so that the comparators could be biased before the hand-over (run `reference_wake` at
+  ss_cold, schematic). In `range_switch` at ss_cold both sides were then closed together for 2.1 ns with
+  RANGE held low, and a gate still closed twice in one cycle in both runs. It was dropped.
