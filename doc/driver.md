@@ -259,7 +259,9 @@ While WAKE is low (`signoff sim signoff/violin_bridge.toml driver_sleep --corner
 | gf_high_startup_v (VDD = 0.5 V) | 0.481 | 0.300 | 0.499 |
 | gf_error_startup_mv (VDD = 0.5 V) | 83 | 204 | 37 |
 
-The whole rectifier, with the commands `signoff sim signoff/violin_bridge.toml BENCH --corner CORNER --samples 0`:
+The whole rectifier, with the commands `signoff sim signoff/violin_bridge.toml BENCH --corner CORNER --samples 0`.
+The `range_switch` rows come from runs with the reference's brown-out detector. The other rows come from
+earlier runs and were not repeated with it.
 
 | bench, corner | figure | value | row |
 |---|---|---|---|
@@ -278,8 +280,8 @@ The whole rectifier, with the commands `signoff sim signoff/violin_bridge.toml B
 | `range_switch`, tt | both_closed_ns, both_closed_low_ns | 0, 0 | 0 |
 | `range_switch`, ff_hot | both_closed_ns, both_closed_low_ns | 0, 0 | 0 |
 | `range_switch`, tt and ff_hot | closings_max, closings_max_low | 1, 1 | 1 or less |
-| `range_switch`, ss_cold | both_closed_ns, both_closed_low_ns | 362, 614 (missed) | 0 |
-| `range_switch`, ss_cold | closings_max, closings_max_low | 1, 2 (missed) | 1 or less |
+| `range_switch`, ss_cold | both_closed_ns, both_closed_low_ns | 0, 0 | 0 |
+| `range_switch`, ss_cold | closings_max, closings_max_low | 2, 2 (missed) | 1 or less |
 | `charged_store`, tt | i_ip_mean_ua, i_ip_peak_10ns_ua | 33.0, 694 | 200, 2000 |
 | `charged_store`, ss_cold | i_ip_mean_ua, i_ip_peak_10ns_ua | 26.8, 665 | 200, 2000 |
 | `charged_store`, ff_hot | i_ip_mean_ua, i_ip_peak_10ns_ua | 39.8, 720 | 200, 2000 |

@@ -198,3 +198,5 @@ netlist and run the same deck. In that run of the schematic at tt and ff_hot, th
   about 46 ns, so that the comparators could be biased before the hand-over (run `reference_wake` at
   ss_cold, schematic). In `range_switch` at ss_cold both sides were then closed together for 2.1 ns with
   RANGE held low, and a gate still closed twice in one cycle in both runs. It was dropped.
+- With the brown-out detector, `range_switch` at tt and ff_hot (schematic, same command) meets all four
+  rows: no time with both sides closed and at most one closing of a gate per cycle in both runs.
