@@ -128,14 +128,14 @@ C {lab_pin.sym} 220 590 0 1 {name=l77 lab=B3}
 C {lab_pin.sym} 220 650 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 220 620 0 1 {name=l79 lab=VSS}
 T {Brown-out detector, X low below about 0.8 V at ss_cold} -100 800 0 0 0.2 0.2 {}
-T {regular Vt, carries Iu / 8 at about 0.8 V at ss_cold} -100 840 0 0 0.2 0.2 {}
+T {regular Vt, carries Iu / 16 at about 0.75 V at ss_cold} -100 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 940 0 0 {name=MP12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 940 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} 20 910 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 20 970 0 1 {name=l82 lab=X}
 C {lab_pin.sym} 20 940 0 1 {name=l83 lab=VDD}
-T {Iu / 8 from NB, holds while the loop starves} 180 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1040 0 0 {name=MN14 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Iu / 16 from NB, holds while the loop starves} 180 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1040 0 0 {name=MN14 W=0.5 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 1040 0 0 {name=l84 lab=NB}
 C {lab_pin.sym} 220 1010 0 1 {name=l85 lab=X}
 C {lab_pin.sym} 220 1070 0 1 {name=l86 lab=VSS}

@@ -99,10 +99,10 @@ for i in range(4):
 
 # brown-out detector
 text(-100, 800, "Brown-out detector, X low below about 0.8 V at ss_cold")
-text(-100, 840, "regular Vt, carries Iu / 8 at about 0.8 V at ss_cold")
+text(-100, 840, "regular Vt, carries Iu / 16 at about 0.75 V at ss_cold")
 mos(P, 0, 940, "MP12", "X", "VSS", "VDD", "VDD", 0.42, 0.15)
-text(180, 840, "Iu / 8 from NB, holds while the loop starves")
-mos(N, 200, 1040, "MN14", "X", "NB", "VSS", "VSS", 0.5, 4)
+text(180, 840, "Iu / 16 from NB, holds while the loop starves")
+mos(N, 200, 1040, "MN14", "X", "NB", "VSS", "VSS", 0.5, 8)
 
 # output logic
 text(800, 0, "WAKE = not (Y or S) and X")
