@@ -56,19 +56,19 @@ the loop is off.
 
 The rail detector above starves when the rail collapses quickly at ss_cold, so a second detector pulls
 WAKE low on its own. The regular-Vt PMOS MP12 (W=0.42 L=0.15, gate at VSS) pulls node X up against the
-NMOS MN14 (W=0.5 L=4), which mirrors about Iu/8 from NB. X stays near the rail while MP12 carries more
-than that current and falls once the rail drops below about 0.8 V at ss_cold. The trip follows the
+NMOS MN14 (W=0.5 L=8), which mirrors about Iu/16 from NB. X stays near the rail while MP12 carries more
+than that current and falls once the rail drops below about 0.7 V at ss_cold. The trip follows the
 threshold of MP12, so it is lower at the faster corners, where the rail detector already drops WAKE in
 time. NB sits on about 3 pF and decays slowly when the loop starves, so MN14 keeps its pull while the rail
-falls, and X falls within about 0.1 us.
+falls, and X falls within about 0.2 us.
 
 X gates the first inverter of the output, which is now a NAND of N and X. The low-Vt MP11 (W=0.42 L=0.5)
 lifts NI when X falls, and the low-Vt MN12 pulls WAKE down. Both switch on a 0.6 V rail at ss_cold, where
 the regular-Vt devices of the rest of the logic barely conduct. MP11 is at L=0.5 to keep its leakage low
 at ff_hot. The series device MN13 (W=1) keeps NI from being pulled both ways.
 
-The detector draws about Iu/8 from the rail. The reference's slow-range current at tt rose from 0.603 to
-0.658 uA (run `signoff sim signoff/violin_bridge.toml reference_wake --corner tt`, schematic).
+The detector draws about Iu/16 from the rail. The reference's slow-range current at tt rose from 0.603 to
+0.632 uA (run `signoff sim signoff/violin_bridge.toml reference_wake --corner tt`, schematic).
 
 ## Sizes
 
@@ -86,8 +86,8 @@ The detector draws about Iu/8 from the rail. The reference's slow-range current 
 | MN1 to MN8 | nfet_01v8 W=0.5 L=20 | threshold stack and its mirror, sets WAKE near 1.0 V |
 | MP4, MP6 | pfet_01v8_lvt W=1 L=4 | Iu/8 each, the comparison current |
 | MP5 | pfet_01v8 W=1 L=0.15 | hysteresis switch |
-| MP12 | pfet_01v8 W=0.42 L=0.15 | brown-out sensor, carries Iu/8 at about 0.8 V at ss_cold |
-| MN14 | nfet_01v8 W=0.5 L=4 | Iu/8 from NB, the sensor's load |
+| MP12 | pfet_01v8 W=0.42 L=0.15 | brown-out sensor, carries Iu/16 at about 0.7 V at ss_cold |
+| MN14 | nfet_01v8 W=0.5 L=8 | Iu/16 from NB, the sensor's load, trips below the rail's dip after WAKE |
 | MP11 | pfet_01v8_lvt W=0.42 L=0.5 | lifts NI on a 0.6 V rail, long against leakage at ff_hot |
 | MN13 | nfet_01v8 W=1 L=0.15 | series device of the NAND on NI |
 | MN12 | nfet_01v8_lvt W=1 L=0.15 | pulls WAKE down on a 0.6 V rail |
@@ -107,12 +107,12 @@ CORNER` at tt, ss_cold and ff_hot, made with the brown-out detector.
 | WAKE fall (wake_fall_v, V) | 0.810 | 0.824 | 0.815 |
 | Iu when WAKE rises (iu_at_wake_ua, uA) | 0.217 | 0.176 | 0.277 |
 | Iu when WAKE falls (iu_at_fall_ua, uA) | 0.200 | 0.158 | 0.258 |
-| supply current, slow range (i_total_slow_ua, uA) | 0.658 | 0.548 | 0.905 |
-| Iu within 10 %, 2 us ramp (t_start_2us_us, us) | 4.08 | 4.60 | 3.37 |
+| supply current, slow range (i_total_slow_ua, uA) | 0.632 | 0.525 | 0.872 |
+| Iu within 10 %, 2 us ramp (t_start_2us_us, us) | 4.09 | 4.61 | 3.37 |
 | Iu error at the end of the 100 us ramp (err_100us_pct, %) | 0.016 | 0.041 | 0.005 |
-| brown-out, WAKE fall after the rail crosses 0.8 V (brown_fall_us, us) | 1.17 | 0.091 | 0.95 |
-| brown-out, rail when WAKE falls (brown_fall_v, V) | 0.600 | 0.759 | 0.600 |
-| brown-out, WAKE rise after the rail is back (brown_rise_us, us) | 1.32 | 2.11 | 1.02 |
+| brown-out, WAKE fall after the rail crosses 0.8 V (brown_fall_us, us) | 1.17 | 0.231 | 0.95 |
+| brown-out, rail when WAKE falls (brown_fall_v, V) | 0.600 | 0.695 | 0.600 |
+| brown-out, WAKE rise after the rail is back (brown_rise_us, us) | 1.32 | 2.10 | 1.02 |
 
 The brown-out copy ramps the rail from vdd to 0.6 V in 1.5 us, holds it for 2 us and restores it in
 1 us. At tt and ff_hot the brown-out detector trips below 0.6 V, and WAKE falls through the rail detector
@@ -200,3 +200,16 @@ netlist and run the same deck. In that run of the schematic at tt and ff_hot, th
   RANGE held low, and a gate still closed twice in one cycle in both runs. It was dropped.
 - With the brown-out detector, `range_switch` at tt and ff_hot (schematic, same command) meets all four
   rows: no time with both sides closed and at most one closing of a gate per cycle in both runs.
+- With MN14 at L=4 (Iu/8) the detector tripped at about 0.76 V in the brown-out copy at ss_cold. In
+  `wake_low` at ss_cold (schematic) the rail after WAKE dipped to 0.74 V, and WAKE fell 7 times. With MN14
+  at L=16 (Iu/32) the trip fell to about 0.6 V (brown_fall_us 0.61 at ss_cold, missing the project's
+  0.5 us), and `wake_low` still saw 2 falls. MN14 is now at L=8 (Iu/16), which trips at 0.695 V.
+- With MN14 at L=8, `range_switch` at ss_cold (schematic) meets all four rows: 0 ns and 0 ns with both
+  sides closed, at most one closing of a gate per cycle in both runs, and WAKE falls 3 and 4 times. The
+  same bench at tt and ff_hot was run with MN14 at L=4 only (all four rows met) and was not repeated.
+- `wake_low` at ss_cold misses with the detector (wake_falls 4, closings_after_wake 0 to 2). Without it
+  (the reference before this change, same run) WAKE stays high, but the rail collapses after WAKE to
+  about 0.4 V and stays there, and a gate misses its closing in some cycles (closings_after_wake 0 to 1),
+  so `wake_low_closings` was already missed. The detector now restarts the part on that collapse, which
+  `wake_low_held` counts as falls. The collapse itself comes from the control on a 1.2 V coil at ss_cold
+  and is still open.
