@@ -281,7 +281,7 @@ earlier runs and were not repeated with it.
 | `range_switch`, ff_hot | both_closed_ns, both_closed_low_ns | 0, 0 | 0 |
 | `range_switch`, tt and ff_hot | closings_max, closings_max_low | 1, 1 | 1 or less |
 | `range_switch`, ss_cold | both_closed_ns, both_closed_low_ns | 0, 0 | 0 |
-| `range_switch`, ss_cold | closings_max, closings_max_low | 2, 2 (missed) | 1 or less |
+| `range_switch`, ss_cold | closings_max, closings_max_low | 1, 1 | 1 or less |
 | `charged_store`, tt | i_ip_mean_ua, i_ip_peak_10ns_ua | 33.0, 694 | 200, 2000 |
 | `charged_store`, ss_cold | i_ip_mean_ua, i_ip_peak_10ns_ua | 26.8, 665 | 200, 2000 |
 | `charged_store`, ff_hot | i_ip_mean_ua, i_ip_peak_10ns_ua | 39.8, 720 | 200, 2000 |
