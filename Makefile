@@ -5,10 +5,14 @@ XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 CELLS = bridge comparator driver reference
 SIM_NETLISTS = $(CELLS:%=build/sch/%.spice)
 LVS_NETLISTS = $(CELLS:%=build/lvs/%.spice)
+PYTHON_EXE ?= python3
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = bridge
+LAYOUT_GDS = $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists test signoff check pce_fast clean
+.PHONY: all netlists layout plots test signoff check pce_fast crossings special_cases clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS)
 
@@ -24,18 +28,45 @@ build/lvs/%.spice: cells/%.sch | $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set lvs_netlist 1; set lvs_ignore 1' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
+layout: $(LAYOUT_GDS)
+
+# draw a cell with Magic from its Tcl script, in its own folder
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@grep '^$*:' $(@D)/$*.log
+	@test -s $@ || { echo "magic wrote no layout for $*, see $(@D)/$*.log"; exit 1; }
+
+# redraw the layout plot of the documents
+plots: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/bridge.gds doc/bridge_layout.png
+
 $(HOME)/.xschem:
 	mkdir -p $@
 
 test: netlists
 	python3 -m pytest -v tests
 
-signoff: netlists
+signoff: netlists layout
 	@echo "signoff/pending, the rows and parts not met or not built yet:"
 	@cat signoff/pending
+	signoff run signoff/bridge.toml
 	signoff run signoff/violin_bridge.toml
 
 check: test signoff
+
+# each block's shortest bench and the whole rectifier at the crossings of the specification's ranges
+CROSSINGS = ss_cold_high_coil,ff_hot_low_coil,ss_hot_low_coil,ss_cold_low_passives,ff_hot_high_passives
+CROSSING_BENCHES = bridge_ron comparator_dc comparator_delay driver_sleep reference_wake ref_startup pce_fast pce_slow startup
+
+crossings: netlists layout
+	signoff sim benches/cases.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# the special cases, at the corners where each is hardest
+special_cases: netlists layout
+	signoff sim benches/cases.toml wrong_range --corner tt --samples 0 --out build/special_cases/tt
+	signoff sim benches/cases.toml field_removed device_voltages --corner ff_hot --samples 0 --out build/special_cases/ff_hot
 
 pce_fast: netlists
 	signoff sim signoff/violin_bridge.toml pce_fast --corner tt

@@ -1,5 +1,6 @@
 # Tests of the testbench measurements
 
+import math
 import os
 import sys
 
@@ -30,9 +31,9 @@ def write_params(path, **values):
             handle.write(f"{name} {value}\n")
 
 
-def rectifier_run(cycles=20, vout=1.5, rload=1.5e3, amplitude=1.6, current=2.0e-3, reverse_share=0.0):
+def rectifier_run(cycles=20, vout=1.5, rload=1.5e3, amplitude=1.6, current=2.0e-3, reverse_share=0.0, points=400):
     """A run whose input power, output power and charges are known in closed form."""
-    time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+    time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
     phase = 2 * np.pi * FREQ * time
     vac = amplitude * np.sin(phase)
     iin = current * np.sin(phase)
@@ -98,13 +99,122 @@ def test_pce_bench_refuses_unsettled_output(tmp_path, capsys):
     assert "pce_pct" not in capsys.readouterr().out
 
 
+def switch_gate(time, closes, opens, rail):
+    """A gate at the rail that falls to 0 V over 0.2 ns centred on each closing and rises back likewise."""
+    knots, levels = [time[0]], [rail]
+    for close, open_ in zip(closes, opens):
+        knots += [close - 0.1e-9, close + 0.1e-9, open_ - 0.1e-9, open_ + 0.1e-9]
+        levels += [rail, 0.0, 0.0, rail]
+    knots.append(time[-1])
+    levels.append(rail)
+    return np.interp(time, knots, levels)
+
+
+def switched_run(delays=(5e-9, 5e-9), conduction=(25e-9, 25e-9), cycles=20):
+    """rectifier_run with both terminals crossing the 1.5 V rail and both gates closing a known time later.
+
+    ACP is 1.0 V + 0.8 V sin, so it rises through 1.5 V at sin = 0.625 and ACN does so half a cycle later.
+    """
+    waves = rectifier_run(cycles=cycles, points=4000)
+    time = waves["time"]
+    waves["v(acp)"] = 1.0 + waves["v(acp)"]
+    waves["v(acn)"] = 1.0 + waves["v(acn)"]
+    rise = math.asin(0.625) / (2 * math.pi * FREQ)
+    for index, (gate, shift) in enumerate((("v(xdut.gp1f)", 0.0), ("v(xdut.gp2f)", 0.5 * PERIOD))):
+        crossings = rise + shift + PERIOD * np.arange(cycles)
+        closes = crossings + delays[index]
+        waves[gate] = switch_gate(time, closes, closes + conduction[index], 1.5)
+    return waves
+
+
+def overdrive_after(delay):
+    """Terminal above the 1.5 V rail a given time after it rose through it."""
+    rise = math.asin(0.625) / (2 * math.pi * FREQ)
+    return 1.0 + 0.8 * math.sin(2 * math.pi * FREQ * (rise + delay)) - 1.5
+
+
 def test_pce_bench_prints_figures(tmp_path, capsys):
-    write_waves(tmp_path / "pce.txt", rectifier_run())
+    write_waves(tmp_path / "pce.txt", switched_run())
     write_params(tmp_path / "params.txt", **PARAMS)
-    assert measure.main(["pce", "--dir", str(tmp_path)]) == 0
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f,gp2f"]) == 0
     out = capsys.readouterr().out
     assert "pce_pct = 93.75" in out
     assert "reverse_pct = 0" in out
+    assert printed(out, "delay_on_ns") == pytest.approx(5, abs=0.01)
+    assert printed(out, "conduction_ns") == pytest.approx(25, abs=0.01)
+    assert printed(out, "overdrive_on_mv") == pytest.approx(1e3 * overdrive_after(5e-9), abs=0.2)
+
+
+def printed(out, name):
+    values = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith(f"{name} = ")]
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return values[0]
+
+
+# closing figures
+
+def closing_run(delays, conduction, cycles=20):
+    waves = switched_run(delays, conduction, cycles)
+    time = waves["time"]
+    start, stop = measure.last_cycles(time, PERIOD, 10)
+    return waves, time, start, stop
+
+
+def test_closing_figures_known_answer():
+    waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
+    overdrive, delay, conduction = measure.closing_figures(
+        time, waves["v(acp)"], waves["v(store)"], waves["v(xdut.gp1f)"], start, stop, PERIOD)
+    assert overdrive == pytest.approx(overdrive_after(5e-9), abs=2e-4)
+    assert overdrive_after(5e-9) == pytest.approx(0.1207, abs=1e-4)
+    assert delay == pytest.approx(5e-9, abs=0.01e-9)
+    assert conduction == pytest.approx(25e-9, abs=0.01e-9)
+    assert overdrive.size == 10
+
+
+def test_closing_figures_of_the_wrong_terminal_fail():
+    waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.closing_figures(time, waves["v(acn)"], waves["v(store)"], waves["v(xdut.gp1f)"], start, stop, PERIOD)
+
+
+def test_closing_figures_of_an_inverted_gate_differ():
+    waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
+    inverted = 1.5 - waves["v(xdut.gp1f)"]
+    _, delay, conduction = measure.closing_figures(
+        time, waves["v(acp)"], waves["v(store)"], inverted, start, stop, PERIOD)
+    assert conduction == pytest.approx(PERIOD - 25e-9, abs=0.01e-9)
+    assert delay == pytest.approx(30e-9, abs=0.01e-9)
+
+
+@pytest.mark.parametrize("delays", [(3e-9, 9e-9), (9e-9, 3e-9)])
+def test_pce_bench_worst_overdrive_in_both_orders(tmp_path, capsys, delays):
+    write_waves(tmp_path / "pce.txt", switched_run(delays=delays))
+    write_params(tmp_path / "params.txt", **PARAMS)
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f,gp2f"]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "overdrive_on_max_mv") == pytest.approx(1e3 * overdrive_after(9e-9), abs=0.2)
+    assert printed(out, "overdrive_on_mv") == pytest.approx(
+        500 * (overdrive_after(3e-9) + overdrive_after(9e-9)), abs=0.2)
+    assert printed(out, "delay_on_ns") == pytest.approx(6, abs=0.01)
+
+
+def test_closing_figures_fail_without_closings_or_openings():
+    waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.closing_figures(time, waves["v(acp)"], waves["v(store)"], waves["v(store)"], start, stop, PERIOD)
+    stuck = waves["v(xdut.gp1f)"].copy()
+    stuck[time > start + 0.5 * PERIOD] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.closing_figures(time, waves["v(acp)"], waves["v(store)"], stuck, start, stop, PERIOD)
+
+
+def test_pce_bench_fails_without_a_gate_vector(tmp_path):
+    waves = switched_run()
+    del waves["v(xdut.gp2f)"]
+    write_waves(tmp_path / "pce.txt", waves)
+    write_params(tmp_path / "params.txt", **PARAMS)
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f,gp2f"]) == 1
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f"]) == 1
 
 
 # gate closings
@@ -357,3 +467,106 @@ def test_rising_edges_find_only_rising_crossings():
     time = np.linspace(0.1e-6, 2.2e-6, 21001)
     values = np.sin(2 * np.pi * 1e6 * time)
     assert measure.rising_edges(time, values, 0.0) == pytest.approx([1e-6, 2e-6], abs=1e-10)
+
+
+# special cases
+
+def field_run(reverse_share=0.0, closing_at=None, cycles=40, tcut_cycles=10):
+    """A 1.5 V store on 1.5 kohm whose pin current turns negative by a known share of the load's after the cut."""
+    time = np.linspace(0, cycles * PERIOD, cycles * 200 + 1)
+    tcut = tcut_cycles * PERIOD
+    load = 1.5 / 1.5e3
+    waves = {
+        "time": time,
+        "v(store)": np.full_like(time, 1.5),
+        "i(vmout)": np.where(time < tcut, 2 * load, -reverse_share * load),
+    }
+    for gate in measure.GATES_FAST:
+        waves[f"v(xdut.{gate})"] = np.full_like(time, 1.5)
+    if closing_at is not None:
+        waves["v(xdut.gp2s)"] = np.where(time > closing_at, 0.0, 1.5)
+    params = {"freq_hz": FREQ, "rload_ohm": 1.5e3, "tcut_s": tcut}
+    return waves, params
+
+
+def test_after_field_known_share_and_sign():
+    waves, params = field_run(reverse_share=0.1)
+    reverse_pct, closings = measure.after_field(waves, params, 20)
+    assert reverse_pct == pytest.approx(10, rel=1e-3)
+    assert closings == 0
+    waves["i(vmout)"] = -waves["i(vmout)"]
+    assert measure.after_field(waves, params, 20)[0] == pytest.approx(0, abs=1e-9)
+
+
+def test_after_field_counts_late_closings_only():
+    waves, params = field_run(closing_at=35 * PERIOD)
+    assert measure.after_field(waves, params, 20)[1] == 1
+    waves, params = field_run(closing_at=25 * PERIOD)
+    assert measure.after_field(waves, params, 20)[1] == 0
+
+
+def test_after_field_needs_a_cycle_after_the_tank_died():
+    waves, params = field_run()
+    with pytest.raises(measure.MeasureError):
+        measure.after_field(waves, params, 30)
+
+
+def voltage_run(vout=1.9, swing=1.0, gate=0.0):
+    time = np.linspace(0, 4 * PERIOD, 801)
+    phase = 2 * np.pi * FREQ * time
+    waves = {"time": time, "v(acp)": 1.0 + swing * np.sin(phase), "v(acn)": 1.0 - swing * np.sin(phase),
+             "v(vout)": np.full_like(time, vout)}
+    for name in measure.GATES_FAST:
+        waves[f"v(xdut.{name})"] = np.full_like(time, gate)
+    return waves
+
+
+def test_device_voltages_known_answer():
+    largest = measure.device_voltages(voltage_run())
+    assert largest["mp1f"] == pytest.approx(2.0, abs=1e-3)
+    assert largest["mn1"] == pytest.approx(2.0, abs=1e-3)
+    largest = measure.device_voltages(voltage_run(vout=2.5, swing=0.5))
+    assert largest["mp2s"] == pytest.approx(2.5, abs=1e-3)
+    assert largest["mn2"] == pytest.approx(1.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("fast_vout, slow_vout", [(2.2, 1.9), (1.9, 2.2)])
+def test_device_voltages_worst_in_both_orders(tmp_path, capsys, fast_vout, slow_vout):
+    write_waves(tmp_path / "voltages_fast.txt", voltage_run(vout=fast_vout))
+    write_waves(tmp_path / "voltages_slow.txt", voltage_run(vout=slow_vout))
+    assert measure.main(["device_voltages", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "v_device_max_v") == pytest.approx(2.2, abs=1e-3)
+    assert printed(out, "v_device_max_run_v") == pytest.approx(2.2, abs=1e-3)
+
+
+def test_device_voltages_from_a_start_time():
+    waves = voltage_run()
+    waves["v(acp)"] = np.where(waves["time"] < PERIOD, -0.5, waves["v(acp)"])
+    assert measure.device_voltages(waves)["mp1f"] == pytest.approx(2.4, abs=1e-3)
+    assert measure.device_voltages(waves, 2 * PERIOD)["mp1f"] == pytest.approx(2.0, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.device_voltages(waves, 5 * PERIOD)
+
+
+def test_device_voltages_missing_run_fails(tmp_path):
+    write_waves(tmp_path / "voltages_fast.txt", voltage_run())
+    assert measure.main(["device_voltages", "--dir", str(tmp_path)]) == 1
+
+
+def test_wrong_range_counts_repeated_closings(tmp_path, capsys):
+    waves = switched_run(delays=(5e-9, 5e-9), conduction=(20e-9, 20e-9))
+    time = waves["time"]
+    waves["v(xdut.gp1s)"] = waves["v(xdut.gp1f)"].copy()
+    waves["v(xdut.gp2s)"] = waves["v(xdut.gp2f)"].copy()
+    rise = math.asin(0.625) / (2 * math.pi * FREQ)
+    again = 17 * PERIOD + rise + 40e-9
+    waves["v(xdut.gp1f)"] = np.minimum(waves["v(xdut.gp1f)"], switch_gate(time, [again], [again + 10e-9], 1.5))
+    write_waves(tmp_path / "pce.txt", waves)
+    write_params(tmp_path / "params.txt", **PARAMS)
+    assert measure.main(["wrong_range", "--dir", str(tmp_path), "--cycles", "8"]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "closings_max_gp1f") == 2
+    assert printed(out, "closings_min_gp1f") == 1
+    assert printed(out, "closings_max_gp2f") == 1
+    assert printed(out, "pce_pct") == pytest.approx(93.75, rel=1e-3)
