@@ -7,7 +7,7 @@ SIM_NETLISTS = $(CELLS:%=build/sch/%.spice)
 LVS_NETLISTS = $(CELLS:%=build/lvs/%.spice)
 PYTHON_EXE ?= python3
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS = bridge
+LAYOUTS = bridge comparator
 LAYOUT_GDS = $(LAYOUTS:%=build/layout/%.gds)
 
 .PHONY: all netlists layout plots test signoff check pce_fast crossings special_cases clean
