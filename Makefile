@@ -41,6 +41,7 @@ build/layout/%.gds: layout/%.tcl
 # redraw the layout plot of the documents
 plots: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/bridge.gds doc/bridge_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png
 
 $(HOME)/.xschem:
 	mkdir -p $@
@@ -52,6 +53,7 @@ signoff: netlists layout
 	@echo "signoff/pending, the rows and parts not met or not built yet:"
 	@cat signoff/pending
 	signoff run signoff/bridge.toml
+	signoff run signoff/comparator.toml
 	signoff run signoff/violin_bridge.toml
 
 check: test signoff

@@ -258,43 +258,3 @@ C {lab_pin.sym} 1620 1470 0 1 {name=l162 lab=NO1}
 C {lab_pin.sym} 1620 1530 0 1 {name=l163 lab=OUT}
 C {lab_pin.sym} 1620 1500 0 1 {name=l164 lab=VDD}
 T {off while OUT is low, L 0.5 for low leakage, light load on Z} 1580 1550 0 0 0.2 0.2 {}
-C {capa.sym} 0 2000 0 0 {name=C1 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 0 1970 0 0 {name=l165 lab=D1}
-C {lab_pin.sym} 0 2030 0 0 {name=l166 lab=VSS}
-C {capa.sym} 120 2000 0 0 {name=C2 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 120 1970 0 0 {name=l167 lab=D2}
-C {lab_pin.sym} 120 2030 0 0 {name=l168 lab=VSS}
-C {capa.sym} 240 2000 0 0 {name=C3 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 240 1970 0 0 {name=l169 lab=TAIL}
-C {lab_pin.sym} 240 2030 0 0 {name=l170 lab=VSS}
-C {capa.sym} 360 2000 0 0 {name=C4 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 360 1970 0 0 {name=l171 lab=C1}
-C {lab_pin.sym} 360 2030 0 0 {name=l172 lab=VSS}
-C {capa.sym} 480 2000 0 0 {name=C5 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 480 1970 0 0 {name=l173 lab=X}
-C {lab_pin.sym} 480 2030 0 0 {name=l174 lab=VSS}
-C {capa.sym} 600 2000 0 0 {name=C6 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 600 1970 0 0 {name=l175 lab=Z}
-C {lab_pin.sym} 600 2030 0 0 {name=l176 lab=VSS}
-C {capa.sym} 720 2000 0 0 {name=C7 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 720 1970 0 0 {name=l177 lab=OUT}
-C {lab_pin.sym} 720 2030 0 0 {name=l178 lab=VSS}
-C {capa.sym} 840 2000 0 0 {name=C8 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 840 1970 0 0 {name=l179 lab=BP}
-C {lab_pin.sym} 840 2030 0 0 {name=l180 lab=VSS}
-C {capa.sym} 960 2000 0 0 {name=C9 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 960 1970 0 0 {name=l181 lab=BPF}
-C {lab_pin.sym} 960 2030 0 0 {name=l182 lab=VSS}
-C {capa.sym} 1080 2000 0 0 {name=C10 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1080 1970 0 0 {name=l183 lab=VCP}
-C {lab_pin.sym} 1080 2030 0 0 {name=l184 lab=VSS}
-C {capa.sym} 1200 2000 0 0 {name=C11 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 1200 1970 0 0 {name=l185 lab=RFD}
-C {lab_pin.sym} 1200 2030 0 0 {name=l186 lab=VSS}
-C {capa.sym} 1320 2000 0 0 {name=C12 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1320 1970 0 0 {name=l187 lab=VBNF}
-C {lab_pin.sym} 1320 2030 0 0 {name=l188 lab=VSS}
-C {capa.sym} 1440 2000 0 0 {name=C13 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 1440 1970 0 0 {name=l189 lab=NB}
-C {lab_pin.sym} 1440 2030 0 0 {name=l190 lab=VSS}
-T {estimated wire loads, 0.1 fF per um of route} 0 2060 0 0 0.2 0.2 {}

@@ -63,13 +63,6 @@ DEV = [
 
 MODELS = {"n": "nfet_01v8", "p": "pfet_01v8", "nl": "nfet_01v8_lvt", "pl": "pfet_01v8_lvt"}
 
-# net, capacitance, expected route
-CAPS = [
-    ("D1", "2f"), ("D2", "2f"), ("TAIL", "2f"), ("C1", "1f"), ("X", "1f"),
-    ("Z", "1f"), ("OUT", "1f"), ("BP", "2f"), ("BPF", "3f"), ("VCP", "2f"), ("RFD", "1f"),
-    ("VBNF", "3f"), ("NB", "3f"),
-]
-
 PORTS = [("ipin", "INP"), ("ipin", "INN"), ("opin", "OUT"), ("ipin", "RANGE"),
          ("ipin", "NB"), ("iopin", "VDD"), ("iopin", "VSS")]
 
@@ -91,15 +84,6 @@ def main():
             label += 1
             lines.append(f"C {{lab_pin.sym}} {x + px} {y + py} 0 {flip} {{name=l{label} lab={net}}}")
         lines.append(f"T {{{note}}} {x - 20} {y + 50} 0 0 0.2 0.2 {{}}")
-    for j, (net, value) in enumerate(CAPS):
-        x = j * 120
-        y = (len(DEV) // columns + 2) * 250
-        lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=C{j + 1} m=1 value={value} lvs_ignore=open}}")
-        label += 1
-        lines.append(f"C {{lab_pin.sym}} {x} {y - 30} 0 0 {{name=l{label} lab={net}}}")
-        label += 1
-        lines.append(f"C {{lab_pin.sym}} {x} {y + 30} 0 0 {{name=l{label} lab=VSS}}")
-    lines.append(f"T {{estimated wire loads, 0.1 fF per um of route}} 0 {(len(DEV) // columns + 2) * 250 + 60} 0 0 0.2 0.2 {{}}")
     open(OUT, "w").write("\n".join(lines[:6] + [MARKER] + lines[6:]) + "\n")
 
 

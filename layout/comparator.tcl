@@ -94,15 +94,15 @@ set bias [list \
 # Range decode and output pull-downs
 set logic_n [list \
     [list MRI1N $nfet 0.42 0.15 VSS RANGE RL] [list MRI2N $nfet 0.42 0.15 VSS RL RH] \
-    [list MNFOFF $nfet 0.42 0.15 VSS RL VBNF] [list MI2N $nfet 0.5 0.15 VSS X Z] \
-    [list MNO1 $nfet 1 0.15 VSS Z OUT] [list MNO2 $nfet 0.42 0.15 OUT NOKB VSS]]
+    [list MNFOFF $nfet 0.42 0.15 VSS RL VBNF] [list MI2N $nfet 0.42 0.15 VSS X Z] \
+    [list MNO1 $nfet 1.5 0.15 VSS Z OUT] [list MNO2 $nfet 0.42 0.15 OUT NOKB VSS]]
 
-# Mirror load, each device split in two halves of W 2 in a common-centroid row with dummies.
-# LVS adds the widths of parallel halves back to the table's W 4.
+# Mirror load, each device split in two halves of W 1 in a common-centroid row with dummies.
+# LVS adds the widths of parallel halves back to the table's W 2.
 set mirror [list \
-    [list DUMMY_N3 $nlvt 2 1 VSS VSS VSS] [list MN4_0 $nlvt 2 1 VSS C1 X] \
-    [list MN3_0 $nlvt 2 1 VSS C1 C1] [list MN3_1 $nlvt 2 1 C1 C1 VSS] \
-    [list MN4_1 $nlvt 2 1 X C1 VSS] [list DUMMY_N4 $nlvt 2 1 VSS VSS VSS]]
+    [list DUMMY_N3 $nlvt 1 0.5 VSS VSS VSS] [list MN4_0 $nlvt 1 0.5 VSS C1 X] \
+    [list MN3_0 $nlvt 1 0.5 VSS C1 C1] [list MN3_1 $nlvt 1 0.5 C1 C1 VSS] \
+    [list MN4_1 $nlvt 1 0.5 X C1 VSS] [list DUMMY_N4 $nlvt 1 0.5 VSS VSS VSS]]
 
 # Input pair in common centroid, M2 M1 M2 M1 M2 M1 M2, with a dummy at each end
 set pair [list [list DUMMY_P0 $nfet 0.9 0.5 VSS VSS VSS]]
@@ -126,10 +126,10 @@ foreach side {2 1 1 2 2 1 1 2} {
     lappend fold_slow [list MP${side}C_[llength $fold_slow] $plvt 1 1 VDD BP D$side]
 }
 
-# Fast folding sources, 36 and 21 units interleaved over three equal rows.
+# Fast folding sources, 30 and 21 units interleaved over three equal rows.
 # Each row is symmetric about its centre, so both groups share one centroid.
 set fold_fast {}
-set pattern {1 1 2 1 1 2 1 2 1 2 1 2 1 2 1 1 2 1 1}
+set pattern {1 1 2 1 2 1 2 1 2 1 2 1 2 1 2 1 1}
 for {set row 0} {$row < 3} {incr row} {
     set devices {}
     foreach side $pattern {
@@ -147,11 +147,12 @@ set reference [list \
 
 # Range decode, output pull-ups and the bias-present detector
 set logic_p [list \
-    [list MRI1P $plvt 0.42 0.35 VDD RANGE RL] [list MI2P $plvt 2 0.35 VDD X Z] \
-    [list MPO1 $plvt 2 0.35 VDD NOKB NO1] [list MPO2 $plvt 2 0.5 NO1 Z OUT] \
+    [list MRI1P $plvt 0.42 0.35 VDD RANGE RL] [list MI2P $plvt 3 0.35 VDD X Z] \
+    [list MPO1 $plvt 2 0.35 VDD NOKB NO1] [list MPO2 $plvt 1 0.5 NO1 Z OUT] \
     [list MRI2P $pfet 0.42 0.35 VDD RL RH] [list MOKP $pfet 2 0.15 VDD VDD NOKB]]
 
-# name kind gate-tracks stripe-tracks devices
+# name kind gate-tracks stripe-tracks devices. In the folding rows VDD runs between D1 and D2
+# to shield the pair's drains from each other.
 set rows [list \
     [list tail_a n {VBNF} {VSS TAIL} $tail_a] \
     [list tail_b n {VBNF NB} {VSS TAIL} $tail_b] \
@@ -160,17 +161,38 @@ set rows [list \
     [list mirror n {C1} {VSS C1 X} $mirror] \
     [list pair n {INP INN} {VSS TAIL D1 D2} $pair] \
     [list cascode p {VCP} {VDD D1 C1 X D2 VCP} $cascode] \
-    [list fold_slow p {BP} {VDD D1 D2} $fold_slow] \
-    [list fold_fast_0 p {BPF} {VDD D1 D2} [lindex $fold_fast 0]] \
-    [list fold_fast_1 p {BPF} {VDD D1 D2} [lindex $fold_fast 1]] \
-    [list fold_fast_2 p {BPF} {VDD D1 D2} [lindex $fold_fast 2]] \
-    [list reference p {BP BPF RH VCP} {VDD DR0 DRF DRN BP BPF VBNF} $reference] \
-    [list logic_p p {RANGE X NOKB Z RL} {VDD RL Z NO1 OUT RH NOKB} $logic_p]]
+    [list logic_p p {RANGE X NOKB Z RL} {VDD RL Z NO1 OUT RH NOKB} $logic_p] \
+    [list fold_slow p {BP} {D1 VDD D2} $fold_slow] \
+    [list fold_fast_0 p {BPF} {D1 VDD D2} [lindex $fold_fast 0]] \
+    [list fold_fast_1 p {BPF} {D1 VDD D2} [lindex $fold_fast 1]] \
+    [list fold_fast_2 p {BPF} {D1 VDD D2} [lindex $fold_fast 2]] \
+    [list reference p {BP BPF RH VCP} {VDD DR0 DRF DRN BP BPF VBNF} $reference]]
+
+# Return the width of a row of devices, from its first diffusion edge to its last
+proc row_width {devices} {
+    global diff_gap
+    set x 0.0
+    set model_before ""
+    foreach device $devices {
+        lassign $device dev model w l
+        if {$model_before ne "" && $model ne $model_before} {
+            set x [expr {$x + 0.8}]
+        }
+        set model_before $model
+        set x [expr {$x + $l + 0.58 + $diff_gap}]
+    }
+    return [expr {$x - $diff_gap}]
+}
+
+# Align the rows on the right, next to the spines, so that short rows keep short tracks
+set right 0.0
+foreach row $rows {
+    set right [expr {max($right, [row_width [lindex $row 4]])}]
+}
 
 # Place the rows and wire each terminal to its track.
 # tracks(NET) collects {y x1 x2} of every metal2 track, for the spines below.
 set base 0.0
-set right 0.0
 set well_bottom ""
 set well_top 0.0
 set previous_kind n
@@ -207,7 +229,8 @@ foreach row $rows {
     }
 
     # Place the devices left to right, wider apart where the model changes
-    set x 0.0
+    set row_start [expr {$right - [row_width $devices]}]
+    set x $row_start
     set model_before ""
     set reach [dict create]
     foreach device $devices {
@@ -238,12 +261,9 @@ foreach row $rows {
             dict lappend reach "$net/s" $xs
         }
     }
-    set row_end [expr {$x - $diff_gap}]
-    set right [expr {max($right, $row_end)}]
-
     # Draw the tap strip under the whole row
-    tap_strip $kind -0.6 [expr {$row_end + 0.6}] $base
-    lappend tracks($supply) [list $base -0.6 [expr {$row_end + 0.6}]]
+    tap_strip $kind [expr {$row_start - 0.6}] [expr {$right + 0.6}] $base
+    lappend tracks($supply) [list $base [expr {$row_start - 0.6}] [expr {$right + 0.6}]]
 
     # Record the tracks that carry a terminal
     dict for {key xs} $reach {
@@ -272,22 +292,30 @@ set well_right [expr {$right + 1.4}]
 rect nwell -1.4 $well_bottom $well_right $well_top
 
 # Run each net on a metal3 spine right of the rows, with a via2 on every track.
-# Nets on one track only stay on metal2.
+# Nets on one track only stay on metal2. The tracks are narrow and 0.38 um apart, which keeps
+# the coupling between the pair's drains low.
 set spine_x [expr {$right + 2.0}]
 set pitch3 0.9
 set ports {INP INN OUT RANGE NB VDD VSS}
-foreach net [lsort [array names tracks]] {
+set fast_nets {X Z C1 OUT D1 D2 TAIL}
+set other_nets [lsort [array names tracks]]
+foreach net $fast_nets {
+    set other_nets [lsearch -all -inline -not -exact $other_nets $net]
+}
+
+# Put the nets of the turn-off path next to the rows, to keep their tracks short
+foreach net [concat $fast_nets $other_nets] {
     set list $tracks($net)
     if {[llength $list] < 2 && [lsearch $ports $net] < 0} {
         lassign [lindex $list 0] y x1 x2
-        rect m2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+        rect m2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
         continue
     }
     set ys {}
     foreach item $list {
         lassign $item y x1 x2
-        rect m2 $x1 [expr {$y - 0.25}] [expr {$spine_x + 0.3}] [expr {$y + 0.25}]
-        rect via2 [expr {$spine_x - 0.16}] [expr {$y - 0.16}] [expr {$spine_x + 0.16}] [expr {$y + 0.16}]
+        rect m2 $x1 [expr {$y - 0.16}] [expr {$spine_x + 0.3}] [expr {$y + 0.16}]
+        rect via2 [expr {$spine_x - 0.14}] [expr {$y - 0.14}] [expr {$spine_x + 0.14}] [expr {$y + 0.14}]
         lappend ys $y
     }
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
