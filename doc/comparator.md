@@ -255,3 +255,127 @@ offset grows to 49 mV, OUT falls 142 ns before INP crosses INN, and the comparat
 - Low-Vt folding units of L = 0.35 um leaked about 60 nA each at ff_hot. The 47 fast units, which
   are off in the slow range, then carried 2.9 uA into D1 and D2 against 0.5 uA of slow folding
   current, and OUT never rose in the slow range. The PMOS unit is now W = 0.5 um, L = 0.5 um (8 nA).
+
+## Layout
+
+The layout is drawn by `layout/comparator.tcl`, which places single-finger devices from the kit's Magic
+generators in rows and wires them by hand. `make layout` runs it and writes `build/layout/comparator.gds`, and
+`make plots` redraws the picture below. The cell is 66.5 um by 100.1 um (6658 um2).
+
+![Comparator layout, drawn by layout/plot.py from build/layout/comparator.gds](comparator_layout.png)
+
+### Floorplan
+
+The devices sit in thirteen rows, NMOS in the lower half and PMOS in the upper half under one n-well tied to
+VDD. Every copy of the device table is a separate device of the unit size, and LVS merges the parallel
+copies. Each row has a tap strip at its bottom (p-tap to VSS, n-tap to VDD), its gate tracks on metal2 above
+the strip, the devices with their gate contacts below, and the source and drain tracks on metal2 above the
+devices. Each net that leaves its row runs on its own metal3 spine in a channel right of the rows, with a
+via2 on every track. The rows are aligned on the right, next to the channel, so that short rows keep short
+tracks, and the nets of the turn-off path (X, Z, C1, OUT, D1, D2, TAIL) take the spines nearest the rows.
+
+| Row, from the bottom | Devices |
+|---|---|
+| tail_a, tail_b | MTF (36 units), MTS (2 units) |
+| bias | MR1, MR2, MRF (4 units), MCBN2, MOKN, MCBN1, MNF0, MSF, MSC |
+| logic_n | MRI1N, MRI2N, MNFOFF, MI2N, MNO1, MNO2 |
+| mirror | MN3 and MN4, with dummies |
+| pair | M1 and M2, with dummies |
+| cascode | MC1, MC2, MCB |
+| logic_p | MRI1P, MI2P, MPO1, MPO2, MRI2P, MOKP |
+| fold_slow | MP1C, MP2C (4 units each) |
+| fold_fast_0 to fold_fast_2 | MP1F (30 units), MP2F (21 units) |
+| reference | MP0, MP0C, MPF0, MPFC, MPFN, MPFNC, MPFOFF |
+
+The fast and slow bias branches (the NB units, the tails and the PMOS references) are two or more rows away
+from the pair. The ports are labelled on their metal3 spines.
+
+### Matched groups
+
+The input pair is one row of nine devices of W = 0.9 um and L = 0.5 um, in the order D M2 M1 M2 M1 M2 M1 M2 D.
+Both M1 (3 units) and M2 (4 units) have their centroid at the middle of the row. Each dummy D has its gate,
+source and drain on VSS, and netgen drops it as a shorted device.
+
+| Group | Pattern | Where |
+|---|---|---|
+| M1, M2 | D M2 M1 M2 M1 M2 M1 M2 D | pair row |
+| MP1C, MP2C | MP2C MP1C MP1C MP2C MP2C MP1C MP1C MP2C | fold_slow row |
+| MP1F, MP2F | 1 1 2 1 2 1 2 1 2 1 2 1 2 1 2 1 1, three equal rows | fold_fast rows |
+| MN3, MN4 | D MN4 MN3 MN3 MN4 D, each device in two halves of W = 1 um | mirror row |
+| MC1, MC2 | side by side | cascode row |
+
+Each fast folding row is symmetric about its centre, so MP1F and MP2F share one centroid over the three rows.
+MN3 and MN4 are drawn as two halves of W = 1 um each so that they can be interleaved. LVS adds the widths of
+the parallel halves back to the table's W = 2 um, but the extracted netlist simulates the halves in the model
+bin of W = 1 um.
+
+### Sign-off of the block
+
+`signoff/comparator.toml` checks the block alone. Its one row, `net_turn_off_fast`, is
+`comparator_delay.net_off_gate_fast_ns` at most 2.5 ns at every corner on the extracted comparator. The
+bench also loads each comparator with a driver, which is not drawn, so the configuration includes the
+driver's schematic netlist `build/sch/driver.spice` through `[spice] include`. A `[[cell]]` entry with an
+empty layout does not serve, because signoff then leaves the row unmeasured.
+
+In the whole rectifier's configuration the comparator has its layout key, so its extracted netlist
+(capacitance only) replaces its schematic. The estimated wire loads are gone from the schematic writer. They
+carried `lvs_ignore=open`, so the LVS netlist is the same with or without them.
+
+## Layout results
+
+The run `signoff run signoff/comparator.toml` passes both DRC decks (KLayout's and Magic's) with no error,
+matches 41 devices and 7 ports in LVS, and extracts 746.7 fF of wiring capacitance. Most of it is on the
+rails. The nets of the signal path carry far more than the schematic's estimated wire loads.
+
+| Net | Extracted wiring (fF) | Estimated in the schematic (fF) |
+|---|---|---|
+| D1, D2 | 51.0, 51.7 | 2, 2 |
+| TAIL | 44.3 | 2 |
+| C1, X | 12.3, 14.6 | 1, 1 |
+| Z, OUT | 15.9, 11.8 | 1, 1 |
+| BPF, VBNF | 71.7, 68.3 | 3, 3 |
+
+The delay figures below come from `comparator_delay` in the same run, on the extracted layout, and from
+`signoff sim signoff/comparator.toml comparator_delay --corner tt --schematic` on the schematic without wire
+loads.
+
+| Figure | Limit | tt, extracted | ss_cold, extracted | ff_hot, extracted | tt, schematic |
+|---|---|---|---|---|---|
+| net_off_gate_fast_ns | 2.5 | no value | 2.27 | no value | -2.51 |
+| vos_fast_mv | | 72.6 | 59.5 | 78.4 | 72.5 |
+| t_on_fast_ns | | no value | 14.7 | no value | 8.59 |
+| net_off_gate_slow_ns | 80 in the whole rectifier | 77.6 | 92.0 | 32.4 | -26.1 |
+| i_fast_ua | | 48.3 | 44.4 | 48.1 | 48.2 |
+
+The row is met at ss_cold but not measured at tt and ff_hot, where OUT never rises in the fast range. The
+block is therefore not signed off yet.
+
+## Layout design notes
+
+Each entry is a failure met while drawing the comparator, with its cause and the fix or the attempts.
+
+### Tap contacts too close to the strip's ends
+
+The first tap strips had their contacts 0.1 um inside the tap diffusion at the ends and 0.115 um along the
+sides, under the 0.12 um that Magic's rule licon.7 asks in one direction. The strips are now 0.42 um tall
+with their contacts 0.13 um inside the ends.
+
+### OUT does not rise in the fast range on the extracted layout
+
+On the extracted layout OUT never rises in the fast range at tt and ff_hot, so the turn-off delay has no
+edge to measure. INP overshoots INN by at most 100 mV at the peak of its sine, and the static trip point of
+the fast range is 72 mV above INN at tt and 78 mV at ff_hot. On the schematic OUT already needs 8.6 ns after
+INP crosses INN at tt, and the wiring on D1 and D2 slows the comparator enough that INP falls back below the
+trip point before OUT rises. The same wiring slows the slow range, where 0.25 uA per side charges D1 and D2.
+Each attempt was run as `signoff sim signoff/comparator.toml comparator_delay --corner tt`, except the last,
+which is the whole `signoff run signoff/comparator.toml`.
+
+| Attempt | D1, D2 wiring (fF) | OUT in the fast range at tt | net_off_gate_slow_ns at tt |
+|---|---|---|---|
+| First cut, metal2 tracks 0.5 um wide and 0.2 um apart | 68.9, 59.3 | never rises | 98.1 |
+| Tracks 0.32 um wide and 0.38 um apart | 57.9, 51.2 | not run | not run |
+| VDD track between D1 and D2 in the folding rows | 51.0, 51.7 | never rises | 77.6 |
+
+The wiring of D1 and D2 is set by the length of the folding rows, 17 units of 2.28 um each. Ways still open
+are shorter rows with shared diffusion between neighbouring units, D1 and D2 on a higher metal over the
+n-well, and a smaller deliberate offset in the fast range.
