@@ -350,6 +350,24 @@ loads.
 The row is met at ss_cold but not measured at tt and ff_hot, where OUT never rises in the fast range. The
 block is therefore not signed off yet.
 
+In the whole rectifier, the runs below simulated the extracted comparator (its netlist in each run's
+`cells.spice`) with the driver and the reference from their schematics. The schematic column is the
+README's CI run or the comparator's results above, both taken with an earlier device table.
+
+| Run | Figure | Limit | Extracted | Schematic |
+|---|---|---|---|---|
+| `signoff sim signoff/violin_bridge.toml comparator_delay --corner ss_cold -j 2` | net_off_gate_fast_ns | 2.5 | 2.27 | 0.27 |
+| the same | net_off_gate_slow_ns | 80 | 92.0 | -24.4 |
+| `signoff sim signoff/violin_bridge.toml control_wake --corner ss_cold -j 2`, nominal | net_off_at_wake_ns, worst cycle | 2.5 | 5.68 | 2.33 |
+| `signoff sim signoff/violin_bridge.toml pce_fast --corner tt --samples 0 -j 2` | PCE (%) | 70 | 79.15 | 82.6 |
+| the same | VCR | 0.85 | 0.864 | 0.904 |
+| the same | reverse charge (%) | 10 | 13.58 | 0.52 |
+| the same | control current (uA) | 200 | 117.0 | 123 |
+
+The control_wake run was stopped after three of its ten mismatch samples, whose worst cycles gave 5.63 ns,
+6.98 ns and 6.40 ns. The extracted comparator opens the switch late enough in the fast range that the
+reverse charge exceeds its limit at tt, for the cause given in the design notes below.
+
 ## Layout design notes
 
 Each entry is a failure met while drawing the comparator, with its cause and the fix or the attempts.
