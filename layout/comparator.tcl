@@ -75,9 +75,9 @@ set plvt pfet_01v8_lvt
 # Fast tail, kept apart from the pair
 set tail_a {}
 set tail_b {}
-for {set k 0} {$k < 18} {incr k} {
+for {set k 0} {$k < 19} {incr k} {
     lappend tail_a [list MTF_$k $nlvt 1 1 VSS VBNF TAIL]
-    lappend tail_b [list MTF_[expr {$k + 18}] $nlvt 1 1 VSS VBNF TAIL]
+    lappend tail_b [list MTF_[expr {$k + 19}] $nlvt 1 1 VSS VBNF TAIL]
 }
 lappend tail_b [list MTS_0 $nfet 1 1 VSS NB TAIL] [list MTS_1 $nfet 1 1 VSS NB TAIL]
 
@@ -105,15 +105,15 @@ set mirror [list \
     [list MN4_1 $nlvt 1 0.5 X C1 VSS] [list DUMMY_N4 $nlvt 1 0.5 VSS VSS VSS]]
 
 # Input pair in common centroid, M2 M1 M2 M1 M2 M1 M2, with a dummy at each end
-set pair [list [list DUMMY_P0 $nfet 0.9 0.5 VSS VSS VSS]]
+set pair [list [list DUMMY_P0 $nfet 0.93 0.5 VSS VSS VSS]]
 foreach {side k} {2 0 1 0 2 1 1 1 2 2 1 2 2 3} {
     if {$side == 1} {
-        lappend pair [list M1_$k $nfet 0.9 0.5 TAIL INP D1]
+        lappend pair [list M1_$k $nfet 0.93 0.5 TAIL INP D1]
     } else {
-        lappend pair [list M2_$k $nfet 0.9 0.5 TAIL INN D2]
+        lappend pair [list M2_$k $nfet 0.93 0.5 TAIL INN D2]
     }
 }
-lappend pair [list DUMMY_P1 $nfet 0.9 0.5 VSS VSS VSS]
+lappend pair [list DUMMY_P1 $nfet 0.93 0.5 VSS VSS VSS]
 
 # Cascodes, MC1 and MC2 side by side, and the VCP diode
 set cascode [list \

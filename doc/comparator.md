@@ -260,7 +260,7 @@ offset grows to 49 mV, OUT falls 142 ns before INP crosses INN, and the comparat
 
 The layout is drawn by `layout/comparator.tcl`, which places single-finger devices from the kit's Magic
 generators in rows and wires them by hand. `make layout` runs it and writes `build/layout/comparator.gds`, and
-`make plots` redraws the picture below. The cell is 66.5 um by 100.1 um (6658 um2).
+`make plots` redraws the picture below. The cell is 68.8 um by 100.2 um (6889 um2).
 
 ![Comparator layout, drawn by layout/plot.py from build/layout/comparator.gds](comparator_layout.png)
 
@@ -276,7 +276,7 @@ tracks, and the nets of the turn-off path (X, Z, C1, OUT, D1, D2, TAIL) take the
 
 | Row, from the bottom | Devices |
 |---|---|
-| tail_a, tail_b | MTF (36 units), MTS (2 units) |
+| tail_a, tail_b | MTF (38 units), MTS (2 units) |
 | bias | MR1, MR2, MRF (4 units), MCBN2, MOKN, MCBN1, MNF0, MSF, MSC |
 | logic_n | MRI1N, MRI2N, MNFOFF, MI2N, MNO1, MNO2 |
 | mirror | MN3 and MN4, with dummies |
@@ -292,7 +292,7 @@ from the pair. The ports are labelled on their metal3 spines.
 
 ### Matched groups
 
-The input pair is one row of nine devices of W = 0.9 um and L = 0.5 um, in the order D M2 M1 M2 M1 M2 M1 M2 D.
+The input pair is one row of nine devices of W = 0.93 um and L = 0.5 um, in the order D M2 M1 M2 M1 M2 M1 M2 D.
 Both M1 (3 units) and M2 (4 units) have their centroid at the middle of the row. Each dummy D has its gate,
 source and drain on VSS, and netgen drops it as a shorted device.
 
@@ -322,6 +322,12 @@ In the whole rectifier's configuration the comparator has its layout key, so its
 carried `lvs_ignore=open`, so the LVS netlist is the same with or without them.
 
 ## Layout results
+
+The figures in this section were taken on the layout of the previous device table, with 36 tail units and
+pair fingers of W = 0.9 um. The layout now follows the table with 38 tail units and fingers of W = 0.93 um,
+and `signoff run signoff/comparator.toml --only drc,lvs,pex` passes on it with 764.8 fF of wiring. TAIL
+carries 45.8 fF and VBNF 70.0 fF there, and the other nets below are unchanged. The delay runs have not been
+repeated on it.
 
 The run `signoff run signoff/comparator.toml` passes both DRC decks (KLayout's and Magic's) with no error,
 matches 41 devices and 7 ports in LVS, and extracts 746.7 fF of wiring capacitance. Most of it is on the
