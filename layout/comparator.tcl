@@ -23,13 +23,13 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Draw one single-finger device with its gate contact below, its diffusion centred at x y.
+# Draw one device of nf fingers with its gate contacts below, its diffusion centred at x y.
 # The generator centres the bounding box, so the diffusion sits 0.155 um (nfet) or 0.18 um
 # (pfet) above the instance origin.
-proc device {name model w l x y} {
+proc device {name model w l nf x y} {
     set type sky130_fd_pr__$model
     set shift [expr {[string match n* $model] ? 0.155 : 0.18}]
-    set params [dict create w $w l $l nf 1 guard 0 min_allc 0 topc 0 botc 1]
+    set params [dict create w $w l $l nf $nf guard 0 min_allc 0 topc 0 botc 1]
     box values 0 0 0 0
     magic::gencell sky130::$type $name {*}[dict merge [sky130::${type}_defaults] $params]
     select cell $name
@@ -64,131 +64,163 @@ load comparator -silent
 units internal
 snap internal
 
-# Rows from the bottom up. Each device is {name model w l left gate right}; left and right are
-# the nets of its two diffusion stripes. Every row has its tap rail at the bottom, its gate
-# tracks above the rail and its drain and source tracks above the devices.
+# Rows from the bottom up. Each device is {name model w l gates stripes}, with the gate net of
+# each finger and the net of each diffusion stripe from left to right. Neighbours of one size
+# whose touching stripes carry the same net share that stripe. Every row has its tap rail at the
+# bottom, its gate tracks above the rail and its drain and source tracks above the devices.
 set nfet nfet_01v8
 set nlvt nfet_01v8_lvt
 set pfet pfet_01v8
 set plvt pfet_01v8_lvt
 
-# Fast tail, kept apart from the pair
+# Return a single-finger device
+proc single {name model w l left gate right} {
+    return [list $name $model $w $l [list $gate] [list $left $right]]
+}
+
+# Return a two-finger unit of W 1 L 1 with its drain in the middle and its sources outside
+proc unit {name model gate drain source} {
+    return [list $name $model 1 1 [list $gate $gate] [list $source $drain $source]]
+}
+
+# Fast tail as two-finger units, MTS at the end of the second row
 set tail_a {}
 set tail_b {}
-for {set k 0} {$k < 19} {incr k} {
-    lappend tail_a [list MTF_$k $nlvt 1 1 VSS VBNF TAIL]
-    lappend tail_b [list MTF_[expr {$k + 19}] $nlvt 1 1 VSS VBNF TAIL]
+for {set k 0} {$k < 10} {incr k} {
+    lappend tail_a [unit MTF_$k $nlvt VBNF TAIL VSS]
 }
-lappend tail_b [list MTS_0 $nfet 1 1 VSS NB TAIL] [list MTS_1 $nfet 1 1 VSS NB TAIL]
+for {set k 10} {$k < 19} {incr k} {
+    lappend tail_b [unit MTF_$k $nlvt VBNF TAIL VSS]
+}
+lappend tail_b [unit MTS $nfet NB TAIL VSS]
 
 # NB units and the fast-range switches
 set bias [list \
-    [list MR1 $nfet 1 1 RS NB BP] [list MR2 $nfet 1 1 VSS NB RS] \
-    [list MRF_0 $nfet 1 1 VSS NB RFD] [list MRF_1 $nfet 1 1 VSS NB RFD] \
-    [list MRF_2 $nfet 1 1 VSS NB RFD] [list MRF_3 $nfet 1 1 VSS NB RFD] \
-    [list MCBN2 $nfet 1 1 VSS NB VCD] [list MOKN $nfet 1 1 VSS NB NOKB] \
-    [list MCBN1 $nfet 1 4 VSS NB VCP] \
-    [list MNF0 $nlvt 1 1 VSS VBNF VBNF] [list MSF $nlvt 1 0.15 RFD RH BPF] \
-    [list MSC $nlvt 0.42 0.15 VCD RH VCP]]
+    [single MR1 $nfet 1 1 RS NB BP] [single MR2 $nfet 1 1 VSS NB RS] \
+    [single MRF_0 $nfet 1 1 VSS NB RFD] [single MRF_1 $nfet 1 1 VSS NB RFD] \
+    [single MRF_2 $nfet 1 1 VSS NB RFD] [single MRF_3 $nfet 1 1 VSS NB RFD] \
+    [single MCBN2 $nfet 1 1 VSS NB VCD] [single MOKN $nfet 1 1 VSS NB NOKB] \
+    [single MCBN1 $nfet 1 4 VSS NB VCP] \
+    [single MNF0 $nlvt 1 1 VSS VBNF VBNF] [single MSF $nlvt 1 0.15 RFD RH BPF] \
+    [single MSC $nlvt 0.42 0.15 VCD RH VCP]]
 
-# Range decode and output pull-downs
+# Range decode
 set logic_n [list \
-    [list MRI1N $nfet 0.42 0.15 VSS RANGE RL] [list MRI2N $nfet 0.42 0.15 VSS RL RH] \
-    [list MNFOFF $nfet 0.42 0.15 VSS RL VBNF] [list MI2N $nfet 0.42 0.15 VSS X Z] \
-    [list MNO1 $nfet 1.5 0.15 VSS Z OUT] [list MNO2 $nfet 0.42 0.15 OUT NOKB VSS]]
-
-# Mirror load, each device split in two halves of W 1 in a common-centroid row with dummies.
-# LVS adds the widths of parallel halves back to the table's W 2.
-set mirror [list \
-    [list DUMMY_N3 $nlvt 1 0.5 VSS VSS VSS] [list MN4_0 $nlvt 1 0.5 VSS C1 X] \
-    [list MN3_0 $nlvt 1 0.5 VSS C1 C1] [list MN3_1 $nlvt 1 0.5 C1 C1 VSS] \
-    [list MN4_1 $nlvt 1 0.5 X C1 VSS] [list DUMMY_N4 $nlvt 1 0.5 VSS VSS VSS]]
+    [single MRI1N $nfet 0.42 0.15 VSS RANGE RL] [single MRI2N $nfet 0.42 0.15 VSS RL RH] \
+    [single MNFOFF $nfet 0.42 0.15 VSS RL VBNF]]
 
 # Input pair in common centroid, M2 M1 M2 M1 M2 M1 M2, with a dummy at each end
-set pair [list [list DUMMY_P0 $nfet 0.93 0.5 VSS VSS VSS]]
+set pair [list [single DUMMY_P0 $nfet 0.93 0.5 VSS VSS VSS]]
 foreach {side k} {2 0 1 0 2 1 1 1 2 2 1 2 2 3} {
     if {$side == 1} {
-        lappend pair [list M1_$k $nfet 0.93 0.5 TAIL INP D1]
+        lappend pair [single M1_$k $nfet 0.93 0.5 TAIL INP D1]
     } else {
-        lappend pair [list M2_$k $nfet 0.93 0.5 TAIL INN D2]
+        lappend pair [single M2_$k $nfet 0.93 0.5 TAIL INN D2]
     }
 }
-lappend pair [list DUMMY_P1 $nfet 0.93 0.5 VSS VSS VSS]
+lappend pair [single DUMMY_P1 $nfet 0.93 0.5 VSS VSS VSS]
 
-# Cascodes, MC1 and MC2 side by side, and the VCP diode
+# Output pull-downs, then the mirror load as one two-finger device, MN4 and MN3 on a shared
+# source, between dummies of the same size
+set mirror [list \
+    [single MNO2 $nfet 0.42 0.15 OUT NOKB VSS] [single MNO1 $nfet 1.5 0.15 VSS Z OUT] \
+    [single MI2N $nfet 0.42 0.15 VSS X Z] \
+    [single DUMMY_N3 $nlvt 2 0.5 VSS VSS VSS] \
+    [list MN4_MN3 $nlvt 2 0.5 {C1 C1} {X VSS C1}] \
+    [single DUMMY_N4 $nlvt 2 0.5 VSS VSS VSS]]
+
+# Cascodes and the VCP diode
 set cascode [list \
-    [list MC1 $plvt 2 0.35 D1 VCP C1] [list MC2 $plvt 2 0.35 X VCP D2] \
-    [list MCB $plvt 0.42 2 VDD VCP VCP]]
-
-# Slow folding sources in common centroid, MP2C MP1C MP1C MP2C twice
-set fold_slow {}
-foreach side {2 1 1 2 2 1 1 2} {
-    lappend fold_slow [list MP${side}C_[llength $fold_slow] $plvt 1 1 VDD BP D$side]
-}
-
-# Fast folding sources, 30 and 21 units interleaved over three equal rows.
-# Each row is symmetric about its centre, so both groups share one centroid.
-set fold_fast {}
-set pattern {1 1 2 1 2 1 2 1 2 1 2 1 2 1 2 1 1}
-for {set row 0} {$row < 3} {incr row} {
-    set devices {}
-    foreach side $pattern {
-        lappend devices [list MP${side}F_${row}_[llength $devices] $plvt 1 1 VDD BPF D$side]
-    }
-    lappend fold_fast $devices
-}
-
-# Slow and fast PMOS references with their cascodes, kept apart from the pair
-set reference [list \
-    [list MP0 $plvt 1 1 VDD BP DR0] [list MP0C $plvt 2 0.35 DR0 VCP BP] \
-    [list MPF0 $plvt 1 1 VDD BPF DRF] [list MPFC $plvt 2 0.35 DRF VCP BPF] \
-    [list MPFN $plvt 1 1 VDD BPF DRN] [list MPFNC $plvt 2 0.35 DRN VCP VBNF] \
-    [list MPFOFF $plvt 0.42 0.35 VDD RH BPF]]
+    [single MCB $plvt 0.42 2 VDD VCP VCP] \
+    [single MC1 $plvt 2 0.35 D1 VCP C1] [single MC2 $plvt 2 0.35 X VCP D2]]
 
 # Range decode, output pull-ups and the bias-present detector
 set logic_p [list \
-    [list MRI1P $plvt 0.42 0.35 VDD RANGE RL] [list MI2P $plvt 3 0.35 VDD X Z] \
-    [list MPO1 $plvt 2 0.35 VDD NOKB NO1] [list MPO2 $plvt 1 0.5 NO1 Z OUT] \
-    [list MRI2P $pfet 0.42 0.35 VDD RL RH] [list MOKP $pfet 2 0.15 VDD VDD NOKB]]
+    [single MRI1P $plvt 0.42 0.35 VDD RANGE RL] [single MPO1 $plvt 2 0.35 VDD NOKB NO1] \
+    [single MPO2 $plvt 1 0.5 NO1 Z OUT] [single MI2P $plvt 3 0.35 VDD X Z] \
+    [single MRI2P $pfet 0.42 0.35 VDD RL RH] [single MOKP $pfet 2 0.15 VDD VDD NOKB]]
 
-# name kind gate-tracks stripe-tracks devices. In the folding rows VDD runs between D1 and D2
-# to shield the pair's drains from each other.
+# Folding sources as two-finger units, one drain net to a row. The D2 rows lie outside the D1
+# rows and each row is nearly symmetric about its centre, so both sides share one centroid.
+# The slow units sit in the middle of each row.
+proc fold_row {side pattern} {
+    global plvt fold_count
+    set devices {}
+    foreach kind $pattern {
+        set name MP${side}${kind}_[incr fold_count]
+        set gate [expr {$kind eq "F" ? "BPF" : "BP"}]
+        if {$kind eq "H"} {
+            lappend devices [single MP${side}F_$fold_count $plvt 1 1 D$side BPF VDD]
+        } else {
+            lappend devices [unit $name $plvt $gate D$side VDD]
+        }
+    }
+    return $devices
+}
+set fold_count 0
+set fold_d2_low [fold_row 2 {F F F C F F}]
+set fold_d1_low [fold_row 1 {F F F F C F F F F}]
+set fold_d1_high [fold_row 1 {F F F F C F F F}]
+set fold_d2_high [fold_row 2 {H F F C F F F}]
+
+# Slow and fast PMOS references with their cascodes, kept apart from the pair
+set reference [list \
+    [single MP0 $plvt 1 1 VDD BP DR0] [single MP0C $plvt 2 0.35 DR0 VCP BP] \
+    [single MPF0 $plvt 1 1 VDD BPF DRF] [single MPFC $plvt 2 0.35 DRF VCP BPF] \
+    [single MPFN $plvt 1 1 VDD BPF DRN] [single MPFNC $plvt 2 0.35 DRN VCP VBNF] \
+    [single MPFOFF $plvt 0.42 0.35 VDD RH BPF]]
+
+# name kind gate-tracks stripe-tracks devices. A dash leaves a track empty, to keep fast nets
+# apart. Rows without a supply track take their supply stripes up to the next row's tap rail.
 set rows [list \
-    [list tail_a n {VBNF} {VSS TAIL} $tail_a] \
-    [list tail_b n {VBNF NB} {VSS TAIL} $tail_b] \
-    [list bias n {NB VBNF RH} {VSS RS BP RFD VCD NOKB VCP VBNF BPF} $bias] \
-    [list logic_n n {RANGE RL X Z NOKB} {VSS RL RH VBNF Z OUT} $logic_n] \
-    [list mirror n {C1} {VSS C1 X} $mirror] \
-    [list pair n {INP INN} {VSS TAIL D1 D2} $pair] \
-    [list cascode p {VCP} {VDD D1 C1 X D2 VCP} $cascode] \
-    [list logic_p p {RANGE X NOKB Z RL} {VDD RL Z NO1 OUT RH NOKB} $logic_p] \
-    [list fold_slow p {BP} {D1 VDD D2} $fold_slow] \
-    [list fold_fast_0 p {BPF} {D1 VDD D2} [lindex $fold_fast 0]] \
-    [list fold_fast_1 p {BPF} {D1 VDD D2} [lindex $fold_fast 1]] \
-    [list fold_fast_2 p {BPF} {D1 VDD D2} [lindex $fold_fast 2]] \
+    [list bias n {NB VBNF RH} {RS BP RFD VCD NOKB VCP VBNF BPF} $bias] \
+    [list logic_n n {RANGE RL} {RL RH VBNF} $logic_n] \
+    [list tail_a n {VBNF} {TAIL} $tail_a] \
+    [list tail_b n {VBNF NB} {TAIL} $tail_b] \
+    [list pair n {INP INN} {D1 - TAIL - D2} $pair] \
+    [list mirror n {C1 X Z NOKB} {C1 X Z OUT VSS} $mirror] \
+    [list cascode p {VCP} {D1 C1 - X D2 VCP} $cascode] \
+    [list logic_p p {RANGE X NOKB Z RL} {Z OUT NO1 RL RH NOKB} $logic_p] \
+    [list fold_d2_low p {BPF BP} {D2} $fold_d2_low] \
+    [list fold_d1_low p {BPF BP} {D1} $fold_d1_low] \
+    [list fold_d1_high p {BPF BP} {D1} $fold_d1_high] \
+    [list fold_d2_high p {BPF BP} {D2} $fold_d2_high] \
     [list reference p {BP BPF RH VCP} {VDD DR0 DRF DRN BP BPF VBNF} $reference]]
 
-# Return the width of a row of devices, from its first diffusion edge to its last
-proc row_width {devices} {
+# Return the first stripe x of each device of a row, counted from the row's left diffusion
+# edge, and the row's width
+proc row_place {devices} {
     global diff_gap
-    set x 0.0
-    set model_before ""
+    set firsts {}
+    set before {}
+    set last_x 0.0
     foreach device $devices {
-        lassign $device dev model w l
-        if {$model_before ne "" && $model ne $model_before} {
-            set x [expr {$x + 0.8}]
+        lassign $device dev model w l gates stripes
+        if {$before eq ""} {
+            set first 0.145
+        } else {
+            lassign $before model_before w_before l_before net_before
+            if {$model eq $model_before && $w == $w_before && $l == $l_before
+                    && $net_before eq [lindex $stripes 0]} {
+                set first $last_x
+            } else {
+                set gap [expr {$model eq $model_before ? $diff_gap : $diff_gap + 0.8}]
+                set first [expr {$last_x + 0.29 + $gap}]
+            }
         }
-        set model_before $model
-        set x [expr {$x + $l + 0.58 + $diff_gap}]
+        lappend firsts $first
+        set last_x [expr {$first + [llength $gates] * ($l + 0.29)}]
+        set before [list $model $w $l [lindex $stripes end]]
     }
-    return [expr {$x - $diff_gap}]
+    return [list $firsts [expr {$last_x + 0.145}]]
 }
 
 # Align the rows on the right, next to the spines, so that short rows keep short tracks
 set right 0.0
 foreach row $rows {
-    set right [expr {max($right, [row_width [lindex $row 4]])}]
+    set right [expr {max($right, [lindex [row_place [lindex $row 4]] 1])}]
 }
+set left [expr {-0.6}]
 
 # Place the rows and wire each terminal to its track.
 # tracks(NET) collects {y x1 x2} of every metal2 track, for the spines below.
@@ -197,7 +229,7 @@ set well_bottom ""
 set well_top 0.0
 set previous_kind n
 array set tracks {}
-foreach row $rows {
+foreach row $rows next [lrange $rows 1 end] {
     lassign $row name kind gate_nets stripe_nets devices
     set supply [expr {$kind eq "n" ? "VSS" : "VDD"}]
 
@@ -227,43 +259,60 @@ foreach row $rows {
         dict set stripe_y $net [expr {$diff_y + $w_max + 0.6 + $k * $track}]
         incr k
     }
+    set top [expr {$diff_y + $w_max + 0.6 + ([llength $stripe_nets] - 1) * $track + 0.25}]
+    if {![dict exists $stripe_y $supply]} {
+        if {[lindex $next 1] ne $kind} {
+            error "row $name has no supply track and no row of its kind above it"
+        }
+        dict set stripe_y $supply [expr {$top + 0.75}]
+    }
 
-    # Place the devices left to right, wider apart where the model changes
-    set row_start [expr {$right - [row_width $devices]}]
-    set x $row_start
-    set model_before ""
+    # Place the devices left to right
+    lassign [row_place $devices] firsts width
+    set row_start [expr {$right - $width}]
     set reach [dict create]
-    foreach device $devices {
-        lassign $device dev model w l left gate right_net
-        if {$model_before ne "" && $model ne $model_before} {
-            set x [expr {$x + 0.8}]
-        }
-        set model_before $model
-        set width [expr {$l + 0.58}]
-        set xc [expr {$x + $width / 2}]
-        device $dev $model $w $l $xc [expr {$diff_y + $w / 2.0}]
-        set x [expr {$x + $width + $diff_gap}]
+    set wired [dict create]
+    foreach device $devices first $firsts {
+        lassign $device dev model w l gates stripes
+        set pitch [expr {$l + 0.29}]
+        set nf [llength $gates]
+        set x0 [expr {$row_start + $first}]
+        device $dev $model $w $l $nf [expr {$x0 + $nf * $pitch / 2}] [expr {$diff_y + $w / 2.0}]
 
-        # Take the gate down to its track, or to the rail
-        set yg [dict get $gate_y $gate]
-        rect m1 [expr {$xc - 0.13}] [expr {$yg - 0.1}] [expr {$xc + 0.13}] $pad_y
-        if {$gate ne $supply} {
-            via1 $xc $yg
+        # Take each gate down to its track, or to the rail
+        for {set k 0} {$k < $nf} {incr k} {
+            set gate [lindex $gates $k]
+            set xg [expr {$x0 + ($k + 0.5) * $pitch}]
+            set yg [dict get $gate_y $gate]
+            rect m1 [expr {$xg - 0.13}] [expr {$yg - 0.1}] [expr {$xg + 0.13}] $pad_y
+            if {$gate ne $supply} {
+                via1 $xg $yg
+            }
+            dict lappend reach $gate $xg
         }
-        dict lappend reach $gate $xc
 
-        # Take both stripes up to their tracks
-        foreach net [list $left $right_net] side {-1 1} {
-            set xs [expr {$xc + $side * ($l / 2.0 + 0.145)}]
+        # Take each stripe up to its track, a shared stripe once
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $stripes $k]
+            set xs [expr {$x0 + $k * $pitch}]
+            set key [format %.3f $xs]
+            if {[dict exists $wired $key]} {
+                continue
+            }
+            dict set wired $key $net
             set ys [dict get $stripe_y $net]
             rect m1 [expr {$xs - 0.13}] [expr {$diff_y + $w - 0.2}] [expr {$xs + 0.13}] $ys
+            if {$net eq $supply && [lsearch $stripe_nets $supply] < 0} {
+                continue
+            }
             via1 $xs $ys
             dict lappend reach "$net/s" $xs
         }
     }
-    # Draw the tap strip under the whole row
-    tap_strip $kind [expr {$row_start - 0.6}] [expr {$right + 0.6}] $base
-    lappend tracks($supply) [list $base [expr {$row_start - 0.6}] [expr {$right + 0.6}]]
+
+    # Draw the tap strip across the whole cell
+    tap_strip $kind $left [expr {$right + 0.6}] $base
+    lappend tracks($supply) [list $base $left [expr {$right + 0.6}]]
 
     # Record the tracks that carry a terminal
     dict for {key xs} $reach {
@@ -279,7 +328,6 @@ foreach row $rows {
         lappend tracks($net) [list $y [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
     }
-    set top [expr {$diff_y + $w_max + 0.6 + ([llength $stripe_nets] - 1) * $track + 0.25}]
     if {$kind eq "p"} {
         set well_top [expr {$top + 0.3}]
     }
@@ -292,10 +340,11 @@ set well_right [expr {$right + 1.4}]
 rect nwell -1.4 $well_bottom $well_right $well_top
 
 # Run each net on a metal3 spine right of the rows, with a via2 on every track.
-# Nets on one track only stay on metal2. The tracks are narrow and 0.38 um apart, which keeps
-# the coupling between the pair's drains low.
+# Nets on one track only stay on metal2. The spines of the turn-off path are twice as far
+# apart as the others, which halves their coupling.
 set spine_x [expr {$right + 2.0}]
 set pitch3 0.9
+set pitch_fast 1.8
 set ports {INP INN OUT RANGE NB VDD VSS}
 set fast_nets {X Z C1 OUT D1 D2 TAIL}
 set other_nets [lsort [array names tracks]]
@@ -322,7 +371,7 @@ foreach net [concat $fast_nets $other_nets] {
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     rect m3 [expr {$spine_x - 0.25}] $y1 [expr {$spine_x + 0.25}] $y2
     set spine($net) [list $spine_x $y1 $y2]
-    set spine_x [expr {$spine_x + $pitch3}]
+    set spine_x [expr {$spine_x + ([lsearch $fast_nets $net] < 0 ? $pitch3 : $pitch_fast)}]
 }
 puts "comparator: nets wired"
 
