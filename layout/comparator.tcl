@@ -129,16 +129,16 @@ set mirror [list \
     [list MN4_MN3 $nlvt 2 0.5 {C1 C1} {X VSS C1}] \
     [single DUMMY_N4 $nlvt 2 0.5 VSS VSS VSS]]
 
-# Cascodes and the VCP diode
+# Output pull-ups, the VCP diode and the cascodes, which sit right above the pair
 set cascode [list \
-    [single MCB $plvt 0.42 2 VDD VCP VCP] \
-    [single MC1 $plvt 2 0.35 D1 VCP C1] [single MC2 $plvt 2 0.35 X VCP D2]]
+    [single MPO1 $plvt 2 0.35 VDD NOKB NO1] [single MPO2 $plvt 1 0.5 NO1 Z OUT] \
+    [single MI2P $plvt 3 0.35 VDD X Z] [single MCB $plvt 0.42 2 VDD VCP VCP] \
+    [single MC2 $plvt 2 0.35 X VCP D2] [single MC1 $plvt 2 0.35 C1 VCP D1]]
 
-# Range decode, output pull-ups and the bias-present detector
+# Range decode and the bias-present detector
 set logic_p [list \
-    [single MRI1P $plvt 0.42 0.35 VDD RANGE RL] [single MPO1 $plvt 2 0.35 VDD NOKB NO1] \
-    [single MPO2 $plvt 1 0.5 NO1 Z OUT] [single MI2P $plvt 3 0.35 VDD X Z] \
-    [single MRI2P $pfet 0.42 0.35 VDD RL RH] [single MOKP $pfet 2 0.15 VDD VDD NOKB]]
+    [single MRI1P $plvt 0.42 0.35 VDD RANGE RL] [single MRI2P $pfet 0.42 0.35 VDD RL RH] \
+    [single MOKP $pfet 2 0.15 VDD VDD NOKB]]
 
 # Folding sources as two-finger units, one drain net to a row. The D2 rows lie outside the D1
 # rows and each row is nearly symmetric about its centre, so both sides share one centroid.
@@ -177,14 +177,14 @@ set rows [list \
     [list logic_n n {RANGE RL} {RL RH VBNF} $logic_n] \
     [list tail_a n {VBNF} {TAIL} $tail_a] \
     [list tail_b n {VBNF NB} {TAIL} $tail_b] \
-    [list pair n {INP INN} {D1 - TAIL - D2} $pair] \
-    [list mirror n {C1 X Z NOKB} {C1 X Z OUT VSS} $mirror] \
-    [list cascode p {VCP} {D1 C1 - X D2 VCP} $cascode] \
-    [list logic_p p {RANGE X NOKB Z RL} {Z OUT NO1 RL RH NOKB} $logic_p] \
+    [list mirror n {C1 X Z NOKB} {C1 X Z OUT} $mirror] \
+    [list pair n {INP INN} {TAIL D1 - D2 VSS} $pair] \
+    [list cascode p {VCP X Z NOKB} {D1 - D2 C1 X Z OUT NO1 VCP} $cascode] \
     [list fold_d2_low p {BPF BP} {D2} $fold_d2_low] \
     [list fold_d1_low p {BPF BP} {D1} $fold_d1_low] \
     [list fold_d1_high p {BPF BP} {D1} $fold_d1_high] \
     [list fold_d2_high p {BPF BP} {D2} $fold_d2_high] \
+    [list logic_p p {RANGE RL} {RL RH NOKB} $logic_p] \
     [list reference p {BP BPF RH VCP} {VDD DR0 DRF DRN BP BPF VBNF} $reference]]
 
 # Return the first stripe x of each device of a row, counted from the row's left diffusion
@@ -346,7 +346,7 @@ set spine_x [expr {$right + 2.0}]
 set pitch3 0.9
 set pitch_fast 1.8
 set ports {INP INN OUT RANGE NB VDD VSS}
-set fast_nets {X Z C1 OUT D1 D2 TAIL}
+set fast_nets {D1 D2 TAIL X C1 Z OUT}
 set other_nets [lsort [array names tracks]]
 foreach net $fast_nets {
     set other_nets [lsearch -all -inline -not -exact $other_nets $net]
