@@ -120,19 +120,20 @@ foreach {side k} {2 0 1 0 2 1 1 1 2 2 1 2 2 3} {
 }
 lappend pair [single DUMMY_P1 $nfet 0.93 0.5 VSS VSS VSS]
 
-# Output pull-downs, then the mirror load as one two-finger device, MN4 and MN3 on a shared
-# source, between dummies of the same size
+# Mirror load as one two-finger device, MN3 and MN4 on a shared source between dummies of the
+# same size, then the output pull-downs
 set mirror [list \
-    [single MNO2 $nfet 0.42 0.15 OUT NOKB VSS] [single MNO1 $nfet 1.5 0.15 VSS Z OUT] \
-    [single MI2N $nfet 0.42 0.15 VSS X Z] \
     [single DUMMY_N3 $nlvt 2 0.5 VSS VSS VSS] \
-    [list MN4_MN3 $nlvt 2 0.5 {C1 C1} {X VSS C1}] \
-    [single DUMMY_N4 $nlvt 2 0.5 VSS VSS VSS]]
+    [list MN3_MN4 $nlvt 2 0.5 {C1 C1} {C1 VSS X}] \
+    [single DUMMY_N4 $nlvt 2 0.5 VSS VSS VSS] \
+    [single MI2N $nfet 0.42 0.15 VSS X Z] [single MNO1 $nfet 1.5 0.15 VSS Z OUT] \
+    [single MNO2 $nfet 0.42 0.15 OUT NOKB VSS]]
 
 # Output pull-ups, the VCP diode and the cascodes, which sit right above the pair
 set cascode [list \
+    [single MCB $plvt 0.42 2 VDD VCP VCP] \
     [single MPO1 $plvt 2 0.35 VDD NOKB NO1] [single MPO2 $plvt 1 0.5 NO1 Z OUT] \
-    [single MI2P $plvt 3 0.35 VDD X Z] [single MCB $plvt 0.42 2 VDD VCP VCP] \
+    [single MI2P $plvt 3 0.35 VDD X Z] \
     [single MC2 $plvt 2 0.35 X VCP D2] [single MC1 $plvt 2 0.35 C1 VCP D1]]
 
 # Range decode and the bias-present detector
@@ -171,19 +172,20 @@ set reference [list \
     [single MPFOFF $plvt 0.42 0.35 VDD RH BPF]]
 
 # name kind gate-tracks stripe-tracks devices. A dash leaves a track empty, to keep fast nets
-# apart. Rows without a supply track take their supply stripes up to the next row's tap rail.
+# apart, and a net after an equals sign runs over the devices' own diffusion. Rows without a
+# supply track take their supply stripes up to the next row's tap rail.
 set rows [list \
     [list bias n {NB VBNF RH} {RS BP RFD VCD NOKB VCP VBNF BPF} $bias] \
     [list logic_n n {RANGE RL} {RL RH VBNF} $logic_n] \
-    [list tail_a n {VBNF} {TAIL} $tail_a] \
-    [list tail_b n {VBNF NB} {TAIL} $tail_b] \
-    [list mirror n {C1 X Z NOKB} {C1 X Z OUT} $mirror] \
-    [list pair n {INP INN} {TAIL D1 - D2 VSS} $pair] \
-    [list cascode p {VCP X Z NOKB} {D1 - D2 C1 X Z OUT NO1 VCP} $cascode] \
-    [list fold_d2_low p {BPF BP} {D2} $fold_d2_low] \
-    [list fold_d1_low p {BPF BP} {D1} $fold_d1_low] \
-    [list fold_d1_high p {BPF BP} {D1} $fold_d1_high] \
-    [list fold_d2_high p {BPF BP} {D2} $fold_d2_high] \
+    [list tail_a n {VBNF} {=TAIL} $tail_a] \
+    [list tail_b n {VBNF NB} {=TAIL} $tail_b] \
+    [list pair n {INP INN} {TAIL D1 - D2} $pair] \
+    [list mirror n {NOKB Z C1 X} {X C1 Z OUT VSS} $mirror] \
+    [list cascode p {X Z NOKB VCP} {X C1 Z OUT D2 - D1 NO1 VCP} $cascode] \
+    [list fold_d2_low p {BPF BP} {=D2} $fold_d2_low] \
+    [list fold_d1_low p {BPF BP} {=D1} $fold_d1_low] \
+    [list fold_d1_high p {BPF BP} {=D1} $fold_d1_high] \
+    [list fold_d2_high p {BPF BP} {=D2} $fold_d2_high] \
     [list logic_p p {RANGE RL} {RL RH NOKB} $logic_p] \
     [list reference p {BP BPF RH VCP} {VDD DR0 DRF DRN BP BPF VBNF} $reference]]
 
@@ -256,10 +258,14 @@ foreach row $rows next [lrange $rows 1 end] {
     set stripe_y [dict create]
     set k 0
     foreach net $stripe_nets {
+        if {[string index $net 0] eq "="} {
+            dict set stripe_y [string range $net 1 end] [expr {$diff_y + $w_max / 2.0}]
+            continue
+        }
         dict set stripe_y $net [expr {$diff_y + $w_max + 0.6 + $k * $track}]
         incr k
     }
-    set top [expr {$diff_y + $w_max + 0.6 + ([llength $stripe_nets] - 1) * $track + 0.25}]
+    set top [expr {$diff_y + $w_max + 0.6 + ($k - 1) * $track + 0.25}]
     if {![dict exists $stripe_y $supply]} {
         if {[lindex $next 1] ne $kind} {
             error "row $name has no supply track and no row of its kind above it"
@@ -301,7 +307,9 @@ foreach row $rows next [lrange $rows 1 end] {
             }
             dict set wired $key $net
             set ys [dict get $stripe_y $net]
-            rect m1 [expr {$xs - 0.13}] [expr {$diff_y + $w - 0.2}] [expr {$xs + 0.13}] $ys
+            if {$ys > $diff_y + $w} {
+                rect m1 [expr {$xs - 0.13}] [expr {$diff_y + $w - 0.2}] [expr {$xs + 0.13}] $ys
+            }
             if {$net eq $supply && [lsearch $stripe_nets $supply] < 0} {
                 continue
             }
@@ -340,19 +348,18 @@ set well_right [expr {$right + 1.4}]
 rect nwell -1.4 $well_bottom $well_right $well_top
 
 # Run each net on a metal3 spine right of the rows, with a via2 on every track.
-# Nets on one track only stay on metal2. The spines of the turn-off path are twice as far
-# apart as the others, which halves their coupling.
-set spine_x [expr {$right + 2.0}]
+# Nets on one track only stay on metal2.
+set spine_x [expr {$right + 0.9}]
 set pitch3 0.9
-set pitch_fast 1.8
 set ports {INP INN OUT RANGE NB VDD VSS}
-set fast_nets {D1 D2 TAIL X C1 Z OUT}
+set fast_nets {D1 D2 X Z C1 TAIL OUT}
 set other_nets [lsort [array names tracks]]
 foreach net $fast_nets {
     set other_nets [lsearch -all -inline -not -exact $other_nets $net]
 }
 
-# Put the nets of the turn-off path next to the rows, to keep their tracks short
+# Put the nets of the turn-off path next to the rows, those with the most tracks first. An empty
+# place between the spines of D1 and D2 cuts their coupling.
 foreach net [concat $fast_nets $other_nets] {
     set list $tracks($net)
     if {[llength $list] < 2 && [lsearch $ports $net] < 0} {
@@ -371,7 +378,7 @@ foreach net [concat $fast_nets $other_nets] {
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     rect m3 [expr {$spine_x - 0.25}] $y1 [expr {$spine_x + 0.25}] $y2
     set spine($net) [list $spine_x $y1 $y2]
-    set spine_x [expr {$spine_x + ([lsearch $fast_nets $net] < 0 ? $pitch3 : $pitch_fast)}]
+    set spine_x [expr {$spine_x + ($net eq "D1" ? 2 * $pitch3 : $pitch3)}]
 }
 puts "comparator: nets wired"
 
