@@ -179,7 +179,7 @@ set rows [list \
     [list logic_n n {RANGE RL} {RL RH VBNF} $logic_n] \
     [list tail_a n {VBNF} {=TAIL} $tail_a] \
     [list tail_b n {VBNF NB} {=TAIL} $tail_b] \
-    [list pair n {INP INN} {TAIL D1 - D2} $pair] \
+    [list pair n {INP INN} {=TAIL D1 - D2} $pair] \
     [list mirror n {NOKB Z C1 X} {X C1 Z OUT VSS} $mirror] \
     [list cascode p {X Z NOKB VCP} {X C1 Z OUT D2 - D1 NO1 VCP} $cascode] \
     [list fold_d2_low p {BPF BP} {=D2} $fold_d2_low] \
@@ -352,13 +352,13 @@ rect nwell -1.4 $well_bottom $well_right $well_top
 set spine_x [expr {$right + 0.9}]
 set pitch3 0.9
 set ports {INP INN OUT RANGE NB VDD VSS}
-set fast_nets {D1 D2 X Z C1 TAIL OUT}
+set fast_nets {X Z C1 OUT D1 D2 TAIL}
 set other_nets [lsort [array names tracks]]
 foreach net $fast_nets {
     set other_nets [lsearch -all -inline -not -exact $other_nets $net]
 }
 
-# Put the nets of the turn-off path next to the rows, those with the most tracks first. An empty
+# Put the nets of the turn-off path next to the rows, the high-impedance ones first. An empty
 # place between the spines of D1 and D2 cuts their coupling.
 foreach net [concat $fast_nets $other_nets] {
     set list $tracks($net)
