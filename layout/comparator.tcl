@@ -143,7 +143,7 @@ set logic_p [list \
 
 # Folding sources as two-finger units, one drain net to a row. The D2 rows lie outside the D1
 # rows and each row is nearly symmetric about its centre, so both sides share one centroid.
-# The slow units sit in the middle of each row.
+# The slow units C sit in the middle of each row, and H is the odd single finger of MP2F.
 proc fold_row {side pattern} {
     global plvt fold_count
     set devices {}

@@ -333,56 +333,67 @@ current in the reference or a faster comparator on a 1.0 V rail, and is left ope
 
 ## Layout
 
-The layout is drawn by `layout/comparator.tcl`, which places single-finger devices from the kit's Magic
-generators in rows and wires them by hand. `make layout` runs it and writes `build/layout/comparator.gds`, and
-`make plots` redraws the picture below. The cell is 68.8 um by 100.2 um (6889 um2).
+The layout is drawn by `layout/comparator.tcl`, which places devices from the kit's Magic generators in rows
+and wires them by hand. `make layout` runs it and writes `build/layout/comparator.gds`, and `make plots`
+redraws the picture below. The cell is 49.4 um by 88.9 um (4387 um2).
 
 ![Comparator layout, drawn by layout/plot.py from build/layout/comparator.gds](comparator_layout.png)
 
 ### Floorplan
 
 The devices sit in thirteen rows, NMOS in the lower half and PMOS in the upper half under one n-well tied to
-VDD. Every copy of the device table is a separate device of the unit size, and LVS merges the parallel
-copies. Each row has a tap strip at its bottom (p-tap to VSS, n-tap to VDD), its gate tracks on metal2 above
-the strip, the devices with their gate contacts below, and the source and drain tracks on metal2 above the
-devices. Each net that leaves its row runs on its own metal3 spine in a channel right of the rows, with a
-via2 on every track. The rows are aligned on the right, next to the channel, so that short rows keep short
-tracks, and the nets of the turn-off path (X, Z, C1, OUT, D1, D2, TAIL) take the spines nearest the rows.
+VDD. Each row has a tap strip across the whole cell at its bottom (p-tap to VSS, n-tap to VDD), its gate
+tracks on metal2 above the strip, the devices with their gate contacts below, and the drain and source
+tracks on metal2 above the devices. A row whose neighbour above is of the same kind takes its supply
+stripes straight up on metal1 to that neighbour's tap strip, so it has no supply track. Each net that
+leaves its row runs on its own metal3 spine right of the rows, with a via2 on every track. The rows are
+aligned on the right, next to the spines.
 
 | Row, from the bottom | Devices |
 |---|---|
-| tail_a, tail_b | MTF (38 units), MTS (2 units) |
 | bias | MR1, MR2, MRF (4 units), MCBN2, MOKN, MCBN1, MNF0, MSF, MSC |
-| logic_n | MRI1N, MRI2N, MNFOFF, MI2N, MNO1, MNO2 |
-| mirror | MN3 and MN4, with dummies |
+| logic_n | MRI1N, MRI2N, MNFOFF |
+| tail_a, tail_b | MTF (19 two-finger units), MTS (one two-finger unit) |
 | pair | M1 and M2, with dummies |
-| cascode | MC1, MC2, MCB |
-| logic_p | MRI1P, MI2P, MPO1, MPO2, MRI2P, MOKP |
-| fold_slow | MP1C, MP2C (4 units each) |
-| fold_fast_0 to fold_fast_2 | MP1F (30 units), MP2F (21 units) |
+| mirror | MN3 and MN4 with dummies, MI2N, MNO1, MNO2 |
+| cascode | MCB, MPO1, MPO2, MI2P, MC2, MC1 |
+| fold_d2_low, fold_d1_low, fold_d1_high, fold_d2_high | MP1F, MP2F, MP1C, MP2C |
+| logic_p | MRI1P, MRI2P, MOKP |
 | reference | MP0, MP0C, MPF0, MPFC, MPFN, MPFNC, MPFOFF |
 
-The fast and slow bias branches (the NB units, the tails and the PMOS references) are two or more rows away
-from the pair. The ports are labelled on their metal3 spines.
+The rows are stacked so that the nets of the signal path stay short. The tail rows lie right under the
+pair, the mirror and the output pull-downs lie between the pair and the cascodes, and the output pull-ups
+share the cascode row, so X, Z, C1 and OUT cross only the mirror and cascode rows. The folding rows sit right
+above the cascodes. The bias row, the PMOS references and the range decode, which carry the slow nets BP,
+BPF, VBNF, VCP and NB, are at the ends of the cell, two or more rows from the pair.
+
+The spines of X, Z, C1 and OUT are nearest the rows, then D1, an empty place, D2 and TAIL. The drains of the
+folding rows and the tail rows run on a metal2 track over the devices' own diffusion, and so does TAIL in
+the pair row. The ports are labelled on their metal3 spines.
 
 ### Matched groups
 
-The input pair is one row of nine devices of W = 0.93 um and L = 0.5 um, in the order D M2 M1 M2 M1 M2 M1 M2 D.
-Both M1 (3 units) and M2 (4 units) have their centroid at the middle of the row. Each dummy D has its gate,
-source and drain on VSS, and netgen drops it as a shorted device.
+The unit arrays are drawn as two-finger units of W = 1 um and L = 1 um with the drain in the middle and the
+sources outside. Neighbouring units share their source stripe, so a row of units is one continuous
+diffusion. Magic extracts every finger as a device of the table's W and L, which keeps the model bin of
+the schematic, and LVS merges the parallel fingers into the table's copies. The 21 fingers of MP2F are ten
+units and one single finger at the end of a row.
 
 | Group | Pattern | Where |
 |---|---|---|
-| M1, M2 | D M2 M1 M2 M1 M2 M1 M2 D | pair row |
-| MP1C, MP2C | MP2C MP1C MP1C MP2C MP2C MP1C MP1C MP2C | fold_slow row |
-| MP1F, MP2F | 1 1 2 1 2 1 2 1 2 1 2 1 2 1 2 1 1, three equal rows | fold_fast rows |
-| MN3, MN4 | D MN4 MN3 MN3 MN4 D, each device in two halves of W = 1 um | mirror row |
+| M1, M2 | D M2 M1 M2 M1 M2 M1 M2 D, single fingers of W = 0.93 um | pair row |
+| MP1F, MP1C | F F F F C F F F F and F F F F C F F F, in units | fold_d1_low, fold_d1_high |
+| MP2F, MP2C | F F F C F F and H F F C F F F, in units (H is the single finger) | fold_d2_low, fold_d2_high |
+| MN3, MN4 | D MN3 MN4 D, one two-finger device with a shared source | mirror row |
 | MC1, MC2 | side by side | cascode row |
+| MTF, MTS | 10 MTF units, then 9 MTF units and the MTS unit | tail rows |
 
-Each fast folding row is symmetric about its centre, so MP1F and MP2F share one centroid over the three rows.
-MN3 and MN4 are drawn as two halves of W = 1 um each so that they can be interleaved. LVS adds the widths of
-the parallel halves back to the table's W = 2 um, but the extracted netlist simulates the halves in the model
-bin of W = 1 um.
+Both M1 (3 fingers) and M2 (4 fingers) have their centroid at the middle of the pair row. Each dummy D has
+its gate, source and drain on VSS, and netgen drops it as a shorted device. The folding sources of D1 lie in
+the two middle rows and those of D2 in the two outer rows, so both sides share one centroid in height, and
+each row is centred in width with its slow units in the middle. A row carries one drain net only, which
+keeps the drain tracks as short as the units allow. MN3 and MN4 keep the table's W = 2 um, one finger each,
+and sit mirrored about their shared source.
 
 ### Sign-off of the block
 
@@ -398,56 +409,62 @@ carried `lvs_ignore=open`, so the LVS netlist is the same with or without them.
 
 ## Layout results
 
-The figures in this section were taken on the layout of the previous device table, with 36 tail units and
-pair fingers of W = 0.9 um. The layout now follows the table with 38 tail units and fingers of W = 0.93 um,
-and `signoff run signoff/comparator.toml --only drc,lvs,pex` passes on it with 764.8 fF of wiring. TAIL
-carries 45.8 fF and VBNF 70.0 fF there, and the other nets below are unchanged. The delay runs have not been
-repeated on it.
+All figures in this section come from the extracted layout. The wiring is the sum of the extracted
+capacitances on each net in `build/signoff/comparator/netlists/comparator.spice`. The first cut is the
+layout of single-finger devices that this one replaces.
 
 The run `signoff run signoff/comparator.toml` passes both DRC decks (KLayout's and Magic's) with no error,
-matches 41 devices and 7 ports in LVS, and extracts 746.7 fF of wiring capacitance. Most of it is on the
-rails. The nets of the signal path carry far more than the schematic's estimated wire loads.
+matches 41 devices and 7 ports in LVS, and extracts 520.5 fF of wiring against 764.8 fF for the first cut.
 
-| Net | Extracted wiring (fF) | Estimated in the schematic (fF) |
-|---|---|---|
-| D1, D2 | 51.0, 51.7 | 2, 2 |
-| TAIL | 44.3 | 2 |
-| C1, X | 12.3, 14.6 | 1, 1 |
-| Z, OUT | 15.9, 11.8 | 1, 1 |
-| BPF, VBNF | 71.7, 68.3 | 3, 3 |
+| Net | First cut (fF) | Now (fF) | Estimated in the schematic (fF) |
+|---|---|---|---|
+| D1, D2 | 51.0, 51.7 | 22.7, 22.2 | 2, 2 |
+| TAIL | 45.8 | 20.0 | 2 |
+| X, C1 | 14.6, 12.3 | 8.7, 10.0 | 1, 1 |
+| Z, OUT | 15.9, 11.8 | 11.3, 7.9 | 1, 1 |
+| BPF, VBNF | 71.7, 70.0 | 74.3, 64.2 | 3, 3 |
 
-The delay figures below come from `comparator_delay` in the same run, on the extracted layout, and from
-`signoff sim signoff/comparator.toml comparator_delay --corner tt --schematic` on the schematic without wire
-loads.
+The shared drains also halve the junctions on D1, D2 and TAIL (AD = 0.145 um2 a finger against 0.29 um2).
+X, C1 and OUT carry 10 fF or less and Z 11.3 fF. D1, D2 and TAIL carry about twice the goal of 10 fF. Their
+tracks must reach 17 and 13 folding units and 20 tail units, and the largest shares are to the n-well
+(7.6 fF on D1, 6.2 fF on D2), to the substrate (9.2 fF on TAIL) and to the gates beside the drain stripes
+(3.5 fF from D1 to BPF, 5.6 fF from TAIL to VBNF).
 
-| Figure | Limit | tt, extracted | ss_cold, extracted | ff_hot, extracted | tt, schematic |
-|---|---|---|---|---|---|
-| net_off_gate_fast_ns | 2.5 | no value | 2.27 | no value | -2.51 |
-| vos_fast_mv | | 72.6 | 59.5 | 78.4 | 72.5 |
-| t_on_fast_ns | | no value | 14.7 | no value | 8.59 |
-| net_off_gate_slow_ns | 80 in the whole rectifier | 77.6 | 92.0 | 32.4 | -26.1 |
-| i_fast_ua | | 48.3 | 44.4 | 48.1 | 48.2 |
+The block's row, from `comparator_delay` in the same run:
 
-The row is met at ss_cold but not measured at tt and ff_hot, where OUT never rises in the fast range. The
-block is therefore not signed off yet.
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| net_off_gate_fast_ns | 2.5 | -0.04 | 1.53 | no value |
+| vos_fast_mv | | 71.2 | 58.6 | 76.5 |
+| t_on_fast_ns | | 15.9 | 12.4 | no value |
+| net_off_gate_slow_ns | 80 in the whole rectifier | 26.9 | 44.1 | -24.1 |
+
+The row is met at tt and ss_cold, but OUT still never rises in the fast range at ff_hot, so the block is not
+signed off.
 
 In the whole rectifier, the runs below simulated the extracted comparator (its netlist in each run's
-`cells.spice`) with the driver and the reference from their schematics. The schematic column is the
-README's CI run or the comparator's results above, both taken with an earlier device table.
+`cells.spice`) with the driver and the reference from their schematics.
 
-| Run | Figure | Limit | Extracted | Schematic |
+| Run | Figure | Limit | Extracted, now | Extracted, first cut |
 |---|---|---|---|---|
-| `signoff sim signoff/violin_bridge.toml comparator_delay --corner ss_cold -j 2` | net_off_gate_fast_ns | 2.5 | 2.27 | 0.27 |
-| the same | net_off_gate_slow_ns | 80 | 92.0 | -24.4 |
-| `signoff sim signoff/violin_bridge.toml control_wake --corner ss_cold -j 2`, nominal | net_off_at_wake_ns, worst cycle | 2.5 | 5.68 | 2.33 |
-| `signoff sim signoff/violin_bridge.toml pce_fast --corner tt --samples 0 -j 2` | PCE (%) | 70 | 79.15 | 82.6 |
-| the same | VCR | 0.85 | 0.864 | 0.904 |
-| the same | reverse charge (%) | 10 | 13.58 | 0.52 |
-| the same | control current (uA) | 200 | 117.0 | 123 |
+| `signoff sim signoff/violin_bridge.toml comparator_delay --corner ss_cold -j 2` | net_off_gate_fast_ns | 2.5 | 1.53 | 2.27 |
+| the same | net_off_gate_slow_ns | 80 | 44.1 | 92.0 |
+| `signoff sim signoff/violin_bridge.toml control_wake --corner ss_cold --samples 0 -j 2` | net_off_at_wake_ns, worst cycle | 2.5 | 4.10 | 5.68 |
+| the same | closings_at_wake | 1 | 1 | |
+| `signoff sim signoff/violin_bridge.toml pce_fast --corner tt --samples 0 -j 2` | PCE (%) | 70 | 78.3 | 79.2 |
+| the same | VCR | 0.85 | 0.830 | 0.864 |
+| the same | reverse charge (%) | 10 | 9.80 | 13.6 |
+| the same | control current (uA) | 200 | 113.9 | 117.0 |
+| `signoff sim signoff/violin_bridge.toml pce_fast --corner ff_hot --samples 0 -j 2` | PCE (%) | 70 | 75.8 | not run |
+| the same | VCR | 0.85 | 0.795 | not run |
+| the same | reverse charge (%) | 10 | 8.56 | not run |
+| the same | control current (uA) | 200 | 135.6 | not run |
 
-The control_wake run was stopped after three of its ten mismatch samples, whose worst cycles gave 5.63 ns,
-6.98 ns and 6.40 ns. The extracted comparator opens the switch late enough in the fast range that the
-reverse charge exceeds its limit at tt, for the cause given in the design notes below.
+The fast turn-off in the whole rectifier now meets its row at ss_cold and the reverse charge is back under its
+limit at tt and ff_hot. The switch still turns on late (delay_on_ns is 18.6 at tt and 22.9 at ff_hot), so
+the conduction is short and VCR misses its row at both corners, and the turn-off on a rail at the wake
+threshold is 4.10 ns against 2.5 ns. The first cut's control_wake figure is its nominal run, and its
+pce_fast run at ff_hot was not made.
 
 ## Layout design notes
 
@@ -459,22 +476,31 @@ The first tap strips had their contacts 0.1 um inside the tap diffusion at the e
 sides, under the 0.12 um that Magic's rule licon.7 asks in one direction. The strips are now 0.42 um tall
 with their contacts 0.13 um inside the ends.
 
-### OUT does not rise in the fast range on the extracted layout
+### Wiring of the first cut
 
-On the extracted layout OUT never rises in the fast range at tt and ff_hot, so the turn-off delay has no
-edge to measure. INP overshoots INN by at most 100 mV at the peak of its sine, and the static trip point of
-the fast range is 72 mV above INN at tt and 78 mV at ff_hot. On the schematic OUT already needs 8.6 ns after
-INP crosses INN at tt, and the wiring on D1 and D2 slows the comparator enough that INP falls back below the
-trip point before OUT rises. The same wiring slows the slow range, where 0.25 uA per side charges D1 and D2.
-Each attempt was run as `signoff sim signoff/comparator.toml comparator_delay --corner tt`, except the last,
-which is the whole `signoff run signoff/comparator.toml`.
+The first cut drew every copy as a single-finger device in rows of up to 17 units, each on its own
+diffusion, and ran D1 and D2 on metal2 tracks across three fast folding rows, the slow folding row, the pair
+and the cascodes, with a metal3 spine from the pair to the top folding row. That gave 51 fF of wiring on D1
+and D2, 46 fF on TAIL and 12 to 16 fF on X, C1, Z and OUT. On the extracted first cut OUT never rose in the
+fast range at tt and ff_hot, because INP overshoots INN by at most 100 mV at the peak of its sine, the
+static trip point is 72 mV at tt and 78 mV at ff_hot, and the slowed first stage let INP fall back before
+OUT rose. Narrower tracks (57.9 and 51.2 fF on D1 and D2) and a VDD track between D1 and D2 (51.0 and
+51.7 fF) did not change that.
 
-| Attempt | D1, D2 wiring (fF) | OUT in the fast range at tt | net_off_gate_slow_ns at tt |
-|---|---|---|---|
-| First cut, metal2 tracks 0.5 um wide and 0.2 um apart | 68.9, 59.3 | never rises | 98.1 |
-| Tracks 0.32 um wide and 0.38 um apart | 57.9, 51.2 | not run | not run |
-| VDD track between D1 and D2 in the folding rows | 51.0, 51.7 | never rises | 77.6 |
+### Attempts on the compact layout
 
-The wiring of D1 and D2 is set by the length of the folding rows, 17 units of 2.28 um each. Ways still open
-are shorter rows with shared diffusion between neighbouring units, D1 and D2 on a higher metal over the
-n-well, and a smaller deliberate offset in the fast range.
+The fix is the compact layout above. Each attempt was run as `signoff run signoff/comparator.toml`.
+
+| Attempt | D1, D2 (fF) | TAIL (fF) | X, C1, Z, OUT (fF) | net_off_gate_fast_ns at tt, ss_cold, ff_hot |
+|---|---|---|---|---|
+| First cut | 51.0, 51.7 | 45.8 | 14.6, 12.3, 15.9, 11.8 | no value, 2.27, no value |
+| 1. Two-finger units with shared diffusion, one drain net to a folding row, pair right under the cascodes | 21.4, 21.5 | 22.7 | 15.7, 12.1, 19.7, 12.7 | no value, 2.68, no value |
+| 2. Drain and tail tracks over the diffusion, mirror between the pair and the cascodes, spines 0.9 um from the rows | 21.8, 22.1 | 20.1 | 11.4, 11.2, 13.5, 8.5 | 0.27, 1.88, no value |
+| 3. X, Z, C1 and OUT on the nearest spines, TAIL over the pair's diffusion | 22.7, 22.2 | 20.0 | 8.7, 10.0, 11.3, 7.9 | -0.04, 1.53, no value |
+
+OUT now rises at tt, 15.9 ns after INP crosses INN against 8.6 ns on the schematic, but still not at
+ff_hot, where the trip point is 76.5 mV and INP stays above it for too short a time. The row at ff_hot and
+`control_wake` at ss_cold (4.10 ns against 2.5 ns) are still missed. Ways still open are a shorter drain
+path on D1 and D2 (folding units placed beside the cascodes, with no spine between them), local metal3
+straps in place of the far spines for X, Z and C1, and a smaller deliberate offset in the fast range, which
+is a change of the device table.
