@@ -498,9 +498,10 @@ The fix is the compact layout above. Each attempt was run as `signoff run signof
 | 2. Drain and tail tracks over the diffusion, mirror between the pair and the cascodes, spines 0.9 um from the rows | 21.8, 22.1 | 20.1 | 11.4, 11.2, 13.5, 8.5 | 0.27, 1.88, no value |
 | 3. X, Z, C1 and OUT on the nearest spines, TAIL over the pair's diffusion | 22.7, 22.2 | 20.0 | 8.7, 10.0, 11.3, 7.9 | -0.04, 1.53, no value |
 
-OUT now rises at tt, 15.9 ns after INP crosses INN against 8.6 ns on the schematic, but still not at
-ff_hot, where the trip point is 76.5 mV and INP stays above it for too short a time. The row at ff_hot and
-`control_wake` at ss_cold (4.10 ns against 2.5 ns) are still missed. Ways still open are a shorter drain
+After three attempts OUT rises at tt, 15.9 ns after INP crosses INN, but still not at ff_hot, where the
+trip point is 76.5 mV and INP stays above it for too short a time. The block's row at ff_hot, `control_wake`
+at ss_cold (4.10 ns against 2.5 ns) and VCR in `pce_fast` at tt and ff_hot (0.830 and 0.795 against 0.85)
+are still missed on the extracted layout. Ways still open are a shorter drain
 path on D1 and D2 (folding units placed beside the cascodes, with no spine between them), local metal3
 straps in place of the far spines for X, Z and C1, and a smaller deliberate offset in the fast range, which
 is a change of the device table.
