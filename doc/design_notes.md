@@ -57,3 +57,37 @@ the first CI run). Three attempts were made, each in `control_wake` at ss_cold: 
 comparator (2.73 ns), two more folding units on the INP side for a larger deliberate offset (2.56 ns), and four
 more such units (2.33 ns). The last one is kept. It makes the switch open earlier at every corner, which costs
 about 0.7 percentage points of PCE at 6.78 MHz at tt (82.6%) and 0.9 at ff_hot (80.0%), run `pce_fast` in CI.
+
+## Both sides closed on a collapsed rail at ss_cold
+
+With RANGE low at 6.78 MHz (`range_switch` at ss_cold, schematic) the slow comparators can not follow the input,
+so the active rail fell from 1.3 V to about 0.61 V within 15 cycles. WAKE stayed high and followed the rail,
+because the rail detector compares mirrored currents that starve with the loop and its regular-Vt output gates
+barely switch on a 0.6 V rail. On that rail both comparator outputs sat high, and both high-side switches were
+closed together for 210 ns (RANGE switched) and 91 ns (RANGE held low). The reference now has a brown-out
+detector (a regular-Vt PMOS sensor against a mirrored Iu/16 load, with low-Vt devices that pull WAKE low), which
+drops WAKE on a rail below about 0.7 V at ss_cold. The part then falls back to its passive start and wakes again,
+and `range_switch` shows no time with both sides closed at tt, ss_cold and ff_hot. The reference's notes hold
+the three attempts.
+
+## A 1.2 V coil at ss_cold
+
+With a 1.2 V coil from rest at ss_cold (`wake_low`, schematic), WAKE rises on a 1.02 V passive rail, but the
+active rail then falls to about 0.4 V, because the comparator on a rail just above its threshold closes the
+switch too late to hold it. Without the brown-out detector WAKE stays high on that rail and a gate misses its
+closing in some cycles. With it, WAKE falls and the part restarts four times in the run. A 1.2 V coil is below
+the specification's 1.5 V, so the README states it as a limitation, and the rows `wake_low_held` and
+`wake_low_closings` stay in `signoff/pending`.
+
+## The comparator slowed down by its layout
+
+The first extraction of the comparator carried about 51 fF of wiring on each drain of the input pair, against
+the 2 fF estimated in the schematic. The fast trip point sits 72 to 77 mV above INN, and the coil terminal rises
+only about 100 mV above the rail, so the slowed first stage let the terminal fall back before OUT rose, and the
+switch closed on its body diode alone. The unit arrays were redrawn as two-finger units with shared diffusion
+and the drain rows were moved next to the cascodes, which halved that wiring (22 fF). The comparator's own
+notes hold the three attempts. OUT still does not rise in the fast range at ff_hot on the extraction, and the
+whole rectifier closes its switch late, which costs voltage conversion ratio. Each row that this moves is listed
+in `signoff/pending` with its figure. The cause is the large deliberate offset, which the wake threshold needs
+for turn-off and which delays turn-on by as much. An offset that changes sign with the switch state is the fix,
+and it belongs to the delay-compensation work.
