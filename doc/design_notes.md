@@ -73,8 +73,7 @@ the three attempts.
 ## A 1.2 V coil at ss_cold
 
 With a 1.2 V coil from rest at ss_cold (`wake_low`, schematic), WAKE rises on a 1.02 V passive rail, but the
-active rail then falls to about 0.4 V, because the comparator on a rail just above its threshold closes the
-switch too late to hold it. Without the brown-out detector WAKE stays high on that rail and a gate misses its
+active rail then falls to about 0.4 V. The cause of that collapse has not been found yet. Without the brown-out detector WAKE stays high on that rail and a gate misses its
 closing in some cycles. With it, WAKE falls and the part restarts four times in the run. A 1.2 V coil is below
 the specification's 1.5 V, so the README states it as a limitation, and the rows `wake_low_held` and
 `wake_low_closings` stay in `signoff/pending`.
