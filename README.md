@@ -20,37 +20,66 @@ tail current RANGE moves from weak inversion (slow range, about 0.5 uA) to stron
  VDDC o--- comparators, reference, drivers; tied to VOUT outside the IP -----------+
 ```
 
-Until the reference raises WAKE, each high-side gate is tied to the opposite coil terminal, so the rail comes up
-passively. WAKE rises once the rail is above about 0.96 V and the reference current is good, and the drivers
-then take the gates.
+Until the reference raises WAKE, each driver's start-up path closes its high-side switch while the switch's own
+terminal is above the rail and holds it open otherwise, so the high side works as a gate-cross-coupled pair and
+the rail comes up passively. WAKE rises once the rail is above about 1.0 V and the reference current is good,
+and the drivers then take the gates, the output stages first and the start-up path a few ns later. A brown-out
+detector in the reference drops WAKE again when the rail collapses, so the part falls back to its passive start.
 
-## Results at tt
+## Results
 
-The table holds the typical corner (tt, 27 C, coil open-circuit peak 1.7 V). Every figure comes from the
-schematic netlists, in the CI run of `signoff run signoff/violin_bridge.toml` (`.ci/run` in a fresh clone),
-which ends SIGNOFF OPEN.
+The sign-off netlists are the extracted layouts of the bridge and the comparator (capacitance only) with the
+driver and the reference on their schematics. The first table gives their figures from the CI run of
+`signoff run signoff/violin_bridge.toml` (`.ci/run` in a fresh clone), which ends SIGNOFF OPEN. The typical
+corner is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest figure of the three
+corners of `signoff/corners.toml`.
 
-| Figure | Specification | tt | Bench | Source |
+RESULTS_TABLE
+
+The extracted comparator is slower than its schematic, because the wiring on the drains of its input pair is
+about ten times the schematic's estimate. Its first stage then reaches the deliberate offset late, the switch
+closes 17 to 30 ns after its terminal passes the rail, and the fast range misses the voltage conversion ratio
+and, at some corners and samples, the reverse charge. Every such row stands in `signoff/pending` with its
+figure. The second table shows the same circuit with the comparator's schematic (estimated wire loads) and the
+extracted bridge, from single runs of `signoff sim signoff/violin_bridge.toml BENCH --corner C --samples 0`
+made before the comparator's layout key was added. These are not sign-off figures.
+
+| Figure | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 82.6% | `pce_fast` | schematic |
-| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.904 | `pce_fast` | schematic |
-| Reverse charge at 6.78 MHz | 10% or less | 0.52% | `pce_fast` | schematic |
-| Control current, fast range | 200 uA or less | 123 uA | `pce_fast` | schematic |
-| PCE at 125 kHz into 20 kohm | 80% or more | 90.4% | `pce_slow` | schematic |
-| Reverse charge at 125 kHz | 5% or less | 0.07% | `pce_slow` | schematic |
-| Control current, slow range | 6 uA or less | 3.3 uA | `pce_slow` | schematic |
-| Start-up to 90% at 6.78 MHz | 10 us or less | 3.46 us | `startup` | schematic |
-| Closings per cycle, both ranges | 1 | 1 | `function` | schematic |
-| Reference start-up, both ranges | 10 us or less | 2.21 us | `ref_startup` | schematic |
+| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 82.4% | | 79.8% |
+| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.895 | | |
+| Reverse charge at 6.78 MHz | 10% or less | 0.63% | | |
+| PCE at 125 kHz, ff at 85 C, 1.5 V coil | 80% or more | | | 86.2% |
+| Start-up to 90% at 6.78 MHz | 10 us or less | 3.41 us | 3.61 us | 3.31 us |
+| Reference start-up | 10 us or less | 2.19 us | 3.32 us | 2.09 us |
+| Turn-off at the wake threshold (`control_wake`) | 2.5 ns or less (own row) | -0.13 ns | 1.63 ns | -2.41 ns |
 
-At ss_cold and ff_hot, and in ten mismatch samples at tt, the same run meets every row of the specification on
-the schematic except the model's, which is not built yet. The worst PCE at 6.78 MHz is 80.0% (ff_hot) and at
-125 kHz 81.8% (ff_hot). The layout is not built yet either, so no row is judged on extracted transistors.
-`signoff/pending` lists what is still open.
+The PCE at 6.78 MHz at ff_hot in that table comes from the comparator's sizing run, with the bridge's
+schematic and the driver before its repair, and the figures at 125 kHz and at tt were taken before the
+brown-out detector was added. Nothing in it has been run over
+mismatch except `control_wake` at ss_cold, whose worst sample opens the switch 2.85 ns after the crossing,
+which misses the project's own row (2.5 ns).
 
 The coil is a 12 nH inductor at Q 30 for 6.78 MHz (8.2 uH for 125 kHz), tuned by a parallel capacitor, with the
 EMF set so that the open-circuit peak across ACP and ACN is the corner's coil amplitude. The voltage conversion
 ratio depends on the coil's resistance, so it holds for this coil.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Coil open-circuit peak | 1.5 V to 1.95 V |
+| Temperature | -40 C to 85 C |
+| Input frequency | 6.78 MHz with RANGE high, 125 kHz with RANGE low |
+| Load | 1.5 kohm and 1 nF at 6.78 MHz, 20 kohm and 10 nF at 125 kHz |
+
+RANGE must match the input frequency. With RANGE high at 125 kHz every closing re-trips the fast comparator,
+so each gate closes about 60 times per cycle and PCE falls to about 35% (first circuit, schematic). With RANGE
+low at 6.78 MHz the slow comparators can not follow, the rail collapses, and the brown-out detector makes the
+part hiccup between its passive start and wake-up. In neither case are both sides closed together
+(`range_switch` at every corner). Below the specified coil peak the part may not settle. With a 1.2 V coil at
+ss_cold the rail collapses after WAKE and the part restarts repeatedly. The crossings and special cases are
+recorded in `doc/corner_cases.md`.
 
 ## Ports
 
@@ -64,8 +93,8 @@ ratio depends on the coil's resistance, so it holds for this coil.
 
 ## Using it
 
-You need the SKY130 PDK (sky130A) under `$PDK_ROOT`, xschem, ngspice, GNU make, Python 3 with numpy, scipy and
-pytest, and `signoff`, the sign-off command of this machine. `signoff` runs the testbenches at the corners of
+You need the SKY130 PDK (sky130A) under `$PDK_ROOT`, xschem, ngspice, Magic, GNU make, Python 3 with numpy,
+scipy and pytest, and `signoff`, the sign-off command of this machine. `signoff` runs the testbenches at the corners of
 `signoff/corners.toml` and holds every figure to the limits in `signoff/violin_bridge.limits.toml`. Only a run
 whose last line is SIGNOFF PASS is signed off.
 
@@ -77,9 +106,16 @@ Run the tests and the whole sign-off:
 
     make check
 
-`make` netlists the leaf cells from `cells/*.sch` into `build/sch` (with estimated wire loads) and `build/lvs`
-(without them). `make check` runs the measurement tests with pytest, prints `signoff/pending`, and then runs
-`signoff run signoff/violin_bridge.toml`.
+`make` netlists the leaf cells from `cells/*.sch` into `build/sch` (with estimated wire loads where a cell is not
+drawn) and `build/lvs` (without them), and draws the bridge and the comparator with Magic into `build/layout`.
+`make check` runs the measurement tests with pytest, prints `signoff/pending`, and then runs `signoff run` on
+`signoff/bridge.toml` and `signoff/comparator.toml` (each drawn block alone, with DRC, LVS and one row on its
+extraction) and on `signoff/violin_bridge.toml` (every row of the whole rectifier).
+
+The crossings and the special cases run outside CI:
+
+    make crossings
+    make special_cases
 
 ## Files
 
@@ -87,7 +123,8 @@ Run the tests and the whole sign-off:
 |---|---|
 | `cells/` | the leaf cells as xschem schematics; three of them are written by the `*_sch.py` script beside them |
 | `netlist/` | the top cell `violin_bridge` with its wire loads between cells |
-| `benches/` | ngspice testbenches, the coil, and `measure.py`, which takes the figures from the waveforms |
+| `benches/` | ngspice testbenches, the coil, `measure.py`, which takes the figures from the waveforms, and `cases.toml`, the crossings and special cases |
 | `tests/` | pytest tests of the measurements, their inputs in `cases/`, and the planted faults in `faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
-| `doc/` | design notes, the design review table and the notes of each block |
+| `layout/` | the Magic scripts of the drawn cells and the layout plot script |
+| `signoff/` | the sign-off configurations, the locked limits and corners, and the pending list |
+| `doc/` | design notes, the design review table, the notes and layout plots of each block, the crossings and special cases |
