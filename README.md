@@ -34,7 +34,22 @@ driver and the reference on their schematics. The first table gives their figure
 corner is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest figure of the three
 corners of `signoff/corners.toml`.
 
-RESULTS_TABLE
+| Figure | Specification | tt | Worst corner | Bench | Source |
+|---|---|---|---|---|---|
+| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 78.2% | 75.9% (ff_hot) | `pce_fast` | extracted |
+| Voltage conversion ratio at 6.78 MHz | 0.85 or more | **0.828** | **0.794** (ff_hot) | `pce_fast` | extracted |
+| Reverse charge at 6.78 MHz | 10% or less | **10.1%** | **12.8%** (ss_cold) | `pce_fast` | extracted |
+| Control current, fast range | 200 uA or less | 114 uA | | `pce_fast` | extracted |
+| PCE at 125 kHz into 20 kohm | 80% or more | 90.1% | 86.5% (ff_hot) | `pce_slow` | extracted |
+| Reverse charge at 125 kHz | 5% or less | 0.86% | 1.10% (ss_cold) | `pce_slow` | extracted |
+| Control current, slow range | 6 uA or less | 3.4 uA | | `pce_slow` | extracted |
+| Closings per cycle, both ranges | 1 | 1 | 1 (every corner) | `function` | extracted |
+| Reference start-up, both ranges | 10 us or less | 2.19 us | 3.53 us (ss_cold) | `ref_startup` | schematic |
+| PCE at 6.78 MHz, ten mismatch samples at tt | 70% or more | | **68.5%** (sample 7) | `pce_fast` | extracted |
+
+Figures in bold miss the specification's limit. The start-up time and the project's own rows are in the run's
+report (`build/signoff/violin_bridge/spec/table.md` after `make check`). Every row that misses is in
+`signoff/pending`.
 
 The extracted comparator is slower than its schematic, because the wiring on the drains of its input pair is
 about ten times the schematic's estimate. Its first stage then reaches the deliberate offset late, the switch
