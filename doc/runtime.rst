@@ -59,3 +59,10 @@ The whole set of benches took 75 CPU-minutes and 11 minutes on eight cores. A wh
 CPU-minutes and 11.1 minutes on eight cores, of which the spec check took 565 s and the fault 94 s. On a
 two-core machine the same run is projected at about 35 minutes. The startup bench (13 runs of 85 cycles) is the
 longest part, as the plan expected.
+
+The figures above come from the first circuit. With the drawn bridge and comparator and the benches added
+since (the hand-over, RANGE-change, charged-store and brown-out rows, and ``control_wake`` over ten mismatch
+samples), one ``.ci/run`` in a fresh clone on eight cores spent about 8 minutes on the bridge's and the
+comparator's own configurations and more than 45 minutes on ``signoff/violin_bridge.toml``. That is over the
+30-minute aim and inside the 120-minute limit. The longest new parts are ``wake_ramp`` and ``wake_low`` (about
+four minutes each at ss_cold) and the ten ``control_wake`` samples.
