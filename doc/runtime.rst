@@ -63,6 +63,6 @@ longest part, as the plan expected.
 The figures above come from the first circuit. With the drawn bridge and comparator and the benches added
 since (the hand-over, RANGE-change, charged-store and brown-out rows, and ``control_wake`` over ten mismatch
 samples), one ``.ci/run`` in a fresh clone on eight cores spent about 8 minutes on the bridge's and the
-comparator's own configurations and more than 45 minutes on ``signoff/violin_bridge.toml``. That is over the
+comparator's own configurations and 43 minutes on the rows of ``signoff/violin_bridge.toml`` and 6 minutes on its planted fault. That is over the
 30-minute aim and inside the 120-minute limit. The longest new parts are ``wake_ramp`` and ``wake_low`` (about
 four minutes each at ss_cold) and the ten ``control_wake`` samples.

@@ -43,6 +43,7 @@ corners of `signoff/corners.toml`.
 | PCE at 125 kHz into 20 kohm | 80% or more | 90.1% | 86.5% (ff_hot) | `pce_slow` | extracted |
 | Reverse charge at 125 kHz | 5% or less | 0.86% | 1.10% (ss_cold) | `pce_slow` | extracted |
 | Control current, slow range | 6 uA or less | 3.4 uA | | `pce_slow` | extracted |
+| Start-up to 90% at 6.78 MHz | 10 us or less | **none** | **none** (every corner) | `startup` | extracted |
 | Closings per cycle, both ranges | 1 | 1 | 1 (every corner) | `function` | extracted |
 | Reference start-up, both ranges | 10 us or less | 2.19 us | 3.53 us (ss_cold) | `ref_startup` | schematic |
 | PCE at 6.78 MHz, ten mismatch samples at tt | 70% or more | | **68.5%** (sample 7) | `pce_fast` | extracted |
