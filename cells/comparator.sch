@@ -150,111 +150,117 @@ C {lab_pin.sym} 1620 720 0 1 {name=l90 lab=D2}
 C {lab_pin.sym} 1620 780 0 1 {name=l91 lab=TAIL}
 C {lab_pin.sym} 1620 750 0 1 {name=l92 lab=VSS}
 T {4 fingers, W ratio 4/3 sets the deliberate offset} 1580 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 750 0 0 {name=MP1C W=1 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1980 750 0 0 {name=l93 lab=BP}
-C {lab_pin.sym} 2020 720 0 1 {name=l94 lab=VDD}
-C {lab_pin.sym} 2020 780 0 1 {name=l95 lab=D1}
-C {lab_pin.sym} 2020 750 0 1 {name=l96 lab=VDD}
-T {4 units, 0.5 uA, 0.25 uA folded in the slow range} 1980 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MP2C W=1 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 750 0 0 {name=MCL W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 750 0 0 {name=l93 lab=RH}
+C {lab_pin.sym} 2020 720 0 1 {name=l94 lab=D1}
+C {lab_pin.sym} 2020 780 0 1 {name=l95 lab=D2}
+C {lab_pin.sym} 2020 750 0 1 {name=l96 lab=VSS}
+T {fast range only, holds the idle side's folding node near the tail, off near balance} 1980 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MP1C W=1 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1000 0 0 {name=l97 lab=BP}
 C {lab_pin.sym} 20 970 0 1 {name=l98 lab=VDD}
-C {lab_pin.sym} 20 1030 0 1 {name=l99 lab=D2}
+C {lab_pin.sym} 20 1030 0 1 {name=l99 lab=D1}
 C {lab_pin.sym} 20 1000 0 1 {name=l100 lab=VDD}
-T {matches MP1C} -20 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MP1F W=1 L=1 nf=1 mult=30 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 1000 0 0 {name=l101 lab=BPF}
+T {4 units, 0.5 uA, 0.25 uA folded in the slow range} -20 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MP2C W=1 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 1000 0 0 {name=l101 lab=BP}
 C {lab_pin.sym} 420 970 0 1 {name=l102 lab=VDD}
-C {lab_pin.sym} 420 1030 0 1 {name=l103 lab=D1}
+C {lab_pin.sym} 420 1030 0 1 {name=l103 lab=D2}
 C {lab_pin.sym} 420 1000 0 1 {name=l104 lab=VDD}
-T {30 units, 9 more than MP2F, early turn-off, OUT still rises at ff_hot} 380 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MP2F W=1 L=1 nf=1 mult=21 model=pfet_01v8_lvt spiceprefix=X}
+T {matches MP1C} 380 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MP1F W=1 L=1 nf=1 mult=30 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 1000 0 0 {name=l105 lab=BPF}
 C {lab_pin.sym} 820 970 0 1 {name=l106 lab=VDD}
-C {lab_pin.sym} 820 1030 0 1 {name=l107 lab=D2}
+C {lab_pin.sym} 820 1030 0 1 {name=l107 lab=D1}
 C {lab_pin.sym} 820 1000 0 1 {name=l108 lab=VDD}
-T {21 units, near M2 with both inputs at VDD} 780 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MC1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 1000 0 0 {name=l109 lab=VCP}
-C {lab_pin.sym} 1220 970 0 1 {name=l110 lab=D1}
-C {lab_pin.sym} 1220 1030 0 1 {name=l111 lab=C1}
+T {30 units, 9 more than MP2F, early turn-off, OUT still rises at ff_hot} 780 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MP2F W=1 L=1 nf=1 mult=21 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 1000 0 0 {name=l109 lab=BPF}
+C {lab_pin.sym} 1220 970 0 1 {name=l110 lab=VDD}
+C {lab_pin.sym} 1220 1030 0 1 {name=l111 lab=D2}
 C {lab_pin.sym} 1220 1000 0 1 {name=l112 lab=VDD}
-T {low Vt, W 2 keeps its VSG below MCB} 1180 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1000 0 0 {name=MC2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {21 units, near M2 with both inputs at VDD} 1180 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1000 0 0 {name=MC1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1000 0 0 {name=l113 lab=VCP}
-C {lab_pin.sym} 1620 970 0 1 {name=l114 lab=D2}
-C {lab_pin.sym} 1620 1030 0 1 {name=l115 lab=X}
+C {lab_pin.sym} 1620 970 0 1 {name=l114 lab=D1}
+C {lab_pin.sym} 1620 1030 0 1 {name=l115 lab=C1}
 C {lab_pin.sym} 1620 1000 0 1 {name=l116 lab=VDD}
-T {matches MC1} 1580 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MCB W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {low Vt, W 2 keeps its VSG below MCB} 1580 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MC2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 1000 0 0 {name=l117 lab=VCP}
-C {lab_pin.sym} 2020 970 0 1 {name=l118 lab=VDD}
-C {lab_pin.sym} 2020 1030 0 1 {name=l119 lab=VCP}
+C {lab_pin.sym} 2020 970 0 1 {name=l118 lab=D2}
+C {lab_pin.sym} 2020 1030 0 1 {name=l119 lab=X}
 C {lab_pin.sym} 2020 1000 0 1 {name=l120 lab=VDD}
-T {narrow and long, VSG well above that of MC1} 1980 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MCBN1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1250 0 0 {name=l121 lab=NB}
-C {lab_pin.sym} 20 1220 0 1 {name=l122 lab=VCP}
-C {lab_pin.sym} 20 1280 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 20 1250 0 1 {name=l124 lab=VSS}
-T {long, about 0.06 uA} -20 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1250 0 0 {name=MCBN2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {matches MC1} 1980 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=MCB W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 1250 0 0 {name=l121 lab=VCP}
+C {lab_pin.sym} 20 1220 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 20 1280 0 1 {name=l123 lab=VCP}
+C {lab_pin.sym} 20 1250 0 1 {name=l124 lab=VDD}
+T {narrow and long, VSG well above that of MC1} -20 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1250 0 0 {name=MCBN1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1250 0 0 {name=l125 lab=NB}
-C {lab_pin.sym} 420 1220 0 1 {name=l126 lab=VCD}
+C {lab_pin.sym} 420 1220 0 1 {name=l126 lab=VCP}
 C {lab_pin.sym} 420 1280 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 420 1250 0 1 {name=l128 lab=VSS}
-T {adds 0.25 uA in the fast range} 380 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1250 0 0 {name=MSC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 1250 0 0 {name=l129 lab=RH}
-C {lab_pin.sym} 820 1220 0 1 {name=l130 lab=VCP}
-C {lab_pin.sym} 820 1280 0 1 {name=l131 lab=VCD}
+T {long, about 0.06 uA} 380 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1250 0 0 {name=MCBN2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1250 0 0 {name=l129 lab=NB}
+C {lab_pin.sym} 820 1220 0 1 {name=l130 lab=VCD}
+C {lab_pin.sym} 820 1280 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 820 1250 0 1 {name=l132 lab=VSS}
-T {drain switch, on in the fast range} 780 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1250 0 0 {name=MN3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 1250 0 0 {name=l133 lab=C1}
-C {lab_pin.sym} 1220 1220 0 1 {name=l134 lab=C1}
-C {lab_pin.sym} 1220 1280 0 1 {name=l135 lab=VSS}
+T {adds 0.25 uA in the fast range} 780 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1250 0 0 {name=MSC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 1250 0 0 {name=l133 lab=RH}
+C {lab_pin.sym} 1220 1220 0 1 {name=l134 lab=VCP}
+C {lab_pin.sym} 1220 1280 0 1 {name=l135 lab=VCD}
 C {lab_pin.sym} 1220 1250 0 1 {name=l136 lab=VSS}
-T {low Vt, C1 stays below D1 at 0.95 V, small for a light X} 1180 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1250 0 0 {name=MN4 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {drain switch, on in the fast range} 1180 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1250 0 0 {name=MN3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1250 0 0 {name=l137 lab=C1}
-C {lab_pin.sym} 1620 1220 0 1 {name=l138 lab=X}
+C {lab_pin.sym} 1620 1220 0 1 {name=l138 lab=C1}
 C {lab_pin.sym} 1620 1280 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 1620 1250 0 1 {name=l140 lab=VSS}
-T {matches MN3} 1580 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1250 0 0 {name=MI2P W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1980 1250 0 0 {name=l141 lab=X}
-C {lab_pin.sym} 2020 1220 0 1 {name=l142 lab=VDD}
-C {lab_pin.sym} 2020 1280 0 1 {name=l143 lab=Z}
-C {lab_pin.sym} 2020 1250 0 1 {name=l144 lab=VDD}
-T {low Vt, turn-off edge at 0.95 V} 1980 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {low Vt, C1 stays below D1 at 0.95 V, small for a light X} 1580 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1250 0 0 {name=MN4 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 1250 0 0 {name=l141 lab=C1}
+C {lab_pin.sym} 2020 1220 0 1 {name=l142 lab=X}
+C {lab_pin.sym} 2020 1280 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 2020 1250 0 1 {name=l144 lab=VSS}
+T {matches MN3} 1980 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MI2P W=1.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=l145 lab=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l146 lab=Z}
-C {lab_pin.sym} 20 1530 0 1 {name=l147 lab=VSS}
-C {lab_pin.sym} 20 1500 0 1 {name=l148 lab=VSS}
-T {minimum, X carries a few fF} -20 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MNO1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1500 0 0 {name=l149 lab=Z}
-C {lab_pin.sym} 420 1470 0 1 {name=l150 lab=OUT}
+C {lab_pin.sym} 20 1470 0 1 {name=l146 lab=VDD}
+C {lab_pin.sym} 20 1530 0 1 {name=l147 lab=Z}
+C {lab_pin.sym} 20 1500 0 1 {name=l148 lab=VDD}
+T {low Vt, half the former width for a light X} -20 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1500 0 0 {name=l149 lab=X}
+C {lab_pin.sym} 420 1470 0 1 {name=l150 lab=Z}
 C {lab_pin.sym} 420 1530 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 420 1500 0 1 {name=l152 lab=VSS}
-T {fast turn-off edge into the driver} 380 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MNO2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 1500 0 0 {name=l153 lab=NOKB}
+T {minimum, X carries a few fF} 380 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MNO1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1500 0 0 {name=l153 lab=Z}
 C {lab_pin.sym} 820 1470 0 1 {name=l154 lab=OUT}
 C {lab_pin.sym} 820 1530 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 820 1500 0 1 {name=l156 lab=VSS}
-T {holds OUT low without bias} 780 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=MPO1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {fast turn-off edge into the driver} 780 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MNO2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 1500 0 0 {name=l157 lab=NOKB}
-C {lab_pin.sym} 1220 1470 0 1 {name=l158 lab=VDD}
-C {lab_pin.sym} 1220 1530 0 1 {name=l159 lab=NO1}
-C {lab_pin.sym} 1220 1500 0 1 {name=l160 lab=VDD}
-T {series pair, low Vt for turn-on at 0.95 V} 1180 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MPO2 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1500 0 0 {name=l161 lab=Z}
-C {lab_pin.sym} 1620 1470 0 1 {name=l162 lab=NO1}
-C {lab_pin.sym} 1620 1530 0 1 {name=l163 lab=OUT}
+C {lab_pin.sym} 1220 1470 0 1 {name=l158 lab=OUT}
+C {lab_pin.sym} 1220 1530 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 1220 1500 0 1 {name=l160 lab=VSS}
+T {holds OUT low without bias} 1180 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MPO1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1500 0 0 {name=l161 lab=NOKB}
+C {lab_pin.sym} 1620 1470 0 1 {name=l162 lab=VDD}
+C {lab_pin.sym} 1620 1530 0 1 {name=l163 lab=NO1}
 C {lab_pin.sym} 1620 1500 0 1 {name=l164 lab=VDD}
-T {off while OUT is low, L 0.5 for low leakage, light load on Z} 1580 1550 0 0 0.2 0.2 {}
+T {series pair, low Vt for turn-on at 0.95 V} 1580 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1500 0 0 {name=MPO2 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 1500 0 0 {name=l165 lab=Z}
+C {lab_pin.sym} 2020 1470 0 1 {name=l166 lab=NO1}
+C {lab_pin.sym} 2020 1530 0 1 {name=l167 lab=OUT}
+C {lab_pin.sym} 2020 1500 0 1 {name=l168 lab=VDD}
+T {off while OUT is low, L 0.5 for low leakage, light load on Z} 1980 1550 0 0 0.2 0.2 {}

@@ -37,6 +37,8 @@ DEV = [
     # input pair
     ("M1", "n", 0.93, 0.5, 3, "D1", "INP", "TAIL", "VSS", "3 fingers of the common-centroid pair, IC under 0.1 in the slow range"),
     ("M2", "n", 0.93, 0.5, 4, "D2", "INN", "TAIL", "VSS", "4 fingers, W ratio 4/3 sets the deliberate offset"),
+    # folding node clamp
+    ("MCL", "nl", 1, 0.15, 1, "D1", "RH", "D2", "VSS", "fast range only, holds the idle side's folding node near the tail, off near balance"),
     # folding current sources
     ("MP1C", "pl", 1, 1, 4, "D1", "BP", "VDD", "VDD", "4 units, 0.5 uA, 0.25 uA folded in the slow range"),
     ("MP2C", "pl", 1, 1, 4, "D2", "BP", "VDD", "VDD", "matches MP1C"),
@@ -53,7 +55,7 @@ DEV = [
     ("MN3", "nl", 2, 0.5, 1, "C1", "C1", "VSS", "VSS", "low Vt, C1 stays below D1 at 0.95 V, small for a light X"),
     ("MN4", "nl", 2, 0.5, 1, "X", "C1", "VSS", "VSS", "matches MN3"),
     # gain to logic
-    ("MI2P", "pl", 3, 0.35, 1, "Z", "X", "VDD", "VDD", "low Vt, turn-off edge at 0.95 V"),
+    ("MI2P", "pl", 1.5, 0.35, 1, "Z", "X", "VDD", "VDD", "low Vt, half the former width for a light X"),
     ("MI2N", "n", 0.42, 0.15, 1, "Z", "X", "VSS", "VSS", "minimum, X carries a few fF"),
     ("MNO1", "n", 1.5, 0.15, 1, "OUT", "Z", "VSS", "VSS", "fast turn-off edge into the driver"),
     ("MNO2", "n", 0.42, 0.15, 1, "OUT", "NOKB", "VSS", "VSS", "holds OUT low without bias"),

@@ -119,6 +119,7 @@ foreach {side k} {2 0 1 0 2 1 1 1 2 2 1 2 2 3} {
     }
 }
 lappend pair [single DUMMY_P1 $nfet 0.93 0.5 VSS VSS VSS]
+lappend pair [single MCL $nlvt 1 0.15 D1 RH D2]
 
 # Mirror load as one two-finger device, MN3 and MN4 on a shared source between dummies of the
 # same size, then the output pull-downs
@@ -133,7 +134,7 @@ set mirror [list \
 set cascode [list \
     [single MCB $plvt 0.42 2 VDD VCP VCP] \
     [single MPO1 $plvt 2 0.35 VDD NOKB NO1] [single MPO2 $plvt 1 0.5 NO1 Z OUT] \
-    [single MI2P $plvt 3 0.35 VDD X Z] \
+    [single MI2P $plvt 1.5 0.35 VDD X Z] \
     [single MC2 $plvt 2 0.35 X VCP D2] [single MC1 $plvt 2 0.35 C1 VCP D1]]
 
 # Range decode and the bias-present detector
@@ -179,7 +180,7 @@ set rows [list \
     [list logic_n n {RANGE RL} {RL RH VBNF} $logic_n] \
     [list tail_a n {VBNF} {=TAIL} $tail_a] \
     [list tail_b n {VBNF NB} {=TAIL} $tail_b] \
-    [list pair n {INP INN} {=TAIL D1 - D2} $pair] \
+    [list pair n {INP INN RH} {=TAIL D1 - D2} $pair] \
     [list mirror n {NOKB Z C1 X} {X C1 Z OUT VSS} $mirror] \
     [list cascode p {X Z NOKB VCP} {X C1 Z OUT D2 - D1 NO1 VCP} $cascode] \
     [list fold_d2_low p {BPF BP} {=D2} $fold_d2_low] \
