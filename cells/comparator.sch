@@ -168,12 +168,12 @@ C {lab_pin.sym} 420 970 0 1 {name=l102 lab=VDD}
 C {lab_pin.sym} 420 1030 0 1 {name=l103 lab=D2}
 C {lab_pin.sym} 420 1000 0 1 {name=l104 lab=VDD}
 T {matches MP1C} 380 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MP1F W=1 L=1 nf=1 mult=30 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MP1F W=1 L=1 nf=1 mult=28 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 1000 0 0 {name=l105 lab=BPF}
 C {lab_pin.sym} 820 970 0 1 {name=l106 lab=VDD}
 C {lab_pin.sym} 820 1030 0 1 {name=l107 lab=D1}
 C {lab_pin.sym} 820 1000 0 1 {name=l108 lab=VDD}
-T {30 units, 9 more than MP2F, early turn-off, OUT still rises at ff_hot} 780 1050 0 0 0.2 0.2 {}
+T {28 units, 7 more than MP2F, early turn-off, still closes in the worst mismatch sample} 780 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MP2F W=1 L=1 nf=1 mult=21 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1000 0 0 {name=l109 lab=BPF}
 C {lab_pin.sym} 1220 970 0 1 {name=l110 lab=VDD}

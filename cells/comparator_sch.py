@@ -42,7 +42,7 @@ DEV = [
     # folding current sources
     ("MP1C", "pl", 1, 1, 4, "D1", "BP", "VDD", "VDD", "4 units, 0.5 uA, 0.25 uA folded in the slow range"),
     ("MP2C", "pl", 1, 1, 4, "D2", "BP", "VDD", "VDD", "matches MP1C"),
-    ("MP1F", "pl", 1, 1, 30, "D1", "BPF", "VDD", "VDD", "30 units, 9 more than MP2F, early turn-off, OUT still rises at ff_hot"),
+    ("MP1F", "pl", 1, 1, 28, "D1", "BPF", "VDD", "VDD", "28 units, 7 more than MP2F, early turn-off, still closes in the worst mismatch sample"),
     ("MP2F", "pl", 1, 1, 21, "D2", "BPF", "VDD", "VDD", "21 units, near M2 with both inputs at VDD"),
     # cascodes and their bias
     ("MC1", "pl", 2, 0.35, 1, "C1", "VCP", "D1", "VDD", "low Vt, W 2 keeps its VSG below MCB"),

@@ -161,7 +161,7 @@ proc fold_row {side pattern} {
 }
 set fold_count 0
 set fold_d2_low [fold_row 2 {F F F C F F}]
-set fold_d1_low [fold_row 1 {F F F F C F F F F}]
+set fold_d1_low [fold_row 1 {F F F F C F F F}]
 set fold_d1_high [fold_row 1 {F F F F C F F F}]
 set fold_d2_high [fold_row 2 {H F F C F F F}]
 
