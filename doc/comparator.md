@@ -129,9 +129,10 @@ netlist drops.
 
 ## Testbenches
 
-You run both benches from the repository root with the project configuration, which takes the
-schematic netlists of the comparator and the driver. Give `--at vdd=0.95,1.05` to check the
-lowest rails of the start-up.
+You run both benches from the repository root with the project configuration. It simulates the
+comparator's extracted layout (capacitance only) and the driver's schematic. Add `--schematic` to
+simulate the comparator's schematic instead, and give `--at vdd=0.95,1.05` to check the lowest
+rails of the start-up.
 
 ```
 python3 cells/comparator_sch.py
@@ -161,16 +162,49 @@ Note that t_off is counted from the trip point so that the deliberate offset doe
 comparator's own delay. A negative net_off means that OUT falls before the current in the switch
 reverses.
 
-`benches/comparator_dc.sp` holds both inputs at VDD and reads the operating point at the end of a 20
-us transient. IC is computed as I_D / (I_spec W/L) with I_spec = 2 n mu Cox UT^2 per square, where W
-is the finger width times the copy count. The slope factor n is I_D / (gm UT) of M1 on a third copy
-biased deep in weak inversion (NB at 0.3 V, about 0.2 nA), and mu Cox is u0 Cox of the model bins
-that held M1 and M2 as single devices of 2.7 and 3.6 um (u0 = 0.0277 m^2/Vs, toxe 4.148 nm, 230
-uA/V^2). It was not derived again for the bin of the 0.93 um finger. Evaluated from the bin
-parameters at the drawn sizes, u0 of that bin is about 3% below that of the 2.7 um device's bin, so
-the printed IC may read about 3% low. The margins are V_DS - V_DSAT of M1, M2 and the tail devices
-(MTS in the slow range, MTF in the fast range). out_nobias_slow_v and out_nobias_fast_v are the
-highest OUT over the last 10 us of two copies whose NB is held at 0 V.
+`comparator_dc` holds both inputs at VDD and reads the operating point at the end of a 20 us
+transient. It is a command testbench. `benches/comparator_dc.py` reads the comparator's netlist that
+signoff hands over (the schematic or the extraction), finds the devices by their connections, adds a
+probe for each of them to the circuit in `benches/comparator_dc.sp`, runs ngspice on one thread and
+prints the figures. The extraction splits every copy into a device of its own with a new name
+(X0, X1 and so on) and lists drain and source in either order, so no device can be probed by its
+schematic name.
+
+| Role | Found as |
+|---|---|
+| INP side (M1) | every transistor with its gate on INP |
+| INN side (M2) | every transistor with its gate on INN |
+| Tail net | the one drain or source net that every INP and INN device shares |
+| Slow tail (MTS) | every transistor on the tail net with its gate on NB |
+| Fast tail (MTF) | every other transistor on the tail net, which must all share one gate net |
+
+Devices with drain and source on one net (the dummies) and devices whose gate is tied to their own
+drain or source are skipped. The script stops with an error when a role has no device, when the
+pair shares no single source net, when the fast tail devices sit on more than one gate net, or when
+the netlist cannot be read (a transistor line without four nodes, a call of an unknown subcircuit,
+a subcircuit without `.ends`). Any failed measure or ngspice error fails the run as well. The two
+no-bias figures come from the OUT nodes alone, so they are still printed when the pair cannot be
+found, but the run fails all the same.
+
+IC is computed as I_D / (I_spec W/L) with I_spec = 2 n mu Cox UT^2 per square. I_D is the sum over
+the fingers of one side, and W is the sum of finger width times copy count, so the schematic's
+single device with m = 3 and the extraction's three fingers give the same figure. The slope factor
+n is I_D / (gm UT) of the INP side on a third copy biased deep in weak inversion (NB at 0.3 V, about
+0.2 nA), with I_D and gm summed over its fingers. mu Cox is u0 Cox of the model bins that held M1 and
+M2 as single devices of 2.7 and 3.6 um (u0 = 0.0277 m^2/Vs, toxe 4.148 nm, 230 uA/V^2). It was not
+derived again for the bin of the 0.93 um finger. Evaluated from the bin parameters at the drawn
+sizes, u0 of that bin is about 3% below that of the 2.7 um device's bin, so the printed IC may read
+about 3% low. Each margin is V_DS - V_DSAT of the worst finger of its side or tail (MTS in the slow
+range, MTF in the fast range), with V_DS taken from drain to source as the role defines them.
+out_nobias_slow_v and out_nobias_fast_v are the highest OUT over the last 10 us of two copies whose
+NB is held at 0 V.
+
+The bench also prints the copy count that it found on each side and tail (fingers_inp, fingers_inn,
+fingers_tail_slow, fingers_tail_fast), the summed currents (id1s, id2s, id1f, id2f) and the side
+geometry (w1, l1, w2, l2). A side whose fingers differ in length has no single W/L and fails. The
+device-finding and the figures are tested by `tests/test_comparator_dc.py` on small netlists in
+`tests/cases/` in both forms. A run takes about 2 s on the schematic and 10 to 16 s on the
+extraction.
 
 ## Results
 
@@ -466,9 +500,45 @@ the conduction is short and VCR misses its row at both corners, and the turn-off
 threshold is 4.10 ns against 2.5 ns. The first cut's control_wake figure is its nominal run, and its
 pce_fast run at ff_hot was not made.
 
+### Operating point on the extraction
+
+The table gives the operating point of the extracted comparator (capacitance only) next to its schematic.
+The extracted figures come from the runs `signoff sim signoff/violin_bridge.toml comparator_dc --corner C
+--samples 0 -j 2` at tt, ss_cold and ff_hot, and the schematic figures from the same runs with
+`--schematic`. At tt the schematic figures are exactly those of the earlier bench, which probed M1, M2, MTS
+and MTF by name (the same command with `--schematic`, run before the bench was changed). On the extraction
+the bench found 3 INP fingers, 4 INN fingers, 2 slow tail fingers and 38 fast tail fingers at every corner.
+
+| Figure | Limit | tt, extracted | tt, schematic | ss_cold, extracted | ss_cold, schematic | ff_hot, extracted | ff_hot, schematic |
+|---|---|---|---|---|---|---|---|
+| ic_inp_slow | 0.1 at tt | 0.0963 | 0.0962 | 0.149 | 0.149 | 0.0702 | 0.0701 |
+| ic_inn_fast | 7 at tt | 7.32 | 7.32 | 10.3 | 10.3 | 5.11 | 5.11 |
+| tail_slow_ua | | 0.516 | 0.516 | 0.487 | 0.487 | 0.539 | 0.539 |
+| tail_fast_ua | | 40.0 | 40.0 | 34.1 | 34.1 | 40.6 | 40.6 |
+| margin_inp_slow_mv | 50 | 354 | 354 | 432 | 432 | 311 | 311 |
+| margin_inn_slow_mv | 50 | 326 | 326 | 400 | 400 | 283 | 283 |
+| margin_tail_slow_mv | 50 | 693 | 693 | 493 | 493 | 921 | 921 |
+| margin_inp_fast_mv | 50 | 582 | 581 | 654 | 654 | 515 | 515 |
+| margin_inn_fast_mv | 50 | 349 | 348 | 494 | 494 | 157 | 156 |
+| margin_tail_fast_mv | 50 | 459 | 459 | 302 | 301 | 662 | 662 |
+| out_nobias_slow_v | 0.1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| out_nobias_fast_v | 0.1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+
+Every row of `comparator_dc` is met on the extraction. The inversion rows are judged at tt only, and the
+figures at the other corners are given for reference. The two netlists agree within 0.5% on every figure
+except the no-bias outputs, which are below 0.1 mV on both. The differences were not traced further. The
+crossings and the lowest rails of the start-up (`--at vdd=0.95,1.05`) were not run on the extraction.
+
 ## Layout design notes
 
 Each entry is a failure met while drawing the comparator, with its cause and the fix or the attempts.
+
+### Operating-point probes on the extraction
+
+The first `comparator_dc` read M1, M2, MTS and MTF by their schematic names. The extraction names every
+finger anew (X0, X1 and so on), so each probe found no device, and the failed measures voided every figure of
+the run, the no-bias outputs included. The bench is now a command testbench that finds the devices by
+their nets in whichever netlist signoff hands over and sums the fingers of each side.
 
 ### Tap contacts too close to the strip's ends
 
