@@ -1,7 +1,7 @@
 # Design notes
 
 Each entry is a failure seen in a simulation of the whole rectifier, with its cause and the fix. The blocks'
-own notes are in `comparator.md`, `driver.md` and `reference.md`. Every figure here comes from the schematic.
+own notes are in `comparator.md`, `driver.md` and `reference.md`. Every figure here comes from the schematic, except where a section names the extracted layouts.
 
 ## Reverse charge read from integration ringing
 
@@ -72,11 +72,84 @@ the three attempts.
 
 ## A 1.2 V coil at ss_cold
 
-With a 1.2 V coil from rest at ss_cold (`wake_low`, schematic), WAKE rises on a 1.02 V passive rail, but the
-active rail then falls to about 0.4 V. The cause of that collapse has not been found yet. Without the brown-out detector WAKE stays high on that rail and a gate misses its
-closing in some cycles. With it, WAKE falls and the part restarts four times in the run. A 1.2 V coil is below
-the specification's 1.5 V, so the README states it as a limitation, and the rows `wake_low_held` and
-`wake_low_closings` stay in `signoff/pending`.
+With a 1.2 V coil from rest at ss_cold, WAKE rises at 6.79 us on a 1.03 V passive rail, and the active rail
+then falls below the brown-out trip within four cycles. WAKE falls and the part restarts four times in 20 us,
+with 0 to 2 closings of a gate per cycle after the first WAKE. The figures in this section come from
+`signoff sim signoff/violin_bridge.toml wake_low --corner ss_cold --samples 0 -j 1`, with the bridge and the
+comparator from their extracted layouts (capacitance only) and the driver and the reference from their
+schematics. The waveforms come from a copy of `benches/wake_low.sp` that also saves the coil terminals,
+both comparator outputs, driver nodes and the VOUT and VDDC pin currents. That copy is not kept.
+
+### Cause
+
+The active switch closes too late in each cycle to carry the charge that the rail needs. The table compares the
+high side on ACP in the last passive cycle before WAKE with the first active cycle after it. Times are from the
+start of the cycle, and the charge is the forward charge into the VOUT pin in that half cycle.
+
+| figure | passive, before WAKE | active, first cycle after WAKE |
+|---|---|---|
+| rail | 1.010 V | 0.986 V |
+| ACP rises above the rail | 60.7 ns | 61.0 ns |
+| ACP rises 75 mV above the rail (about the comparator's trip point) | 63.9 ns | 64.0 ns |
+| ACP peak | 73.9 ns | 73.7 ns |
+| comparator OUT crosses VDD/2 | 74.7 ns | 75.1 ns |
+| GF crosses VDD/2, switch closed | 62.9 ns | 80.3 ns |
+| ACP falls below the rail | 85.4 ns | 87.3 ns |
+| forward charge in the half cycle | 60.9 pC | 7.5 pC |
+| reverse charge in the half cycle | 5.3 pC | 1.0 pC |
+
+The start-up pull-down closes the switch 2.2 ns after the terminal rises above the rail and holds it for most
+of the 24.5 ns in which the terminal stays above it. The comparator's output rises 11 ns after its trip
+point, which is after the terminal's peak, and the driver adds 5.2 ns. The switch then conducts only on the
+falling side of the peak, so the rail falls, the comparator slows further (26 ns from the trip point to OUT on
+a 0.85 V rail two cycles later) and the switch stops closing at all. Reverse current and the hand-over play no
+part. The gates are held through the hand-over, and the late turn-off costs about 1 pC per half cycle.
+
+### Power budget
+
+The coil's power is not the limit. A 12 nH coil at Q 30 tuned at 6.78 MHz is a source of 15.3 ohm at
+resonance, so a 1.2 V open-circuit peak makes 11.7 mW available. The load draws 0.67 mW at a 1.0 V rail
+and the control about 70 uA, or 0.07 mW (the VDDC pin current averaged over the last passive cycles, with the
+comparators already biased in the fast range). Per half cycle, the rail needs 49 pC for the load and 5 pC for
+the control, about 54 pC in all.
+
+The limit is the time for which the switch is closed. At a 1.0 V rail at ss_cold the closed high side measures
+about 30 ohm from the terminal to VOUT, and the terminal rises only about 140 mV above the rail. The forward
+charge of the last passive cycle, counted from a later closing time to the end of the half cycle, shows what a
+switch closed at that time can deliver on the same tank and rail.
+
+| switch closed at | forward charge |
+|---|---|
+| 62.7 ns (the passive path) | 60.4 pC |
+| 64.0 ns (comparator trip point, no delay) | 60.2 pC |
+| 66.0 ns | 57.2 pC |
+| 68.0 ns | 52.0 pC |
+| 70.0 ns | 44.8 pC |
+| 74.0 ns (terminal peak) | 27.1 pC |
+| 75.1 ns (comparator OUT, driver without delay) | 22.6 pC |
+| 80.3 ns (the run) | 4.4 pC |
+
+To hold a 1.0 V rail the switch must close by about 67 ns, within about 3 ns of the comparator's trip point.
+The extracted comparator takes 11 ns there, so even a driver without delay would deliver 22.6 pC, 42% of the
+need. With this architecture, in which the comparator alone closes the switch once WAKE is high, a 1.2 V coil
+at ss_cold can not hold the active rail. The driver can not move the comparator's output earlier. A larger
+unit current from the reference would speed the comparator, but it would also raise the comparator's
+fast-range offset, which follows the overdrive, and the wake threshold. That was not tried.
+
+### Attempts
+
+| attempt | run | figure | why it fell short |
+|---|---|---|---|
+| brown-out detector at Iu/8, Iu/16 and Iu/32 (the reference's notes) | `wake_low` at ss_cold, schematic comparator | 7, 4 and 2 falls of WAKE | the detector only restarts the part on a rail that collapses anyway |
+| faster turn-on of the driver (MN1 1.5 um, MN7 and MN8 8 and 16 um, MP11 and MP21 6 um, MNF 48 um, MN17 2 um), not kept | `wake_low` at ss_cold, extracted comparator, same command | OUT to GF 4.0 ns in place of 5.2 ns, 10.6 pC in the first active half cycle, 4 falls, 0 to 1 closings | the comparator's output comes after the terminal's peak |
+
+The remaining routes lie outside the driver and the reference's sizing. One is a comparator whose offset
+changes sign with the switch state, so that it trips as the terminal crosses the rail, which belongs to the
+delay-compensation work. The other is a driver that keeps the start-up pull-down closing the switch while WAKE
+is high and the rail is low. That reverses the fix of the boost path, which conducted while WAKE was high and
+closed both sides together with RANGE low at ss_cold, so it needs its own design review. A 1.2 V coil is below
+the specification's 1.5 V. The README states it as a limitation, and the rows `wake_low_held` and
+`wake_low_closings` stay in `signoff/pending` with these figures.
 
 ## The comparator slowed down by its layout
 
