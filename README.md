@@ -94,7 +94,9 @@ so each gate closes about 60 times per cycle and PCE falls to about 35% (first c
 low at 6.78 MHz the slow comparators can not follow, the rail collapses, and the brown-out detector makes the
 part hiccup between its passive start and wake-up. In neither case are both sides closed together
 (`range_switch` at every corner). Below the specified coil peak the part may not settle. With a 1.2 V coil at
-ss_cold the rail collapses after WAKE and the part restarts repeatedly. The crossings and special cases are
+ss_cold the rail collapses after WAKE and the part restarts repeatedly, because the comparator closes the
+switch only after the coil terminal's peak, while the passive start-up closes it as the terminal rises above
+the rail (see the design notes, section "A 1.2 V coil at ss_cold"). The crossings and special cases are
 recorded in `doc/corner_cases.md`.
 
 ## Ports

@@ -317,6 +317,12 @@ the collapsed rail both F gates close together in the same way (362 ns). The dri
 gate gated by its own terminal while awake, strong enough to overcome the output NMOS, would keep a gate open
 while its terminal is low whatever the comparator says. It has not been tried.
 
+With a 1.2 V coil at ss_cold (`wake_low` with the extracted comparator) the active rail does not hold after
+WAKE. The comparator's output rises about 11 ns after its trip point, past the coil terminal's peak, and the
+driver closes GF 5.2 ns later, so the switch carries 7.5 pC of the 54 pC that the rail needs in a half
+cycle. A faster turn-on (OUT to GF in 4.0 ns) gave 10.6 pC. The design notes, section "A 1.2 V coil at
+ss_cold", hold the budget.
+
 With the field ramped over 20 us at ss_cold (`wake_ramp`), the passive rail waits at about 0.55 V while the
 field rises from 1.16 V to 1.33 V, with WAKE at about a quarter of the rail, and reaches 1.0 V once the reference
 holds WAKE fully low. From a 1.2 V field switched on at once (`wake_low`) the rail leaves 0.55 V after about

@@ -213,5 +213,6 @@ netlist and run the same deck. In that run of the schematic at tt and ff_hot, th
   (the reference before this change, same run) WAKE stays high, but the rail collapses after WAKE to
   about 0.4 V and stays there, and a gate misses its closing in some cycles (closings_after_wake 0 to 1),
   so `wake_low_closings` was already missed. The detector now restarts the part on that collapse, which
-  `wake_low_held` counts as falls. The collapse itself comes from the control on a 1.2 V coil at ss_cold
-  and is still open.
+  `wake_low_held` counts as falls. The collapse itself comes from the comparator, which closes the switch
+  only after the coil terminal's peak on a 1.2 V coil at ss_cold (design notes, section "A 1.2 V coil at
+  ss_cold").
