@@ -20,8 +20,9 @@ vctl store vddc 0
 cstore store 0 {cstore} ic=0
 rload store 0 {rload}
 
-* 85 cycles
-.tran 0.25n 12.537u 0 0.25n uic
+* run 85 cycles
+* A 1 ns step limit moves the rise to 90% by under 1% against 0.25 ns and cuts the run by half.
+.tran 0.25n 12.537u 0 1n uic
 .save v(store) v(vddc) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake)
 
 .control
