@@ -27,7 +27,8 @@ vctl store vddc 0
 cstore store 0 {cstore} ic={vpreset}
 rload store 0 {rload}
 
-.tran 0.25n 5.9u 0 0.25n uic
+* run 30 cycles, 20 to settle and 10 to measure
+.tran 0.25n 4.425u 0 0.25n uic
 .save v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1f) v(xdut.gp2f)
 
 .control
