@@ -35,7 +35,7 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - The final value counts only if it is at least 0.85 vcoil and every driven gate closes in each of the
        last 20 cycles, with WAKE held.
      - ``tests/test_measure.py`` (a trace that settles at the passive level gives no ``t90_us``). Planted
-       fault ``wake_stuck_low``.
+       fault ``wake_stuck_low``, which holds WAKE low and fails row ``wake_rise``.
      - covered
    * - ``start_us`` taken against the run's own final current passes a reference stuck at zero.
      - sign-off gap

@@ -1,9 +1,383 @@
 Run time
 ========
 
-Every testbench prints ngspice's analysis time. The figures below come from one run of all benches of
-``signoff/violin_bridge.toml`` on the schematic netlists, with eight runs at a time on eight cores and one
-ngspice thread each. The CPU time per input cycle is taken at ss_cold, as the design review asks.
+The CI run spends most of its time in the transient benches of ``signoff/violin_bridge.toml`` on the extracted
+bridge and comparator. Those benches switch at 6.78 MHz with 1 ns gate edges, and ngspice takes nearly every
+step at the deck's step limit, so the run time follows the simulated window divided by that limit. Each run
+prints ngspice's "Total analysis time" in its ``run.log``. ``signoff run`` runs eight of them at a time, so the
+wall time of the rows follows the sum of these times.
+
+In the last CI run before the changes below, the rows of ``signoff/violin_bridge.toml`` took 2573 s and its
+planted fault 349 s, and the whole run took 49 minutes on eight cores. ``startup``, ``control_wake``,
+``pce_slow`` and ``pce_fast`` used 14719 of the roughly 18700 CPU seconds of the rows.
+
+Transient settings
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Window
+     - Step limit
+     - Runs in a whole sign-off
+   * - ``startup``
+     - 85 cycles at 6.78 MHz, the last 20 measured
+     - 1 ns
+     - 13
+   * - ``control_wake``
+     - 20 us, rail held at 0.90 V for 3 us and ramped at 10 mV/us, 11 cycles measured from one cycle after WAKE
+     - 0.25 ns
+     - 13
+   * - ``pce_fast``
+     - 30 cycles at 6.78 MHz, the last 10 measured
+     - 0.25 ns
+     - 13
+   * - ``pce_slow``
+     - 30 cycles at 125 kHz, the last 5 measured
+     - 20 ns
+     - 14
+   * - ``charged_store``
+     - 5 us
+     - 0.25 ns
+     - 3
+
+Every bench of the configuration uses Gear integration and the KLU solver. Before these changes the solver
+was Sparse, ``startup`` had a 0.25 ns step limit, ``control_wake`` held the rail at 0.85 V and ran for 25 us,
+``pce_fast`` and ``pce_slow`` ran 40 cycles, ``pce_slow`` had a 10 ns step limit and ``charged_store`` a
+0.1 ns one.
+
+The planted fault ``wake_stuck_low`` is aimed at row ``wake_rise``, which ``reference_wake`` measures in
+about 7 s a corner. It was aimed at ``function_typical`` before, and that fault run took 349 s. With the
+patch applied in a copy of the project, ``signoff sim signoff/violin_bridge.toml reference_wake --corner
+tt,ss_cold,ff_hot --samples 0`` finds no rail at which WAKE rises at any of the three corners. The same
+command on the project meets ``wake_rise`` at all three, with WAKE rising at 1.002 V to 1.040 V on the
+reference's schematic.
+
+How the settings were checked
+-----------------------------
+
+Each setting was compared with the one before it at tt and at the corner where its rows are closest to their
+limits. The runs were ``signoff sim COPY BENCH --corner CORNER --samples 0 -j 3``, where COPY is a copy of
+``signoff/violin_bridge.toml`` under ``build/`` that holds the earlier decks as extra benches, so that both
+decks of a pair ran in the same command. The bridge and the comparator are extracted layouts (capacitance
+only), and the driver and the reference are schematics. The machine was shared with other work, so one
+deck's analysis time varies by about 20% from run to run (``pce_fast`` at tt took 90 s in one run and 111 s
+in another). Each pair below ran in the same command.
+
+The accepted change had to move every judged figure by less than 0.2 points of PCE, 0.005 of VCR, 0.3 points
+of reverse charge, 0.05 ns of a delay and 2% of a start-up time.
+
+The solver
+~~~~~~~~~~
+
+The earlier decks ran with Sparse and with KLU at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures, Sparse
+     - Figures, KLU
+     - Analysis time (s)
+   * - ``pce_fast``
+     - pce_pct 78.154, vcr 0.8283, reverse_pct 10.087
+     - 78.158, 0.8283, 10.070
+     - 176 to 129
+   * - ``startup``
+     - final_v 1.4079, t_wake_us 2.5048
+     - 1.4079, 2.5048
+     - 341 to 244
+   * - ``control_wake``
+     - net_off_at_wake_ns 2.010 to 2.166
+     - 2.010 to 2.166
+     - 321 to 251
+
+``startup``
+~~~~~~~~~~~
+
+The window stays at 85 cycles, because a start-up that takes close to the 10 us limit needs it. The step
+limit goes from 0.25 ns to 1 ns. On the extracted comparator ``t90_us`` is not printed at any corner,
+because the final rail is below 0.85 of the coil's amplitude. The rise to 90% of the final rail in the table
+is taken from the same waveform with the functions of ``benches/measure.py`` (the cycle mean of the store
+against the mean of the last 20 cycles), without that check. Every gate closes once per cycle in the last 20
+cycles of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.25 ns: final_v, rise to 90%, t_wake_us
+     - 1 ns
+     - Analysis time (s)
+   * - tt
+     - 1.4079 V, 2.972 us, 2.5048
+     - 1.4098 V, 2.999 us (+0.9%), 2.5074
+     - 244 to 135
+   * - ss_cold
+     - 1.2623 V, 3.025 us, 3.1753
+     - 1.2627 V, 3.044 us (+0.6%), 3.1788
+     - 247 to 101
+
+``control_wake``
+~~~~~~~~~~~~~~~~
+
+The rail now starts at 0.90 V, the least wake threshold that row ``wake_rise`` allows, in place of 0.85 V,
+and ramps at the same 10 mV/us to the same 1.07 V, so it crosses the wake threshold at the same rate. The run
+still ends where the ramp reaches 1.07 V, so the cycles after WAKE fit at ff_hot as before. WAKE rises on the
+same rail, and the 11 openings after WAKE move by at most 0.012 ns each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.85 V, 25 us: wake_v, net_off_at_wake_ns
+     - 0.90 V, 20 us
+     - Analysis time (s)
+   * - tt
+     - 1.0012 V, 2.010 to 2.166
+     - 1.0012 V, 2.016 to 2.164
+     - 251 to 214
+   * - ss_cold
+     - 0.9978 V, 4.050 to 4.211
+     - 0.9978 V, 4.058 to 4.201
+     - 279 to 217
+   * - ff_hot
+     - 
+     - 1.0343 V, -0.471 to -0.274, 11 openings in the run
+     - 205
+
+``closings_at_wake`` is 1 in every run.
+
+``pce_fast``
+~~~~~~~~~~~~
+
+The run now has 20 cycles to settle in place of 30 before the same 10 measured ones. The preset store lies
+about 200 mV above the final rail at ff_hot, where the output drifts 1.07 mV over the measured cycles, under
+the 2 mV at which ``benches/measure.py`` rejects the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 40 cycles: pce_pct, vcr, reverse_pct, ictl_ua, drift_mv
+     - 30 cycles
+     - Analysis time (s)
+   * - tt
+     - 78.158, 0.8283, 10.070, 113.75, 0.33
+     - 78.161, 0.8280, 10.045, 113.78, 0.33
+     - 129 to 111
+   * - ss_cold
+     - 78.480, 0.8418, 12.766, 86.36, 0.14
+     - 78.513, 0.8418, 12.678, 86.51, 0.22
+     - 148 to 89
+   * - ff_hot
+     - 75.883, 0.7936, 8.786, 152.66, 0.52
+     - 75.893, 0.7932, 8.745, 152.59, 1.07
+     - 132 to 104
+
+``pce_slow``
+~~~~~~~~~~~~
+
+The step limit goes from 10 ns to 20 ns and the run from 40 to 30 cycles, with the same 5 measured. The
+row closest to its limit is ``pce_slow_hot_low_coil`` (ff_hot with a 1.5 V coil).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 ns, 40 cycles: pce_pct, vcr, reverse_pct, ictl_ua, drift_mv
+     - 20 ns, 30 cycles
+     - Analysis time (s)
+   * - tt
+     - 90.136, 0.9136, 0.853, 3.418, 0.08
+     - 90.107, 0.9135, 0.838, 3.433, 0.15
+     - 145 to 61
+   * - ff_hot
+     - 86.546, 0.9199, 0.238, 8.227, 0.07
+     - 86.471, 0.9197, 0.241, 8.266, 0.17
+     - 143 to 69
+   * - ff_hot, vcoil 1.5 V
+     - 85.693, 0.9069, 0.183, 6.117, 0.00
+     - 85.656, 0.9068, 0.183, 6.128, 0.03
+     - 160 to 61
+
+``charged_store``
+~~~~~~~~~~~~~~~~~
+
+The step limit goes from 0.1 ns to 0.25 ns. The 3.8 mA spike when WAKE rises lasts under 0.5 ns, and its
+10 ns mean moves by under 0.1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.1 ns: i_ip_mean_ua, i_ip_peak_10ns_ua
+     - 0.25 ns
+     - Analysis time (s)
+   * - tt
+     - 30.546, 548.06
+     - 30.537, 547.89
+     - 147 to 69
+   * - ff_hot
+     - 36.953, 588.12
+     - 36.944, 588.07
+     - 154 to 62
+
+Settings that moved a figure too far
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These ran at tt and were not taken. The switching benches need the 0.25 ns step limit, and a tighter
+truncation error (``trtol=1``) with a longer limit does not replace it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and setting
+     - Figure, before and after
+   * - ``pce_fast``, 1 ns step limit, Sparse
+     - reverse_pct 10.087 to 7.742, pce_pct 78.154 to 79.000
+   * - ``pce_fast``, 0.5 ns step limit
+     - reverse_pct 10.070 to 9.777
+   * - ``pce_fast``, 1 ns step limit with ``trtol=1``
+     - reverse_pct 10.070 to 10.399
+   * - ``control_wake``, 0.90 V ramp with a 1 ns step limit, Sparse
+     - net_off_at_wake_ns 2.010 to 2.166, then 1.554 to 1.991
+   * - ``control_wake``, 0.90 V ramp with a 0.5 ns step limit
+     - 2.010 to 2.166, then 1.933 to 2.079
+   * - ``control_wake``, 0.90 V ramp with a 1 ns step limit and ``trtol=1``
+     - 2.010 to 2.166, then 1.957 to 2.110
+   * - ``pce_slow``, 40 ns step limit, Sparse
+     - pce_pct 90.111 to 89.816
+
+The 0.90 V ramp alone, with Sparse and 0.25 ns, gave 2.012 to 2.168 ns.
+
+The solver on the other long benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These benches are unchanged. They ran at tt with Sparse (the configuration with ``method=gear`` alone, copied
+under ``build/``) and with KLU (``signoff/violin_bridge.toml``), in two commands one after the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures, Sparse
+     - Figures, KLU
+     - Analysis time (s)
+   * - ``comparator_delay``
+     - net_off_gate_fast_ns 0.018, net_off_gate_slow_ns 27.709, i_fast_ua 49.568
+     - -0.021, 27.754, 49.569
+     - 294 to 218
+   * - ``driver_delay``
+     - i_fast_ua 29.391, i_slow_ua 0.0724
+     - 29.391, 0.0724
+     - 176 to 151
+   * - ``function``
+     - pulses_per_cycle 1
+     - 1
+     - 417 to 309 (both ranges)
+   * - ``range_switch``
+     - both_closed_ns 0, closings_max 1, both_closed_low_ns 0, closings_max_low 1
+     - the same
+     - 268 to 234 (both runs)
+
+Estimate of the CI run
+----------------------
+
+This is an estimate. No whole ``signoff run`` of ``signoff/violin_bridge.toml`` and no ``.ci/run`` was made
+with the new settings. Each bench's CPU time per run in the last CI run is scaled by the ratio of its new
+deck with KLU to its old deck with Sparse at tt, from the runs above. ``wake_ramp``, ``wake_low`` and the
+short benches were not rerun and keep their last CI times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s, last CI run
+     - Ratio at tt
+     - CPU s, estimate
+   * - ``startup``
+     - 13
+     - 4824
+     - 0.40 (341 s to 135 s)
+     - 1929
+   * - ``control_wake``
+     - 13
+     - 4299
+     - 0.67 (321 s to 214 s)
+     - 2880
+   * - ``pce_slow``
+     - 14
+     - 3284
+     - 0.28 (216 s to 61 s)
+     - 924
+   * - ``pce_fast``
+     - 13
+     - 2312
+     - 0.63 (176 s to 111 s)
+     - 1458
+   * - ``wake_ramp``
+     - 1
+     - 693
+     - 1
+     - 693
+   * - ``comparator_delay``
+     - 3
+     - 674
+     - 0.74
+     - 499
+   * - ``charged_store``
+     - 3
+     - 585
+     - 0.47 (147 s to 69 s, both KLU)
+     - 275
+   * - ``range_switch``
+     - 3
+     - 527
+     - 0.87
+     - 458
+   * - ``wake_low``
+     - 1
+     - 470
+     - 1
+     - 470
+   * - ``function``
+     - 3
+     - 386
+     - 0.74
+     - 286
+   * - ``driver_delay``
+     - 2
+     - 372
+     - 0.86
+     - 320
+   * - the short benches
+     - 
+     - about 270
+     - 1
+     - about 270
+   * - all rows
+     - 
+     - about 18700
+     - 
+     - about 10460
+
+The ratio of ``charged_store`` leaves out the gain of KLU, so it is high. The rows then need about 8240 CPU
+seconds less. In the last run the rows kept 7.3 cores busy on average (18700 CPU s in 2573 s), so their wall
+time falls by about 1130 s to about 1440 s. The fault's three ``reference_wake`` runs take under 10 s each,
+where its ``function`` run took 349 s. If the fault runs after the rows, as the separate times of the last
+run suggest, the whole CI run is estimated at 49 min less 19 min and less 5 min, about 25 minutes on eight
+cores. If the fault instead shares the eight cores with the rows, the estimate is about 29 minutes.
+``control_wake``, with ten of its thirteen runs on the mismatch samples at ss_cold, is now the largest part.
+
+First circuit
+-------------
+
+The figures below come from one run of all benches of ``signoff/violin_bridge.toml`` on the schematic
+netlists of the first circuit, with eight runs at a time on eight cores and one ngspice thread each. The CPU
+time per input cycle is taken at ss_cold, as the design review asks.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +431,8 @@ ngspice thread each. The CPU time per input cycle is taken at ss_cold, as the de
 The whole set of benches took 75 CPU-minutes and 11 minutes on eight cores. A whole CI run in a fresh clone
 (``.ci/run``: install, netlists, the pytest tests, and ``signoff run`` with the planted fault) took 67
 CPU-minutes and 11.1 minutes on eight cores, of which the spec check took 565 s and the fault 94 s. On a
-two-core machine the same run is projected at about 35 minutes. The startup bench (13 runs of 85 cycles) is the
-longest part, as the plan expected.
+two-core machine the same run is projected at about 35 minutes. The startup bench (13 runs of 85 cycles) was
+the longest part.
 
 The figures above come from the first circuit. With the drawn bridge and comparator and the benches added
 since (the hand-over, RANGE-change, charged-store and brown-out rows, and ``control_wake`` over ten mismatch

@@ -236,8 +236,10 @@ The rows that check the comparator in the whole control and the whole rectifier 
 
 Each command is `signoff sim signoff/violin_bridge.toml` with the bench and options given. The
 mismatch run of `control_wake` was made with the rail ramp ending at 1.05 V and 23 us. The ramp
-now runs on at the same slope to 1.07 V and 25 us so that the cycles after WAKE fit in the run at
-ff_hot, and the run at ss_cold without mismatch gives the same 1.56 ns with either ramp.
+now runs on at the same slope to 1.07 V so that the cycles after WAKE fit in the run at ff_hot, and
+the run at ss_cold without mismatch gives the same 1.56 ns with either ramp. The ramp has since
+started at 0.90 V in place of 0.85 V, which moves each opening by at most 0.012 ns on the extracted
+comparator at tt and ss_cold (Run time, control_wake).
 
 The mismatch row `net_turn_off_at_wake_mismatch` is still missed. Nine of the ten samples open the
 switch within 2.19 ns. The tenth has a unit current 27% below nominal when WAKE rises (0.129 uA)
