@@ -149,6 +149,12 @@ same rail, and the 11 openings after WAKE move by at most 0.012 ns each.
 
 ``closings_at_wake`` is 1 in every run.
 
+The ten mismatch samples at ss_cold ran with the new ramp only (``signoff sim signoff/violin_bridge.toml
+control_wake --corner ss_cold --samples 10 -j 3``, extracted comparator). WAKE rose on rails from 0.984 V to
+1.028 V, at least 84 mV above the ramp's start, and each run took 210 s to 246 s. In sample 8 neither gate
+closed after WAKE (a 1.011 V rail), so the measure found no opening and the run gave no figure. That sample
+was not run with the earlier ramp, so whether it behaved the same way before is not known.
+
 ``pce_fast``
 ~~~~~~~~~~~~
 
