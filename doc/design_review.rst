@@ -103,7 +103,8 @@ that covers it. Status says what the project runs today. A case marked *open* is
        and a slow ``release`` lets the start-up devices go 3 to 5 ns later (make-before-break).
      - ``driver_wake`` (rows ``handover_time``, ``handover_order``), ``wake_ramp`` and ``wake_low`` at ss_cold
        (rows ``wake_ramp_held``, ``wake_ramp_closings``, ``wake_low_held``, ``wake_low_closings``).
-     - covered
+     - ``wake_ramp`` met; ``wake_low`` open, listed in ``signoff/pending`` (the comparator closes too late on a
+       1.0 V rail)
    * - Found in the review of the first circuit: the deliberate offset at the wake threshold was smaller than
        its mismatch spread, so ``net_turn_off_at_wake`` (2.33 ns against 2.5 ns at ss_cold) would miss in about
        four parts in ten.

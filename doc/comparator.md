@@ -39,11 +39,19 @@ The pair is one common-centroid device in the layout. M1 is 3 and M2 is 4 finger
 W=0.93 L=0.5, so with both gates at VDD the INN side carries 4/3 of the current of the INP side and
 OUT is low. OUT therefore falls slightly before INP reaches INN. In the slow range the pair runs in
 weak inversion (IC 0.096 at tt) and the offset follows n UT ln N. In the fast range it runs in strong
-inversion (IC of M2 is 7.3 at tt) and the offset follows Vov (1 - 1/sqrt N). MP1F has 30 units
-against 21 for MP2F so that M1 stays below its source when INP peaks at VDD + 0.1 V, and so that
-the switch opens early enough on a rail at the wake threshold. This asymmetry adds to the offset in
-the fast range (71 mV at tt, run `comparator_delay` at tt). It must stay well below the 100 mV by
-which INP rises above INN, or OUT never rises at ff_hot.
+inversion (IC of M2 is 7.3 at tt) and the offset follows Vov (1 - 1/sqrt N). MP1F has 28 units
+against 21 for MP2F so that the switch opens before the current in it reverses. This asymmetry adds
+to the offset in the fast range (61 mV at tt, 51 mV at ss_cold and 66 mV at ff_hot on the extracted
+layout, run `signoff sim signoff/violin_bridge.toml comparator_delay --corner tt,ss_cold,ff_hot
+--samples 0`). It must stay well below the 100 mV by which INP rises above INN in that bench, and
+below the overdrive that the coil gives in the worst mismatch sample, or the switch never closes.
+
+In the fast range the tail carries about twice the current of one folding side, so the idle side's
+folding node collapses. With INP low, M2 takes the whole tail, D2 falls towards TAIL and TAIL falls
+with it, and at the next crossing both must be charged back before X can move. MCL, a low-Vt NMOS
+between D1 and D2 with its gate on RH, holds the lower of the two about one threshold below VDD and
+feeds it from the other side, whose current is then idle. Near balance both nodes sit about 0.2 V
+below VDD and MCL is off. In the slow range RH is low and MCL is off.
 
 Note that the fingers are copies of one finger-wide device (`mult`), not one device with `nf`. The
 kit picks its model bin from the total width, so W=3.6 nf=4 lands in the 3 to 5 um bin and gives
@@ -107,14 +115,15 @@ pulls NOKB to within a few millivolts of VSS.
 | MSF, MSC | nfet lvt | 1, 0.42 | 0.15 | 1 | drain switches, closed in the fast range |
 | MP0, MPF0, MPFN | pfet lvt | 1 | 1 | 1 | PMOS unit, references and tail feed, 1 um2 for matching and low leakage |
 | MP1C, MP2C | pfet lvt | 1 | 1 | 4 | 0.5 uA each, 0.25 uA folded in the slow range |
-| MP1F | pfet lvt | 1 | 1 | 30 | stays above M1 at INP = VDD + 0.1 V, early turn-off at the wake threshold |
+| MP1F | pfet lvt | 1 | 1 | 28 | 7 more than MP2F, early turn-off, still closes in the worst mismatch sample |
 | MP2F | pfet lvt | 1 | 1 | 21 | near M2 with both inputs at VDD |
 | MC1, MC2 | pfet lvt | 2 | 0.35 | 1 | cascodes, VSG below that of MCB |
 | MP0C, MPFC, MPFNC | pfet lvt | 2 | 0.35 | 1 | copy the V_SD of the folding sources |
 | MCB | pfet lvt | 0.42 | 2 | 1 | VCP diode, VSG well above that of MC1 |
 | MPFOFF | pfet lvt | 0.42 | 0.35 | 1 | holds BPF at VDD in the slow range |
 | MN3, MN4 | nfet lvt | 2 | 0.5 | 1 | mirror load, C1 stays below D1 at 0.95 V, small for a light X |
-| MI2P, MI2N | pfet lvt, nfet | 3, 0.42 | 0.35, 0.15 | 1 | turn-off edge of Z |
+| MI2P, MI2N | pfet lvt, nfet | 1.5, 0.42 | 0.35, 0.15 | 1 | turn-off edge of Z, a light gate on X |
+| MCL | nfet lvt | 1 | 0.15 | 1 | folding-node clamp, fast range only |
 | MNO1 | nfet | 1.5 | 0.15 | 1 | turn-off edge of OUT into the driver |
 | MNO2 | nfet | 0.42 | 0.15 | 1 | holds OUT low without bias |
 | MPO1 | pfet lvt | 2 | 0.35 | 1 | series pull-up, turn-on edge |
@@ -390,7 +399,7 @@ aligned on the right, next to the spines.
 | bias | MR1, MR2, MRF (4 units), MCBN2, MOKN, MCBN1, MNF0, MSF, MSC |
 | logic_n | MRI1N, MRI2N, MNFOFF |
 | tail_a, tail_b | MTF (19 two-finger units), MTS (one two-finger unit) |
-| pair | M1 and M2, with dummies |
+| pair | M1 and M2 with dummies, then MCL next to the spines |
 | mirror | MN3 and MN4 with dummies, MI2N, MNO1, MNO2 |
 | cascode | MCB, MPO1, MPO2, MI2P, MC2, MC1 |
 | fold_d2_low, fold_d1_low, fold_d1_high, fold_d2_high | MP1F, MP2F, MP1C, MP2C |
@@ -418,7 +427,7 @@ units and one single finger at the end of a row.
 | Group | Pattern | Where |
 |---|---|---|
 | M1, M2 | D M2 M1 M2 M1 M2 M1 M2 D, single fingers of W = 0.93 um | pair row |
-| MP1F, MP1C | F F F F C F F F F and F F F F C F F F, in units | fold_d1_low, fold_d1_high |
+| MP1F, MP1C | F F F F C F F F in both rows, in units | fold_d1_low, fold_d1_high |
 | MP2F, MP2C | F F F C F F and H F F C F F F, in units (H is the single finger) | fold_d2_low, fold_d2_high |
 | MN3, MN4 | D MN3 MN4 D, one two-finger device with a shared source | mirror row |
 | MC1, MC2 | side by side | cascode row |
@@ -475,8 +484,8 @@ The block's row, from `comparator_delay` in the same run:
 | t_on_fast_ns | | 15.9 | 12.4 | no value |
 | net_off_gate_slow_ns | 80 in the whole rectifier | 26.9 | 44.1 | -24.1 |
 
-The row is met at tt and ss_cold, but OUT still never rises in the fast range at ff_hot, so the block is not
-signed off.
+The row was met at tt and ss_cold, but OUT never rose in the fast range at ff_hot. The folding-node clamp
+and the lighter gain node below mend that, and the README gives the block's row from the CI run.
 
 In the whole rectifier, the runs below simulated the extracted comparator (its netlist in each run's
 `cells.spice`) with the driver and the reference from their schematics.
@@ -573,7 +582,40 @@ The fix is the compact layout above. Each attempt was run as `signoff run signof
 After three attempts OUT rises at tt, 15.9 ns after INP crosses INN, but still not at ff_hot, where the
 trip point is 76.5 mV and INP stays above it for too short a time. The block's row at ff_hot, `control_wake`
 at ss_cold (4.10 ns against 2.5 ns) and VCR in `pce_fast` at tt and ff_hot (0.830 and 0.795 against 0.85)
-are still missed on the extracted layout. Ways still open are a shorter drain
-path on D1 and D2 (folding units placed beside the cascodes, with no spine between them), local metal3
-straps in place of the far spines for X, Z and C1, and a smaller deliberate offset in the fast range, which
-is a change of the device table.
+were still missed on the extracted layout after these three layout attempts.
+
+### Folding-node clamp, gain node and offset
+
+The waveforms of `comparator_delay` at tt on the extraction showed where the time went. With INP low, D2
+sat at TAIL and TAIL near 0.2 V, and at each crossing both had to be charged back by a few microamperes
+before X could rise. X then slewed over about 1 V into the 3 um gate of MI2P. Three changes of the device
+table followed, each drawn in `layout/comparator.tcl` and run on the extraction with `signoff sim
+signoff/violin_bridge.toml BENCH --corner tt,ss_cold,ff_hot --samples 0` (Sparse solver, 40 cycles in
+`pce_fast`, before the run-time changes in the run-time notes).
+
+| Change | net_off_gate_fast_ns tt, ss_cold, ff_hot | t_on_fast_ns tt, ff_hot | vos_fast_mv tt |
+|---|---|---|---|
+| 3. Compact layout | -0.04, 1.53, no value | 15.9, no value | 71.2 |
+| 4a. MCL clamps D1 and D2 in the fast range | -0.19, not run, -2.15 | 12.5, 15.4 | 71.2 |
+| 4b. MI2P W = 1.5 um in place of 3 um | -0.05, 1.37, -0.63 | 11.4, 12.9 | 70.0 |
+| 5. MP1F 28 units in place of 30 | 0.79, 1.81, 0.41 | 10.6, 11.9 | 61.4 |
+
+In the whole rectifier (`pce_fast`, extracted bridge and comparator):
+
+| Change | PCE (%) tt, ss_cold, ff_hot | VCR tt, ss_cold, ff_hot | reverse charge (%) tt, ss_cold, ff_hot | ten mismatch samples at tt |
+|---|---|---|---|---|
+| 3. Compact layout | 78.3, not run, 75.8 | 0.830, 0.842, 0.795 | 9.80, 12.8, 8.56 | 5 samples without a closing |
+| 4b | 82.5, 81.9, 81.0 | 0.902, 0.883, 0.908 | 0.82, 6.38, 0.57 | one switch in sample 5 never closes (its terminal rises 175 mV above the rail) |
+| 5 | 82.4, 81.5, 81.2 | 0.902, 0.881, 0.908 | 2.47, 9.40, 0.60 | PCE 79.5 to 83.6, VCR 0.880 to 0.903, reverse charge 0.69 to 8.99 |
+
+The clamp brought the fast turn-on back from 15.9 ns to 12.5 ns at tt and let OUT rise at ff_hot. The lighter
+MI2P took another 1.1 ns at tt. The ten mismatch samples showed that the 70 mV offset left one comparator
+without a closing, so MP1F lost two units. That costs reverse charge at ss_cold (9.40% against the 10%
+limit) and the turn-off on a rail at the wake threshold.
+
+`control_wake` with these changes gave 4.05 to 4.25 ns at ss_cold after change 4b and 4.54 to 4.72 ns after
+change 5 (2.64 to 2.78 ns at tt, 0.32 to 0.55 ns at ff_hot), against 2.5 ns. On the 1.0 V rail the clamp holds
+D1 about 0.5 V below VDD while the switch conducts, D1 recovers only as ACP falls back, and X then slews
+from the rail to the 0.45 V threshold of the MI2P and MI2N inverter with a net current of about 2.5 uA. The
+row stays open. A larger offset at a low rail alone, a higher clamp level (which needs a device of lower
+threshold than the kit's low-Vt NMOS) or a faster driver are the ways left.
