@@ -20,29 +20,37 @@ and read the figures in `build/crossings/spec/values.csv` and `build/special_cas
 | ss_cold_low_passives | ss | -40 C | 1.5 V | 1.28 V | low |
 | ff_hot_high_passives | ff | 85 C | 1.95 V | 1.66 V | high |
 
-The figures below come from one `make crossings` run on the extracted bridge and comparator, with the driver
-and reference on the schematic. The run was stopped before it had finished, to free the machine for the
-sign-off run, so `comparator_dc`, `comparator_delay`, `driver_sleep`, `reference_wake` and `startup` were not
-run at any crossing, and `ref_startup` only at three. The crossings therefore stay in `signoff/pending`.
+The figures below come from one run of all nine benches of `make crossings` at the five crossings,
+`signoff sim benches/cases.toml bridge_ron comparator_dc comparator_delay driver_sleep reference_wake ref_startup
+pce_fast pce_slow startup --corner <the five crossings> --samples 0`, on the extracted bridge and comparator
+(with its folding-node clamp and 28 units on MP1F) and the driver and reference on the schematic, before the
+driver's interlock was added. The rows that hold at every corner are held here too, and the rows set at tt alone
+are given for reference.
 
 | Figure | Limit | ss_cold_high_coil | ff_hot_low_coil | ss_hot_low_coil | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|---|---|
 | `bridge_ron` r_path_ohm | 20 | 8.44 | 11.6 | 13.8 | 14.0 | 8.43 |
-| `bridge_ron` r_s_ohm | 200 at tt | 188 | 222 | 261 | 277 | 167 |
-| `pce_fast` pce_pct | 70 | 76.5 | 77.3 | 77.8 | 79.5 | **69.9** |
-| `pce_fast` vcr | 0.85 | **0.807** | **0.844** | **0.833** | 0.867 | **0.711** |
-| `pce_fast` reverse_pct | 10 | **22.4** | 1.47 | 4.26 | 4.82 | **21.5** |
-| `pce_fast` delay_on_ns | | 20.9 | 16.8 | 17.0 | 12.7 | 29.9 |
-| `pce_slow` pce_pct | 80 | 91.5 | 85.7 | 88.7 | 88.5 | 86.9 |
-| `pce_slow` reverse_pct | 5 | 1.38 | 0.18 | 0.57 | 0.65 | 0.31 |
-| `pce_slow` ictl_ua | 6 at tt | 2.97 | 6.11 | 3.11 | 3.13 | 7.64 |
-| `ref_startup` start_us | 10 | 1.98 | 2.16 | not run | 3.64 | not run |
+| `pce_fast` pce_pct | 70 | 83.6 | 79.5 | 80.0 | 80.7 | 82.0 |
+| `pce_fast` vcr | 0.85 | 0.906 | 0.892 | 0.877 | 0.888 | 0.901 |
+| `pce_fast` reverse_pct | 10 | **10.3** | 0.55 | 1.67 | 3.66 | 5.46 |
+| `pce_fast` delay_on_ns | | 8.77 | 9.87 | 11.4 | 9.59 | 9.97 |
+| `pce_slow` pce_pct | 80 | 91.7 | 86.4 | 88.9 | 88.5 | 88.1 |
+| `pce_slow` reverse_pct | 5 | 1.42 | 0.19 | 0.60 | 0.66 | 0.42 |
+| `pce_slow` ictl_ua | 6 at tt | 2.86 | 5.63 | 3.05 | 3.13 | 6.54 |
+| `startup` t90_us | 10 | 3.40 | 3.71 | 3.81 | 3.71 | 3.38 |
+| `ref_startup` start_us, worst | 10 | 4.53 | 2.17 | 2.50 | 3.63 | 2.74 |
+| `comparator_delay` net_off_gate_fast_ns | 2.5 | 1.42 | 0.45 | 0.75 | 1.85 | 0.71 |
+| `comparator_delay` net_off_gate_slow_ns | 80 | 37.4 | -18.1 | 26.2 | 47.7 | -11.7 |
+| `comparator_dc` worst saturation margin (mV) | 50 | 440 | 246 | 270 | 302 | 193 |
+| `comparator_dc` out_nobias_fast_v | 0.1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| `reference_wake` wake_rise_v | | 1.007 | 1.036 | 1.035 | 1.050 | 0.982 |
+| `driver_sleep` gf_rest_v | | 1.660 | 1.280 | 1.280 | 1.280 | 1.660 |
 
-Figures in bold miss the specification's limit. The slow range and the bridge hold at every crossing. The fast
-range misses wherever the coil is at 1.95 V or the transistors are fast and hot. The switch then closes 17 to
-30 ns after its terminal passes the rail, with 200 to 300 mV across it, because the extracted comparator's first
-stage is too slow for its deliberate offset (the design notes, the comparator slowed down by its layout).
-These misses belong to the same open item as the fast-range rows of the sign-off run.
+Figures in bold miss the specification's limit. Every block works at every crossing. The reverse charge at
+6.78 MHz misses by 0.3 points at ss and -40 C with a 1.95 V coil, where the comparator opens the switch latest
+(net_off_gate_fast_ns 1.42 ns from the crossing) while the coil drives the most current. It is listed in
+`signoff/pending`. The deliberate offset that would open the switch earlier there is the one that kept a switch
+of one mismatch sample from closing (the comparator notes).
 
 ## Special cases
 

@@ -142,6 +142,7 @@ fast-range offset, which follows the overdrive, and the wake threshold. That was
 |---|---|---|---|
 | brown-out detector at Iu/8, Iu/16 and Iu/32 (the reference's notes) | `wake_low` at ss_cold, schematic comparator | 7, 4 and 2 falls of WAKE | the detector only restarts the part on a rail that collapses anyway |
 | faster turn-on of the driver (MN1 1.5 um, MN7 and MN8 8 and 16 um, MP11 and MP21 6 um, MNF 48 um, MN17 2 um), not kept | `wake_low` at ss_cold, extracted comparator, same command | OUT to GF 4.0 ns in place of 5.2 ns, 10.6 pC in the first active half cycle, 4 falls, 0 to 1 closings | the comparator's output comes after the terminal's peak |
+| comparator with its folding-node clamp, a lighter gain node and 28 units on MP1F (the comparator's notes) | `wake_low` at ss_cold in the `.ci/run` of this change, extracted comparator | 5 falls of WAKE, 0 to 1 closings per cycle after WAKE | the turn-on at 6.78 MHz and a 1.45 V rail is 4 to 5 ns faster, but on the 1.0 V rail the comparator still closes the switch late |
 
 The remaining routes lie outside the driver and the reference's sizing. One is a comparator whose offset
 changes sign with the switch state, so that it trips as the terminal crosses the rail, which belongs to the
@@ -158,8 +159,10 @@ the 2 fF estimated in the schematic. The fast trip point sits 72 to 77 mV above 
 only about 100 mV above the rail, so the slowed first stage let the terminal fall back before OUT rose, and the
 switch closed on its body diode alone. The unit arrays were redrawn as two-finger units with shared diffusion
 and the drain rows were moved next to the cascodes, which halved that wiring (22 fF). The comparator's own
-notes hold the three attempts. OUT still does not rise in the fast range at ff_hot on the extraction, and the
-whole rectifier closes its switch late, which costs voltage conversion ratio. Each row that this moves is listed
-in `signoff/pending` with its figure. The cause is the large deliberate offset, which the wake threshold needs
-for turn-off and which delays turn-on by as much. An offset that changes sign with the switch state is the fix,
-and it belongs to the delay-compensation work.
+notes hold the three attempts. OUT still did not rise in the fast range at ff_hot on that extraction, and the
+whole rectifier closed its switch late, which cost voltage conversion ratio. Each idle folding node collapsed to
+the tail while the other side carried the whole tail current, and had to be charged back at every crossing. A clamp on the folding nodes, a lighter gain node and a smaller offset
+then brought the fast-range rows back on the extraction (the comparator's notes, section folding-node clamp,
+gain node and offset). An offset that changes sign with the switch state does not serve here, because the tank
+holds the terminal stiff, so right after the switch closes the comparator sees the same small difference that
+closed it and would open it again at a larger turn-off offset.
