@@ -262,12 +262,12 @@ C {lab_pin.sym} 4020 1490 0 1 {name=l158 lab=gate_nf}
 C {lab_pin.sym} 4020 1550 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 4020 1520 0 1 {name=l160 lab=VSS}
 T {holds MNF off outside the fast range} 4150 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4500 1520 0 0 {name=MNIF W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 1520 0 0 {name=MNIF W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4480 1520 0 0 {name=l161 lab=OPP}
 C {lab_pin.sym} 4520 1490 0 1 {name=l162 lab=gate_nf}
 C {lab_pin.sym} 4520 1550 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 4520 1520 0 1 {name=l164 lab=VSS}
-T {interlock, holds MNF off while the opposite terminal is high} 4650 1510 0 0 0.2 0.2 {}
+T {interlock, L 1, keeps MNF off while MPIF is open, loses to MP21 below that} 4650 1510 0 0 0.2 0.2 {}
 T {F output stage into about 1.5 pF} 0 1660 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=MPF W=110 L=0.35 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1760 0 0 {name=l165 lab=gate_pf}
@@ -354,12 +354,12 @@ C {lab_pin.sym} 5020 1970 0 1 {name=l218 lab=gate_ns}
 C {lab_pin.sym} 5020 2030 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 5020 2000 0 1 {name=l220 lab=VSS}
 T {holds MNS off asleep} 5150 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5500 2000 0 0 {name=MNIS W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 2000 0 0 {name=MNIS W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5480 2000 0 0 {name=l221 lab=OPP}
 C {lab_pin.sym} 5520 1970 0 1 {name=l222 lab=gate_ns}
 C {lab_pin.sym} 5520 2030 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 5520 2000 0 1 {name=l224 lab=VSS}
-T {interlock, holds MNS off while the opposite terminal is high} 5650 1990 0 0 0.2 0.2 {}
+T {interlock, L 1, keeps MNS off while MPIS is open, loses to MP15 below that} 5650 1990 0 0 0.2 0.2 {}
 T {S output stage into about 40 fF} 0 2140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2240 0 0 {name=MPS W=5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 2240 0 0 {name=l225 lab=gate_ps}

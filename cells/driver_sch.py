@@ -63,7 +63,7 @@ GROUPS = [
         ("MP21", "pl", 3, 1, "gate_nf", "open_f", "gate_nf_mid", "VDD", "series pair, weak on purpose"),
         ("MN11", "nl", 6, 1, "gate_nf", "open_f", "VSS", "VSS", "MNF off before MPF turns on"),
         ("MN21", "n", 0.5, 1, "gate_nf", "fast_n", "VSS", "VSS", "holds MNF off outside the fast range"),
-        ("MNIF", "nl", 1, 1, "gate_nf", "OPP", "VSS", "VSS", "interlock, holds MNF off while the opposite terminal is high"),
+        ("MNIF", "nd", 0.42, 1, "gate_nf", "OPP", "VSS", "VSS", "interlock, L 1, keeps MNF off while MPIF is open, loses to MP21 below that"),
     ]),
     ("F output stage into about 1.5 pF", [
         ("MPF", "pl", 110, 11, "GF", "gate_pf", "VDD", "VDD", "low Vt, GF rise from a 0.95 V rail"),
@@ -82,7 +82,7 @@ GROUPS = [
         ("MP15", "plm", 1.5, 1, "gate_ns", "open_s", "gate_ns_mid", "VDD", "series pair, weak, L 0.5 for leakage"),
         ("MN14", "nl", 1, 1, "gate_ns", "open_s", "VSS", "VSS", "MNS off before MPS turns on"),
         ("MN15", "n", 0.5, 1, "gate_ns", "sleep", "VSS", "VSS", "holds MNS off asleep"),
-        ("MNIS", "nl", 1, 1, "gate_ns", "OPP", "VSS", "VSS", "interlock, holds MNS off while the opposite terminal is high"),
+        ("MNIS", "nd", 0.42, 1, "gate_ns", "OPP", "VSS", "VSS", "interlock, L 1, keeps MNS off while MPIS is open, loses to MP15 below that"),
     ]),
     ("S output stage into about 40 fF", [
         ("MPS", "plm", 5, 1, "GS", "gate_ps", "VDD", "VDD", "low Vt, L 0.5 for slow-range leakage"),

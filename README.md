@@ -90,7 +90,8 @@ ratio depends on the coil's resistance, so it holds for this coil.
 | Load | 1.5 kohm and 1 nF at 6.78 MHz, 20 kohm and 10 nF at 125 kHz |
 
 RANGE must match the input frequency. With RANGE high at 125 kHz every closing re-trips the fast comparator,
-so each gate closes about 60 times per cycle and PCE falls to about 35% (first circuit, schematic). With RANGE
+so each gate closes 38 to 40 times per cycle and PCE falls to 36.9% (`wrong_range` at tt, extracted bridge and
+comparator). With RANGE
 low at 6.78 MHz the slow comparators can not follow, the rail collapses, and the brown-out detector makes the
 part hiccup between its passive start and wake-up. In neither case are both sides closed together
 (`range_switch` at every corner). Below the specified coil peak the part may not settle. With a 1.2 V coil at
