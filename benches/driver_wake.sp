@@ -25,13 +25,15 @@ vopplow srcol 0 -0.1
 rtermhigh srcth termhigh 100
 ropplow srcol opplow 100
 
-* own terminal low, the start-up hold opens the switch
+* own terminal low and OPP above the rail, the start-up hold opens the switch
 vtermlow srctl 0 -0.1
+vopphigh srcoh 0 {vdd+0.1}
 rtermlow srctl termlow 100
+ropphigh srcoh opphigh 100
 
 * open after WAKE from a closed gate, close after WAKE from an open gate, and the slow range
 xopen inopen wake rangef opplow termhigh gfopen gsopen vdd 0 driver
-xclose inclose wake rangef opplow termlow gfclose gsclose vdd 0 driver
+xclose inclose wake rangef opphigh termlow gfclose gsclose vdd 0 driver
 xslow inopen wake ranges opplow termhigh gfslow gsslow vdd 0 driver
 
 * load the gates with the bridge segments

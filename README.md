@@ -29,52 +29,28 @@ detector in the reference drops WAKE again when the rail collapses, so the part 
 ## Results
 
 The sign-off netlists are the extracted layouts of the bridge and the comparator (capacitance only) with the
-driver and the reference on their schematics. The first table gives their figures from the CI run of
-`signoff run signoff/violin_bridge.toml` (`.ci/run` in a fresh clone), which ends SIGNOFF OPEN. The typical
-corner is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest figure of the three
-corners of `signoff/corners.toml`.
+driver and the reference on their schematics. The table gives their figures from the CI run of
+`signoff run signoff/violin_bridge.toml` (`.ci/run` in a fresh clone), which ends SIGNOFF OPEN, beside the same
+benches on the schematics of all four cells (`signoff sim signoff/violin_bridge.toml BENCH --schematic --corner
+tt,ss_cold,ff_hot --samples 0`, with the schematics' estimated wire loads, not a sign-off). The typical corner
+is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest figure of the three corners of
+`signoff/corners.toml`.
 
-| Figure | Specification | tt | Worst corner | Bench | Source |
-|---|---|---|---|---|---|
-| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 78.2% | 75.9% (ff_hot) | `pce_fast` | extracted |
-| Voltage conversion ratio at 6.78 MHz | 0.85 or more | **0.828** | **0.794** (ff_hot) | `pce_fast` | extracted |
-| Reverse charge at 6.78 MHz | 10% or less | **10.1%** | **12.8%** (ss_cold) | `pce_fast` | extracted |
-| Control current, fast range | 200 uA or less | 114 uA | | `pce_fast` | extracted |
-| PCE at 125 kHz into 20 kohm | 80% or more | 90.1% | 86.5% (ff_hot) | `pce_slow` | extracted |
-| Reverse charge at 125 kHz | 5% or less | 0.86% | 1.10% (ss_cold) | `pce_slow` | extracted |
-| Control current, slow range | 6 uA or less | 3.4 uA | | `pce_slow` | extracted |
-| Start-up to 90% at 6.78 MHz | 10 us or less | **none** | **none** (every corner) | `startup` | extracted |
-| Closings per cycle, both ranges | 1 | 1 | 1 (every corner) | `function` | extracted |
-| Reference start-up, both ranges | 10 us or less | 2.19 us | 3.53 us (ss_cold) | `ref_startup` | schematic |
-| PCE at 6.78 MHz, ten mismatch samples at tt | 70% or more | | **68.5%** (sample 7) | `pce_fast` | extracted |
+| Figure | Specification | Extracted, tt | Extracted, worst corner | Schematic, tt | Schematic, worst corner | Bench |
+|---|---|---|---|---|---|---|
+RESULT_ROWS
 
-Figures in bold miss the specification's limit. The start-up time and the project's own rows are in the run's
-report (`build/signoff/violin_bridge/spec/table.md` after `make check`). Every row that misses is in
-`signoff/pending`.
+The start-up time and the project's own rows are in the run's report (`build/signoff/violin_bridge/spec/table.md`
+after `make check`). Every row that misses is in `signoff/pending`, with its figure. On the extraction every
+locked row holds at every corner and in every mismatch sample. The project's own rows that still miss are the
+turn-off on a rail at the wake threshold (`net_turn_off_at_wake`, 4.72 ns at ss_cold against 2.5 ns, and its
+mismatch row) and the start-up with a 1.2 V coil (`wake_low_held`, `wake_low_closings`), both set by the
+comparator's speed on a 1.0 V rail (the comparator's notes and the design notes).
 
-The extracted comparator is slower than its schematic, because the wiring on the drains of its input pair is
-about ten times the schematic's estimate. Its first stage then reaches the deliberate offset late, the switch
-closes 17 to 30 ns after its terminal passes the rail, and the fast range misses the voltage conversion ratio
-and, at some corners and samples, the reverse charge. Every such row stands in `signoff/pending` with its
-figure. The second table shows the same circuit with the comparator's schematic (estimated wire loads) and the
-extracted bridge, from single runs of `signoff sim signoff/violin_bridge.toml BENCH --corner C --samples 0`
-made before the comparator's layout key was added. These are not sign-off figures.
-
-| Figure | Specification | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 82.4% | | 79.8% |
-| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.895 | | |
-| Reverse charge at 6.78 MHz | 10% or less | 0.63% | | |
-| PCE at 125 kHz, ff at 85 C, 1.5 V coil | 80% or more | | | 86.2% |
-| Start-up to 90% at 6.78 MHz | 10 us or less | 3.41 us | 3.61 us | 3.31 us |
-| Reference start-up | 10 us or less | 2.19 us | 3.32 us | 2.09 us |
-| Turn-off at the wake threshold (`control_wake`) | 2.5 ns or less (own row) | -0.13 ns | 1.63 ns | -2.41 ns |
-
-The PCE at 6.78 MHz at ff_hot in that table comes from the comparator's sizing run, with the bridge's
-schematic and the driver before its repair, and the figures at 125 kHz and at tt were taken before the
-brown-out detector was added. Nothing in it has been run over
-mismatch except `control_wake` at ss_cold, whose worst sample opens the switch 2.85 ns after the crossing,
-which misses the project's own row (2.5 ns).
+The comparator's first layout made it slower than its schematic, because the wiring on the drains of its input
+pair was about ten times the schematic's estimate, and the fast range then missed its voltage conversion ratio.
+A clamp that keeps the idle folding node from collapsing, a lighter gain node and a smaller deliberate offset
+brought it back (the comparator's notes, section folding-node clamp, gain node and offset).
 
 The coil is a 12 nH inductor at Q 30 for 6.78 MHz (8.2 uH for 125 kHz), tuned by a parallel capacitor, with the
 EMF set so that the open-circuit peak across ACP and ACN is the corner's coil amplitude. The voltage conversion
