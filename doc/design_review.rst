@@ -134,11 +134,11 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - blocks the specification (at a mode change)
      - Once released, the gate of the boost PMOS follows its own terminal, so it has no gate drive at any rail,
        and the pass devices are gone. A brown-out detector in the reference drops WAKE on a collapsed rail, on
-       which both comparator outputs sat high at ss_cold. An interlock in the driver holds a gate open while the
-       opposite terminal is high.
+       which both comparator outputs sat high at ss_cold.
      - ``range_switch`` at every corner (rows ``range_switch_overlap``, ``range_low_overlap``,
        ``range_switch_closings``, ``range_low_closings``), ``reference_wake`` (row ``brownout_wake_fall``).
-     - covered
+     - open at ss_cold: with the comparator's clamp both sides close for 2.98 ns and 1.90 ns at a WAKE after a
+       brown-out with RANGE low, listed in ``signoff/pending``
    * - Found in the review of the first circuit: with a charged store, WAKE low and the coil at rest, each gate
        followed the opposite terminal and all four switches conducted, up to 92 mA from the store.
      - costs margin

@@ -11,6 +11,40 @@ In the last CI run before the changes below, the rows of ``signoff/violin_bridge
 planted fault 349 s, and the whole run took 49 minutes on eight cores. ``startup``, ``control_wake``,
 ``pce_slow`` and ``pce_fast`` used 14719 of the roughly 18700 CPU seconds of the rows.
 
+Measured CI runs
+----------------
+
+Three ``.ci/run`` runs in fresh clones on eight cores with the settings below, each with an empty HOME. The
+comparator's own configuration uses KLU in the last two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Whole run
+     - ``signoff/comparator.toml`` rows
+     - ``signoff/violin_bridge.toml`` rows
+     - Other work on the machine
+   * - Comparator with its clamp, before the driver changes
+     - 35.3 min
+     - 287 s
+     - 1800 s
+     - crossings, two ngspice runs at a time
+   * - With the first driver interlock
+     - 28.6 min
+     - 220 s
+     - 1453 s
+     - three special-case runs in the first 14 minutes
+   * - With the second driver interlock
+     - 30.7 min
+     - 232 s
+     - 1574 s
+     - none
+
+The whole run therefore sits at the 30-minute aim, a little under or over it from run to run. The rows of
+``signoff/violin_bridge.toml`` take about 25 minutes of it, and ``control_wake`` (13 runs) is their largest
+part.
+
 Transient settings
 ------------------
 

@@ -44,8 +44,10 @@ The start-up time and the project's own rows are in the run's report (`build/sig
 after `make check`). Every row that misses is in `signoff/pending`, with its figure. On the extraction every
 locked row holds at every corner and in every mismatch sample. The project's own rows that still miss are the
 turn-off on a rail at the wake threshold (`net_turn_off_at_wake`, 4.72 ns at ss_cold against 2.5 ns, and its
-mismatch row) and the start-up with a 1.2 V coil (`wake_low_held`, `wake_low_closings`), both set by the
-comparator's speed on a 1.0 V rail (the comparator's notes and the design notes).
+mismatch row) the start-up with a 1.2 V coil (`wake_low_held`, `wake_low_closings`), both set by the
+comparator's speed on a 1.0 V rail (the comparator's notes and the design notes), and both sides closed
+together for up to 3 ns at ss_cold with RANGE low at 6.78 MHz (`range_switch_overlap`, `range_low_overlap`, the
+driver's notes).
 
 The comparator's first layout made it slower than its schematic, because the wiring on the drains of its input
 pair was about ten times the schematic's estimate, and the fast range then missed its voltage conversion ratio.
@@ -67,14 +69,15 @@ ratio depends on the coil's resistance, so it holds for this coil.
 
 RANGE must match the input frequency. With RANGE high at 125 kHz every closing re-trips the fast comparator,
 so each gate closes 38 to 40 times per cycle and PCE falls to 36.9% (`wrong_range` at tt, extracted bridge and
-comparator). With RANGE
-low at 6.78 MHz the slow comparators can not follow, the rail collapses, and the brown-out detector makes the
-part hiccup between its passive start and wake-up. In neither case are both sides closed together
-(`range_switch` at every corner). Below the specified coil peak the part may not settle. With a 1.2 V coil at
-ss_cold the rail collapses after WAKE and the part restarts repeatedly, because the comparator closes the
-switch only after the coil terminal's peak, while the passive start-up closes it as the terminal rises above
-the rail (see the design notes, section "A 1.2 V coil at ss_cold"). The crossings and special cases are
-recorded in `doc/corner_cases.md`.
+comparator, with a driver interlock that was later taken out). With RANGE low at 6.78 MHz the slow comparators
+can not follow, the rail collapses, and the brown-out detector makes the part hiccup between its passive start
+and wake-up. At tt and ff_hot both sides are never closed together (`range_switch`). At ss_cold, with RANGE
+low at 6.78 MHz, both sides close together for up to 3 ns at a WAKE after a brown-out, and that row is listed
+in `signoff/pending`. Below the specified coil peak the part may not settle. With a 1.2 V coil at ss_cold the
+rail collapses after WAKE and the part restarts repeatedly, because the comparator closes the switch only
+after the coil terminal's peak, while the passive start-up closes it as the terminal rises above the rail (see
+the design notes, section "A 1.2 V coil at ss_cold"). The crossings and special cases are recorded in
+`doc/corner_cases.md`.
 
 ## Ports
 

@@ -23,8 +23,8 @@ and read the figures in `build/crossings/spec/values.csv` and `build/special_cas
 The figures below come from one run of all nine benches of `make crossings` at the five crossings,
 `signoff sim benches/cases.toml bridge_ron comparator_dc comparator_delay driver_sleep reference_wake ref_startup
 pce_fast pce_slow startup --corner <the five crossings> --samples 0`, on the extracted bridge and comparator
-(with its folding-node clamp and 28 units on MP1F) and the driver and reference on the schematic, before the
-driver's interlock was added. The rows that hold at every corner are held here too, and the rows set at tt alone
+(with its folding-node clamp and 28 units on MP1F) and the driver and reference on the schematic. This is
+the circuit of the final CI run. The rows that hold at every corner are held here too, and the rows set at tt alone
 are given for reference.
 
 | Figure | Limit | ss_cold_high_coil | ff_hot_low_coil | ss_hot_low_coil | ss_cold_low_passives | ff_hot_high_passives |
@@ -54,8 +54,10 @@ of one mismatch sample from closing (the comparator notes).
 
 ## Special cases
 
-The special cases run on the repaired circuit (extracted bridge and comparator, the driver with its interlock and
-the reference on the schematic), each at the corner where it is hardest. `benches/cases.toml` holds a row for
+The special cases ran on the repaired circuit (extracted bridge and comparator, the reference on the schematic)
+with the driver's first interlock, each at the corner where it is hardest. The interlock was taken out
+afterwards (the driver's notes), and the special cases were not run again on the final driver, so they stay in
+`signoff/pending`. `benches/cases.toml` holds a row for
 each of them, so the runs below say met or missed.
 
 | Case | Command | Figure | Row |

@@ -64,12 +64,6 @@ gate that changes on the turn-off edge is sized for that edge, and its opposite 
 - The S path forms open_s as the inverse of in_buf. A NAND with awake drives gate_ps and a NOR with sleep
   drives gate_ns.
 - The range decode forms fast_n as NAND(awake, RANGE) and fast as its inverse.
-- An interlock keeps both output stages from closing a gate while the opposite terminal OPP is near or above
-  the rail, which is when the other high-side switch conducts. MPIF and MPIS sit in series with the pull-ups of
-  gate_nf and gate_ns and open while OPP is above about VDD - 0.4 V. The weak MNIF and MNIS then hold both
-  pre-driver outputs low, and below that they lose to the pull-ups. In normal operation the opposite terminal
-  rests at VSS long before the own terminal rises through the rail, so the interlock sits outside the critical
-  edges.
 
 Each output stage has split gates, so both output devices can be held off while WAKE is low. The same split
 keeps crowbar current out of the large stage, because the pre-drivers are skewed so that the NMOS gate falls
@@ -146,8 +140,6 @@ devices that must work from a 0.5 V rail use low-Vt devices at L=0.7.
 | MP14, MP15 | pfet_01v8_lvt | 1.5, 1.5 (L=0.5) | gate_ns rise, weak on purpose |
 | MN14 | nfet_01v8_lvt | 1 | gate_ns fall, MNS off before MPS turns on |
 | MPS, MNS | pfet_01v8_lvt, nfet_01v8_lvt | 5 (L=0.5), 2 | S output stage into the S gate |
-| MPIF, MPIS | pfet_01v8_lvt | 6, 3 | interlock in series with the gate_nf and gate_ns pull-ups, wider than their partners |
-| MNIF, MNIS | nfet_01v8 | 0.42, 0.42 (L=1) | interlock, hold gate_nf and gate_ns low while MPIF and MPIS are open, weak so that they lose to the pull-ups below that |
 | MP2 | pfet_01v8_lvt | 2 (L=0.7) | holds sleep at VDD at start-up |
 | MP3, MN3 | pfet_01v8_lvt, nfet_01v8_lvt | 2, 2 | awake, low-Vt so that it rises within 1 ns at 0.965 V, and held low at a 0.5 V rail |
 | MN16 | nfet_01v8_lvt | 2 | holds fast low at a 0.5 V rail |
@@ -357,12 +349,13 @@ The comparator_delay testbench runs with a 0.5 ns maximum time step, which round
 
 ## Design notes
 
-- With RANGE held low at 6.78 MHz at ss_cold (`signoff sim signoff/violin_bridge.toml range_switch --corner
-  ss_cold`, extracted comparator with its folding-node clamp), both sides were closed together for 2.98 ns and
+- With RANGE low at 6.78 MHz at ss_cold (`range_switch` in the `.ci/run` of the comparator's clamp, extracted
+  comparator), both sides were closed together for 2.98 ns and
   1.90 ns in the two runs of the bench. Each time the brown-out detector had dropped WAKE, and at the next WAKE
   the start-up pull-down of one side still held its F gate low while the other side's output stage closed its
-  S gate on a slow comparator output that lagged by more than a cycle. The interlock (MPIF, MPIS, MNIF, MNIS)
-  now keeps a gate open while the opposite terminal is high. The same run then gave 0 ns at ss_cold and tt,
+  S gate on a slow comparator output that lagged by more than a cycle. An interlock was tried: PMOS devices
+  gated by OPP (MPIF, W=6 um, MPIS, W=3 um) in series with the pull-ups of gate_nf and gate_ns, and NMOS
+  devices gated by OPP (MNIF, MNIS) that held both pre-driver outputs low. The same run then gave 0 ns at ss_cold and tt,
   and `pce_fast` and `driver_delay` at ss_cold and tt moved by under 0.06 points of PCE and 0.1 ns.
 - That first interlock held the pre-driver outputs low through low-Vt NMOS devices of 1 um at L=0.15, which
   won over the pull-ups once OPP passed about 0.4 V. In `startup` at tt, mismatch sample 5, the comparator of
@@ -370,11 +363,14 @@ The comparator_delay testbench runs with a 0.5 ns maximum time step, which round
   when the opposite terminal has already risen past 0.4 V. The interlock blocked those closings, the second
   side never closed after WAKE and the rail settled at 1.39 V with no t90_us (`.ci/run`, row
   `startup_mismatch`). The same five samples without the interlock all reached t90_us (3.39 to 3.51 us). The
-  interlock NMOS devices are now regular-Vt devices of 0.42 um at L=1, so the interlock acts only once the
-  series PMOS devices open near the rail.
-- `driver_wake` closed its gate after WAKE with the opposite terminal held 0.1 V above the rail, which no
-  closing in the rectifier sees, and which the interlock refuses. That instance now has its opposite terminal
-  at -0.1 V, as in the start-up pull-down instance.
+  interlock NMOS devices were then made regular-Vt devices of 0.42 um at L=1, so that the interlock acted only
+  once the series PMOS devices opened near the rail. Samples 1 to 5 of `startup` and `range_switch` at ss_cold
+  were then met, but the `.ci/run` with it gave no t90_us in samples 9 and one more of `startup`, and 5.98%
+  reverse charge at 125 kHz in sample 5 (row `reverse_slow_mismatch`, limit 5%). The interlock was taken out
+  again, and the two overlap rows stay in `signoff/pending`. An interlock that acts only while WAKE has just
+  risen, or a release that waits for the opposite terminal to fall, are the ways left.
+- With the interlock, `driver_wake` found no closing of the instance whose opposite terminal is held 0.1 V
+  above the rail, which the interlock refuses. That bench is unchanged now that the interlock is out.
 - At ss_cold on a 0.95 V rail (the rail at which WAKE rises), GF stayed between about 0.8 V and VDD in the
   `comparator_delay` run, and at 1.05 V the driver added about 3.9 ns after the comparator output. All pull-ups in the chain were regular-Vt PMOS devices, which carry about
   2.8 uA per um there, so each PMOS stage took 1.5 to 5 ns (t_off_gf 14.0 ns, t_on_gf 22.6 ns at 0.95 V in the
