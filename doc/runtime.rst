@@ -14,8 +14,8 @@ planted fault 349 s, and the whole run took 49 minutes on eight cores. ``startup
 Measured CI runs
 ----------------
 
-Three ``.ci/run`` runs in fresh clones on eight cores with the settings below, each with an empty HOME. The
-comparator's own configuration uses KLU in the last two.
+Four ``.ci/run`` runs in fresh clones on eight cores with the settings below, each with an empty HOME. The
+comparator's own configuration uses KLU in the last three.
 
 .. list-table::
    :header-rows: 1
@@ -40,6 +40,11 @@ comparator's own configuration uses KLU in the last two.
      - 232 s
      - 1574 s
      - none
+   * - Final circuit, interlock taken out
+     - 30.6 min
+     - 194 s
+     - 1609 s
+     - two schematic runs at a time for the README for the first 13 minutes
 
 The whole run therefore sits at the 30-minute aim, a little under or over it from run to run. The rows of
 ``signoff/violin_bridge.toml`` take about 25 minutes of it, and ``control_wake`` (13 runs) is their largest

@@ -30,7 +30,7 @@ detector in the reference drops WAKE again when the rail collapses, so the part 
 
 The sign-off netlists are the extracted layouts of the bridge and the comparator (capacitance only) with the
 driver and the reference on their schematics. The table gives their figures from the CI run of
-`signoff run signoff/violin_bridge.toml` (`.ci/run` in a fresh clone), which ends SIGNOFF OPEN, beside the same
+`signoff run signoff/violin_bridge.toml` (`.ci/run` in a fresh clone), which ended SIGNOFF OPEN in 30.6 minutes, beside the same
 benches on the schematics of all four cells (`signoff sim signoff/violin_bridge.toml BENCH --schematic --corner
 tt,ss_cold,ff_hot --samples 0`, with the schematics' estimated wire loads, not a sign-off). The typical corner
 is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest figure of the three corners of
@@ -38,7 +38,23 @@ is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest
 
 | Figure | Specification | Extracted, tt | Extracted, worst corner | Schematic, tt | Schematic, worst corner | Bench |
 |---|---|---|---|---|---|---|
-RESULT_ROWS
+| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 82.4% | 81.2% (ff_hot) | 83.2% | 81.4% (ff_hot) | `pce_fast` |
+| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.901 | 0.881 (ss_cold) | 0.909 | 0.902 (ss_cold) | `pce_fast` |
+| Reverse charge at 6.78 MHz | 10% or less | 2.5% | 9.3% (ss_cold) | 0.52% | 0.60% (ss_cold) | `pce_fast` |
+| Control current, fast range | 200 uA or less at tt | 126 uA |  | 126 uA |  | `pce_fast` |
+| PCE at 125 kHz into 20 kohm | 80% or more | 90.4% | 87.5% (ff_hot) | 90.5% | 87.8% (ff_hot) | `pce_slow` |
+| Reverse charge at 125 kHz | 5% or less | 0.88% | 1.0% (ss_cold) | 0.08% | 0.17% (ff_hot) | `pce_slow` |
+| Control current, slow range | 6 uA or less at tt | 3.2 uA |  | 3.1 uA |  | `pce_slow` |
+| PCE at 125 kHz, ff_hot with a 1.5 V coil | 80% or more (own row) |  | 86.4% (ff_hot vcoil=1.5) |  | 86.4% (ff_hot vcoil=1.5) | `pce_slow` |
+| Start-up to 90% at 6.78 MHz | 10 us or less | 3.49 us | 3.65 us (ss_cold) | 3.47 us | 3.64 us (ss_cold) | `startup` |
+| Closings per cycle, both ranges | 1 | 1 | 1 (every corner) | not run | not run | `function` |
+| Reference start-up, both ranges | 10 us or less | 2.19 us | 3.50 us (ss_cold) | not run | not run | `ref_startup` |
+| PCE at 6.78 MHz, ten mismatch samples at tt | 70% or more |  | 79.5% (tt sample 5) |  | not run | `pce_fast` |
+| VCR at 6.78 MHz, ten mismatch samples | 0.85 or more |  | 0.880 (tt sample 5) |  | not run | `pce_fast` |
+| Reverse charge at 6.78 MHz, ten mismatch samples | 10% or less |  | 8.9% (tt sample 5) |  | not run | `pce_fast` |
+| PCE at 125 kHz, ten mismatch samples | 80% or more |  | 89.9% (tt sample 9) |  | not run | `pce_slow` |
+| Reverse charge at 125 kHz, ten mismatch samples | 5% or less |  | 2.8% (tt sample 5) |  | not run | `pce_slow` |
+| Start-up, ten mismatch samples | 10 us or less |  | 3.51 us (tt sample 4) |  | not run | `startup` |
 
 The start-up time and the project's own rows are in the run's report (`build/signoff/violin_bridge/spec/table.md`
 after `make check`). Every row that misses is in `signoff/pending`, with its figure. On the extraction every
