@@ -58,7 +58,8 @@ is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest
 
 The start-up time and the project's own rows are in the run's report (`build/signoff/violin_bridge/spec/table.md`
 after `make check`). Every row that misses is in `signoff/pending`, with its figure. On the extraction every
-locked row holds at every corner and in every mismatch sample. The project's own rows that still miss are the
+locked row holds at every corner and in every mismatch sample, except the model's two rows, whose model is not
+built yet. The project's own rows that still miss are the
 turn-off on a rail at the wake threshold (`net_turn_off_at_wake`, 4.72 ns at ss_cold against 2.5 ns, and its
 mismatch row) the start-up with a 1.2 V coil (`wake_low_held`, `wake_low_closings`), both set by the
 comparator's speed on a 1.0 V rail (the comparator's notes and the design notes), and both sides closed
