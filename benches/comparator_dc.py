@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+from measure import MeasureError, report
+
 # u0 Cox of the model bins that held M1 and M2 as single 2.7 and 3.6 um devices (0.0277 m^2/Vs, toxe 4.148 nm)
 MU_COX = 230e-6
 
@@ -30,10 +32,6 @@ KIT_TRANSISTOR = re.compile(r"^sky130_fd_pr__[np]fet", re.IGNORECASE)
 
 
 class NetlistError(Exception):
-    pass
-
-
-class MeasureError(Exception):
     pass
 
 
@@ -428,10 +426,6 @@ def run_ngspice(deck_text, folder):
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode}, see {log}")
     return text
-
-
-def report(name, number):
-    print(f"{name} = {number:.6g}")
 
 
 def main(argv=None):

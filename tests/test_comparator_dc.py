@@ -92,34 +92,17 @@ def test_nested_pair_found():
     assert [finger.transistor.probe for finger in roles.sides["tail_slow"]] == ["mts"]
 
 
-def test_missing_slow_tail_fails():
-    print("reading a case with no slow tail")
-    with pytest.raises(comparator_dc.NetlistError, match="gate on NB"):
-        roles_of("comparator_no_slow_tail.spice")
-
-
-def test_short_transistor_line_fails():
-    print("reading a case with a short transistor line")
-    with pytest.raises(comparator_dc.NetlistError, match="x2 has 2 nodes, not 4"):
-        roles_of("comparator_short_line.spice")
-
-
-def test_lost_node_fails():
-    print("reading a case whose pair line lost its model")
-    with pytest.raises(comparator_dc.NetlistError, match="neither a subcircuit"):
-        roles_of("comparator_lost_node.spice")
-
-
-def test_cut_netlist_fails():
-    print("reading a case cut before .ends")
-    with pytest.raises(comparator_dc.NetlistError, match="has no .ends"):
-        roles_of("comparator_no_ends.spice")
-
-
-def test_missing_netlist_fails():
-    print("reading a netlist that does not exist")
-    with pytest.raises(comparator_dc.NetlistError, match="no such file"):
-        roles_of("no_such_netlist.spice")
+@pytest.mark.parametrize("case, message", [
+    ("comparator_no_slow_tail.spice", "gate on NB"),
+    ("comparator_short_line.spice", "x2 has 2 nodes, not 4"),
+    ("comparator_lost_node.spice", "neither a subcircuit"),
+    ("comparator_no_ends.spice", "has no .ends"),
+    ("no_such_netlist.spice", "no such file"),
+])
+def test_broken_netlist_fails(case, message):
+    print(f"reading {case}, which must fail with '{message}'")
+    with pytest.raises(comparator_dc.NetlistError, match=message):
+        roles_of(case)
 
 
 def test_missing_cell_fails():
