@@ -103,15 +103,15 @@ that covers it. Status says what the project runs today. A case marked *open* is
        and a slow ``release`` lets the start-up devices go 3 to 5 ns later (make-before-break).
      - ``driver_wake`` (rows ``handover_time``, ``handover_order``), ``wake_ramp`` and ``wake_low`` at ss_cold
        (rows ``wake_ramp_held``, ``wake_ramp_closings``, ``wake_low_held``, ``wake_low_closings``).
-     - ``wake_ramp`` met; ``wake_low`` open, listed in ``signoff/pending`` (the comparator closes too late on a
-       1.0 V rail)
+     - ``wake_ramp`` met; ``wake_low`` open after three recorded attempts, listed in ``signoff/pending`` (the
+       comparator closes too late on a 1.0 V rail)
    * - Found in the review of the first circuit: the deliberate offset at the wake threshold was smaller than
        its mismatch spread, so ``net_turn_off_at_wake`` (2.33 ns against 2.5 ns at ss_cold) would miss in about
        four parts in ten.
      - costs margin, sign-off gap
      - Larger pair, folding and mirror devices, and a wake threshold of about 1.0 V.
      - ``control_wake`` over the ten mismatch samples at ss_cold (row ``net_turn_off_at_wake_mismatch``).
-     - open, listed in ``signoff/pending``
+     - open after three recorded attempts, listed in ``signoff/pending``
    * - Found in the review of the first circuit: in the slow range at ff and 85 C with a 1.5 V coil, the
        low-Vt devices of the comparators and drivers leaked 9.8 uA, and PCE was 80.8%.
      - blocks the specification
@@ -137,8 +137,8 @@ that covers it. Status says what the project runs today. A case marked *open* is
        which both comparator outputs sat high at ss_cold.
      - ``range_switch`` at every corner (rows ``range_switch_overlap``, ``range_low_overlap``,
        ``range_switch_closings``, ``range_low_closings``), ``reference_wake`` (row ``brownout_wake_fall``).
-     - open at ss_cold: with the comparator's clamp both sides close for 2.98 ns and 1.90 ns at a WAKE after a
-       brown-out with RANGE low, listed in ``signoff/pending``
+     - open at ss_cold: both sides close for 2.98 ns and 1.90 ns at a WAKE after a brown-out with RANGE
+       low, listed in ``signoff/pending`` after three recorded attempts on the driver
    * - Found in the review of the first circuit: with a charged store, WAKE low and the coil at rest, each gate
        followed the opposite terminal and all four switches conducted, up to 92 mA from the store.
      - costs margin

@@ -65,7 +65,8 @@ Transient settings
      - 1 ns
      - 13
    * - ``control_wake``
-     - 20 us, rail held at 0.90 V for 3 us and ramped at 10 mV/us, 11 cycles measured from one cycle after WAKE
+     - 15.5 us, rail held at 0.90 V for 3 us, raised to 0.96 V at 40 mV/us and ramped on at 10 mV/us, 11 cycles
+       measured from one cycle after WAKE
      - 0.25 ns
      - 13
    * - ``pce_fast``
@@ -193,6 +194,40 @@ control_wake --corner ss_cold --samples 10 -j 3``, extracted comparator). WAKE r
 1.028 V, at least 84 mV above the ramp's start, and each run took 210 s to 246 s. In sample 8 neither gate
 closed after WAKE (a 1.011 V rail), so the measure found no opening and the run gave no figure. That sample
 was not run with the earlier ramp, so whether it behaved the same way before is not known.
+
+The rail now climbs from 0.90 V to 0.96 V at 40 mV/us after the same 3 us hold, and ramps on at 10 mV/us from
+there, so the run ends at 15.5 us in place of 20 us. The lowest WAKE of the mismatch samples at ss_cold in the
+last CI run came at 0.984 V, above the end of the faster segment, so every run crosses the wake threshold at
+the same 10 mV/us as before. The runs below were made with ``signoff sim signoff/violin_bridge.toml
+control_wake --corner tt,ss_cold,ff_hot --samples 0 -j 3`` on the extracted comparator. The first columns
+come from the last CI run with the 20 us ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 20 us: wake_v, net_off_at_wake_ns, analysis time (s)
+     - 15.5 us
+   * - tt
+     - 1.0012 V, 2.636 to 2.792, 238
+     - 1.0012 V, 2.617 to 2.780, 165
+   * - ss_cold
+     - 0.9978 V, 4.546 to 4.720, 253
+     - 0.9979 V, 4.557 to 4.728, 155
+   * - ff_hot
+     - 1.0343 V, 0.324 to 0.543, 230
+     - 1.0343 V, 0.330 to 0.556, 175
+
+The worst opening moves by 0.008 to 0.013 ns, and ``closings_at_wake`` is 1 in every run.
+
+Order of the runs
+~~~~~~~~~~~~~~~~~
+
+In the last CI run before this change the runs of ``signoff/violin_bridge.toml`` ended roughly in the order
+of its benches, with ``control_wake``, the last bench in the file, ending last. Its last two mismatch samples
+ran alone for the final 159 s of the rows, while six cores stood idle, and the single ``wake_ramp`` run
+(694 s of analysis) ended only 200 s before them. The three longest benches (``control_wake``, ``wake_ramp``
+and ``wake_low``) now come first in the file, so that they start first if the order of the file is kept.
 
 ``pce_fast``
 ~~~~~~~~~~~~

@@ -85,8 +85,8 @@ ratio depends on the coil's resistance, so it holds for this coil.
 | Load | 1.5 kohm and 1 nF at 6.78 MHz, 20 kohm and 10 nF at 125 kHz |
 
 RANGE must match the input frequency. With RANGE high at 125 kHz every closing re-trips the fast comparator,
-so each gate closes 38 to 40 times per cycle and PCE falls to 36.9% (`wrong_range` at tt, extracted bridge and
-comparator, with a driver interlock that was later taken out). With RANGE low at 6.78 MHz the slow comparators
+so each gate closes 39 times per cycle and PCE falls to 36.9% (`wrong_range` at tt, extracted bridge and
+comparator, `make special_cases`). With RANGE low at 6.78 MHz the slow comparators
 can not follow, the rail collapses, and the brown-out detector makes the part hiccup between its passive start
 and wake-up. At tt and ff_hot both sides are never closed together (`range_switch`). At ss_cold, with RANGE
 low at 6.78 MHz, both sides close together for up to 3 ns at a WAKE after a brown-out, and that row is listed

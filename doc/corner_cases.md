@@ -54,16 +54,14 @@ of one mismatch sample from closing (the comparator notes).
 
 ## Special cases
 
-The special cases ran on the repaired circuit (extracted bridge and comparator, the reference on the schematic)
-with the driver's first interlock, each at the corner where it is hardest. The interlock was taken out
-afterwards (the driver's notes), and the special cases were not run again on the final driver, so they stay in
-`signoff/pending`. `benches/cases.toml` holds a row for
+The special cases ran on the circuit of the last CI run (extracted bridge and comparator, the driver and the
+reference on the schematic), each at the corner where it is hardest. `benches/cases.toml` holds a row for
 each of them, so the runs below say met or missed.
 
 | Case | Command | Figure | Row |
 |---|---|---|---|
-| RANGE high at 125 kHz | `signoff sim benches/cases.toml wrong_range --corner tt --samples 0` | 38 to 40 closings of every gate in each cycle, PCE 36.9%, reverse charge 1.8%, VCR 0.911, control current 118 uA | wrong_range_overlap, met (0 ns with both sides closed) |
-| Field removed from a charged store, fast range | `signoff sim benches/cases.toml field_removed device_voltages --corner ff_hot --samples 0` | no gate closing after the field, 7.1e-5% of the load's charge back through the bridge | field_removed_closings_fast, met |
+| RANGE high at 125 kHz | `signoff sim benches/cases.toml wrong_range --corner tt --samples 0` | 39 closings of every gate in each cycle, PCE 36.9%, reverse charge 1.9%, VCR 0.911, control current 118 uA | wrong_range_overlap, met (0 ns with both sides closed) |
+| Field removed from a charged store, fast range | `signoff sim benches/cases.toml field_removed device_voltages --corner ff_hot --samples 0` | no gate closing after the field, 2.2e-5% of the load's charge back through the bridge | field_removed_closings_fast, met |
 | Field removed from a charged store, slow range | same run | no gate closing after the field, 0.084% of the load's charge back through the bridge | field_removed_closings_slow, met |
 | Device voltages, 1.95 V coil, 20 kohm | same run | at most 1.942 V between two terminals of a bridge device over the second half of each run (MN1 and MN2, fast range), 1.951 V over the whole run | device_voltages, met |
 
@@ -71,6 +69,10 @@ The largest voltage over the whole run, 1.951 V, comes in the first microseconds
 a store preset near the coil peak with the coil at its full amplitude, and it stays within 1 mV of the kit's
 1.95 V rating. On the first circuit that start gave 2.11 V across MP1F. The start-up hold of the repaired driver
 keeps a gate at the rail unless its own terminal is above it, which removed that peak.
+
+An earlier run of the same cases, with a driver interlock on the opposite terminal that was later taken out
+(the driver's notes), gave 38 to 40 closings per cycle with RANGE high at 125 kHz and 7.1e-5% of the load's
+charge back after the field in the fast range, and within 0.1 point or 1 mV of the figures above otherwise.
 
 The first circuit, before the repairs, gave 25 gate closings after the field in the slow range and 60 closings
 of every gate in each cycle with RANGE high at 125 kHz (PCE 34.8%). The project's own rows `range_switch`

@@ -308,14 +308,14 @@ alone. `range_switch` takes 75 to 112 s for its two runs, `charged_store` 57 to 
 ## Limitations
 
 With RANGE low at 6.78 MHz at ss_cold (`range_switch`), the slow comparators can not follow the coil, and the
-rail falls from 1.3 V to 0.61 V within about 10 cycles while WAKE stays high (the reference's own bench gives
-a fall at 0.80 V at ss_cold). On that rail both comparator outputs sit at the rail for whole cycles, and once the
-rail recovers to about 0.65 V the drivers follow them and hold both S gates low together for about 3 cycles,
-until WAKE falls at a 0.76 V rail (614 ns in the run with RANGE held low). When RANGE is switched back high on
-the collapsed rail both F gates close together in the same way (362 ns). The drivers only follow IN there, so
-`range_switch_overlap`, `range_low_overlap` and `range_low_closings` are missed at ss_cold. A pull-up of each
-gate gated by its own terminal while awake, strong enough to overcome the output NMOS, would keep a gate open
-while its terminal is low whatever the comparator says. It has not been tried.
+rail falls to about 0.69 V within a few cycles, where the reference's brown-out detector drops WAKE. The part
+then restarts on its passive path, wakes on a rail of about 1.2 V and browns out again, three to four times in
+each run. At a WAKE after a brown-out the start-up pull-down of one side can still hold its F gate low while
+the other side's output stage closes its S gate on a comparator output that lags by more than a cycle. Both
+sides were closed together for 2.98 ns with RANGE switched and 1.90 ns with RANGE held low (`range_switch` at
+ss_cold in the last `.ci/run`), so `range_switch_overlap` and `range_low_overlap` are missed at ss_cold and
+stay in `signoff/pending`. Three attempts on the driver are recorded in the design notes below. RANGE set to
+the slow range at 6.78 MHz is outside the operating conditions in the README.
 
 With a 1.2 V coil at ss_cold (`wake_low` with the extracted comparator) the active rail does not hold after
 WAKE. The comparator's output rises about 11 ns after its trip point, past the coil terminal's peak, and the
@@ -367,8 +367,23 @@ The comparator_delay testbench runs with a 0.5 ns maximum time step, which round
   once the series PMOS devices opened near the rail. Samples 1 to 5 of `startup` and `range_switch` at ss_cold
   were then met, but the `.ci/run` with it gave no t90_us in samples 9 and one more of `startup`, and 5.98%
   reverse charge at 125 kHz in sample 5 (row `reverse_slow_mismatch`, limit 5%). The interlock was taken out
-  again, and the two overlap rows stay in `signoff/pending`. An interlock that acts only while WAKE has just
-  risen, or a release that waits for the opposite terminal to fall, are the ways left.
+  again, and the two overlap rows stay in `signoff/pending`.
+- A third attempt qualified each gate by its own terminal instead of the opposite one. An inverter from TERM
+  (pfet_01v8 W=1 um and nfet_01v8 W=0.42 um, both at L=1) and a NOR with fast_n formed an enable of the F path
+  in place of fast in the NAND that forms open_f, and a second input of open_s took the buffered TERM, so
+  neither gate could close while its own terminal was below about mid-rail. In `range_switch` at ss_cold
+  (`signoff sim signoff/violin_bridge.toml range_switch driver_delay driver_wake --corner ss_cold --samples 0`,
+  extracted comparator) no side closed at a WAKE any more, but the run took another path through its
+  brown-outs. Both sides then read as closed for 14.04 ns while WAKE was low on a 0.65 V rail, where GP2F
+  kept the 0.1 V to which the start-up pull-down had taken it, because the start-up hold has almost no drive
+  at that rail (a switch with 0.55 V across its gate and source is still off there, but the row counts any
+  gate below VDDC/2 as closed). With RANGE held low the overlap was 0.10 ns, and GP1S closed twice in one
+  cycle, once by the start-up pull-down just before WAKE and again by the output stage once the slow
+  comparator's output rose after it. `driver_wake` also lost its closing case, whose own terminal is held
+  at -0.1 V with IN high, which the qualifier refuses. The qualifier was taken out. The overlaps that are
+  left come from the brown-out cycles on a collapsed rail with RANGE set wrong, where no gate of the
+  drivers has drive at ss_cold, so the two overlap rows stay in `signoff/pending` after these three
+  attempts.
 - With the interlock, `driver_wake` found no closing of the instance whose opposite terminal is held 0.1 V
   above the rail, which the interlock refuses. That bench is unchanged now that the interlock is out.
 - At ss_cold on a 0.95 V rail (the rail at which WAKE rises), GF stayed between about 0.8 V and VDD in the
