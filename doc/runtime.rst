@@ -45,10 +45,15 @@ comparator's own configuration uses KLU in the last three.
      - 194 s
      - 1609 s
      - two schematic runs at a time for the README for the first 13 minutes
+   * - Same circuit, ``control_wake`` ramp shortened and the longest benches moved up
+     - 26.1 min
+     - 198 s
+     - 1329 s
+     - none
 
-The whole run therefore sits at the 30-minute aim, a little under or over it from run to run. The rows of
-``signoff/violin_bridge.toml`` take about 25 minutes of it, and ``control_wake`` (13 runs) is their largest
-part.
+The last run took 26.1 minutes, under the 30-minute aim, and its rows used 9677 CPU seconds of analysis
+against 11518 in the run before it. The rows of ``signoff/violin_bridge.toml`` take about 22 minutes of it,
+and ``control_wake`` (13 runs) is still their largest part.
 
 Transient settings
 ------------------
@@ -223,11 +228,13 @@ The worst opening moves by 0.008 to 0.013 ns, and ``closings_at_wake`` is 1 in e
 Order of the runs
 ~~~~~~~~~~~~~~~~~
 
-In the last CI run before this change the runs of ``signoff/violin_bridge.toml`` ended roughly in the order
-of its benches, with ``control_wake``, the last bench in the file, ending last. Its last two mismatch samples
-ran alone for the final 159 s of the rows, while six cores stood idle, and the single ``wake_ramp`` run
-(694 s of analysis) ended only 200 s before them. The three longest benches (``control_wake``, ``wake_ramp``
-and ``wake_low``) now come first in the file, so that they start first if the order of the file is kept.
+In the CI run before this change the runs of ``signoff/violin_bridge.toml`` ended roughly in the order of
+its benches, with ``control_wake``, the last bench in the file, ending last. Its last two mismatch samples ran
+alone for the final 159 s of the rows, while six cores stood idle, and the single ``wake_ramp`` run (694 s of
+analysis) ended only 200 s before them. The three longest benches (``control_wake``, ``wake_ramp`` and
+``wake_low``) now come first in the file. In the next CI run the benches of the locked rows still ran first,
+and the project's own benches followed in the order of the file, so ``control_wake`` and ``wake_ramp`` started
+right after the locked rows. The last run then ended 38 s after ``wake_ramp``.
 
 ``pce_fast``
 ~~~~~~~~~~~~

@@ -30,7 +30,7 @@ detector in the reference drops WAKE again when the rail collapses, so the part 
 
 The sign-off netlists are the extracted layouts of the bridge and the comparator (capacitance only) with the
 driver and the reference on their schematics. The table gives their figures from the CI run of
-`signoff run signoff/violin_bridge.toml` (`.ci/run` in a fresh clone), which ended SIGNOFF OPEN in 30.6 minutes, beside the same
+`signoff run signoff/violin_bridge.toml` (`.ci/run` in a fresh clone), which ended SIGNOFF OPEN in 26.1 minutes, beside the same
 benches on the schematics of all four cells (`signoff sim signoff/violin_bridge.toml BENCH --schematic --corner
 tt,ss_cold,ff_hot --samples 0`, with the schematics' estimated wire loads, not a sign-off). The typical corner
 is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest figure of the three corners of
@@ -60,7 +60,7 @@ The start-up time and the project's own rows are in the run's report (`build/sig
 after `make check`). Every row that misses is in `signoff/pending`, with its figure. On the extraction every
 locked row holds at every corner and in every mismatch sample, except the model's two rows, whose model is not
 built yet. The project's own rows that still miss are the
-turn-off on a rail at the wake threshold (`net_turn_off_at_wake`, 4.72 ns at ss_cold against 2.5 ns, and its
+turn-off on a rail at the wake threshold (`net_turn_off_at_wake`, 4.73 ns at ss_cold against 2.5 ns, and its
 mismatch row) the start-up with a 1.2 V coil (`wake_low_held`, `wake_low_closings`), both set by the
 comparator's speed on a 1.0 V rail (the comparator's notes and the design notes), and both sides closed
 together for up to 3 ns at ss_cold with RANGE low at 6.78 MHz (`range_switch_overlap`, `range_low_overlap`, the
