@@ -373,16 +373,16 @@ The comparator_delay testbench runs with a 0.5 ns maximum time step, which round
   in place of fast in the NAND that forms open_f, and a second input of open_s took the buffered TERM, so
   neither gate could close while its own terminal was below about mid-rail. In `range_switch` at ss_cold
   (`signoff sim signoff/violin_bridge.toml range_switch driver_delay driver_wake --corner ss_cold --samples 0`,
-  extracted comparator) no side closed at a WAKE any more, but the run took another path through its
+  extracted comparator) no overlap came at a WAKE any more, but the run took another path through its
   brown-outs. Both sides then read as closed for 14.04 ns while WAKE was low on a 0.65 V rail, where GP2F
   kept the 0.1 V to which the start-up pull-down had taken it, because the start-up hold has almost no drive
   at that rail (a switch with 0.55 V across its gate and source is still off there, but the row counts any
   gate below VDDC/2 as closed). With RANGE held low the overlap was 0.10 ns, and GP1S closed twice in one
   cycle, once by the start-up pull-down just before WAKE and again by the output stage once the slow
-  comparator's output rose after it. `driver_wake` also lost its closing case, whose own terminal is held
+  comparator's output rose after it, which missed `range_low_closings` (met without the qualifier). `driver_wake` also lost its closing case, whose own terminal is held
   at -0.1 V with IN high, which the qualifier refuses. The qualifier was taken out. The overlaps that are
-  left come from the brown-out cycles on a collapsed rail with RANGE set wrong, where no gate of the
-  drivers has drive at ss_cold, so the two overlap rows stay in `signoff/pending` after these three
+  left come from the brown-out cycles on a collapsed rail with RANGE set wrong, where the start-up hold
+  has almost no drive at ss_cold, so the two overlap rows stay in `signoff/pending` after these three
   attempts.
 - With the interlock, `driver_wake` found no closing of the instance whose opposite terminal is held 0.1 V
   above the rail, which the interlock refuses. That bench is unchanged now that the interlock is out.
