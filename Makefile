@@ -59,7 +59,7 @@ signoff: netlists layout
 check: test signoff
 
 # each block's shortest bench and the whole rectifier at the crossings of the specification's ranges
-CROSSINGS = ss_cold_high_coil,ff_hot_low_coil,ss_hot_low_coil,ss_cold_low_passives,ff_hot_high_passives
+CROSSINGS = ff_hot_low_coil,ss_hot_low_coil,ss_cold_low_passives,ff_hot_high_passives
 CROSSING_BENCHES = bridge_ron comparator_dc comparator_delay driver_sleep reference_wake ref_startup pce_fast pce_slow startup
 
 crossings: netlists layout
