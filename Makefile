@@ -70,8 +70,9 @@ special_cases: netlists layout
 	signoff sim benches/cases.toml wrong_range --corner tt --samples 0 --out build/special_cases/tt
 	signoff sim benches/cases.toml field_removed device_voltages --corner ff_hot --samples 0 --out build/special_cases/ff_hot
 
-pce_fast: netlists
-	signoff sim signoff/violin_bridge.toml pce_fast --corner tt
+# the PCE at 6.78 MHz at the typical corner alone, on the drawn bridge and comparator
+pce_fast: netlists layout
+	signoff sim signoff/violin_bridge.toml pce_fast --corner tt --samples 0
 
 clean:
 	rm -rf build

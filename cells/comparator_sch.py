@@ -44,6 +44,11 @@ DEV = [
     ("MP2C", "pl", 1, 1, 4, "D2", "BP", "VDD", "VDD", "matches MP1C"),
     ("MP1F", "pl", 1, 1, 28, "D1", "BPF", "VDD", "VDD", "28 units, 7 more than MP2F, early turn-off, still closes in the worst mismatch sample"),
     ("MP2F", "pl", 1, 1, 21, "D2", "BPF", "VDD", "VDD", "21 units, near M2 with both inputs at VDD"),
+    # folding boost while the switch conducts
+    ("MP1E", "pl", 1, 1, 20, "E1", "BPF", "VDD", "VDD", "20 units more into D1 while OUT is high, so M1 never empties the fold"),
+    ("MP2E", "pl", 1, 1, 20, "E2", "BPF", "VDD", "VDD", "matches MP1E, so the boost cancels at X and moves no threshold"),
+    ("MSE1", "pl", 2, 0.35, 1, "D1", "Z", "E1", "VDD", "closed while Z is low, no added delay"),
+    ("MSE2", "pl", 2, 0.35, 1, "D2", "Z", "E2", "VDD", "matches MSE1"),
     # cascodes and their bias
     ("MC1", "pl", 2, 0.35, 1, "C1", "VCP", "D1", "VDD", "low Vt, W 2 keeps its VSG below MCB"),
     ("MC2", "pl", 2, 0.35, 1, "X", "VCP", "D2", "VDD", "matches MC1"),

@@ -135,7 +135,8 @@ set cascode [list \
     [single MCB $plvt 0.42 2 VDD VCP VCP] \
     [single MPO1 $plvt 2 0.35 VDD NOKB NO1] [single MPO2 $plvt 1 0.5 NO1 Z OUT] \
     [single MI2P $plvt 1.5 0.35 VDD X Z] \
-    [single MC2 $plvt 2 0.35 X VCP D2] [single MC1 $plvt 2 0.35 C1 VCP D1]]
+    [single MC2 $plvt 2 0.35 X VCP D2] [single MSE2 $plvt 2 0.35 D2 Z E2] \
+    [single MC1 $plvt 2 0.35 C1 VCP D1] [single MSE1 $plvt 2 0.35 D1 Z E1]]
 
 # Range decode and the bias-present detector
 set logic_p [list \
@@ -165,6 +166,18 @@ set fold_d1_low [fold_row 1 {F F F F C F F F}]
 set fold_d1_high [fold_row 1 {F F F F C F F F}]
 set fold_d2_high [fold_row 2 {H F F C F F F}]
 
+# Folding boost as two rows of ten units, one for each side
+proc boost_row {side} {
+    global plvt
+    set devices {}
+    for {set k 0} {$k < 10} {incr k} {
+        lappend devices [unit MP${side}E_$k $plvt BPF E$side VDD]
+    }
+    return $devices
+}
+set boost_e1 [boost_row 1]
+set boost_e2 [boost_row 2]
+
 # Slow and fast PMOS references with their cascodes, kept apart from the pair
 set reference [list \
     [single MP0 $plvt 1 1 VDD BP DR0] [single MP0C $plvt 2 0.35 DR0 VCP BP] \
@@ -182,11 +195,13 @@ set rows [list \
     [list tail_b n {VBNF NB} {=TAIL} $tail_b] \
     [list pair n {INP INN RH} {=TAIL D1 - D2} $pair] \
     [list mirror n {NOKB Z C1 X} {X C1 Z OUT VSS} $mirror] \
-    [list cascode p {X Z NOKB VCP} {X C1 Z OUT D2 - D1 NO1 VCP} $cascode] \
+    [list cascode p {X Z NOKB VCP} {X C1 Z OUT D2 - D1 NO1 VCP E2 E1} $cascode] \
     [list fold_d2_low p {BPF BP} {=D2} $fold_d2_low] \
     [list fold_d1_low p {BPF BP} {=D1} $fold_d1_low] \
     [list fold_d1_high p {BPF BP} {=D1} $fold_d1_high] \
     [list fold_d2_high p {BPF BP} {=D2} $fold_d2_high] \
+    [list boost_e1 p {BPF} {=E1} $boost_e1] \
+    [list boost_e2 p {BPF} {=E2} $boost_e2] \
     [list logic_p p {RANGE RL} {RL RH NOKB} $logic_p] \
     [list reference p {BP BPF RH VCP} {VDD DR0 DRF DRN BP BPF VBNF} $reference]]
 
