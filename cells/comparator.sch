@@ -195,96 +195,108 @@ T {matches MP1E, so the boost cancels at X and moves no threshold} 1980 1050 0 0
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=MSE1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1250 0 0 {name=l121 lab=Z}
 C {lab_pin.sym} 20 1220 0 1 {name=l122 lab=E1}
-C {lab_pin.sym} 20 1280 0 1 {name=l123 lab=D1}
+C {lab_pin.sym} 20 1280 0 1 {name=l123 lab=B1}
 C {lab_pin.sym} 20 1250 0 1 {name=l124 lab=VDD}
 T {closed while Z is low, no added delay} -20 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1250 0 0 {name=MSE2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1250 0 0 {name=l125 lab=Z}
 C {lab_pin.sym} 420 1220 0 1 {name=l126 lab=E2}
-C {lab_pin.sym} 420 1280 0 1 {name=l127 lab=D2}
+C {lab_pin.sym} 420 1280 0 1 {name=l127 lab=B2}
 C {lab_pin.sym} 420 1250 0 1 {name=l128 lab=VDD}
 T {matches MSE1} 380 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1250 0 0 {name=MC1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 1250 0 0 {name=l129 lab=VCP}
-C {lab_pin.sym} 820 1220 0 1 {name=l130 lab=D1}
-C {lab_pin.sym} 820 1280 0 1 {name=l131 lab=C1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1250 0 0 {name=MSR1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 1250 0 0 {name=l129 lab=RL}
+C {lab_pin.sym} 820 1220 0 1 {name=l130 lab=B1}
+C {lab_pin.sym} 820 1280 0 1 {name=l131 lab=D1}
 C {lab_pin.sym} 820 1250 0 1 {name=l132 lab=VDD}
-T {low Vt, W 2 keeps its VSG below MCB} 780 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1250 0 0 {name=MC2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 1250 0 0 {name=l133 lab=VCP}
-C {lab_pin.sym} 1220 1220 0 1 {name=l134 lab=D2}
-C {lab_pin.sym} 1220 1280 0 1 {name=l135 lab=X}
+T {fast range only, keeps E1 off the slow folding node} 780 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1250 0 0 {name=MSR2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 1250 0 0 {name=l133 lab=RL}
+C {lab_pin.sym} 1220 1220 0 1 {name=l134 lab=B2}
+C {lab_pin.sym} 1220 1280 0 1 {name=l135 lab=D2}
 C {lab_pin.sym} 1220 1250 0 1 {name=l136 lab=VDD}
-T {matches MC1} 1180 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1250 0 0 {name=MCB W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {matches MSR1} 1180 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1250 0 0 {name=MC1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1250 0 0 {name=l137 lab=VCP}
-C {lab_pin.sym} 1620 1220 0 1 {name=l138 lab=VDD}
-C {lab_pin.sym} 1620 1280 0 1 {name=l139 lab=VCP}
+C {lab_pin.sym} 1620 1220 0 1 {name=l138 lab=D1}
+C {lab_pin.sym} 1620 1280 0 1 {name=l139 lab=C1}
 C {lab_pin.sym} 1620 1250 0 1 {name=l140 lab=VDD}
-T {narrow and long, VSG well above that of MC1} 1580 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1250 0 0 {name=MCBN1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 1250 0 0 {name=l141 lab=NB}
-C {lab_pin.sym} 2020 1220 0 1 {name=l142 lab=VCP}
-C {lab_pin.sym} 2020 1280 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 2020 1250 0 1 {name=l144 lab=VSS}
-T {long, about 0.06 uA} 1980 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MCBN2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1500 0 0 {name=l145 lab=NB}
-C {lab_pin.sym} 20 1470 0 1 {name=l146 lab=VCD}
-C {lab_pin.sym} 20 1530 0 1 {name=l147 lab=VSS}
-C {lab_pin.sym} 20 1500 0 1 {name=l148 lab=VSS}
-T {adds 0.25 uA in the fast range} -20 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1500 0 0 {name=MSC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 380 1500 0 0 {name=l149 lab=RH}
+T {low Vt, W 2 keeps its VSG below MCB} 1580 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1250 0 0 {name=MC2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 1250 0 0 {name=l141 lab=VCP}
+C {lab_pin.sym} 2020 1220 0 1 {name=l142 lab=D2}
+C {lab_pin.sym} 2020 1280 0 1 {name=l143 lab=X}
+C {lab_pin.sym} 2020 1250 0 1 {name=l144 lab=VDD}
+T {matches MC1} 1980 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MCB W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 1500 0 0 {name=l145 lab=VCP}
+C {lab_pin.sym} 20 1470 0 1 {name=l146 lab=VDD}
+C {lab_pin.sym} 20 1530 0 1 {name=l147 lab=VCP}
+C {lab_pin.sym} 20 1500 0 1 {name=l148 lab=VDD}
+T {narrow and long, VSG well above that of MC1} -20 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MCBN1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1500 0 0 {name=l149 lab=NB}
 C {lab_pin.sym} 420 1470 0 1 {name=l150 lab=VCP}
-C {lab_pin.sym} 420 1530 0 1 {name=l151 lab=VCD}
+C {lab_pin.sym} 420 1530 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 420 1500 0 1 {name=l152 lab=VSS}
-T {drain switch, on in the fast range} 380 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1500 0 0 {name=MN3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 1500 0 0 {name=l153 lab=C1}
-C {lab_pin.sym} 820 1470 0 1 {name=l154 lab=C1}
+T {long, about 0.06 uA} 380 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MCBN2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1500 0 0 {name=l153 lab=NB}
+C {lab_pin.sym} 820 1470 0 1 {name=l154 lab=VCD}
 C {lab_pin.sym} 820 1530 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 820 1500 0 1 {name=l156 lab=VSS}
-T {low Vt, C1 stays below D1 at 0.95 V, small for a light X} 780 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=MN4 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 1500 0 0 {name=l157 lab=C1}
-C {lab_pin.sym} 1220 1470 0 1 {name=l158 lab=X}
-C {lab_pin.sym} 1220 1530 0 1 {name=l159 lab=VSS}
+T {adds 0.25 uA in the fast range} 780 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=MSC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 1500 0 0 {name=l157 lab=RH}
+C {lab_pin.sym} 1220 1470 0 1 {name=l158 lab=VCP}
+C {lab_pin.sym} 1220 1530 0 1 {name=l159 lab=VCD}
 C {lab_pin.sym} 1220 1500 0 1 {name=l160 lab=VSS}
-T {matches MN3} 1180 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1500 0 0 {name=MI2P W=1.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1580 1500 0 0 {name=l161 lab=X}
-C {lab_pin.sym} 1620 1470 0 1 {name=l162 lab=VDD}
-C {lab_pin.sym} 1620 1530 0 1 {name=l163 lab=Z}
-C {lab_pin.sym} 1620 1500 0 1 {name=l164 lab=VDD}
-T {low Vt, half the former width for a light X} 1580 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 1500 0 0 {name=l165 lab=X}
-C {lab_pin.sym} 2020 1470 0 1 {name=l166 lab=Z}
+T {drain switch, on in the fast range} 1180 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1500 0 0 {name=MN3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1500 0 0 {name=l161 lab=C1}
+C {lab_pin.sym} 1620 1470 0 1 {name=l162 lab=C1}
+C {lab_pin.sym} 1620 1530 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 1620 1500 0 1 {name=l164 lab=VSS}
+T {low Vt, C1 stays below D1 at 0.95 V, small for a light X} 1580 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1500 0 0 {name=MN4 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 1500 0 0 {name=l165 lab=C1}
+C {lab_pin.sym} 2020 1470 0 1 {name=l166 lab=X}
 C {lab_pin.sym} 2020 1530 0 1 {name=l167 lab=VSS}
 C {lab_pin.sym} 2020 1500 0 1 {name=l168 lab=VSS}
-T {minimum, X carries a few fF} 1980 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=MNO1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1750 0 0 {name=l169 lab=Z}
-C {lab_pin.sym} 20 1720 0 1 {name=l170 lab=OUT}
-C {lab_pin.sym} 20 1780 0 1 {name=l171 lab=VSS}
-C {lab_pin.sym} 20 1750 0 1 {name=l172 lab=VSS}
-T {fast turn-off edge into the driver} -20 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1750 0 0 {name=MNO2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1750 0 0 {name=l173 lab=NOKB}
-C {lab_pin.sym} 420 1720 0 1 {name=l174 lab=OUT}
+T {matches MN3} 1980 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1750 0 0 {name=MI2P W=1.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 1750 0 0 {name=l169 lab=X}
+C {lab_pin.sym} 20 1720 0 1 {name=l170 lab=VDD}
+C {lab_pin.sym} 20 1780 0 1 {name=l171 lab=Z}
+C {lab_pin.sym} 20 1750 0 1 {name=l172 lab=VDD}
+T {low Vt, half the former width for a light X} -20 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1750 0 0 {name=MI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1750 0 0 {name=l173 lab=X}
+C {lab_pin.sym} 420 1720 0 1 {name=l174 lab=Z}
 C {lab_pin.sym} 420 1780 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 420 1750 0 1 {name=l176 lab=VSS}
-T {holds OUT low without bias} 380 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1750 0 0 {name=MPO1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 1750 0 0 {name=l177 lab=NOKB}
-C {lab_pin.sym} 820 1720 0 1 {name=l178 lab=VDD}
-C {lab_pin.sym} 820 1780 0 1 {name=l179 lab=NO1}
-C {lab_pin.sym} 820 1750 0 1 {name=l180 lab=VDD}
-T {series pair, low Vt for turn-on at 0.95 V} 780 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1750 0 0 {name=MPO2 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 1750 0 0 {name=l181 lab=Z}
-C {lab_pin.sym} 1220 1720 0 1 {name=l182 lab=NO1}
-C {lab_pin.sym} 1220 1780 0 1 {name=l183 lab=OUT}
-C {lab_pin.sym} 1220 1750 0 1 {name=l184 lab=VDD}
-T {off while OUT is low, L 0.5 for low leakage, light load on Z} 1180 1800 0 0 0.2 0.2 {}
+T {minimum, X carries a few fF} 380 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1750 0 0 {name=MNO1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1750 0 0 {name=l177 lab=Z}
+C {lab_pin.sym} 820 1720 0 1 {name=l178 lab=OUT}
+C {lab_pin.sym} 820 1780 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 820 1750 0 1 {name=l180 lab=VSS}
+T {fast turn-off edge into the driver} 780 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1750 0 0 {name=MNO2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 1750 0 0 {name=l181 lab=NOKB}
+C {lab_pin.sym} 1220 1720 0 1 {name=l182 lab=OUT}
+C {lab_pin.sym} 1220 1780 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 1220 1750 0 1 {name=l184 lab=VSS}
+T {holds OUT low without bias} 1180 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1750 0 0 {name=MPO1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1750 0 0 {name=l185 lab=NOKB}
+C {lab_pin.sym} 1620 1720 0 1 {name=l186 lab=VDD}
+C {lab_pin.sym} 1620 1780 0 1 {name=l187 lab=NO1}
+C {lab_pin.sym} 1620 1750 0 1 {name=l188 lab=VDD}
+T {series pair, low Vt for turn-on at 0.95 V} 1580 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1750 0 0 {name=MPO2 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 1750 0 0 {name=l189 lab=Z}
+C {lab_pin.sym} 2020 1720 0 1 {name=l190 lab=NO1}
+C {lab_pin.sym} 2020 1780 0 1 {name=l191 lab=OUT}
+C {lab_pin.sym} 2020 1750 0 1 {name=l192 lab=VDD}
+T {off while OUT is low, L 0.5 for low leakage, light load on Z} 1980 1800 0 0 0.2 0.2 {}

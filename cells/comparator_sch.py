@@ -47,8 +47,10 @@ DEV = [
     # folding boost while the switch conducts
     ("MP1E", "pl", 1, 1, 20, "E1", "BPF", "VDD", "VDD", "20 units more into D1 while OUT is high, so M1 never empties the fold"),
     ("MP2E", "pl", 1, 1, 20, "E2", "BPF", "VDD", "VDD", "matches MP1E, so the boost cancels at X and moves no threshold"),
-    ("MSE1", "pl", 2, 0.35, 1, "D1", "Z", "E1", "VDD", "closed while Z is low, no added delay"),
-    ("MSE2", "pl", 2, 0.35, 1, "D2", "Z", "E2", "VDD", "matches MSE1"),
+    ("MSE1", "pl", 2, 0.35, 1, "B1", "Z", "E1", "VDD", "closed while Z is low, no added delay"),
+    ("MSE2", "pl", 2, 0.35, 1, "B2", "Z", "E2", "VDD", "matches MSE1"),
+    ("MSR1", "pl", 2, 0.35, 1, "D1", "RL", "B1", "VDD", "fast range only, keeps E1 off the slow folding node"),
+    ("MSR2", "pl", 2, 0.35, 1, "D2", "RL", "B2", "VDD", "matches MSR1"),
     # cascodes and their bias
     ("MC1", "pl", 2, 0.35, 1, "C1", "VCP", "D1", "VDD", "low Vt, W 2 keeps its VSG below MCB"),
     ("MC2", "pl", 2, 0.35, 1, "X", "VCP", "D2", "VDD", "matches MC1"),

@@ -135,8 +135,8 @@ set cascode [list \
     [single MCB $plvt 0.42 2 VDD VCP VCP] \
     [single MPO1 $plvt 2 0.35 VDD NOKB NO1] [single MPO2 $plvt 1 0.5 NO1 Z OUT] \
     [single MI2P $plvt 1.5 0.35 VDD X Z] \
-    [single MC2 $plvt 2 0.35 X VCP D2] [single MSE2 $plvt 2 0.35 D2 Z E2] \
-    [single MC1 $plvt 2 0.35 C1 VCP D1] [single MSE1 $plvt 2 0.35 D1 Z E1]]
+    [single MC2 $plvt 2 0.35 X VCP D2] [single MSR2 $plvt 2 0.35 D2 RL B2] [single MSE2 $plvt 2 0.35 B2 Z E2] \
+    [single MC1 $plvt 2 0.35 C1 VCP D1] [single MSR1 $plvt 2 0.35 D1 RL B1] [single MSE1 $plvt 2 0.35 B1 Z E1]]
 
 # Range decode and the bias-present detector
 set logic_p [list \
@@ -195,7 +195,7 @@ set rows [list \
     [list tail_b n {VBNF NB} {=TAIL} $tail_b] \
     [list pair n {INP INN RH} {=TAIL D1 - D2} $pair] \
     [list mirror n {NOKB Z C1 X} {X C1 Z OUT VSS} $mirror] \
-    [list cascode p {X Z NOKB VCP} {X C1 Z OUT D2 - D1 NO1 VCP E2 E1} $cascode] \
+    [list cascode p {X Z NOKB VCP RL} {X C1 Z OUT D2 - D1 NO1 VCP B2 B1 E2 E1} $cascode] \
     [list fold_d2_low p {BPF BP} {=D2} $fold_d2_low] \
     [list fold_d1_low p {BPF BP} {=D1} $fold_d1_low] \
     [list fold_d1_high p {BPF BP} {=D1} $fold_d1_high] \
