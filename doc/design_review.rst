@@ -154,6 +154,59 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - None. The README's operating conditions state that RANGE must match the input frequency.
      - ``wrong_range`` in ``benches/cases.toml`` (run outside CI, recorded in the corner cases page).
      - recorded
+   * - Found in the review of the drawn core: at ss and -40 C with a 1.95 V coil, a condition inside the
+       specified range that no corner covered, the reverse charge at 6.78 MHz was 10.3%. The comparator
+       saturated while its switch conducted (X at the rail, D1 clamped 0.78 V below it), so its 51 mV offset
+       acted at turn-on and hardly at turn-off, and the gate opened 2.7 ns after the terminal fell through
+       VOUT.
+     - blocks the specification
+     - The fourth corner ``ss_cold_high_coil``. A folding boost (MP1E and MP2E, 20 units on each side,
+       switched in by Z while OUT is high) keeps D1 at its cascode level while the switch conducts, so X
+       starts to fall at the static trip point.
+     - Every row at ``ss_cold_high_coil``. ``pce_fast`` prints the opening time after the terminal's
+       crossing and the switch current at the opening. Row ``reverse_fast_margin`` (7% at every corner).
+     - covered
+   * - Found in the review of the drawn core: an offset large enough to buy the late turn-off back while the
+       switch is closed would sit near the 129 mV that conduction gives at its peak, and trip at once.
+     - costs margin
+     - No offset that changes with the switch's state. The boost is equal on both folding nodes, so it cancels
+       at X and leaves the trip point where it is.
+     - ``comparator_delay`` prints the static trip point with the switch open and closed.
+     - covered
+   * - Found in the review of the drawn core: an offset stepped after a delay element misses its 1 to 2 ns
+       window, because the driver's delays spread 7.6 to 12.7 ns over corners.
+     - costs margin
+     - No delay element. The boost is switched by Z inside the comparator, and it only has to be on before
+       the pair empties the fold, which happens during conduction.
+     - ``pce_fast`` and ``control_wake`` at every corner.
+     - covered
+   * - Found in the review of the drawn core: a lower closing threshold applied just after an early opening
+       would close the switch again in the same cycle, because the terminal steps up by I R_path.
+     - blocks the specification
+     - No lower closing threshold is used, so nothing has to be armed.
+     - ``function`` and ``startup`` (one closing per cycle) at every corner and mismatch sample.
+     - covered
+   * - Found in the review of the drawn core: the comparator's own row drove INP as an unloaded sine 100 mV
+       above INN and gave 1.42 ns at ss, -40 C with a 1.95 V coil, while the circuit opened 2.7 ns after the
+       crossing.
+     - sign-off gap
+     - The fast half of ``comparator_delay`` drives INP with the circuit's input: a rise at 30 mV/ns to
+       180 mV, a step to 130 mV as the switch closes, and a fall at 16 mV/ns to -50 mV, at every corner,
+       with a step limit fine enough for the edge that it times.
+     - ``comparator_delay`` (row ``net_turn_off_fast``), also in ``signoff/comparator.toml``.
+     - covered
+   * - Found in the review of the drawn core: one sigma of offset (11 to 12 mV) moves the opening by 0.6 to
+       1.2 ns at the fourth corner, and every locked mismatch row runs at tt.
+     - sign-off gap
+     - A project row on the reverse charge at 6.78 MHz over ten mismatch samples at ``ss_cold_high_coil``.
+     - ``pce_fast`` (row ``reverse_fast_high_coil_mismatch``).
+     - covered
+   * - Found in the review of the drawn core: ``make pce_fast``, the README's first command, failed in a fresh
+       clone, because it built the netlists but not the layouts, and it would have run ten mismatch samples.
+     - costs a user
+     - The target builds the layouts and runs the typical corner alone.
+     - The README's two commands in a fresh clone with an empty HOME.
+     - covered
 
 The driver has one port more than the architecture gives it (TERM). That change has not been through a review
 of its own by reviewers who had no part in it.

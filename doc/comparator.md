@@ -53,6 +53,17 @@ between D1 and D2 with its gate on RH, holds the lower of the two about one thre
 feeds it from the other side, whose current is then idle. Near balance both nodes sit about 0.2 V
 below VDD and MCL is off. In the slow range RH is low and MCL is off.
 
+While the switch conducts, INP stays above INN by I R_on of the high side, up to about 130 mV, and M1
+takes more current than MP1F and MP1C give D1. Without help D1 then falls to the MCL clamp, 0.78 V below
+VDD at ss and -40 C, and the first stage only recovers after INP has fallen through INN, so the deliberate
+offset is lost at turn-off. MP1E and MP2E, 20 units each, add the same current to D1 and to D2 through
+the switches MSE1 and MSE2, which Z closes while OUT is high, and MSR1 and MSR2, which RL opens in the slow
+range. With the boost on, the D1 side carries
+more than the whole tail and D1 stays at its cascode level, so X starts to fall as soon as INP falls
+through the static trip point. The boost goes through MC1 and the mirror to X on one side and through MC2
+to X on the other, so it cancels at X and leaves the trip point where it was. It draws current only while
+the switch is closed, about 2 uA of control current at tt, and BPF turns it off in the slow range.
+
 Note that the fingers are copies of one finger-wide device (`mult`), not one device with `nf`. The
 kit picks its model bin from the total width, so W=3.6 nf=4 lands in the 3 to 5 um bin and gives
 each 0.9 um finger 39% less current than a drawn finger of its own width. Copies of the finger
@@ -117,6 +128,9 @@ pulls NOKB to within a few millivolts of VSS.
 | MP1C, MP2C | pfet lvt | 1 | 1 | 4 | 0.5 uA each, 0.25 uA folded in the slow range |
 | MP1F | pfet lvt | 1 | 1 | 28 | 7 more than MP2F, early turn-off, still closes in the worst mismatch sample |
 | MP2F | pfet lvt | 1 | 1 | 21 | near M2 with both inputs at VDD |
+| MP1E, MP2E | pfet lvt | 1 | 1 | 20 each | folding boost while OUT is high, equal on both sides so that no threshold moves |
+| MSE1, MSE2 | pfet lvt | 2 | 0.35 | 1 | boost switches, closed while Z is low |
+| MSR1, MSR2 | pfet lvt | 2 | 0.35 | 1 | series switches on RL, keep E1 and E2 off D1 and D2 in the slow range |
 | MC1, MC2 | pfet lvt | 2 | 0.35 | 1 | cascodes, VSG below that of MCB |
 | MP0C, MPFC, MPFNC | pfet lvt | 2 | 0.35 | 1 | copy the V_SD of the folding sources |
 | MCB | pfet lvt | 0.42 | 2 | 1 | VCP diode, VSG well above that of MC1 |
@@ -133,8 +147,8 @@ pulls NOKB to within a few millivolts of VSS.
 | MRI2P | pfet | 0.42 | 0.35 | 1 | static range inverter, off in the slow range, regular Vt against leakage |
 | MRI1N, MRI2N | nfet | 0.42 | 0.15 | 1 | static range inverters |
 
-The schematic also carries estimated wire loads of 1 to 3 fF on the internal nets, which the LVS
-netlist drops.
+The comparator is drawn, so its schematic carries no estimated wire loads, and the simulations use its
+extracted layout.
 
 ## Testbenches
 
@@ -311,7 +325,9 @@ current in the reference or a faster comparator on a 1.0 V rail, and is left ope
   2.61 ns in the worst of ten samples (9 of 110 openings over 2.5 ns), but in the DC deck the fast
   offset rose to 92 mV at tt and 110 mV at ff_hot (83 mV and 99 mV with 32 units). With 36 units OUT
   never rose at tt and ff_hot in `comparator_delay`, because the offset (99 mV at tt) reached the
-  100 mV by which INP rises above INN. MP1F therefore stays at 30 units.
+  100 mV by which INP rises above INN. MP1F therefore stayed at 30 units then. It has 28 units
+  today, since the mismatch samples of the drawn comparator (section folding-node clamp, gain node
+  and offset below).
 - The remaining spread at the wake threshold is not only the comparator's. In the samples of
   `control_wake` at ss_cold, the unit current when WAKE rises spreads from 0.129 to 0.200 uA around
   0.177 uA, and the sample with the lowest unit current opened latest. The reference's unit diode
@@ -376,17 +392,88 @@ current in the reference or a faster comparator on a 1.0 V rail, and is left ope
   current, and OUT never rose in the slow range. The PMOS unit was then made W = 0.5 um, L = 0.5 um
   (8 nA), and is now W = 1 um, L = 1 um.
 
+## Turn-off after conduction
+
+The drawn core of the earlier layout met every locked row at tt, ss_cold and ff_hot, but at ss, -40 C with a
+1.95 V coil (now the corner ss_cold_high_coil) its reverse charge at 6.78 MHz was 10.3%. Saved inner nodes
+of `pce_fast` there showed the cause. While the switch conducted, M1 took more current than the D1 side's
+28 folding units could give, so D1 fell to the MCL clamp 0.78 V below VDD and X sat at the rail. D1
+recovered only as INP fell back, D1 and D2 crossed at 7 mV of input instead of near the 51 mV static trip
+point, and the gate opened 2.7 ns after ACP fell through VOUT. The offset thus worked at turn-on and was
+lost at turn-off.
+
+Each attempt below was made on the whole rectifier in a copy of the run folder of `signoff sim
+signoff/violin_bridge.toml pce_fast --corner CORNER --samples 0`, with the devices added to the extracted
+comparator's subcircuit in its `cells.spice` and the deck run with `ngspice -b run.sp`, as the debug runs
+of a block inside the circuit are made. The opening is the time from the terminal's fall through VOUT to
+the gate's rise through half the rail, averaged over the ten measured cycles of both switches.
+
+| Attempt | Corner | PCE (%) | VCR | Reverse charge (%) | Opening (ns) | Kept |
+|---|---|---|---|---|---|---|
+| Drawn core, as in CI | ss_cold_high_coil | 83.64 | 0.906 | 10.32 | 2.72 | |
+| Drawn core | tt | 82.41 | 0.901 | 2.47 | 1.27 | |
+| Drawn core | ss_cold | 81.45 | 0.881 | 9.34 | 3.08 | |
+| Drawn core | ff_hot | 81.16 | 0.907 | 0.60 | 0.09 | |
+| 1. Boost of 20 units on each side, switched by Z | ss_cold_high_coil | 84.61 | 0.911 | 1.12 | 0.31 | yes |
+| 1 | tt | 82.46 | 0.902 | 0.63 | -0.32 | |
+| 1 | ss_cold | 81.91 | 0.883 | 5.61 | 2.31 | |
+| 1 | ff_hot | 80.75 | 0.906 | 0.59 | -2.13 | |
+| 2. Boost, and a PMOS from X to VSS with its gate on VCP (pfet_01v8 W 2 L 0.15) | ss_cold | 81.64 | 0.881 | 6.62 | 2.53 | no |
+| 3. Boost, and the same clamp on a pfet_01v8_lvt W 2 L 0.35 | ss_cold | 81.60 | 0.880 | 6.18 | 2.43 | no |
+| 4. Boost, and MI2N at L 0.3 for a higher trip of the X inverter | ss_cold | 81.74 | 0.882 | 6.47 | 2.50 | no |
+| 4 | tt | 82.38 | 0.901 | 0.63 | -0.07 | |
+| 5. Boost, and two more units on MP1F | ss_cold | 81.81 | 0.882 | 5.00 | 2.16 | no |
+
+Attempt 1 on the earlier extraction (MP1E, MP2E and the switches added to the netlist) brought the
+reverse charge at ss_cold_high_coil from 10.3% to 1.1%, and X then started to fall while INP was still
+above the static trip point. At ss_cold the switch still opens about 2.3 ns late. There the rail is only
+about 1.32 V, X sits near the rail and must slew about 0.7 V down to the 0.6 V trip of the MI2P and MI2N
+inverter, and the first stage's differential current grows only with INP's distance below the trip point,
+so the slew takes about 3 ns. Attempts 2 to 5 ran on the drawn boost (the extraction of the layout below). The
+clamp on VCP (2, 3) limits X near VCP plus a PMOS threshold, which is at or above a 1.32 V rail at ss and
+-40 C, so it does not act where it is needed. A higher inverter trip (4) moved the opening by less than
+0.1 ns. Two more units on MP1F (5) raise the static trip point and open the switch earlier, but they move
+the closing trip point by the same amount, and 30 units once left a switch without a closing in a mismatch
+sample at tt (section folding-node clamp, gain node and offset), so MP1F stays at 28 units.
+
+The boost is drawn in `layout/comparator.tcl` (two rows of ten units and the two switches), DRC and LVS
+clean in `signoff run signoff/comparator.toml --only drc,lvs`. The run `signoff sim signoff/violin_bridge.toml
+pce_fast --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0` on its extraction, with the driver and
+the reference from their schematics, gave:
+
+| Corner | PCE (%) | VCR | Reverse charge (%) | Control current (uA) | Opening (ns) | Before the boost: PCE, VCR, reverse charge |
+|---|---|---|---|---|---|---|
+| tt | 82.42 | 0.902 | 0.63 | 128.1 | -0.19 | 82.41, 0.901, 2.47 |
+| ss_cold | 81.73 | 0.882 | 6.29 | 93.3 | 2.45 | 81.45, 0.881, 9.34 |
+| ff_hot | 80.74 | 0.906 | 0.59 | 178.2 | -2.00 | 81.16, 0.907, 0.60 |
+| ss_cold_high_coil | 84.54 | 0.910 | 1.39 | 124.8 | 0.76 | 83.64, 0.906, 10.32 |
+
+The figures before the boost are the drawn-core rows of the table above. The largest reverse charge is now at ss_cold, under the project's 7% margin row. PCE at
+ff_hot is 0.42 points lower, because the switch opens 2 ns before the terminal's crossing there and the
+conduction is shorter.
+
+The first drawn boost had no series switch on RL, so in the slow range Z connected the idle nodes E1 and E2
+(about ten off units each) to D1 and D2 while the switch conducted. The slow folding nodes carry 0.25 uA, and
+the reverse charge at 125 kHz at tt rose from 0.88% to 1.80% (`signoff sim signoff/violin_bridge.toml
+pce_slow --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0`, 2.11% at ss_cold). MSR1 and MSR2, opened
+by RL in the slow range, brought it back to 1.02% at tt (PCE 90.33%, the same command at tt).
+
+The boost needs no change of threshold with the switch's state, so the conditions on such a change (the
+closed-state threshold below the input that conduction gives, a state taken from the gate with no delay
+element, and a lower closing threshold armed only after the terminal has fallen) do not arise. The static
+trip point in each state of the switch is printed by `comparator_delay`.
+
 ## Layout
 
 The layout is drawn by `layout/comparator.tcl`, which places devices from the kit's Magic generators in rows
 and wires them by hand. `make layout` runs it and writes `build/layout/comparator.gds`, and `make plots`
-redraws the picture below. The cell is 49.4 um by 88.9 um (4387 um2).
+redraws the picture below. The cell is 51.2 um by 98.9 um (5059 um2).
 
 ![Comparator layout, drawn by layout/plot.py from build/layout/comparator.gds](comparator_layout.png)
 
 ### Floorplan
 
-The devices sit in thirteen rows, NMOS in the lower half and PMOS in the upper half under one n-well tied to
+The devices sit in fifteen rows, NMOS in the lower half and PMOS in the upper half under one n-well tied to
 VDD. Each row has a tap strip across the whole cell at its bottom (p-tap to VSS, n-tap to VDD), its gate
 tracks on metal2 above the strip, the devices with their gate contacts below, and the drain and source
 tracks on metal2 above the devices. A row whose neighbour above is of the same kind takes its supply
@@ -401,8 +488,9 @@ aligned on the right, next to the spines.
 | tail_a, tail_b | MTF (19 two-finger units), MTS (one two-finger unit) |
 | pair | M1 and M2 with dummies, then MCL next to the spines |
 | mirror | MN3 and MN4 with dummies, MI2N, MNO1, MNO2 |
-| cascode | MCB, MPO1, MPO2, MI2P, MC2, MC1 |
+| cascode | MCB, MPO1, MPO2, MI2P, MC2, MSR2, MSE2, MC1, MSR1, MSE1 |
 | fold_d2_low, fold_d1_low, fold_d1_high, fold_d2_high | MP1F, MP2F, MP1C, MP2C |
+| boost_e1, boost_e2 | MP1E, MP2E (ten two-finger units each) |
 | logic_p | MRI1P, MRI2P, MOKP |
 | reference | MP0, MP0C, MPF0, MPFC, MPFN, MPFNC, MPFOFF |
 
@@ -410,7 +498,9 @@ The rows are stacked so that the nets of the signal path stay short. The tail ro
 pair, the mirror and the output pull-downs lie between the pair and the cascodes, and the output pull-ups
 share the cascode row, so X, Z, C1 and OUT cross only the mirror and cascode rows. The folding rows sit right
 above the cascodes. The bias row, the PMOS references and the range decode, which carry the slow nets BP,
-BPF, VBNF, VCP and NB, are at the ends of the cell, two or more rows from the pair.
+BPF, VBNF, VCP and NB, are at the ends of the cell, two or more rows from the pair. The boost rows lie above
+the folding rows, because E1 and E2 carry only the boost current, and the boost switches share the cascode
+row with MC1 and MC2, whose drain stripes they share.
 
 The spines of X, Z, C1 and OUT are nearest the rows, then D1, an empty place, D2 and TAIL. The drains of the
 folding rows and the tail rows run on a metal2 track over the devices' own diffusion, and so does TAIL in
@@ -431,6 +521,7 @@ units and one single finger at the end of a row.
 | MP2F, MP2C | F F F C F F and H F F C F F F, in units (H is the single finger) | fold_d2_low, fold_d2_high |
 | MN3, MN4 | D MN3 MN4 D, one two-finger device with a shared source | mirror row |
 | MC1, MC2 | side by side | cascode row |
+| MP1E, MP2E | ten units each, one row a side | boost_e1, boost_e2 |
 | MTF, MTS | 10 MTF units, then 9 MTF units and the MTS unit | tail rows |
 
 Both M1 (3 fingers) and M2 (4 fingers) have their centroid at the middle of the pair row. Each dummy D has
