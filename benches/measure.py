@@ -60,6 +60,12 @@ def read_params(path):
     return params
 
 
+def param(params, name):
+    if name not in params:
+        raise MeasureError(f"no parameter {name} in the parameter file")
+    return params[name]
+
+
 def column(waves, name):
     key = name.lower()
     if key not in waves:
@@ -206,6 +212,20 @@ def closing_figures(time, terminal, vout, gate, start, stop, period):
     return overdrive, delays, np.array(conduction)
 
 
+def opening_figures(time, terminal, vout, gate, current, start, stop, period):
+    """Gate opening after each fall of the terminal through VOUT, and the switch current at the opening, in s and A.
+
+    The opening is the gate rising through half the rail. A fall less than a quarter period before the end of
+    the run is not counted, because its opening may lie beyond the run.
+    """
+    falls = falling_edges(time, terminal, vout)
+    falls = falls[(falls >= start) & (falls < stop) & (falls + 0.25 * period <= time[-1])]
+    if falls.size == 0:
+        raise MeasureError("the terminal never fell through VOUT in the window")
+    delays = np.array(net_turn_off(falls, rising_edges(time, gate, 0.5 * vout), period))
+    return delays, np.interp(falls + delays, time, current)
+
+
 def closings_per_cycle(edges, start, period, cycles):
     """Fewest and most closings in any one cycle.
 
@@ -308,21 +328,35 @@ def bench_pce(folder, cycles, gates):
     time = column(waves, "time")
     vout = column(waves, "v(store)")
     start, stop = last_cycles(time, period, cycles)
-    overdrive, delay, conduction = [], [], []
+    current = column(waves, "i(vmout)")
+    overdrive, delay, conduction, delay_off, current_off = [], [], [], [], []
     for gate, terminal in zip(gates, ("v(acp)", "v(acn)")):
+        gate_wave = column(waves, f"v(xdut.{gate})")
         gate_overdrive, gate_delay, gate_conduction = closing_figures(
-            time, column(waves, terminal), vout, column(waves, f"v(xdut.{gate})"), start, stop, period)
+            time, column(waves, terminal), vout, gate_wave, start, stop, period)
         print(f"{gate.upper()}: {gate_overdrive.size} closings, overdrive {1e3 * np.mean(gate_overdrive):.1f} mV, "
               f"conduction {1e9 * np.mean(gate_conduction):.2f} ns")
         overdrive.append(gate_overdrive)
         delay.append(gate_delay)
         conduction.append(gate_conduction)
 
+        # time each opening against the terminal's fall through VOUT
+        gate_delay_off, gate_current = opening_figures(
+            time, column(waves, terminal), vout, gate_wave, current, start, stop, period)
+        print(f"{gate.upper()}: {gate_delay_off.size} openings, {1e9 * np.mean(gate_delay_off):.2f} ns after the "
+              f"terminal fell through VOUT, {1e3 * np.mean(gate_current):.2f} mA through the switch")
+        delay_off.append(gate_delay_off)
+        current_off.append(gate_current)
+
     # average each switch, then the two switches
     report("overdrive_on_mv", 1e3 * float(np.mean([np.mean(values) for values in overdrive])))
     report("overdrive_on_max_mv", 1e3 * float(max(np.max(values) for values in overdrive)))
     report("delay_on_ns", 1e9 * float(np.mean([np.mean(values) for values in delay])))
     report("conduction_ns", 1e9 * float(np.mean([np.mean(values) for values in conduction])))
+    report("delay_off_ns", 1e9 * float(np.mean([np.mean(values) for values in delay_off])))
+    report("delay_off_max_ns", 1e9 * float(max(np.max(values) for values in delay_off)))
+    report("i_off_ma", 1e3 * float(np.mean([np.mean(values) for values in current_off])))
+    report("i_off_min_ma", 1e3 * float(min(np.min(values) for values in current_off)))
 
 
 GATES_FAST = ("gp1f", "gp1s", "gp2f", "gp2s")
@@ -653,6 +687,113 @@ def bench_charged_store(folder, window=5e-6, settle=5e-9, width=10e-9):
     print(f"store at {1e6 * window:.1f} us: {np.interp(window, time, column(waves, 'v(store)')):.3f} V")
 
 
+# comparator testbench
+
+def single_edge(edges, start, stop, what):
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size != 1:
+        raise MeasureError(f"{inside.size} {what} between {1e9 * start:.2f} ns and {1e9 * stop:.2f} ns, 1 expected")
+    return float(inside[0])
+
+
+def switching_delays(time, diff, out, gate, half, start, stop):
+    """Delays of OUT and of the gate after the input difference crosses zero, within one cycle, in s.
+
+    The input must rise through zero and then fall through zero. OUT must rise once and fall once after, and
+    the gate must close (fall through half) once and open once after, all within the cycle.
+    """
+    if np.interp(start, time, gate) < half or np.interp(start, time, out) > half:
+        raise MeasureError(f"the switch is not open at the start of the cycle at {1e9 * start:.2f} ns")
+    rise = single_edge(rising_edges(time, diff, 0.0), start, stop, "rises of INP through INN")
+    fall = single_edge(falling_edges(time, diff, 0.0), rise, stop, "falls of INP through INN after its rise")
+    out_rise = single_edge(rising_edges(time, out, half), start, stop, "rises of OUT")
+    out_fall = single_edge(falling_edges(time, out, half), out_rise, stop, "falls of OUT after its rise")
+    closing = single_edge(falling_edges(time, gate, half), start, stop, "closings of the gate")
+    opening = single_edge(rising_edges(time, gate, half), closing, stop, "openings of the gate after its closing")
+    if closing >= fall:
+        raise MeasureError(f"the gate closed at {1e9 * closing:.2f} ns, after INP fell back through INN")
+    return {
+        "net_on": out_rise - rise,
+        "net_on_gate": closing - rise,
+        "net_off": out_fall - fall,
+        "net_off_gate": opening - fall,
+    }
+
+
+def trip_points(time, diff, out, half, top):
+    """Input difference at the first rise of OUT while the input ramps up to top and at its first fall on the way
+    down, in V, and the number of edges of OUT on the ramp.
+
+    A comparator that loads its own input can toggle a few times near its trip point, and the first edge of each
+    direction is the trip point.
+    """
+    rises = rising_edges(time, out, half)
+    falls = falling_edges(time, out, half)
+    up = rises[rises < top]
+    down = falls[falls > top]
+    if out[0] > half or np.interp(top, time, out) < half or out[-1] > half or up.size == 0 or down.size == 0:
+        raise MeasureError("OUT did not start low, rise on the way up, stay high at the top of the ramp and fall "
+                           "on the way down")
+    return float(np.interp(up[0], time, diff)), float(np.interp(down[0], time, diff)), rises.size + falls.size
+
+
+def bench_comparator_delay(folder):
+    params = read_params(os.path.join(folder, "params.txt"))
+    half = 0.5 * param(params, "vdd_v")
+
+    # time the last fast cycle and average the supply over one period before its end
+    waves = read_waves(os.path.join(folder, "delay_fast.txt"))
+    time = column(waves, "time")
+    period = param(params, "period_fast_s")
+    start = (param(params, "cycles_fast") - 1) * period
+    if time[-1] - period < time[0] or start >= time[-1]:
+        raise MeasureError(f"the fast run ends at {1e9 * time[-1]:.2f} ns, before its last cycle")
+    diff = column(waves, "v(inpf)") - column(waves, "v(innf)")
+    fast = switching_delays(time, diff, column(waves, "v(outf)"), column(waves, "v(gff)"), half, start, time[-1])
+    i_fast = -mean(time, column(waves, "i(vddf)"), time[-1] - period, time[-1])
+    unit = mean(time, column(waves, "i(vunit)"), time[-1] - period, time[-1])
+
+    # time the slow cycle from its trough
+    waves = read_waves(os.path.join(folder, "delay_slow.txt"))
+    time = column(waves, "time")
+    start = param(params, "start_slow_s")
+    stop = start + param(params, "period_slow_s")
+
+    # allow for the six digits that ngspice gives the parameters
+    if stop > time[-1] + 1e-4 * param(params, "period_slow_s"):
+        raise MeasureError(f"the slow run ends at {1e6 * time[-1]:.3f} us, before {1e6 * stop:.3f} us")
+    stop = min(stop, float(time[-1]))
+    diff = column(waves, "v(inps)") - column(waves, "v(inns)")
+    slow = switching_delays(time, diff, column(waves, "v(outs)"), column(waves, "v(gss)"), half, start, stop)
+    i_slow = -mean(time, column(waves, "i(vdds)"), start, stop)
+
+    # read both trip points of each range on its ramp
+    waves = read_waves(os.path.join(folder, "trip.txt"))
+    time = column(waves, "time")
+    ramp = param(params, "ramp_time_s")
+    trips = {}
+    for name, start, inp, inn, out in (("fast", param(params, "fast_from_s"), "v(inpf)", "v(innf)", "v(outf)"),
+                                       ("slow", param(params, "slow_from_s"), "v(inps)", "v(inns)", "v(outs)")):
+        if time[-1] < start + (2 - 1e-4) * ramp:
+            raise MeasureError(f"the trip-point run ends at {1e6 * time[-1]:.3f} us, before the {name} ramp")
+        diff = column(waves, inp) - column(waves, inn)
+        trips[name] = trip_points(time, diff, column(waves, out), half, start + ramp)
+
+    print(f"unit current from the reference {1e6 * unit:.4f} uA")
+    report("iu_ua", 1e6 * unit)
+    for name, delays, current in (("fast", fast, i_fast), ("slow", slow, i_slow)):
+        close, open_, edges = trips[name]
+        print(f"{name} range: trip points {1e3 * close:.1f} mV closing and {1e3 * open_:.1f} mV opening "
+              f"({edges} edges of OUT on the ramp), "
+              f"gate closed {1e9 * delays['net_on_gate']:.3f} ns and opened {1e9 * delays['net_off_gate']:.3f} ns "
+              "after INP crossed INN")
+        report(f"vos_close_{name}_mv", 1e3 * close)
+        report(f"vos_open_{name}_mv", 1e3 * open_)
+        for figure, value in delays.items():
+            report(f"{figure}_{name}_ns", 1e9 * value)
+        report(f"i_{name}_ua", 1e6 * current)
+
+
 def pce_gates(text):
     gates = text.split(",")
     if len(gates) != 2:
@@ -672,6 +813,7 @@ BENCHES = {
     "wrong_range": lambda args: bench_wrong_range(args.dir, args.cycles),
     "field_removed": lambda args: bench_field_removed(args.dir, args.cycles),
     "device_voltages": lambda args: bench_device_voltages(args.dir),
+    "comparator_delay": lambda args: bench_comparator_delay(args.dir),
 }
 
 

@@ -217,6 +217,90 @@ def test_pce_bench_fails_without_a_gate_vector(tmp_path):
     assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f"]) == 1
 
 
+# gate openings
+
+def terminal_fall():
+    """ACP of switched_run falls through the 1.5 V rail here, and ACN half a period later."""
+    return (math.pi - math.asin(0.625)) / (2 * math.pi * FREQ)
+
+
+def opening_run(delays=(5e-9, 5e-9), conduction=(45e-9, 45e-9)):
+    """switched_run whose pin current falls through zero at 1 mA/ns as either terminal falls through the rail."""
+    waves = switched_run(delays, conduction)
+    since_fall = (waves["time"] - terminal_fall() + 0.25 * PERIOD) % (0.5 * PERIOD) - 0.25 * PERIOD
+    waves["i(vmout)"] = -1e6 * since_fall
+    return waves
+
+
+def opening_after_fall(delay, conduction):
+    return math.asin(0.625) / (2 * math.pi * FREQ) + delay + conduction - terminal_fall()
+
+
+def test_opening_figures_known_answer():
+    waves = opening_run()
+    time = waves["time"]
+    start, stop = measure.last_cycles(time, PERIOD, 10)
+    delays, currents = measure.opening_figures(
+        time, waves["v(acp)"], waves["v(store)"], waves["v(xdut.gp1f)"], waves["i(vmout)"], start, stop, PERIOD)
+    assert opening_after_fall(5e-9, 45e-9) == pytest.approx(7.95e-9, abs=0.01e-9)
+    assert delays == pytest.approx(7.95e-9, abs=0.01e-9)
+    assert currents == pytest.approx(-7.95e-3, abs=0.01e-3)
+    assert delays.size == 10
+
+
+def test_opening_before_the_fall_is_negative_with_forward_current():
+    waves = opening_run(conduction=(35e-9, 35e-9))
+    time = waves["time"]
+    start, stop = measure.last_cycles(time, PERIOD, 10)
+    delays, currents = measure.opening_figures(
+        time, waves["v(acn)"], waves["v(store)"], waves["v(xdut.gp2f)"], waves["i(vmout)"], start, stop, PERIOD)
+    assert delays == pytest.approx(opening_after_fall(5e-9, 35e-9), abs=0.01e-9)
+    assert delays == pytest.approx(-2.05e-9, abs=0.01e-9)
+    assert currents == pytest.approx(2.05e-3, abs=0.01e-3)
+
+
+@pytest.mark.parametrize("conduction", [(44e-9, 46e-9), (46e-9, 44e-9)])
+def test_pce_bench_latest_opening_in_both_orders(tmp_path, capsys, conduction):
+    write_waves(tmp_path / "pce.txt", opening_run(conduction=conduction))
+    write_params(tmp_path / "params.txt", **PARAMS)
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f,gp2f"]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "delay_off_ns") == pytest.approx(7.95, abs=0.01)
+    assert printed(out, "delay_off_max_ns") == pytest.approx(8.95, abs=0.01)
+    assert printed(out, "i_off_ma") == pytest.approx(-7.95, abs=0.01)
+    assert printed(out, "i_off_min_ma") == pytest.approx(-8.95, abs=0.01)
+
+
+@pytest.mark.parametrize("late_cycle", [12, 18])
+def test_pce_bench_one_late_opening_in_either_place(tmp_path, capsys, late_cycle):
+    waves = opening_run()
+    crossings = math.asin(0.625) / (2 * math.pi * FREQ) + PERIOD * np.arange(20)
+    conduction = np.full(20, 45e-9)
+    conduction[late_cycle] = 47e-9
+    waves["v(xdut.gp1f)"] = switch_gate(waves["time"], crossings + 5e-9, crossings + 5e-9 + conduction, 1.5)
+    write_waves(tmp_path / "pce.txt", waves)
+    write_params(tmp_path / "params.txt", **PARAMS)
+    assert measure.main(["pce", "--dir", str(tmp_path), "--gates", "gp1f,gp2f"]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "delay_off_ns") == pytest.approx(8.05, abs=0.01)
+    assert printed(out, "delay_off_max_ns") == pytest.approx(9.95, abs=0.01)
+    assert printed(out, "i_off_ma") == pytest.approx(-8.05, abs=0.01)
+    assert printed(out, "i_off_min_ma") == pytest.approx(-9.95, abs=0.01)
+
+
+def test_opening_figures_fail_without_falls_or_openings():
+    waves = opening_run()
+    time = waves["time"]
+    start, stop = measure.last_cycles(time, PERIOD, 10)
+    arguments = (waves["v(store)"], waves["v(xdut.gp1f)"], waves["i(vmout)"], start, stop, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.opening_figures(time, waves["v(store)"] + 0.1, *arguments)
+    stuck = waves["v(xdut.gp1f)"].copy()
+    stuck[time > start + 0.2 * PERIOD] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.opening_figures(time, waves["v(acp)"], waves["v(store)"], stuck, *arguments[2:])
+
+
 # gate closings
 
 def test_falling_edges_finds_only_falling_crossings():
@@ -798,3 +882,151 @@ def test_charged_store_missing_and_garbled_fail(tmp_path):
     with open(tmp_path / "charged_store.txt", "a") as handle:
         handle.write("5.1e-06 1.0 abc 0 0\n")
     assert measure.main(["charged_store", "--dir", str(tmp_path)]) == 1
+
+
+# comparator testbench
+
+VDD = 1.5
+SLOW_PERIOD = 8e-6
+T_UP = VDD / 30e6
+T_DOWN = (VDD + 0.18) / 30e6 + 0.5e-9 + 0.13 / 16e6
+T_LOW = (VDD + 0.18) / 30e6 + 0.5e-9 + 0.18 / 16e6 + (VDD - 0.05) / 60e6
+
+
+def toggled(time, edges, first, second, width=0.2e-9):
+    """A level that starts at first and swaps between first and second over width centred on each edge."""
+    knots, levels = [time[0]], [first]
+    for edge in edges:
+        knots += [edge - 0.5 * width, edge + 0.5 * width]
+        levels += [levels[-1], second if levels[-1] == first else first]
+    knots.append(time[-1])
+    levels.append(levels[-1])
+    return np.interp(time, knots, levels)
+
+
+def fast_input(time):
+    phase = time % PERIOD
+    knots = [0, (VDD + 0.18) / 30e6, (VDD + 0.18) / 30e6 + 0.5e-9, T_LOW - (VDD - 0.05) / 60e6, T_LOW, PERIOD]
+    return np.interp(phase, knots, [0, VDD + 0.18, VDD + 0.13, VDD - 0.05, 0, 0])
+
+
+def comparator_files(folder, fast=(3e-9, 6e-9, 1e-9, 1.5e-9), first_cycle=(4e-9, 8e-9, 2e-9, 3e-9),
+                     slow=(150e-9, 160e-9, 30e-9, 35e-9), trips=((0.06, 0.02), (0.03, 0.01)), toggles=1):
+    """A run of each comparator whose OUT and gate move a known time after each crossing of INP through INN.
+
+    Each tuple of delays holds OUT rising, the gate falling, OUT falling and the gate rising.
+    """
+    time = np.linspace(0, PERIOD + T_LOW, 24000)
+    up = T_UP + PERIOD * np.arange(2)
+    down = T_DOWN + PERIOD * np.arange(2)
+    outs, gates = [], []
+    for cycle, (on, on_gate, off, off_gate) in enumerate((first_cycle, fast)):
+        outs += [up[cycle] + on, down[cycle] + off]
+        gates += [up[cycle] + on_gate, down[cycle] + off_gate]
+    write_waves(folder / "delay_fast.txt", {
+        "time": time, "v(inpf)": fast_input(time), "v(innf)": np.full_like(time, VDD),
+        "v(outf)": toggled(time, outs, 0.0, VDD), "v(gff)": toggled(time, gates, VDD, 0.0),
+        "i(vddf)": np.full_like(time, -50e-6), "i(vunit)": np.full_like(time, 0.2e-6)})
+
+    # a sine from -0.1 V to VDD + 0.1 V, measured from its trough at 0.75 of its period
+    time = np.linspace(0, 1.75 * SLOW_PERIOD, 14001)
+    inp = 0.5 * VDD + 0.85 * np.sin(2 * np.pi * time / SLOW_PERIOD)
+    rise = (1 + math.asin(0.75 / 0.85) / (2 * np.pi)) * SLOW_PERIOD
+    fall = (1.5 - math.asin(0.75 / 0.85) / (2 * np.pi)) * SLOW_PERIOD
+    on, on_gate, off, off_gate = slow
+    write_waves(folder / "delay_slow.txt", {
+        "time": time, "v(inps)": inp, "v(inns)": np.full_like(time, VDD),
+        "v(outs)": toggled(time, [rise + on, fall + off], 0.0, VDD, 4e-9),
+        "v(gss)": toggled(time, [rise + on_gate, fall + off_gate], VDD, 0.0, 4e-9),
+        "i(vdds)": np.where(time > SLOW_PERIOD, -1e-6, -3e-6), "i(vunit)": np.full_like(time, 0.2e-6)})
+
+    # ramp both inputs up over 6 us and back down, the slow one 1 us later
+    time = np.linspace(0, 13.5e-6, 6751)
+    columns = {"time": time}
+    for name, start, low, high, (close, open_) in (("f", 0.5e-6, -0.1, 0.25, trips[0]),
+                                                   ("s", 1.5e-6, -0.05, 0.1, trips[1])):
+        diff = np.interp(time, [start, start + 6e-6, start + 12e-6], [low, high, low])
+        edges = [start + 6e-6 * (close - low) / (high - low), start + 6e-6 + 6e-6 * (high - open_) / (high - low)]
+        edges = [edge + 20e-9 * k for edge in edges for k in range(2 * toggles - 1)]
+        columns.update({f"v(inp{name})": VDD + diff, f"v(inn{name})": np.full_like(time, VDD),
+                        f"v(out{name})": toggled(time, edges, 0.0, VDD, 8e-9)})
+    write_waves(folder / "trip.txt", columns)
+    write_params(folder / "params.txt", vdd_v=VDD, period_fast_s=PERIOD, cycles_fast=2,
+                 start_slow_s=0.75 * SLOW_PERIOD, period_slow_s=SLOW_PERIOD, ramp_time_s=6e-6, fast_from_s=0.5e-6,
+                 slow_from_s=1.5e-6)
+
+
+def comparator_figures(folder, capsys):
+    assert measure.main(["comparator_delay", "--dir", str(folder)]) == 0
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
+def test_comparator_delay_known_answer(tmp_path, capsys):
+    comparator_files(tmp_path)
+    figures = comparator_figures(tmp_path, capsys)
+    assert figures["net_on_fast_ns"] == pytest.approx(3, abs=0.005)
+    assert figures["net_on_gate_fast_ns"] == pytest.approx(6, abs=0.005)
+    assert figures["net_off_fast_ns"] == pytest.approx(1, abs=0.005)
+    assert figures["net_off_gate_fast_ns"] == pytest.approx(1.5, abs=0.005)
+    assert figures["net_on_gate_slow_ns"] == pytest.approx(160, abs=0.05)
+    assert figures["net_off_gate_slow_ns"] == pytest.approx(35, abs=0.05)
+    assert figures["net_off_slow_ns"] == pytest.approx(30, abs=0.05)
+    assert figures["vos_close_fast_mv"] == pytest.approx(60, abs=0.1)
+    assert figures["vos_open_fast_mv"] == pytest.approx(20, abs=0.1)
+    assert figures["vos_close_slow_mv"] == pytest.approx(30, abs=0.1)
+    assert figures["vos_open_slow_mv"] == pytest.approx(10, abs=0.1)
+    assert figures["i_fast_ua"] == pytest.approx(50, rel=1e-6)
+    assert figures["iu_ua"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["i_slow_ua"] == pytest.approx(0.25 * 3 + 0.75 * 1, rel=1e-4)
+
+
+def test_comparator_delay_early_opening_is_negative(tmp_path, capsys):
+    comparator_files(tmp_path, fast=(3e-9, 6e-9, -2e-9, -1.2e-9), slow=(150e-9, 160e-9, -40e-9, -30e-9))
+    figures = comparator_figures(tmp_path, capsys)
+    assert figures["net_off_fast_ns"] == pytest.approx(-2, abs=0.005)
+    assert figures["net_off_gate_fast_ns"] == pytest.approx(-1.2, abs=0.005)
+    assert figures["net_off_gate_slow_ns"] == pytest.approx(-30, abs=0.05)
+
+
+@pytest.mark.parametrize("fast, first_cycle", [
+    ((3e-9, 6e-9, 1e-9, 1.5e-9), (3e-9, 6e-9, 1e-9, 40e-9)),
+    ((3e-9, 6e-9, 1e-9, 40e-9), (3e-9, 6e-9, 1e-9, 1.5e-9)),
+    ((3e-9, 16e-9, 1e-9, 20e-9), (3e-9, 6e-9, 1e-9, 1.5e-9)),
+])
+def test_comparator_delay_times_the_last_cycle_only(tmp_path, capsys, fast, first_cycle):
+    comparator_files(tmp_path, fast=fast, first_cycle=first_cycle)
+    if fast[3] > 30e-9 or fast[1] > T_DOWN - T_UP:
+        # the gate opens after the run ends, or closes after INP has fallen back through INN
+        assert measure.main(["comparator_delay", "--dir", str(tmp_path)]) == 1
+        out = capsys.readouterr().out
+        assert "net_off_gate_fast_ns" not in out
+        return
+    assert comparator_figures(tmp_path, capsys)["net_off_gate_fast_ns"] == pytest.approx(1.5, abs=0.005)
+
+
+def test_comparator_delay_takes_the_first_edge_of_a_toggling_out(tmp_path, capsys):
+    comparator_files(tmp_path, trips=((0.06, 0.02), (0.03, 0.01)), toggles=3)
+    figures = comparator_figures(tmp_path, capsys)
+    assert figures["vos_close_slow_mv"] == pytest.approx(30, abs=0.1)
+    assert figures["vos_open_slow_mv"] == pytest.approx(10, abs=0.1)
+
+
+@pytest.mark.parametrize("trips", [((0.06, 0.3), (0.03, 0.01)), ((0.06, 0.02), (0.15, 0.01))])
+def test_comparator_delay_fails_when_out_never_moves_on_the_ramp(tmp_path, trips):
+    comparator_files(tmp_path, trips=trips)
+    assert measure.main(["comparator_delay", "--dir", str(tmp_path)]) == 1
+
+
+def test_comparator_delay_fails_on_missing_or_garbled_runs(tmp_path):
+    for name in ("trip.txt", "delay_slow.txt", "params.txt"):
+        comparator_files(tmp_path)
+        os.remove(tmp_path / name)
+        assert measure.main(["comparator_delay", "--dir", str(tmp_path)]) == 1
+    comparator_files(tmp_path)
+    with open(tmp_path / "delay_fast.txt", "a") as handle:
+        handle.write("1e-6 1.0 1.5 x 0 0\n")
+    assert measure.main(["comparator_delay", "--dir", str(tmp_path)]) == 1
+    comparator_files(tmp_path)
+    write_params(tmp_path / "params.txt", vdd_v=VDD, period_fast_s=PERIOD)
+    assert measure.main(["comparator_delay", "--dir", str(tmp_path)]) == 1
