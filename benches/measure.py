@@ -212,18 +212,24 @@ def closing_figures(time, terminal, vout, gate, start, stop, period):
     return overdrive, delays, np.array(conduction)
 
 
+# The F gate rises in about 0.1 ns and couples several mA into the VOUT pin while it moves (+6.5 mA at half the
+# rail at ss_cold_high_coil against -7.5 mA in the switch just before), so the switch current is read this
+# long before the gate crosses half the rail.
+OPENING_LEAD = 0.2e-9
+
+
 def opening_figures(time, terminal, vout, gate, current, start, stop, period):
     """Gate opening after each fall of the terminal through VOUT, and the switch current at the opening, in s and A.
 
-    The opening is the gate rising through half the rail. A fall less than a quarter period before the end of
-    the run is not counted, because its opening may lie beyond the run.
+    The opening is the gate rising through half the rail, and the current is read OPENING_LEAD before it. A fall
+    less than a quarter period before the end of the run is not counted, because its opening may lie beyond the run.
     """
     falls = falling_edges(time, terminal, vout)
     falls = falls[(falls >= start) & (falls < stop) & (falls + 0.25 * period <= time[-1])]
     if falls.size == 0:
         raise MeasureError("the terminal never fell through VOUT in the window")
     delays = np.array(net_turn_off(falls, rising_edges(time, gate, 0.5 * vout), period))
-    return delays, np.interp(falls + delays, time, current)
+    return delays, np.interp(falls + delays - OPENING_LEAD, time, current)
 
 
 def closings_per_cycle(edges, start, period, cycles):

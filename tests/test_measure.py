@@ -232,6 +232,18 @@ def opening_run(delays=(5e-9, 5e-9), conduction=(45e-9, 45e-9)):
     return waves
 
 
+def test_opening_current_is_read_ahead_of_the_gate_edge():
+    waves = opening_run()
+    time = waves["time"]
+    openings = math.asin(0.625) / (2 * math.pi * FREQ) + 50e-9 + PERIOD * np.arange(20)
+    for opening in openings:
+        waves["i(vmout)"][(time > opening - 0.1e-9) & (time < opening + 0.1e-9)] = 10e-3
+    start, stop = measure.last_cycles(time, PERIOD, 10)
+    _, currents = measure.opening_figures(
+        time, waves["v(acp)"], waves["v(store)"], waves["v(xdut.gp1f)"], waves["i(vmout)"], start, stop, PERIOD)
+    assert currents == pytest.approx(-7.75e-3, abs=0.01e-3)
+
+
 def opening_after_fall(delay, conduction):
     return math.asin(0.625) / (2 * math.pi * FREQ) + delay + conduction - terminal_fall()
 
@@ -244,7 +256,7 @@ def test_opening_figures_known_answer():
         time, waves["v(acp)"], waves["v(store)"], waves["v(xdut.gp1f)"], waves["i(vmout)"], start, stop, PERIOD)
     assert opening_after_fall(5e-9, 45e-9) == pytest.approx(7.95e-9, abs=0.01e-9)
     assert delays == pytest.approx(7.95e-9, abs=0.01e-9)
-    assert currents == pytest.approx(-7.95e-3, abs=0.01e-3)
+    assert currents == pytest.approx(-7.75e-3, abs=0.01e-3)
     assert delays.size == 10
 
 
@@ -256,7 +268,7 @@ def test_opening_before_the_fall_is_negative_with_forward_current():
         time, waves["v(acn)"], waves["v(store)"], waves["v(xdut.gp2f)"], waves["i(vmout)"], start, stop, PERIOD)
     assert delays == pytest.approx(opening_after_fall(5e-9, 35e-9), abs=0.01e-9)
     assert delays == pytest.approx(-2.05e-9, abs=0.01e-9)
-    assert currents == pytest.approx(2.05e-3, abs=0.01e-3)
+    assert currents == pytest.approx(2.25e-3, abs=0.01e-3)
 
 
 @pytest.mark.parametrize("conduction", [(44e-9, 46e-9), (46e-9, 44e-9)])
@@ -267,8 +279,8 @@ def test_pce_bench_latest_opening_in_both_orders(tmp_path, capsys, conduction):
     out = capsys.readouterr().out
     assert printed(out, "delay_off_ns") == pytest.approx(7.95, abs=0.01)
     assert printed(out, "delay_off_max_ns") == pytest.approx(8.95, abs=0.01)
-    assert printed(out, "i_off_ma") == pytest.approx(-7.95, abs=0.01)
-    assert printed(out, "i_off_min_ma") == pytest.approx(-8.95, abs=0.01)
+    assert printed(out, "i_off_ma") == pytest.approx(-7.75, abs=0.01)
+    assert printed(out, "i_off_min_ma") == pytest.approx(-8.75, abs=0.01)
 
 
 @pytest.mark.parametrize("late_cycle", [12, 18])
@@ -284,8 +296,8 @@ def test_pce_bench_one_late_opening_in_either_place(tmp_path, capsys, late_cycle
     out = capsys.readouterr().out
     assert printed(out, "delay_off_ns") == pytest.approx(8.05, abs=0.01)
     assert printed(out, "delay_off_max_ns") == pytest.approx(9.95, abs=0.01)
-    assert printed(out, "i_off_ma") == pytest.approx(-8.05, abs=0.01)
-    assert printed(out, "i_off_min_ma") == pytest.approx(-9.95, abs=0.01)
+    assert printed(out, "i_off_ma") == pytest.approx(-7.85, abs=0.01)
+    assert printed(out, "i_off_min_ma") == pytest.approx(-9.75, abs=0.01)
 
 
 def test_opening_figures_fail_without_falls_or_openings():
