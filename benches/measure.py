@@ -730,8 +730,8 @@ def trip_points(time, diff, out, half, top):
     """Input difference at the first rise of OUT while the input ramps up to top and at its first fall on the way
     down, in V, and the number of edges of OUT on the ramp.
 
-    A comparator that loads its own input can toggle a few times near its trip point, and the first edge of each
-    direction is the trip point.
+    OUT of the slow comparator toggles a few times near its trip points on a slow ramp, so the first edge of each
+    direction is taken.
     """
     rises = rising_edges(time, out, half)
     falls = falling_edges(time, out, half)

@@ -86,6 +86,11 @@ Transient settings
      - 5 us
      - 0.25 ns
      - 3
+   * - ``comparator_delay``
+     - three runs: two fast cycles, the second measured (247 ns at 1.66 V), 1.75 periods of the slow sine,
+       the last one measured (15.4 us at 1.66 V), and 13.5 us of trip-point ramps
+     - 0.05 ns, 2 ns and 10 ns
+     - 4 in ``signoff/comparator.toml``, 4 in ``signoff/violin_bridge.toml``
 
 Every bench of the configuration uses Gear integration and the KLU solver. Before these changes the solver
 was Sparse, ``startup`` had a 0.25 ns step limit, ``control_wake`` held the rail at 0.85 V and ran for 25 us,
@@ -310,6 +315,41 @@ The step limit goes from 0.1 ns to 0.25 ns. The 3.8 mA spike when WAKE rises las
      - 36.953, 588.12
      - 36.944, 588.07
      - 154 to 62
+
+``comparator_delay``
+~~~~~~~~~~~~~~~~~~~~
+
+The earlier deck ran one transient of 14.5 us to 15.4 us with a 0.5 ns step limit, and its fast comparator
+switched through the whole window. The deck now makes three runs of the same circuit (the fast range, the
+slow range and the trip-point ramps) and holds the input that a run does not use at 0 V, so only the short
+fast run needs a short step. Its step limit went from 0.5 ns to 0.05 ns, and the slow run's from 0.5 ns
+to 2 ns, which moved net_off_gate_slow_ns by 0.03 ns at ss_cold_high_coil (ngspice on two copies of a run
+folder, one with each limit). Both decks ran in one command,
+``signoff sim COPY comparator_delay comparator_delay_old --corner tt,ss_cold --samples 0 -j 1``, where COPY
+is a copy of ``signoff/comparator.toml`` under ``build/`` that holds the earlier deck as the extra bench
+``comparator_delay_old`` (extracted comparator, driver and reference on their schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Earlier deck, one run (s)
+     - New deck, fast, slow and trip-point runs (s)
+   * - tt
+     - 279
+     - 10.7, 26.0 and 12.3, 49 in all
+   * - ss_cold
+     - 275
+     - 12.4, 28.0 and 10.5, 51 in all
+
+The earlier deck took 218 s at tt in the solver comparison above. The figures of the two decks differ,
+because the new one drives the fast comparator as the terminal of a conducting switch and biases both
+comparators from the reference (the comparator's notes, section Testbenches). In the same command
+net_off_gate_fast_ns was 0.80 ns at tt and 1.85 ns at ss_cold on the earlier deck, and 1.62 ns and 3.37 ns
+on the new one. With two runs at a time, ``signoff sim signoff/comparator.toml comparator_delay --corner
+tt,ss_cold_high_coil --samples 0 -j 2`` took 61.8 s at tt (14.1, 36.9 and 10.8 s) and 63.0 s at
+ss_cold_high_coil (20.1, 29.2 and 13.7 s) for the new deck, so its analysis time varies by about 25% with the
+load of the machine.
 
 Settings that moved a figure too far
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

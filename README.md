@@ -64,7 +64,9 @@ turn-off on a rail at the wake threshold (`net_turn_off_at_wake`, 4.73 ns at ss_
 mismatch row) the start-up with a 1.2 V coil (`wake_low_held`, `wake_low_closings`), both set by the
 comparator's speed on a 1.0 V rail (the comparator's notes and the design notes), and both sides closed
 together for up to 3 ns at ss_cold with RANGE low at 6.78 MHz (`range_switch_overlap`, `range_low_overlap`, the
-driver's notes).
+driver's notes). The comparator's turn-off row `net_turn_off_fast`, now measured on a testbench that drives
+INP as the terminal of a conducting switch, misses at ss_cold (3.37 ns) and ss_cold_high_coil (2.79 ns),
+because the comparator saturates while its switch conducts (the comparator's notes).
 
 The comparator's first layout made it slower than its schematic, because the wiring on the drains of its input
 pair was about ten times the schematic's estimate, and the fast range then missed its voltage conversion ratio.

@@ -41,10 +41,11 @@ OUT is low. OUT therefore falls slightly before INP reaches INN. In the slow ran
 weak inversion (IC 0.096 at tt) and the offset follows n UT ln N. In the fast range it runs in strong
 inversion (IC of M2 is 7.3 at tt) and the offset follows Vov (1 - 1/sqrt N). MP1F has 28 units
 against 21 for MP2F so that the switch opens before the current in it reverses. This asymmetry adds
-to the offset in the fast range (61 mV at tt, 51 mV at ss_cold and 66 mV at ff_hot on the extracted
-layout, run `signoff sim signoff/violin_bridge.toml comparator_delay --corner tt,ss_cold,ff_hot
---samples 0`). It must stay well below the 100 mV by which INP rises above INN in that bench, and
-below the overdrive that the coil gives in the worst mismatch sample, or the switch never closes.
+to the offset in the fast range (a closing trip point of 58.8 mV at tt, 46.2 mV at ss_cold and 69.3 mV
+at ff_hot on the extracted layout, runs of `comparator_delay` in the section Sign-off of the block). It
+must stay well below the overdrive at which the switch closes (173 mV in the whole rectifier at
+ss_cold_high_coil, and 180 mV at the peak of the testbench's input), and below the overdrive that the
+coil gives in the worst mismatch sample, or the switch never closes.
 
 In the fast range the tail carries about twice the current of one folding side, so the idle side's
 folding node collapses. With INP low, M2 takes the whole tail, D2 falls towards TAIL and TAIL falls
@@ -139,7 +140,8 @@ netlist drops.
 ## Testbenches
 
 You run both benches from the repository root with the project configuration. It simulates the
-comparator's extracted layout (capacitance only) and the driver's schematic. Add `--schematic` to
+comparator's extracted layout (capacitance only) and the schematics of the driver and the reference.
+Add `--schematic` to
 simulate the comparator's schematic instead, and give `--at vdd=0.95,1.05` to check the lowest
 rails of the start-up.
 
@@ -149,27 +151,51 @@ make build/sch/comparator.spice build/lvs/comparator.spice
 signoff sim signoff/violin_bridge.toml comparator_delay comparator_dc --corner ss_cold --at vdd=0.95,1.05 --out RUN_FOLDER -j 2
 ```
 
-`benches/comparator_delay.sp` drives two comparators (RANGE high and low through 1 kohm) from coil
-sources with 10 ohm source resistance. INP is a sine from -0.1 V to VDD + 0.1 V whose frequency gives
-20 mV/ns (fast) or 0.3 V/us (slow) where it crosses VDD, the low end of each range and the worst case
-for the comparator's own delay. INN is tied to VDD through 10 ohm, NB comes from 0.25 uA into a
-W=1 L=1 diode with 1 pF for the other comparator. Each OUT drives a driver (awake, ports IN WAKE
-RANGE OPP TERM GF GS VDD VSS), and each driver drives the gates of the bridge's F and S segments.
-Two more copies, each loaded by the driver's first stage, see a slow ramp of INP to find the static
-trip point.
+`benches/comparator_delay.sp` drives two comparators, one with RANGE high and one with RANGE low (each
+through 1 kohm). INP is driven through the coil's 10 ohm source resistance and INN is tied to VDD
+through 10 ohm. Both comparators take NB from one reference, as the two comparators of the whole
+rectifier do, and a copy of its NB diode reads the unit current. Each OUT drives a driver (awake,
+ports IN WAKE RANGE OPP TERM GF GS VDD VSS), and each driver drives the gates of the bridge's F and S
+segments. The deck runs the same circuit three times, and `alterparam` holds the inputs that a run
+does not use at 0 V.
+
+| Run | Input | Step limit |
+|---|---|---|
+| Fast | INP of the fast comparator as the terminal of a conducting switch, two cycles at 6.78 MHz, the second measured | 0.05 ns |
+| Slow | INP of the slow comparator a sine from -0.1 V to VDD + 0.1 V with 0.3 V/us where it crosses VDD, one period measured from the trough at 0.75 of a period | 2 ns |
+| Trip points | both INP ramped from below INN to above it in 6 us and back in 6 us, the slow one 1 us later | 10 ns |
+
+The fast input is the difference that comparator 1 sees in the whole rectifier at ss_cold_high_coil.
+INP rises from 0 V at 30 mV/ns to 180 mV above INN, which is the overdrive at the closing, drops to
+130 mV in 0.5 ns as the switch would close (I R_on of the high side at the 23 mA peak), falls at
+16 mV/ns through INN to 50 mV below it and returns to 0 V at 60 mV/ns. The same wave is applied at
+every corner. The slow input is the low end of the slow range's slope, the worst case for the
+comparator's own delay.
+
+`benches/measure.py comparator_delay` reads the three runs and prints the figures below. It stops with
+an error, so that the run gives no figure, when INP does not rise and then fall through INN exactly once
+in the measured cycle, when OUT or the gate does not switch exactly once each way in it, when the gate
+closes only after INP has fallen back through INN, or when OUT does not start low, rise on the way up
+and fall on the way down of its ramp.
 
 | Figure | Meaning |
 |---|---|
-| vos_fast_mv, vos_slow_mv | static trip point of INP above INN |
-| t_off_fast_ns, t_off_slow_ns | turn-off delay, counted from the moment INP falls through the static trip point |
-| net_off_fast_ns, net_off_slow_ns | t_off less offset over slope, which is the delay from INP falling through INN |
-| net_off_gate_fast_ns, net_off_gate_slow_ns | delay from INP falling through INN to GF or GS rising through VDD/2, comparator and driver |
-| t_on_fast_ns, t_on_slow_ns | delay from INP rising through INN to OUT rising through VDD/2 |
-| i_fast_ua, i_slow_ua | supply current of one comparator, averaged over 20 fast periods or one slow period |
+| net_on_gate_fast_ns, net_on_gate_slow_ns | INP rising through INN to GF or GS falling through VDD/2, the closing |
+| net_off_gate_fast_ns, net_off_gate_slow_ns | INP falling through INN to GF or GS rising through VDD/2, the opening (rows `net_turn_off_fast` and `net_turn_off_slow`) |
+| net_on_fast_ns, net_on_slow_ns | INP rising through INN to OUT rising through VDD/2 |
+| net_off_fast_ns, net_off_slow_ns | INP falling through INN to OUT falling through VDD/2 |
+| vos_close_fast_mv, vos_close_slow_mv | INP above INN at the first rise of OUT while INP ramps up with OUT low (closing trip point) |
+| vos_open_fast_mv, vos_open_slow_mv | INP above INN at the first fall of OUT while INP ramps down with OUT high (opening trip point) |
+| i_fast_ua, i_slow_ua | supply current of one comparator, averaged over one period |
+| iu_ua | unit current of the reference, read on a copy of the NB diode |
 
-Note that t_off is counted from the trip point so that the deliberate offset does not hide the
-comparator's own delay. A negative net_off means that OUT falls before the current in the switch
-reverses.
+A negative net_off means that the switch opens before the current in it reverses. The ramps rise at
+58 mV/us (fast) and 25 mV/us (slow). With ramps half as steep and without the 1 us lag, the trip points
+at ss_cold_high_coil moved by 0.5 mV in the fast range (48.4 and 46.1 mV to 48.0 and 46.5 mV) and by
+about 2 mV in the slow range (22.7 and 12.1 mV to 20.5 and 13.6 mV). These runs were made with ngspice on
+copies of the run folder of `signoff sim signoff/comparator.toml comparator_delay --corner
+ss_cold_high_coil --samples 0`, with the ramps changed. Near its trip points OUT of the slow comparator
+toggles several times on the ramp (up to 16 edges), so the first edge of each direction is taken.
 
 `comparator_dc` holds both inputs at VDD and reads the operating point at the end of a 20 us
 transient. It is a command testbench. `benches/comparator_dc.py` reads the comparator's netlist that
@@ -220,7 +246,10 @@ extraction.
 All figures come from the schematic netlist with estimated wire loads. The comparator rows are from
 the runs `signoff sim signoff/violin_bridge.toml comparator_delay comparator_dc --corner
 tt,ss_cold,ff_hot` (each corner at its own vdd) and the same benches at ss_cold with `--at
-vdd=0.95,1.05`, all with the driver as it is in this branch.
+vdd=0.95,1.05`, all with the driver as it is in this branch. These runs used the earlier
+version of `comparator_delay`, whose INP was a sine rising 100 mV above INN (20 mV/ns where it crossed
+VDD in the fast range), whose NB came from an ideal 0.25 uA source, and which printed t_off, t_on and one
+trip point for each range (vos_fast_mv, vos_slow_mv).
 
 | Figure | Target | tt | ss_cold | ff_hot | ss_cold 1.05 V | ss_cold 0.95 V |
 |---|---|---|---|---|---|---|
@@ -291,6 +320,20 @@ current in the reference or a faster comparator on a 1.0 V rail, and is left ope
 
 ## Design notes
 
+- The earlier `comparator_delay` gave 1.42 ns for net_off_gate_fast_ns at ss_cold_high_coil (`signoff sim
+  signoff/comparator.toml comparator_delay --corner ss_cold_high_coil --samples 0` before the testbench
+  changed), while the whole rectifier opened the switch 2.72 ns after the crossing there with -7.4 mA
+  through it. Two parts of that testbench hid the difference. Its sine rose only 100 mV above INN and never
+  held the comparator at the 130 mV to 180 mV that a conducting switch gives, and its ideal 0.25 uA bias
+  was above the reference's 0.229 uA at -40 C. The input of the conducting switch with the ideal bias gave
+  1.69 ns, and the reference's bias added 1.1 ns, which brought the testbench to 2.79 ns (ngspice on copies
+  of the run folder, then the testbench as it is now).
+- On that input the opening trip point is 46 mV above INN at ss_cold_high_coil, so a comparator that
+  followed its input would open the switch about 2.9 ns before INP falls through INN. The comparator
+  instead saturates while its switch conducts and opens it 2.79 ns after, so `net_turn_off_fast` is missed
+  at ss_cold (3.37 ns) and ss_cold_high_coil (2.79 ns). The fix is in the comparator, which must recover
+  from conduction fast enough that its opening trip point acts. The row stays in `signoff/pending` until
+  then.
 - The deliberate offset at the wake threshold had a spread larger than its margin. In `control_wake`
   at ss_cold over ten mismatch samples (`signoff sim signoff/violin_bridge.toml control_wake --corner
   ss_cold`, row `net_turn_off_at_wake_mismatch`), the switch of the earlier design opened up to 3.10 ns
@@ -444,9 +487,49 @@ and sit mirrored about their shared source.
 
 `signoff/comparator.toml` checks the block alone. Its one row, `net_turn_off_fast`, is
 `comparator_delay.net_off_gate_fast_ns` at most 2.5 ns at every corner on the extracted comparator. The
-bench also loads each comparator with a driver, which is not drawn, so the configuration includes the
-driver's schematic netlist `build/sch/driver.spice` through `[spice] include`. A `[[cell]]` entry with an
-empty layout does not serve, because signoff then leaves the row unmeasured.
+testbench (section Testbenches) drives INP as the terminal of a conducting switch at ss_cold_high_coil:
+up at 30 mV/ns to 180 mV above INN, down to 130 mV as the switch closes, and through INN at 16 mV/ns. It
+biases NB from the reference and loads each comparator with a driver, and neither of them is drawn, so the
+configuration includes their schematic netlists `build/sch/driver.spice` and `build/sch/reference.spice`
+through `[spice] include`. A `[[cell]]` entry with an empty layout does not serve, because signoff then
+leaves the row unmeasured.
+
+The figures below come from the extracted comparator with the driver and the reference on their
+schematics, in the runs `signoff sim signoff/comparator.toml comparator_delay --corner tt,ss_cold_high_coil
+--samples 0 -j 2` and `signoff sim signoff/comparator.toml comparator_delay --corner ss_cold,ff_hot
+--samples 0`. `signoff sim signoff/violin_bridge.toml comparator_delay --corner tt --samples 0` gives the
+same figures at tt.
+
+| Figure | Limit | tt | ss_cold | ff_hot | ss_cold_high_coil |
+|---|---|---|---|---|---|
+| net_off_gate_fast_ns | 2.5 | 1.62 | 3.37 | 0.49 | 2.79 |
+| net_off_fast_ns | | 1.18 | 2.81 | 0.14 | 2.41 |
+| net_on_gate_fast_ns | | 8.85 | 9.82 | 8.97 | 8.81 |
+| net_on_fast_ns | | 7.60 | 7.98 | 7.95 | 7.76 |
+| vos_close_fast_mv | | 58.8 | 46.2 | 69.3 | 48.4 |
+| vos_open_fast_mv | | 56.6 | 42.9 | 67.1 | 46.1 |
+| i_fast_ua | | 44.5 | 32.9 | 56.9 | 40.5 |
+| net_off_gate_slow_ns | 80 in the whole rectifier | 38.4 | 68.7 | -13.7 | 54.2 |
+| net_on_gate_slow_ns | | 209 | 204 | 226 | 205 |
+| vos_close_slow_mv | | 25.4 | 21.2 | 34.6 | 22.7 |
+| vos_open_slow_mv | | 14.3 | 9.8 | 25.0 | 12.1 |
+| i_slow_ua | | 1.20 | 0.85 | 2.57 | 1.01 |
+| iu_ua | | 0.250 | 0.199 | 0.325 | 0.229 |
+
+The row is missed at ss_cold and ss_cold_high_coil, and it is listed in `signoff/pending` (see the design
+notes). At ss_cold_high_coil the testbench agrees with the
+whole rectifier. `signoff sim signoff/violin_bridge.toml pce_fast --corner ss_cold_high_coil --samples 0`
+(extracted bridge and comparator) opens each switch 2.72 ns after its terminal falls through VOUT
+(delay_off_ns, 2.72 ns in the latest opening), with -7.44 mA through the switch (i_off_ma, -7.46 mA at
+most), and closes it 8.77 ns after the terminal rises through VOUT with 173 mV across it. The same deck
+run with ngspice on a copy of its run folder, with a 0.05 ns step limit in place of 0.25 ns and the
+comparator's OUT saved, gives 2.77 to 2.79 ns to the opening, 2.42 to 2.44 ns to OUT falling and
+8.77 ns to the closing.
+
+The step limit of the fast run was checked by halving it. On copies of the run folders of the first
+command above, run with ngspice and `benches/measure.py`, 0.025 ns in place of 0.05 ns moved
+net_off_gate_fast_ns from 2.789 to 2.790 ns at ss_cold_high_coil and from 1.617 to 1.619 ns at tt. The
+earlier version's 0.5 ns limit gives 2.595 ns at ss_cold_high_coil on the new input.
 
 In the whole rectifier's configuration the comparator has its layout key, so its extracted netlist
 (capacitance only) replaces its schematic. The estimated wire loads are gone from the schematic writer. They
@@ -454,7 +537,8 @@ carried `lvs_ignore=open`, so the LVS netlist is the same with or without them.
 
 ## Layout results
 
-All figures in this section come from the extracted layout. The wiring is the sum of the extracted
+All figures in this section come from the extracted layout, and the figures of `comparator_delay` in it
+from its earlier version (section Results). The wiring is the sum of the extracted
 capacitances on each net in `build/signoff/comparator/netlists/comparator.spice`. The first cut is the
 layout of single-finger devices that this one replaces.
 
