@@ -166,6 +166,12 @@ set fold_d1_low [fold_row 1 {F F F F C F F F}]
 set fold_d1_high [fold_row 1 {F F F F C F F F}]
 set fold_d2_high [fold_row 2 {H F F C F F F}]
 
+# Fast pull-up of Z as six units
+set z_pull {}
+for {set k 0} {$k < 6} {incr k} {
+    lappend z_pull [unit MI2F_$k $plvt BPF Z VDD]
+}
+
 # Folding boost as two rows of ten units, one for each side
 proc boost_row {side} {
     global plvt
@@ -196,6 +202,7 @@ set rows [list \
     [list pair n {INP INN RH} {=TAIL D1 - D2} $pair] \
     [list mirror n {NOKB Z C1 X} {X C1 Z OUT VSS} $mirror] \
     [list cascode p {X Z NOKB VCP RL} {X C1 Z OUT D2 - D1 NO1 VCP B2 B1 E2 E1} $cascode] \
+    [list z_pull p {BPF} {=Z} $z_pull] \
     [list fold_d2_low p {BPF BP} {=D2} $fold_d2_low] \
     [list fold_d1_low p {BPF BP} {=D1} $fold_d1_low] \
     [list fold_d1_high p {BPF BP} {=D1} $fold_d1_high] \
