@@ -270,18 +270,18 @@ C {lab_pin.sym} 20 1720 0 1 {name=l170 lab=VDD}
 C {lab_pin.sym} 20 1780 0 1 {name=l171 lab=Z}
 C {lab_pin.sym} 20 1750 0 1 {name=l172 lab=VDD}
 T {low Vt, half the former width for a light X} -20 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1750 0 0 {name=MI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1750 0 0 {name=MI2N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1750 0 0 {name=l173 lab=X}
 C {lab_pin.sym} 420 1720 0 1 {name=l174 lab=Z}
 C {lab_pin.sym} 420 1780 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 420 1750 0 1 {name=l176 lab=VSS}
-T {minimum, X carries a few fF} 380 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1750 0 0 {name=MI2F W=1 L=1 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X}
+T {low Vt, still holds Z low against MI2F on a 1.0 V rail} 380 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1750 0 0 {name=MI2F W=1 L=1 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 1750 0 0 {name=l177 lab=BPF}
 C {lab_pin.sym} 820 1720 0 1 {name=l178 lab=VDD}
 C {lab_pin.sym} 820 1780 0 1 {name=l179 lab=Z}
 C {lab_pin.sym} 820 1750 0 1 {name=l180 lab=VDD}
-T {12 units, fast range, lifts Z once MI2N lets go, far above X's low-rail trip} 780 1800 0 0 0.2 0.2 {}
+T {20 units, fast range, lifts Z once MI2N lets go, far above X's low-rail trip} 780 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1750 0 0 {name=MNO1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 1750 0 0 {name=l181 lab=Z}
 C {lab_pin.sym} 1220 1720 0 1 {name=l182 lab=OUT}
