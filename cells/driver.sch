@@ -195,299 +195,366 @@ C {lab_pin.sym} 520 1250 0 1 {name=l114 lab=VDD}
 C {lab_pin.sym} 520 1310 0 1 {name=l115 lab=open_f}
 C {lab_pin.sym} 520 1280 0 1 {name=l116 lab=VDD}
 T {static} 650 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1280 0 0 {name=MN7 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 980 1280 0 0 {name=l117 lab=in_buf}
-C {lab_pin.sym} 1020 1250 0 1 {name=l118 lab=open_f}
-C {lab_pin.sym} 1020 1310 0 1 {name=l119 lab=open_f_mid}
-C {lab_pin.sym} 1020 1280 0 1 {name=l120 lab=VSS}
-T {series pair, turn-on edge} 1150 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1280 0 0 {name=MN8 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1480 1280 0 0 {name=l121 lab=fast}
-C {lab_pin.sym} 1520 1250 0 1 {name=l122 lab=open_f_mid}
-C {lab_pin.sym} 1520 1310 0 1 {name=l123 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1280 0 0 {name=MP8A W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1280 0 0 {name=l117 lab=armed}
+C {lab_pin.sym} 1020 1250 0 1 {name=l118 lab=VDD}
+C {lab_pin.sym} 1020 1310 0 1 {name=l119 lab=open_f}
+C {lab_pin.sym} 1020 1280 0 1 {name=l120 lab=VDD}
+T {static} 1150 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1280 0 0 {name=MN7 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 1280 0 0 {name=l121 lab=in_buf}
+C {lab_pin.sym} 1520 1250 0 1 {name=l122 lab=open_f}
+C {lab_pin.sym} 1520 1310 0 1 {name=l123 lab=open_f_mid}
 C {lab_pin.sym} 1520 1280 0 1 {name=l124 lab=VSS}
-T {series pair, turn-on edge} 1650 1270 0 0 0.2 0.2 {}
-T {F pre-drivers, gate_pf high and gate_nf low outside the fast range} 0 1420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1520 0 0 {name=MP9 W=18 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 1520 0 0 {name=l125 lab=open_f}
-C {lab_pin.sym} 20 1490 0 1 {name=l126 lab=VDD}
-C {lab_pin.sym} 20 1550 0 1 {name=l127 lab=gate_pf}
-C {lab_pin.sym} 20 1520 0 1 {name=l128 lab=VDD}
-T {releases MPF on the turn-on edge} 150 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1520 0 0 {name=MP10 W=4 L=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 1520 0 0 {name=l129 lab=fast}
-C {lab_pin.sym} 520 1490 0 1 {name=l130 lab=VDD}
-C {lab_pin.sym} 520 1550 0 1 {name=l131 lab=gate_pf}
-C {lab_pin.sym} 520 1520 0 1 {name=l132 lab=VDD}
-T {holds MPF off against GF coupling at start-up} 650 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1520 0 0 {name=MN9 W=20 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 980 1520 0 0 {name=l133 lab=open_f}
-C {lab_pin.sym} 1020 1490 0 1 {name=l134 lab=gate_pf}
-C {lab_pin.sym} 1020 1550 0 1 {name=l135 lab=gate_pf_mid}
-C {lab_pin.sym} 1020 1520 0 1 {name=l136 lab=VSS}
-T {turn-off edge} 1150 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1520 0 0 {name=MN10 W=32 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1480 1520 0 0 {name=l137 lab=fast}
-C {lab_pin.sym} 1520 1490 0 1 {name=l138 lab=gate_pf_mid}
-C {lab_pin.sym} 1520 1550 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 1520 1520 0 1 {name=l140 lab=VSS}
-T {static, wide to hide the stack} 1650 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1520 0 0 {name=MP11 W=3 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1980 1520 0 0 {name=l141 lab=fast_n}
-C {lab_pin.sym} 2020 1490 0 1 {name=l142 lab=VDD}
-C {lab_pin.sym} 2020 1550 0 1 {name=l143 lab=gate_nf_mid}
-C {lab_pin.sym} 2020 1520 0 1 {name=l144 lab=VDD}
-T {series pair, L 0.5, off in the slow range} 2150 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 1520 0 0 {name=MP21 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2480 1520 0 0 {name=l145 lab=open_f}
-C {lab_pin.sym} 2520 1490 0 1 {name=l146 lab=gate_nf_mid}
-C {lab_pin.sym} 2520 1550 0 1 {name=l147 lab=gate_nf}
-C {lab_pin.sym} 2520 1520 0 1 {name=l148 lab=VDD}
-T {series pair, weak on purpose} 2650 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1520 0 0 {name=MN11 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2980 1520 0 0 {name=l149 lab=open_f}
-C {lab_pin.sym} 3020 1490 0 1 {name=l150 lab=gate_nf}
-C {lab_pin.sym} 3020 1550 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 3020 1520 0 1 {name=l152 lab=VSS}
-T {MNF off before MPF turns on} 3150 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 1520 0 0 {name=MN21 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3480 1520 0 0 {name=l153 lab=fast_n}
-C {lab_pin.sym} 3520 1490 0 1 {name=l154 lab=gate_nf}
-C {lab_pin.sym} 3520 1550 0 1 {name=l155 lab=VSS}
-C {lab_pin.sym} 3520 1520 0 1 {name=l156 lab=VSS}
-T {holds MNF off outside the fast range} 3650 1510 0 0 0.2 0.2 {}
-T {F output stage into about 1.5 pF} 0 1660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=MPF W=110 L=0.35 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 1760 0 0 {name=l157 lab=gate_pf}
-C {lab_pin.sym} 20 1730 0 1 {name=l158 lab=VDD}
-C {lab_pin.sym} 20 1790 0 1 {name=l159 lab=GF}
-C {lab_pin.sym} 20 1760 0 1 {name=l160 lab=VDD}
-T {low Vt, GF rise from a 0.95 V rail} 150 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1760 0 0 {name=MNF W=24 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 1760 0 0 {name=l161 lab=gate_nf}
-C {lab_pin.sym} 520 1730 0 1 {name=l162 lab=GF}
-C {lab_pin.sym} 520 1790 0 1 {name=l163 lab=VSS}
-C {lab_pin.sym} 520 1760 0 1 {name=l164 lab=VSS}
-T {turn-on edge, small gate load} 650 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1760 0 0 {name=MPK W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 980 1760 0 0 {name=l165 lab=hold_n}
-C {lab_pin.sym} 1020 1730 0 1 {name=l166 lab=VDD}
-C {lab_pin.sym} 1020 1790 0 1 {name=l167 lab=GF}
-C {lab_pin.sym} 1020 1760 0 1 {name=l168 lab=VDD}
-T {lifts GF within 30 ns once the slow range is set} 1150 1750 0 0 0.2 0.2 {}
-T {S pre-drivers} 0 1900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=MP17 W=3 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 2000 0 0 {name=l169 lab=in_buf}
-C {lab_pin.sym} 20 1970 0 1 {name=l170 lab=VDD}
-C {lab_pin.sym} 20 2030 0 1 {name=l171 lab=open_s}
-C {lab_pin.sym} 20 2000 0 1 {name=l172 lab=VDD}
-T {turn-off edge, L 0.5 for slow-range leakage} 150 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2000 0 0 {name=MN17 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 2000 0 0 {name=l173 lab=in_buf}
-C {lab_pin.sym} 520 1970 0 1 {name=l174 lab=open_s}
-C {lab_pin.sym} 520 2030 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 520 2000 0 1 {name=l176 lab=VSS}
-T {turn-on edge} 650 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2000 0 0 {name=MP12 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 980 2000 0 0 {name=l177 lab=open_s}
-C {lab_pin.sym} 1020 1970 0 1 {name=l178 lab=VDD}
-C {lab_pin.sym} 1020 2030 0 1 {name=l179 lab=gate_ps}
-C {lab_pin.sym} 1020 2000 0 1 {name=l180 lab=VDD}
-T {L 0.5, leaks less in the slow range} 1150 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2000 0 0 {name=MP13 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 2000 0 0 {name=l181 lab=awake}
-C {lab_pin.sym} 1520 1970 0 1 {name=l182 lab=VDD}
-C {lab_pin.sym} 1520 2030 0 1 {name=l183 lab=gate_ps}
-C {lab_pin.sym} 1520 2000 0 1 {name=l184 lab=VDD}
-T {MPS may conduct asleep, GS is held at VDD anyway} 1650 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2000 0 0 {name=MN12 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1980 2000 0 0 {name=l185 lab=open_s}
-C {lab_pin.sym} 2020 1970 0 1 {name=l186 lab=gate_ps}
-C {lab_pin.sym} 2020 2030 0 1 {name=l187 lab=gate_ps_mid}
-C {lab_pin.sym} 2020 2000 0 1 {name=l188 lab=VSS}
-T {series pair, turn-off edge} 2150 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 2000 0 0 {name=MN13 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2480 2000 0 0 {name=l189 lab=awake}
-C {lab_pin.sym} 2520 1970 0 1 {name=l190 lab=gate_ps_mid}
-C {lab_pin.sym} 2520 2030 0 1 {name=l191 lab=VSS}
-C {lab_pin.sym} 2520 2000 0 1 {name=l192 lab=VSS}
-T {series pair, turn-off edge} 2650 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2000 0 0 {name=MP14 W=1.5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2980 2000 0 0 {name=l193 lab=sleep}
-C {lab_pin.sym} 3020 1970 0 1 {name=l194 lab=VDD}
-C {lab_pin.sym} 3020 2030 0 1 {name=l195 lab=gate_ns_mid}
-C {lab_pin.sym} 3020 2000 0 1 {name=l196 lab=VDD}
-T {series pair, weak, L 0.5 for leakage} 3150 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 2000 0 0 {name=MP15 W=1.5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3480 2000 0 0 {name=l197 lab=open_s}
-C {lab_pin.sym} 3520 1970 0 1 {name=l198 lab=gate_ns_mid}
-C {lab_pin.sym} 3520 2030 0 1 {name=l199 lab=gate_ns}
-C {lab_pin.sym} 3520 2000 0 1 {name=l200 lab=VDD}
-T {series pair, weak, L 0.5 for leakage} 3650 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 2000 0 0 {name=MN14 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3980 2000 0 0 {name=l201 lab=open_s}
-C {lab_pin.sym} 4020 1970 0 1 {name=l202 lab=gate_ns}
-C {lab_pin.sym} 4020 2030 0 1 {name=l203 lab=VSS}
-C {lab_pin.sym} 4020 2000 0 1 {name=l204 lab=VSS}
-T {MNS off before MPS turns on} 4150 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4500 2000 0 0 {name=MN15 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4480 2000 0 0 {name=l205 lab=sleep}
-C {lab_pin.sym} 4520 1970 0 1 {name=l206 lab=gate_ns}
-C {lab_pin.sym} 4520 2030 0 1 {name=l207 lab=VSS}
-C {lab_pin.sym} 4520 2000 0 1 {name=l208 lab=VSS}
-T {holds MNS off asleep} 4650 1990 0 0 0.2 0.2 {}
-T {S output stage into about 40 fF} 0 2140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2240 0 0 {name=MPS W=5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 2240 0 0 {name=l209 lab=gate_ps}
+T {series stack, turn-on edge} 1650 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1280 0 0 {name=MN8 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 1280 0 0 {name=l125 lab=fast}
+C {lab_pin.sym} 2020 1250 0 1 {name=l126 lab=open_f_mid}
+C {lab_pin.sym} 2020 1310 0 1 {name=l127 lab=open_f_low}
+C {lab_pin.sym} 2020 1280 0 1 {name=l128 lab=VSS}
+T {series stack, turn-on edge} 2150 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1280 0 0 {name=MN8A W=16 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2480 1280 0 0 {name=l129 lab=armed}
+C {lab_pin.sym} 2520 1250 0 1 {name=l130 lab=open_f_low}
+C {lab_pin.sym} 2520 1310 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 2520 1280 0 1 {name=l132 lab=VSS}
+T {static, wide to hide the stack} 2650 1270 0 0 0.2 0.2 {}
+T {F arming, the F segment joins only a closing that starts in the fast range} 0 1420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1520 0 0 {name=MPA1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 1520 0 0 {name=l133 lab=hold_n}
+C {lab_pin.sym} 20 1490 0 1 {name=l134 lab=VDD}
+C {lab_pin.sym} 20 1550 0 1 {name=l135 lab=armed_n}
+C {lab_pin.sym} 20 1520 0 1 {name=l136 lab=VDD}
+T {disarms F in the slow range, wins over MNA5} 150 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1520 0 0 {name=MNA1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 1520 0 0 {name=l137 lab=hold_n}
+C {lab_pin.sym} 520 1490 0 1 {name=l138 lab=armed_n}
+C {lab_pin.sym} 520 1550 0 1 {name=l139 lab=arm_mid}
+C {lab_pin.sym} 520 1520 0 1 {name=l140 lab=VSS}
+T {no arming in the slow range} 650 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1520 0 0 {name=MNA2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 1520 0 0 {name=l141 lab=inb}
+C {lab_pin.sym} 1020 1490 0 1 {name=l142 lab=arm_mid}
+C {lab_pin.sym} 1020 1550 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 1020 1520 0 1 {name=l144 lab=VSS}
+T {arms F while IN is low, small load on inb} 1150 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1520 0 0 {name=MNA3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1520 0 0 {name=l145 lab=sleep}
+C {lab_pin.sym} 1520 1490 0 1 {name=l146 lab=arm_mid}
+C {lab_pin.sym} 1520 1550 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 1520 1520 0 1 {name=l148 lab=VSS}
+T {arms F while asleep, so WAKE hands over as before} 1650 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1520 0 0 {name=MPA2 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 1520 0 0 {name=l149 lab=armed_n}
+C {lab_pin.sym} 2020 1490 0 1 {name=l150 lab=VDD}
+C {lab_pin.sym} 2020 1550 0 1 {name=l151 lab=armed}
+C {lab_pin.sym} 2020 1520 0 1 {name=l152 lab=VDD}
+T {regular Vt, off in the slow range} 2150 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1520 0 0 {name=MNA4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2480 1520 0 0 {name=l153 lab=armed_n}
+C {lab_pin.sym} 2520 1490 0 1 {name=l154 lab=armed}
+C {lab_pin.sym} 2520 1550 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 2520 1520 0 1 {name=l156 lab=VSS}
+T {static} 2650 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1520 0 0 {name=MPA3 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2980 1520 0 0 {name=l157 lab=armed}
+C {lab_pin.sym} 3020 1490 0 1 {name=l158 lab=VDD}
+C {lab_pin.sym} 3020 1550 0 1 {name=l159 lab=armed_n}
+C {lab_pin.sym} 3020 1520 0 1 {name=l160 lab=VDD}
+T {L 1, keeper} 3150 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1520 0 0 {name=MNA5 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3480 1520 0 0 {name=l161 lab=armed}
+C {lab_pin.sym} 3520 1490 0 1 {name=l162 lab=armed_n}
+C {lab_pin.sym} 3520 1550 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 3520 1520 0 1 {name=l164 lab=VSS}
+T {L 1, keeper} 3650 1510 0 0 0.2 0.2 {}
+T {F pre-drivers, gate_pf high and gate_nf low outside the fast range} 0 1660 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=MP9 W=18 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 1760 0 0 {name=l165 lab=open_f}
+C {lab_pin.sym} 20 1730 0 1 {name=l166 lab=VDD}
+C {lab_pin.sym} 20 1790 0 1 {name=l167 lab=gate_pf}
+C {lab_pin.sym} 20 1760 0 1 {name=l168 lab=VDD}
+T {releases MPF on the turn-on edge} 150 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1760 0 0 {name=MP10 W=4 L=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 1760 0 0 {name=l169 lab=fast}
+C {lab_pin.sym} 520 1730 0 1 {name=l170 lab=VDD}
+C {lab_pin.sym} 520 1790 0 1 {name=l171 lab=gate_pf}
+C {lab_pin.sym} 520 1760 0 1 {name=l172 lab=VDD}
+T {holds MPF off against GF coupling at start-up} 650 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1760 0 0 {name=MN9 W=20 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 1760 0 0 {name=l173 lab=open_f}
+C {lab_pin.sym} 1020 1730 0 1 {name=l174 lab=gate_pf}
+C {lab_pin.sym} 1020 1790 0 1 {name=l175 lab=gate_pf_mid}
+C {lab_pin.sym} 1020 1760 0 1 {name=l176 lab=VSS}
+T {turn-off edge} 1150 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1760 0 0 {name=MN10 W=32 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 1760 0 0 {name=l177 lab=fast}
+C {lab_pin.sym} 1520 1730 0 1 {name=l178 lab=gate_pf_mid}
+C {lab_pin.sym} 1520 1790 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 1520 1760 0 1 {name=l180 lab=VSS}
+T {static, wide to hide the stack} 1650 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1760 0 0 {name=MP11 W=3 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 1760 0 0 {name=l181 lab=fast_n}
+C {lab_pin.sym} 2020 1730 0 1 {name=l182 lab=VDD}
+C {lab_pin.sym} 2020 1790 0 1 {name=l183 lab=gate_nf_mid}
+C {lab_pin.sym} 2020 1760 0 1 {name=l184 lab=VDD}
+T {series pair, L 0.5, off in the slow range} 2150 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 1760 0 0 {name=MP21 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2480 1760 0 0 {name=l185 lab=open_f}
+C {lab_pin.sym} 2520 1730 0 1 {name=l186 lab=gate_nf_mid}
+C {lab_pin.sym} 2520 1790 0 1 {name=l187 lab=gate_nf}
+C {lab_pin.sym} 2520 1760 0 1 {name=l188 lab=VDD}
+T {series pair, weak on purpose} 2650 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1760 0 0 {name=MN11 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2980 1760 0 0 {name=l189 lab=open_f}
+C {lab_pin.sym} 3020 1730 0 1 {name=l190 lab=gate_nf}
+C {lab_pin.sym} 3020 1790 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 3020 1760 0 1 {name=l192 lab=VSS}
+T {MNF off before MPF turns on} 3150 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1760 0 0 {name=MN21 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3480 1760 0 0 {name=l193 lab=fast_n}
+C {lab_pin.sym} 3520 1730 0 1 {name=l194 lab=gate_nf}
+C {lab_pin.sym} 3520 1790 0 1 {name=l195 lab=VSS}
+C {lab_pin.sym} 3520 1760 0 1 {name=l196 lab=VSS}
+T {holds MNF off outside the fast range} 3650 1750 0 0 0.2 0.2 {}
+T {F output stage into about 1.5 pF} 0 1900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=MPF W=110 L=0.35 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 2000 0 0 {name=l197 lab=gate_pf}
+C {lab_pin.sym} 20 1970 0 1 {name=l198 lab=VDD}
+C {lab_pin.sym} 20 2030 0 1 {name=l199 lab=GF}
+C {lab_pin.sym} 20 2000 0 1 {name=l200 lab=VDD}
+T {low Vt, GF rise from a 0.95 V rail} 150 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2000 0 0 {name=MNF W=24 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 2000 0 0 {name=l201 lab=gate_nf}
+C {lab_pin.sym} 520 1970 0 1 {name=l202 lab=GF}
+C {lab_pin.sym} 520 2030 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 520 2000 0 1 {name=l204 lab=VSS}
+T {turn-on edge, small gate load} 650 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2000 0 0 {name=MPK W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 2000 0 0 {name=l205 lab=hold_n}
+C {lab_pin.sym} 1020 1970 0 1 {name=l206 lab=VDD}
+C {lab_pin.sym} 1020 2030 0 1 {name=l207 lab=GF}
+C {lab_pin.sym} 1020 2000 0 1 {name=l208 lab=VDD}
+T {lifts GF within 30 ns once the slow range is set} 1150 1990 0 0 0.2 0.2 {}
+T {S pre-drivers} 0 2140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2240 0 0 {name=MP17 W=3 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 2240 0 0 {name=l209 lab=in_buf}
 C {lab_pin.sym} 20 2210 0 1 {name=l210 lab=VDD}
-C {lab_pin.sym} 20 2270 0 1 {name=l211 lab=GS}
+C {lab_pin.sym} 20 2270 0 1 {name=l211 lab=open_s}
 C {lab_pin.sym} 20 2240 0 1 {name=l212 lab=VDD}
-T {low Vt, L 0.5 for slow-range leakage} 150 2230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2240 0 0 {name=MNS W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 2240 0 0 {name=l213 lab=gate_ns}
-C {lab_pin.sym} 520 2210 0 1 {name=l214 lab=GS}
+T {turn-off edge, L 0.5 for slow-range leakage} 150 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2240 0 0 {name=MN17 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 2240 0 0 {name=l213 lab=in_buf}
+C {lab_pin.sym} 520 2210 0 1 {name=l214 lab=open_s}
 C {lab_pin.sym} 520 2270 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 520 2240 0 1 {name=l216 lab=VSS}
 T {turn-on edge} 650 2230 0 0 0.2 0.2 {}
-T {start-up hold, each gate at VDD while its own terminal is low} 0 2380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2480 0 0 {name=MPH1 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 2480 0 0 {name=l217 lab=release}
-C {lab_pin.sym} 20 2450 0 1 {name=l218 lab=VDD}
-C {lab_pin.sym} 20 2510 0 1 {name=l219 lab=hold_f_mid}
-C {lab_pin.sym} 20 2480 0 1 {name=l220 lab=VDD}
-T {off once released, L 0.5 for leakage} 150 2470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2480 0 0 {name=MPH2 W=12 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 2480 0 0 {name=l221 lab=TERM}
-C {lab_pin.sym} 520 2450 0 1 {name=l222 lab=hold_f_mid}
-C {lab_pin.sym} 520 2510 0 1 {name=l223 lab=GF}
-C {lab_pin.sym} 520 2480 0 1 {name=l224 lab=VDD}
-T {opens F at a 0.7 V rail within 10 ns} 650 2470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2480 0 0 {name=MPH3 W=1.5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 980 2480 0 0 {name=l225 lab=release}
-C {lab_pin.sym} 1020 2450 0 1 {name=l226 lab=VDD}
-C {lab_pin.sym} 1020 2510 0 1 {name=l227 lab=hold_s_mid}
-C {lab_pin.sym} 1020 2480 0 1 {name=l228 lab=VDD}
-T {off once released} 1150 2470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 2480 0 0 {name=MPH4 W=1.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1480 2480 0 0 {name=l229 lab=TERM}
-C {lab_pin.sym} 1520 2450 0 1 {name=l230 lab=hold_s_mid}
-C {lab_pin.sym} 1520 2510 0 1 {name=l231 lab=GS}
-C {lab_pin.sym} 1520 2480 0 1 {name=l232 lab=VDD}
-T {the S gate is 25 times smaller} 1650 2470 0 0 0.2 0.2 {}
-T {start-up pull-down to OPP, driven from the own coil terminal} 0 2620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2720 0 0 {name=MPB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 2720 0 0 {name=l233 lab=bgate}
-C {lab_pin.sym} 20 2690 0 1 {name=l234 lab=TERM}
-C {lab_pin.sym} 20 2750 0 1 {name=l235 lab=boost}
-C {lab_pin.sym} 20 2720 0 1 {name=l236 lab=VDD}
-T {lifts boost to TERM until released} 150 2710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2720 0 0 {name=MNB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 2720 0 0 {name=l237 lab=release}
-C {lab_pin.sym} 520 2690 0 1 {name=l238 lab=boost}
-C {lab_pin.sym} 520 2750 0 1 {name=l239 lab=VSS}
-C {lab_pin.sym} 520 2720 0 1 {name=l240 lab=VSS}
-T {holds boost low once released} 650 2710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2720 0 0 {name=MNBF W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 2720 0 0 {name=l241 lab=boost}
-C {lab_pin.sym} 1020 2690 0 1 {name=l242 lab=GF}
-C {lab_pin.sym} 1020 2750 0 1 {name=l243 lab=OPP}
-C {lab_pin.sym} 1020 2720 0 1 {name=l244 lab=VSS}
-T {closes F while the own terminal is high} 1150 2710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2720 0 0 {name=MNBS W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 2720 0 0 {name=l245 lab=boost}
-C {lab_pin.sym} 1520 2690 0 1 {name=l246 lab=GS}
-C {lab_pin.sym} 1520 2750 0 1 {name=l247 lab=OPP}
-C {lab_pin.sym} 1520 2720 0 1 {name=l248 lab=VSS}
-T {L 1, the S gate is 40 times smaller and MPS must win} 1650 2710 0 0 0.2 0.2 {}
-T {boost gate, at TERM once released so that MPB stays off on any rail} 0 2860 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2960 0 0 {name=MPG1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 2960 0 0 {name=l249 lab=bgate_n}
-C {lab_pin.sym} 20 2930 0 1 {name=l250 lab=TERM}
-C {lab_pin.sym} 20 2990 0 1 {name=l251 lab=bgate}
-C {lab_pin.sym} 20 2960 0 1 {name=l252 lab=TERM}
-T {L 1, follows TERM once released, loses to MNG1} 150 2950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2960 0 0 {name=MNG1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 2960 0 0 {name=l253 lab=release_n}
-C {lab_pin.sym} 520 2930 0 1 {name=l254 lab=bgate}
-C {lab_pin.sym} 520 2990 0 1 {name=l255 lab=VSS}
-C {lab_pin.sym} 520 2960 0 1 {name=l256 lab=VSS}
-T {low Vt, holds bgate low on a 0.5 V rail} 650 2950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2960 0 0 {name=MPG2 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 2960 0 0 {name=l257 lab=release}
-C {lab_pin.sym} 1020 2930 0 1 {name=l258 lab=TERM}
-C {lab_pin.sym} 1020 2990 0 1 {name=l259 lab=bgate_n}
-C {lab_pin.sym} 1020 2960 0 1 {name=l260 lab=TERM}
-T {keeps MPG1 off until released} 1150 2950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2960 0 0 {name=MNG2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 2960 0 0 {name=l261 lab=release}
-C {lab_pin.sym} 1520 2930 0 1 {name=l262 lab=bgate_n}
-C {lab_pin.sym} 1520 2990 0 1 {name=l263 lab=VSS}
-C {lab_pin.sym} 1520 2960 0 1 {name=l264 lab=VSS}
-T {wins over MPG2 with TERM above the rail} 1650 2950 0 0 0.2 0.2 {}
-T {estimated route loads, 0.1 fF per um} 0 3100 0 0 0.3 0.3 {}
-C {capa.sym} 0 3200 0 0 {name=C1 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 0 3170 0 0 {name=l265 lab=inb}
-C {lab_pin.sym} 0 3230 0 0 {name=l266 lab=VSS}
-C {capa.sym} 200 3200 0 0 {name=C2 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 200 3170 0 0 {name=l267 lab=in_vdd}
-C {lab_pin.sym} 200 3230 0 0 {name=l268 lab=VSS}
-C {capa.sym} 400 3200 0 0 {name=C3 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 400 3170 0 0 {name=l269 lab=open_s}
-C {lab_pin.sym} 400 3230 0 0 {name=l270 lab=VSS}
-C {capa.sym} 600 3200 0 0 {name=C4 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 600 3170 0 0 {name=l271 lab=sleep}
-C {lab_pin.sym} 600 3230 0 0 {name=l272 lab=VSS}
-C {capa.sym} 800 3200 0 0 {name=C5 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 800 3170 0 0 {name=l273 lab=awake}
-C {lab_pin.sym} 800 3230 0 0 {name=l274 lab=VSS}
-C {capa.sym} 1000 3200 0 0 {name=C6 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 1000 3170 0 0 {name=l275 lab=in_buf}
-C {lab_pin.sym} 1000 3230 0 0 {name=l276 lab=VSS}
-C {capa.sym} 1200 3200 0 0 {name=C7 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1200 3170 0 0 {name=l277 lab=open_f}
-C {lab_pin.sym} 1200 3230 0 0 {name=l278 lab=VSS}
-C {capa.sym} 1400 3200 0 0 {name=C8 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 1400 3170 0 0 {name=l279 lab=fast}
-C {lab_pin.sym} 1400 3230 0 0 {name=l280 lab=VSS}
-C {capa.sym} 1600 3200 0 0 {name=C9 m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 1600 3170 0 0 {name=l281 lab=gate_pf}
-C {lab_pin.sym} 1600 3230 0 0 {name=l282 lab=VSS}
-C {capa.sym} 1800 3200 0 0 {name=C10 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1800 3170 0 0 {name=l283 lab=gate_nf}
-C {lab_pin.sym} 1800 3230 0 0 {name=l284 lab=VSS}
-C {capa.sym} 2000 3200 0 0 {name=C11 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 2000 3170 0 0 {name=l285 lab=hold_n}
-C {lab_pin.sym} 2000 3230 0 0 {name=l286 lab=VSS}
-C {capa.sym} 2200 3200 0 0 {name=C12 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 2200 3170 0 0 {name=l287 lab=gate_ps}
-C {lab_pin.sym} 2200 3230 0 0 {name=l288 lab=VSS}
-C {capa.sym} 2400 3200 0 0 {name=C13 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 2400 3170 0 0 {name=l289 lab=gate_ns}
-C {lab_pin.sym} 2400 3230 0 0 {name=l290 lab=VSS}
-C {capa.sym} 2600 3200 0 0 {name=C14 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 2600 3170 0 0 {name=l291 lab=boost}
-C {lab_pin.sym} 2600 3230 0 0 {name=l292 lab=VSS}
-C {capa.sym} 2800 3200 0 0 {name=C15 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 2800 3170 0 0 {name=l293 lab=release_n}
-C {lab_pin.sym} 2800 3230 0 0 {name=l294 lab=VSS}
-C {capa.sym} 3000 3200 0 0 {name=C16 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 3000 3170 0 0 {name=l295 lab=release}
-C {lab_pin.sym} 3000 3230 0 0 {name=l296 lab=VSS}
-C {capa.sym} 3200 3200 0 0 {name=C17 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 3200 3170 0 0 {name=l297 lab=bgate}
-C {lab_pin.sym} 3200 3230 0 0 {name=l298 lab=VSS}
-C {capa.sym} 3400 3200 0 0 {name=C18 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 3400 3170 0 0 {name=l299 lab=bgate_n}
-C {lab_pin.sym} 3400 3230 0 0 {name=l300 lab=VSS}
-C {capa.sym} 3600 3200 0 0 {name=C19 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 3600 3170 0 0 {name=l301 lab=hold_f_mid}
-C {lab_pin.sym} 3600 3230 0 0 {name=l302 lab=VSS}
-C {capa.sym} 3800 3200 0 0 {name=C20 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 3800 3170 0 0 {name=l303 lab=hold_s_mid}
-C {lab_pin.sym} 3800 3230 0 0 {name=l304 lab=VSS}
-C {capa.sym} 4000 3200 0 0 {name=C21 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 4000 3170 0 0 {name=l305 lab=GF}
-C {lab_pin.sym} 4000 3230 0 0 {name=l306 lab=VSS}
-C {capa.sym} 4200 3200 0 0 {name=C22 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 4200 3170 0 0 {name=l307 lab=GS}
-C {lab_pin.sym} 4200 3230 0 0 {name=l308 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2240 0 0 {name=MP12 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 2240 0 0 {name=l217 lab=open_s}
+C {lab_pin.sym} 1020 2210 0 1 {name=l218 lab=VDD}
+C {lab_pin.sym} 1020 2270 0 1 {name=l219 lab=gate_ps}
+C {lab_pin.sym} 1020 2240 0 1 {name=l220 lab=VDD}
+T {L 0.5, leaks less in the slow range} 1150 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2240 0 0 {name=MP13 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2240 0 0 {name=l221 lab=awake}
+C {lab_pin.sym} 1520 2210 0 1 {name=l222 lab=VDD}
+C {lab_pin.sym} 1520 2270 0 1 {name=l223 lab=gate_ps}
+C {lab_pin.sym} 1520 2240 0 1 {name=l224 lab=VDD}
+T {MPS may conduct asleep, GS is held at VDD anyway} 1650 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2240 0 0 {name=MN12 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 2240 0 0 {name=l225 lab=open_s}
+C {lab_pin.sym} 2020 2210 0 1 {name=l226 lab=gate_ps}
+C {lab_pin.sym} 2020 2270 0 1 {name=l227 lab=gate_ps_mid}
+C {lab_pin.sym} 2020 2240 0 1 {name=l228 lab=VSS}
+T {series pair, turn-off edge} 2150 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 2240 0 0 {name=MN13 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2480 2240 0 0 {name=l229 lab=awake}
+C {lab_pin.sym} 2520 2210 0 1 {name=l230 lab=gate_ps_mid}
+C {lab_pin.sym} 2520 2270 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 2520 2240 0 1 {name=l232 lab=VSS}
+T {series pair, turn-off edge} 2650 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2240 0 0 {name=MP14 W=1.5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2980 2240 0 0 {name=l233 lab=sleep}
+C {lab_pin.sym} 3020 2210 0 1 {name=l234 lab=VDD}
+C {lab_pin.sym} 3020 2270 0 1 {name=l235 lab=gate_ns_mid}
+C {lab_pin.sym} 3020 2240 0 1 {name=l236 lab=VDD}
+T {series pair, weak, L 0.5 for leakage} 3150 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 2240 0 0 {name=MP15 W=1.5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3480 2240 0 0 {name=l237 lab=open_s}
+C {lab_pin.sym} 3520 2210 0 1 {name=l238 lab=gate_ns_mid}
+C {lab_pin.sym} 3520 2270 0 1 {name=l239 lab=gate_ns}
+C {lab_pin.sym} 3520 2240 0 1 {name=l240 lab=VDD}
+T {series pair, weak, L 0.5 for leakage} 3650 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 2240 0 0 {name=MN14 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3980 2240 0 0 {name=l241 lab=open_s}
+C {lab_pin.sym} 4020 2210 0 1 {name=l242 lab=gate_ns}
+C {lab_pin.sym} 4020 2270 0 1 {name=l243 lab=VSS}
+C {lab_pin.sym} 4020 2240 0 1 {name=l244 lab=VSS}
+T {MNS off before MPS turns on} 4150 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 2240 0 0 {name=MN15 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4480 2240 0 0 {name=l245 lab=sleep}
+C {lab_pin.sym} 4520 2210 0 1 {name=l246 lab=gate_ns}
+C {lab_pin.sym} 4520 2270 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 4520 2240 0 1 {name=l248 lab=VSS}
+T {holds MNS off asleep} 4650 2230 0 0 0.2 0.2 {}
+T {S output stage into about 40 fF} 0 2380 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2480 0 0 {name=MPS W=5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 2480 0 0 {name=l249 lab=gate_ps}
+C {lab_pin.sym} 20 2450 0 1 {name=l250 lab=VDD}
+C {lab_pin.sym} 20 2510 0 1 {name=l251 lab=GS}
+C {lab_pin.sym} 20 2480 0 1 {name=l252 lab=VDD}
+T {low Vt, L 0.5 for slow-range leakage} 150 2470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2480 0 0 {name=MNS W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 2480 0 0 {name=l253 lab=gate_ns}
+C {lab_pin.sym} 520 2450 0 1 {name=l254 lab=GS}
+C {lab_pin.sym} 520 2510 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 520 2480 0 1 {name=l256 lab=VSS}
+T {turn-on edge} 650 2470 0 0 0.2 0.2 {}
+T {start-up hold, each gate at VDD while its own terminal is low} 0 2620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2720 0 0 {name=MPH1 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 2720 0 0 {name=l257 lab=release}
+C {lab_pin.sym} 20 2690 0 1 {name=l258 lab=VDD}
+C {lab_pin.sym} 20 2750 0 1 {name=l259 lab=hold_f_mid}
+C {lab_pin.sym} 20 2720 0 1 {name=l260 lab=VDD}
+T {off once released, L 0.5 for leakage} 150 2710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2720 0 0 {name=MPH2 W=12 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 2720 0 0 {name=l261 lab=TERM}
+C {lab_pin.sym} 520 2690 0 1 {name=l262 lab=hold_f_mid}
+C {lab_pin.sym} 520 2750 0 1 {name=l263 lab=GF}
+C {lab_pin.sym} 520 2720 0 1 {name=l264 lab=VDD}
+T {opens F at a 0.7 V rail within 10 ns} 650 2710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2720 0 0 {name=MPH3 W=1.5 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 2720 0 0 {name=l265 lab=release}
+C {lab_pin.sym} 1020 2690 0 1 {name=l266 lab=VDD}
+C {lab_pin.sym} 1020 2750 0 1 {name=l267 lab=hold_s_mid}
+C {lab_pin.sym} 1020 2720 0 1 {name=l268 lab=VDD}
+T {off once released} 1150 2710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 2720 0 0 {name=MPH4 W=1.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 2720 0 0 {name=l269 lab=TERM}
+C {lab_pin.sym} 1520 2690 0 1 {name=l270 lab=hold_s_mid}
+C {lab_pin.sym} 1520 2750 0 1 {name=l271 lab=GS}
+C {lab_pin.sym} 1520 2720 0 1 {name=l272 lab=VDD}
+T {the S gate is 25 times smaller} 1650 2710 0 0 0.2 0.2 {}
+T {start-up pull-down to OPP, driven from the own coil terminal} 0 2860 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2960 0 0 {name=MPB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2960 0 0 {name=l273 lab=bgate}
+C {lab_pin.sym} 20 2930 0 1 {name=l274 lab=TERM}
+C {lab_pin.sym} 20 2990 0 1 {name=l275 lab=boost}
+C {lab_pin.sym} 20 2960 0 1 {name=l276 lab=VDD}
+T {lifts boost to TERM until released} 150 2950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2960 0 0 {name=MNB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 2960 0 0 {name=l277 lab=release}
+C {lab_pin.sym} 520 2930 0 1 {name=l278 lab=boost}
+C {lab_pin.sym} 520 2990 0 1 {name=l279 lab=VSS}
+C {lab_pin.sym} 520 2960 0 1 {name=l280 lab=VSS}
+T {holds boost low once released} 650 2950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2960 0 0 {name=MNBF W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2960 0 0 {name=l281 lab=boost}
+C {lab_pin.sym} 1020 2930 0 1 {name=l282 lab=GF}
+C {lab_pin.sym} 1020 2990 0 1 {name=l283 lab=OPP}
+C {lab_pin.sym} 1020 2960 0 1 {name=l284 lab=VSS}
+T {closes F while the own terminal is high} 1150 2950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2960 0 0 {name=MNBS W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2960 0 0 {name=l285 lab=boost}
+C {lab_pin.sym} 1520 2930 0 1 {name=l286 lab=GS}
+C {lab_pin.sym} 1520 2990 0 1 {name=l287 lab=OPP}
+C {lab_pin.sym} 1520 2960 0 1 {name=l288 lab=VSS}
+T {L 1, the S gate is 40 times smaller and MPS must win} 1650 2950 0 0 0.2 0.2 {}
+T {boost gate, at TERM once released so that MPB stays off on any rail} 0 3100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MPG1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 3200 0 0 {name=l289 lab=bgate_n}
+C {lab_pin.sym} 20 3170 0 1 {name=l290 lab=TERM}
+C {lab_pin.sym} 20 3230 0 1 {name=l291 lab=bgate}
+C {lab_pin.sym} 20 3200 0 1 {name=l292 lab=TERM}
+T {L 1, follows TERM once released, loses to MNG1} 150 3190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 3200 0 0 {name=MNG1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 3200 0 0 {name=l293 lab=release_n}
+C {lab_pin.sym} 520 3170 0 1 {name=l294 lab=bgate}
+C {lab_pin.sym} 520 3230 0 1 {name=l295 lab=VSS}
+C {lab_pin.sym} 520 3200 0 1 {name=l296 lab=VSS}
+T {low Vt, holds bgate low on a 0.5 V rail} 650 3190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3200 0 0 {name=MPG2 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 3200 0 0 {name=l297 lab=release}
+C {lab_pin.sym} 1020 3170 0 1 {name=l298 lab=TERM}
+C {lab_pin.sym} 1020 3230 0 1 {name=l299 lab=bgate_n}
+C {lab_pin.sym} 1020 3200 0 1 {name=l300 lab=TERM}
+T {keeps MPG1 off until released} 1150 3190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3200 0 0 {name=MNG2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 3200 0 0 {name=l301 lab=release}
+C {lab_pin.sym} 1520 3170 0 1 {name=l302 lab=bgate_n}
+C {lab_pin.sym} 1520 3230 0 1 {name=l303 lab=VSS}
+C {lab_pin.sym} 1520 3200 0 1 {name=l304 lab=VSS}
+T {wins over MPG2 with TERM above the rail} 1650 3190 0 0 0.2 0.2 {}
+T {estimated route loads, 0.1 fF per um} 0 3340 0 0 0.3 0.3 {}
+C {capa.sym} 0 3440 0 0 {name=C1 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 0 3410 0 0 {name=l305 lab=inb}
+C {lab_pin.sym} 0 3470 0 0 {name=l306 lab=VSS}
+C {capa.sym} 200 3440 0 0 {name=C2 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 200 3410 0 0 {name=l307 lab=in_vdd}
+C {lab_pin.sym} 200 3470 0 0 {name=l308 lab=VSS}
+C {capa.sym} 400 3440 0 0 {name=C3 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 400 3410 0 0 {name=l309 lab=open_s}
+C {lab_pin.sym} 400 3470 0 0 {name=l310 lab=VSS}
+C {capa.sym} 600 3440 0 0 {name=C4 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 600 3410 0 0 {name=l311 lab=sleep}
+C {lab_pin.sym} 600 3470 0 0 {name=l312 lab=VSS}
+C {capa.sym} 800 3440 0 0 {name=C5 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 800 3410 0 0 {name=l313 lab=awake}
+C {lab_pin.sym} 800 3470 0 0 {name=l314 lab=VSS}
+C {capa.sym} 1000 3440 0 0 {name=C6 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 1000 3410 0 0 {name=l315 lab=in_buf}
+C {lab_pin.sym} 1000 3470 0 0 {name=l316 lab=VSS}
+C {capa.sym} 1200 3440 0 0 {name=C7 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1200 3410 0 0 {name=l317 lab=open_f}
+C {lab_pin.sym} 1200 3470 0 0 {name=l318 lab=VSS}
+C {capa.sym} 1400 3440 0 0 {name=C8 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 1400 3410 0 0 {name=l319 lab=fast}
+C {lab_pin.sym} 1400 3470 0 0 {name=l320 lab=VSS}
+C {capa.sym} 1600 3440 0 0 {name=C9 m=1 value=4f lvs_ignore=open}
+C {lab_pin.sym} 1600 3410 0 0 {name=l321 lab=gate_pf}
+C {lab_pin.sym} 1600 3470 0 0 {name=l322 lab=VSS}
+C {capa.sym} 1800 3440 0 0 {name=C10 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1800 3410 0 0 {name=l323 lab=gate_nf}
+C {lab_pin.sym} 1800 3470 0 0 {name=l324 lab=VSS}
+C {capa.sym} 2000 3440 0 0 {name=C11 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 2000 3410 0 0 {name=l325 lab=hold_n}
+C {lab_pin.sym} 2000 3470 0 0 {name=l326 lab=VSS}
+C {capa.sym} 2200 3440 0 0 {name=C12 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 2200 3410 0 0 {name=l327 lab=gate_ps}
+C {lab_pin.sym} 2200 3470 0 0 {name=l328 lab=VSS}
+C {capa.sym} 2400 3440 0 0 {name=C13 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 2400 3410 0 0 {name=l329 lab=gate_ns}
+C {lab_pin.sym} 2400 3470 0 0 {name=l330 lab=VSS}
+C {capa.sym} 2600 3440 0 0 {name=C14 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 2600 3410 0 0 {name=l331 lab=boost}
+C {lab_pin.sym} 2600 3470 0 0 {name=l332 lab=VSS}
+C {capa.sym} 2800 3440 0 0 {name=C15 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 2800 3410 0 0 {name=l333 lab=release_n}
+C {lab_pin.sym} 2800 3470 0 0 {name=l334 lab=VSS}
+C {capa.sym} 3000 3440 0 0 {name=C16 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 3000 3410 0 0 {name=l335 lab=release}
+C {lab_pin.sym} 3000 3470 0 0 {name=l336 lab=VSS}
+C {capa.sym} 3200 3440 0 0 {name=C17 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 3200 3410 0 0 {name=l337 lab=bgate}
+C {lab_pin.sym} 3200 3470 0 0 {name=l338 lab=VSS}
+C {capa.sym} 3400 3440 0 0 {name=C18 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 3400 3410 0 0 {name=l339 lab=bgate_n}
+C {lab_pin.sym} 3400 3470 0 0 {name=l340 lab=VSS}
+C {capa.sym} 3600 3440 0 0 {name=C19 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 3600 3410 0 0 {name=l341 lab=hold_f_mid}
+C {lab_pin.sym} 3600 3470 0 0 {name=l342 lab=VSS}
+C {capa.sym} 3800 3440 0 0 {name=C20 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 3800 3410 0 0 {name=l343 lab=hold_s_mid}
+C {lab_pin.sym} 3800 3470 0 0 {name=l344 lab=VSS}
+C {capa.sym} 4000 3440 0 0 {name=C21 m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 4000 3410 0 0 {name=l345 lab=armed_n}
+C {lab_pin.sym} 4000 3470 0 0 {name=l346 lab=VSS}
+C {capa.sym} 4200 3440 0 0 {name=C22 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 4200 3410 0 0 {name=l347 lab=armed}
+C {lab_pin.sym} 4200 3470 0 0 {name=l348 lab=VSS}
+C {capa.sym} 4400 3440 0 0 {name=C23 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 4400 3410 0 0 {name=l349 lab=GF}
+C {lab_pin.sym} 4400 3470 0 0 {name=l350 lab=VSS}
+C {capa.sym} 4600 3440 0 0 {name=C24 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 4600 3410 0 0 {name=l351 lab=GS}
+C {lab_pin.sym} 4600 3470 0 0 {name=l352 lab=VSS}

@@ -50,8 +50,20 @@ GROUPS = [
     ("F path, open_f high to turn the F segment off", [
         ("MP7", "pl", 14, 1, "open_f", "in_buf", "VDD", "VDD", "turn-off edge"),
         ("MP8", "p", 0.5, 1, "open_f", "fast", "VDD", "VDD", "static"),
-        ("MN7", "nl", 4, 1, "open_f", "in_buf", "open_f_mid", "VSS", "series pair, turn-on edge"),
-        ("MN8", "nl", 8, 1, "open_f_mid", "fast", "VSS", "VSS", "series pair, turn-on edge"),
+        ("MP8A", "p", 0.5, 1, "open_f", "armed", "VDD", "VDD", "static"),
+        ("MN7", "nl", 4, 1, "open_f", "in_buf", "open_f_mid", "VSS", "series stack, turn-on edge"),
+        ("MN8", "nl", 8, 1, "open_f_mid", "fast", "open_f_low", "VSS", "series stack, turn-on edge"),
+        ("MN8A", "nl", 16, 1, "open_f_low", "armed", "VSS", "VSS", "static, wide to hide the stack"),
+    ]),
+    ("F arming, the F segment joins only a closing that starts in the fast range", [
+        ("MPA1", "plm", 1, 1, "armed_n", "hold_n", "VDD", "VDD", "disarms F in the slow range, wins over MNA5"),
+        ("MNA1", "n", 1, 1, "armed_n", "hold_n", "arm_mid", "VSS", "no arming in the slow range"),
+        ("MNA2", "nl", 0.42, 1, "arm_mid", "inb", "VSS", "VSS", "arms F while IN is low, small load on inb"),
+        ("MNA3", "n", 0.5, 1, "arm_mid", "sleep", "VSS", "VSS", "arms F while asleep, so WAKE hands over as before"),
+        ("MPA2", "p", 0.5, 1, "armed", "armed_n", "VDD", "VDD", "regular Vt, off in the slow range"),
+        ("MNA4", "nl", 1, 1, "armed", "armed_n", "VSS", "VSS", "static"),
+        ("MPA3", "pd", 0.42, 1, "armed_n", "armed", "VDD", "VDD", "L 1, keeper"),
+        ("MNA5", "nd", 0.42, 1, "armed_n", "armed", "VSS", "VSS", "L 1, keeper"),
     ]),
     ("F pre-drivers, gate_pf high and gate_nf low outside the fast range", [
         ("MP9", "pl", 18, 1, "gate_pf", "open_f", "VDD", "VDD", "releases MPF on the turn-on edge"),
@@ -114,7 +126,7 @@ WIRES = [
     ("inb", 2), ("in_vdd", 1), ("open_s", 1), ("sleep", 3), ("awake", 3), ("in_buf", 1), ("open_f", 2), ("fast", 1),
     ("gate_pf", 4), ("gate_nf", 2), ("hold_n", 1), ("gate_ps", 1), ("gate_ns", 1), ("boost", 2),
     ("release_n", 1), ("release", 3), ("bgate", 1), ("bgate_n", 1), ("hold_f_mid", 2), ("hold_s_mid", 1),
-    ("GF", 20), ("GS", 10),
+    ("armed_n", 1), ("armed", 2), ("GF", 20), ("GS", 10),
 ]
 
 PORTS = [
