@@ -38,6 +38,9 @@ When WAKE rises, the output stages take the gates first and the start-up devices
 gate is left undriven. Once WAKE is high the start-up path stays off whatever the coil terminals do, even with a
 terminal far above a low rail.
 
+When RANGE rises while WAKE is high, GF stays at VDD until IN has been low once, so the F segment takes up the
+next closing and never joins one that the S segment began in the slow range.
+
 ## Circuit
 
 The control must work from the rail at which WAKE rises (about 0.96 V) up to 1.66 V. At ss_cold and a 0.95 V
@@ -55,7 +58,7 @@ gate that changes on the turn-off edge is sized for that edge, and its opposite 
   device MP1S lifts inb alone there. This keeps the wide low-Vt MP1 from leaking while IN is high in the slow
   range, and leaves the fast turn-off edge almost as it was.
 - The shared buffer in_buf is the inverse of inb and feeds both chains.
-- The F path forms open_f as NAND(in_buf, fast), which is high when the F segment must be open. open_f drives
+- The F path forms open_f as NAND(in_buf, fast, armed), which is high when the F segment must be open. open_f drives
   two pre-drivers, a NAND with fast for the PMOS gate (gate_pf) and a NOR with fast_n for the NMOS gate
   (gate_nf) of the output stage. Outside the fast range gate_pf is therefore held high and gate_nf low, so
   both output devices are off.
@@ -64,6 +67,11 @@ gate that changes on the turn-off edge is sized for that edge, and its opposite 
 - The S path forms open_s as the inverse of in_buf. A NAND with awake drives gate_ps and a NOR with sleep
   drives gate_ns.
 - The range decode forms fast_n as NAND(awake, RANGE) and fast as its inverse.
+- The arming latch forms armed, which hold_n clears in the slow range and which is set again while IN is low
+  or while asleep. When RANGE rises while IN is already high, the F segment therefore waits for the next
+  closing instead of joining the S segment's closing half way through. The latch is a static inverter
+  (MPA2, MNA4) with a weak keeper (MPA3, MNA5) at L=1, cleared by MPA1 and set through MNA1 in series with
+  MNA2 (inb) or MNA3 (sleep). Because it is set while asleep, the hand-over at WAKE is unchanged.
 
 Each output stage has split gates, so both output devices can be held off while WAKE is low. The same split
 keeps crowbar current out of the large stage, because the pre-drivers are skewed so that the NMOS gate falls
@@ -123,7 +131,12 @@ devices that must work from a 0.5 V rail use low-Vt devices at L=0.7.
 | MP1S | pfet_01v8_lvt | 0.5 (L=0.5) | lifts inb in the slow range, where 80 ns are allowed |
 | MP6, MN6 | pfet_01v8_lvt, nfet_01v8_lvt | 4 (L=0.5), 6 | in_buf, skewed for the turn-off edge, MP6 long against slow-range leakage |
 | MP7 | pfet_01v8_lvt | 14 | open_f rise, turn-off edge, drives about 50 um of gates |
-| MN7, MN8 | nfet_01v8_lvt | 4, 8 | open_f fall through the stack, turn-on edge, with the static MN8 wider |
+| MN7, MN8, MN8A | nfet_01v8_lvt | 4, 8, 16 | open_f fall through the stack, turn-on edge, with the static MN8 and MN8A wider |
+| MP8A | pfet | 0.5 | holds open_f high while the F segment is not armed |
+| MPA1 | pfet_01v8_lvt | 1 (L=0.5) | clears armed in the slow range, wins over the keeper MNA5 at a 1.0 V rail |
+| MNA1, MNA2, MNA3 | nfet, nfet_01v8_lvt, nfet | 1, 0.42, 0.5 | set armed while IN is low (MNA2, a small load on inb) or while asleep (MNA3) |
+| MPA2, MNA4 | pfet, nfet_01v8_lvt | 0.5, 1 | armed, regular-Vt PMOS because it sits off with its drain low in the slow range |
+| MPA3, MNA5 | pfet, nfet | 0.42, 0.42 (L=1) | keeper of armed_n |
 | MN9, MN10 | nfet_01v8_lvt | 20, 32 | gate_pf fall on the turn-off edge, with the static MN10 wide to hide the stack |
 | MP9 | pfet_01v8_lvt | 18 | gate_pf rise, releases MPF before MNF turns on |
 | MN11 | nfet_01v8_lvt | 6 | gate_nf fall, MNF off before MPF turns on |
@@ -214,12 +227,12 @@ The `driver_delay` figures come from `signoff sim signoff/violin_bridge.toml dri
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
-| t_off_gf_ns | 0.407 | 0.522 | 0.329 | 0.6 at tt, 1.0 at ss_cold |
-| t_off_gs_ns | 0.488 | 0.667 | 0.381 | 0.6 at tt, 1.0 at ss_cold |
-| t_on_gf_ns | 1.068 | 1.540 | 0.859 | slower allowed |
-| t_on_gs_ns | 0.811 | 1.137 | 0.641 | slower allowed |
-| i_fast_ua (both drivers, 6.78 MHz) | 29.4 | 21.6 | 60.4 | 40 at tt |
-| i_slow_ua (both drivers, 125 kHz) | 0.072 | 0.047 | 1.15 | 0.6 at tt, 1.3 at ff_hot |
+| t_off_gf_ns | 0.409 | 0.527 | 0.331 | 0.6 at tt, 1.0 at ss_cold |
+| t_off_gs_ns | 0.490 | 0.671 | 0.382 | 0.6 at tt, 1.0 at ss_cold |
+| t_on_gf_ns | 1.085 | 1.558 | 0.877 | slower allowed |
+| t_on_gs_ns | 0.815 | 1.140 | 0.644 | slower allowed |
+| i_fast_ua (both drivers, 6.78 MHz) | 29.4 | 21.6 | 60.6 | 40 at tt |
+| i_slow_ua (both drivers, 125 kHz) | 0.073 | 0.047 | 1.16 | 0.6 at tt, 1.3 at ff_hot |
 | gf_slow_min_v | 1.450 | 1.280 | 1.660 | VDD |
 
 On the low rail at ss_cold (`signoff sim signoff/violin_bridge.toml driver_delay --corner ss_cold --at
@@ -227,10 +240,10 @@ vdd=0.95`):
 
 | figure | vdd = 0.95 V | before this change | target at 0.95 V |
 |---|---|---|---|
-| t_off_gf_ns | 1.165 | 1.050 | about 1.5 |
-| t_off_gs_ns | 1.690 | 1.210 | about 1.5 |
-| t_on_gf_ns | 4.515 | 3.403 | about 3 |
-| t_on_gs_ns | 3.297 | 2.701 | about 3 |
+| t_off_gf_ns | 1.173 | 1.050 | about 1.5 |
+| t_off_gs_ns | 1.697 | 1.210 | about 1.5 |
+| t_on_gf_ns | 4.582 | 3.403 | about 3 |
+| t_on_gs_ns | 3.316 | 2.701 | about 3 |
 | i_fast_ua | 13.4 | 13.6 | |
 | i_slow_ua | 0.030 | 0.028 | |
 
@@ -239,11 +252,11 @@ The hand-over at WAKE on a 0.965 V rail (`signoff sim signoff/violin_bridge.toml
 
 | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
-| t_wake_gf_ns | 5.36 | 8.65 | 4.13 | 20 or less |
-| t_wake_gs_ns | 2.10 | 3.35 | 1.67 | |
-| t_release_ns | 9.80 | 12.68 | 7.57 | |
-| release_margin_ns | 4.44 | 4.03 | 3.44 | 1 or more |
-| t_wake_slow_gf_ns | 16.7 | 23.9 | 12.7 | |
+| t_wake_gf_ns | 5.42 | 8.74 | 4.18 | 20 or less |
+| t_wake_gs_ns | 2.12 | 3.39 | 1.68 | |
+| t_release_ns | 9.82 | 12.73 | 7.59 | |
+| release_margin_ns | 4.40 | 3.98 | 3.41 | 1 or more |
+| t_wake_slow_gf_ns | 16.7 | 24.0 | 12.7 | |
 | gf_open_min_v, gf_close_max_v after the release | 0.965, 0.000 | 0.965, 0.000 | 0.965, 0.001 | |
 
 While WAKE is low (`signoff sim signoff/violin_bridge.toml driver_sleep --corner tt`, and `ss_cold`, `ff_hot`):
@@ -282,6 +295,8 @@ earlier runs and were not repeated with it.
 | `range_switch`, tt and ff_hot | closings_max, closings_max_low | 1, 1 | 1 or less |
 | `range_switch`, ss_cold | both_closed_ns, both_closed_low_ns | 0, 0 | 0 |
 | `range_switch`, ss_cold | closings_max, closings_max_low | 1, 1 | 1 or less |
+| `range_switch`, ss_cold_high_coil, extracted comparator | both_closed_ns, both_closed_low_ns | 9.58, 0 | 0 |
+| `range_switch`, ss_cold_high_coil, extracted comparator | closings_max, closings_max_low | 1, 1 | 1 or less |
 | `charged_store`, tt | i_ip_mean_ua, i_ip_peak_10ns_ua | 33.0, 694 | 200, 2000 |
 | `charged_store`, ss_cold | i_ip_mean_ua, i_ip_peak_10ns_ua | 26.8, 665 | 200, 2000 |
 | `charged_store`, ff_hot | i_ip_mean_ua, i_ip_peak_10ns_ua | 39.8, 720 | 200, 2000 |
@@ -317,6 +332,12 @@ ss_cold in the last `.ci/run`), so `range_switch_overlap` and `range_low_overlap
 stay in `signoff/pending`. Three attempts on the driver are recorded in the design notes below. RANGE set to
 the slow range at 6.78 MHz is outside the operating conditions in the README.
 
+At ss_cold_high_coil the same mode change holds the rail at about 1.04 V with WAKE high, and after RANGE rises
+again the fast comparators decide 35 to 71 ns late for two to three cycles. Both sides are then closed
+together for 9.58 ns in two windows (`range_switch` at ss_cold_high_coil, after the F arming), so
+`range_switch_overlap` stays in `signoff/pending` at that corner too. The section "RANGE switched back at
+ss_cold_high_coil" below gives the charge that the overlap draws from the store.
+
 With a 1.2 V coil at ss_cold (`wake_low` with the extracted comparator) the active rail does not hold after
 WAKE. The comparator's output rises about 11 ns after its trip point, past the coil terminal's peak, and the
 driver closes GF 5.2 ns later, so the switch carries 7.5 pC of the 54 pC that the rail needs in a half
@@ -346,6 +367,85 @@ At a 0.5 V rail the start-up hold is weak, so GF sits at about 0.3 V instead of 
 its body diodes, the low side and the start-up pull-down.
 
 The comparator_delay testbench runs with a 0.5 ns maximum time step, which rounds the comparator output edge.
+
+## RANGE switched back at ss_cold_high_coil
+
+At ss_cold_high_coil (ss, -40 C, a 1.95 V coil) `signoff sim signoff/violin_bridge.toml range_switch --corner
+ss_cold_high_coil --samples 0` printed both_closed_ns 14.48 and closings_max 2 with RANGE switched, and 0 ns and 1
+with RANGE held low, on the circuit before the F arming (extracted bridge and comparator, capacitance only, the
+driver and the reference on their schematics). WAKE did not fall in either run. The waveforms in this section come
+from a copy of that run's deck and cells with 0 V meters in series with the store and in the VOUT and VSS
+connections of each side of the extracted bridge, which also saves the coil terminals, the four gates, WAKE, both
+comparator outputs and inner nodes of the drivers and comparators. The copy, run with `ngspice -b run.sp`, gives
+14.66 ns in the same three windows and is not kept. Times are from the start of the run, in which RANGE falls
+after 10 cycles and rises again at 4.425 us.
+
+### The collapsed rail
+
+With RANGE low at 6.78 MHz the slow comparators decide about 18 ns after their terminal falls below the rail, so
+each high side closes while its own terminal is low and conducts backwards. The coil then delivers through the
+body diodes, and the rail settles at 1.04 to 1.09 V. That is above the brown-out trip, so WAKE stays high (lowest
+rail 0.976 V). When RANGE rises again, the fast comparators start on this rail with their terminal up to 0.9 V
+above it. Their outputs rise 35 to 71 ns after the terminal rises through the rail, and most of them stay high for
+61 to 73 ns, about half a period. Comparator 1 then misses two cycles and comparator 2 one, and from 5.0 us both
+decide within about 7 ns again, after which the rail is back at 1.7 V within two cycles. While INP is 0.9 V above
+the rail, D1 of the comparator sits at 0.54 to 0.65 V and its gain node X takes about 55 ns to move by 0.7 V.
+
+| comparator | terminal above the rail (us) | OUT rises (us) | OUT high (ns) |
+|---|---|---|---|
+| 1 | 4.4748 | 4.5455 | 60.9 |
+| 1 | 4.6219 | 4.6660 | 71.9 |
+| 1 | 4.7704, 4.9179 | no rise | |
+| 1 | 5.0772 | 5.0842 | 13.3 |
+| 2 | 4.4015 | 4.4678 | 69.2 |
+| 2 | 4.5483 | 4.6029 | 72.6 |
+| 2 | 4.6956 | 4.7304 | 34.6 |
+| 2 | 4.8442 | no rise | |
+| 2 | 4.9917 | 4.9990 | 27.0 |
+
+### Both sides closed
+
+Each window starts when one comparator output rises late while the other is still high from its own late decision.
+The drivers pass both outputs on within a few ns, and WAKE and the release stay high throughout, so neither the
+start-up path nor the brown-out detector takes part. The overlap comes once, in three consecutive hand-overs
+between 4.60 and 4.74 us, and not again before the run ends at 6.64 us.
+
+| window (us) | length (ns) | rail (V) | charge back through the high sides (pC) | net charge at the VOUT pin (pC) | largest reverse current of one side (mA) | rail fall in the window (mV) |
+|---|---|---|---|---|---|---|
+| 4.6071 to 4.6085 | 1.45 | 1.010 | 0.53 | -0.45 | 0.57 | 2.4 |
+| 4.6700 to 4.6777 | 7.72 | 1.022 | 7.97 | -7.90 | 0.87 | 14.1 |
+| 4.7337 to 4.7392 | 5.49 | 1.038 | 10.91 | +85.5 | 3.91 | none, the rail rises by 80 mV |
+
+In the second window 7.9 mV of the fall is the bridge's charge and the rest is the load and the control. In the
+third, side 2 delivers 96.6 pC forward with up to 31.9 mA while side 1 is still closed with its terminal at -0.08
+V. The 19.4 pC drawn back in the three windows is 1.9% of the 1.02 nC that the 1 nF store holds at 1.02 V, and a
+fifth of the 99 to 105 pC that the load takes in one cycle at that rail (174 pC at 1.72 V). The closings in the
+wrong half cost much more in the same cycles. The high sides carry 108, 109 and 72 pC back in the three cycles
+from 4.425 us, against 12.7 pC per cycle with RANGE low before and 11.7 to 20.2 pC per cycle once the fast range
+has recovered. The overlap is therefore a small part of a rail that is already collapsed, and it is set by the
+comparator's decision time on that rail, not by the driver.
+
+### A gate closing twice
+
+GP1F closed at 4.4368 and 4.5510 us, both within one counting cycle of the bench (4.4252 to 4.5727 us). OUT1 had
+been high since 4.3920 us, a slow-range decision 18 ns after ACP fell below the rail, and GP1S had been closed
+since 4.3955 us with ACP at 0 V. RANGE rose through half the rail at 4.4299 us, the driver's fast at 4.4345 us and
+hold_n at 4.4364 us, and GP1F fell through half the rail at 4.4368 us. The range decode thus let the F output
+stage follow an IN that was already high, and the F segment joined a backward closing half way through. It drew
+30.6 pC back from the store with up to 2.4 mA until OUT1 fell at 4.4544 us. The second closing is the fast
+comparator's next late decision. The double closing comes 170 ns before the first overlap window and from the
+driver's range decode alone, so it is not a consequence of the overlap, although both come from the collapsed
+rail.
+
+The arming latch (see the signal path) keeps GF at VDD after RANGE rises until IN has been low once. With it,
+`signoff sim signoff/violin_bridge.toml range_switch --corner ss_cold_high_coil --samples 0` prints both_closed_ns
+9.58, closings_max 1, both_closed_low_ns 0 and closings_max_low 1. The first closing of GP1F after RANGE rises is
+now at 4.5512 us, and armed rises 4.3 ns after OUT1 falls at 4.4525 us. The two windows left (2.34 ns at 4.5983 us
+and 7.35 ns at 4.6687 us) have the same cause as before. A debug copy of this run, made in the same way, gives
+2.43 and 7.28 ns for them, in which the high sides carry 2.07 and 7.68 pC back with at most 0.93 mA in one side
+and the rail falls by 4.7 and 13.7 mV. Over the four cycles after RANGE rises the high sides carry 212 pC back,
+against 290 pC without the arming, and the rail is back at 1.7 V one cycle sooner. `range_switch_overlap` stays in
+`signoff/pending`. The attempts are listed in the design notes.
 
 ## Design notes
 
@@ -384,6 +484,27 @@ The comparator_delay testbench runs with a 0.5 ns maximum time step, which round
   left come from the brown-out cycles on a collapsed rail with RANGE set wrong, where the start-up hold
   has almost no drive at ss_cold, so the two overlap rows stay in `signoff/pending` after these three
   attempts.
+- At ss_cold_high_coil GP1F closed twice in one counting cycle of `range_switch` (closings_max 2), because
+  the range decode let the F output stage follow an IN that was already high when RANGE rose (section
+  "RANGE switched back at ss_cold_high_coil"). A first arming latch, as built now but with MPA2 a
+  pfet_01v8_lvt of W=1 um at L=0.5, gave 9.56 ns, 1, 0 ns and 1 in `range_switch` at ss_cold_high_coil
+  (`signoff sim signoff/violin_bridge.toml range_switch --corner ss_cold_high_coil --samples 0`, extracted
+  bridge and comparator, schematic driver and reference), against 14.48 ns, 2, 0 ns and 1 before. `function`
+  gave 1 closing per cycle at tt and ss_cold_high_coil, the `driver_wake` and `driver_sleep` rows were met at
+  ss_cold and ss_cold_high_coil (t_wake_gf_ns 8.74 against 8.65, release_margin_ns 3.98 against 4.03), and
+  `pce_fast` at tt gave 82.39% against 82.42% (`signoff sim signoff/violin_bridge.toml function pce_fast
+  --corner tt --samples 0`, and `function driver_wake driver_sleep` at ss_cold_high_coil, `driver_wake
+  driver_sleep` at ss_cold). `driver_delay` at ff_hot then gave i_slow_ua 1.266 against 1.155 from a copy of
+  the same run with the earlier driver, only 0.034 uA inside its 1.3 uA row, because MPA2 sits off with its
+  drain low in the slow range. It was not kept.
+- The second attempt makes MPA2 a regular-Vt pfet_01v8 of W=0.5 um and is kept. The same commands give
+  9.58 ns, 1, 0 ns and 1 in `range_switch` at ss_cold_high_coil, 1 closing per cycle in `function` at tt and
+  ss_cold_high_coil, the `driver_wake` and `driver_sleep` rows met at ss_cold and ss_cold_high_coil with the
+  same figures as the first attempt, and 82.39% in `pce_fast` at tt (82.42% before, reverse charge 2.49%
+  against 2.46%). `driver_delay` (`--corner tt,ss_cold,ff_hot`) gives i_slow_ua 1.158 at ff_hot, t_on_gf_ns
+  1.085 at tt (1.068 before) and t_off_gf_ns 0.409 at tt (0.407 before), from the third NMOS in the open_f
+  stack. `range_switch` at ss_cold gives 2.98 ns and 1.90 ns with both sides closed and one closing per cycle,
+  the same as the earlier driver in a copy of the same run (3.00 ns and 1.92 ns with the first attempt).
 - With the interlock, `driver_wake` found no closing of the instance whose opposite terminal is held 0.1 V
   above the rail, which the interlock refuses. That bench is unchanged now that the interlock is out.
 - At ss_cold on a 0.95 V rail (the rail at which WAKE rises), GF stayed between about 0.8 V and VDD in the
