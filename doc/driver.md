@@ -502,8 +502,8 @@ against 290 pC without the arming, and the rail is back at 1.7 V one cycle soone
   ss_cold_high_coil, the `driver_wake` and `driver_sleep` rows met at ss_cold and ss_cold_high_coil with the
   same figures as the first attempt, and 82.39% in `pce_fast` at tt (82.42% before, reverse charge 2.49%
   against 2.46%). `driver_delay` (`--corner tt,ss_cold,ff_hot`) gives i_slow_ua 1.158 at ff_hot, t_on_gf_ns
-  1.085 at tt (1.068 before) and t_off_gf_ns 0.409 at tt (0.407 before), from the third NMOS in the open_f
-  stack. `range_switch` at ss_cold gives 2.98 ns and 1.90 ns with both sides closed and one closing per cycle,
+  1.085 at tt (1.068 before, from the third NMOS in the open_f stack) and t_off_gf_ns 0.409 at tt (0.407
+  before). `range_switch` at ss_cold gives 2.98 ns and 1.90 ns with both sides closed and one closing per cycle,
   the same as the earlier driver in a copy of the same run (3.00 ns and 1.92 ns with the first attempt).
 - With the interlock, `driver_wake` found no closing of the instance whose opposite terminal is held 0.1 V
   above the rail, which the interlock refuses. That bench is unchanged now that the interlock is out.
