@@ -110,6 +110,13 @@ the slow range, so it is drawn at L = 0.5 um, where it leaks about 80 nA at ff_h
 MOKN, so NOKB is high when NB carries no current and OUT is then held low. With NB at 0.25 uA, MOKN
 pulls NOKB to within a few millivolts of VSS.
 
+On a low rail the inverter trips late. At 1.28 V and ss, -40 C, MI2P and MI2N are both near their
+thresholds when X is at mid-rail, and Z only rises once X has fallen to about 0.45 V. In the fast range MI2F,
+20 PMOS units from BPF, pulls Z up beside MI2P, so Z rises as soon as MI2N carries less than about 20 uA,
+while X is still well above mid-rail. MI2N is a low-Vt device of twice the minimum width, so that it still
+holds Z low against MI2F with X at a 1.0 V rail at ss and -40 C. MI2F draws current only while X is high,
+that is while the switch is closed, and BPF turns it off in the slow range.
+
 ## Device sizes
 
 | Device | Type | W (um) | L (um) | Copies | Reason |
@@ -137,7 +144,9 @@ pulls NOKB to within a few millivolts of VSS.
 | MCB | pfet lvt | 0.42 | 2 | 1 | VCP diode, VSG well above that of MC1 |
 | MPFOFF | pfet lvt | 0.42 | 0.35 | 1 | holds BPF at VDD in the slow range |
 | MN3, MN4 | nfet lvt | 2 | 0.5 | 1 | mirror load, C1 stays below D1 at 0.95 V, small for a light X |
-| MI2P, MI2N | pfet lvt, nfet | 1.5, 0.42 | 0.35, 0.15 | 1 | turn-off edge of Z, a light gate on X |
+| MI2P | pfet lvt | 1.5 | 0.35 | 1 | turn-off edge of Z, a light gate on X |
+| MI2N | nfet lvt | 0.84 | 0.15 | 1 | holds Z low against MI2F on a 1.0 V rail |
+| MI2F | pfet lvt | 1 | 1 | 20 | fast-range pull-up of Z, raises the trip of X on a low rail |
 | MCL | nfet lvt | 1 | 0.15 | 1 | folding-node clamp, fast range only |
 | MNO1 | nfet | 1.5 | 0.15 | 1 | turn-off edge of OUT into the driver |
 | MNO2 | nfet | 0.42 | 0.15 | 1 | holds OUT low without bias |
@@ -495,6 +504,41 @@ The figures before the boost are the drawn-core rows of the table above. The lar
 ff_hot is 0.42 points lower, because the switch opens 2 ns before the terminal's crossing there and the
 conduction is shorter.
 
+### The comparator's own row at ss_cold
+
+With the boost drawn, `comparator_delay` (INP driven with the circuit's input, NB from the reference) gave
+an opening 3.20 ns after INP fell through INN at ss_cold, against the 2.5 ns of row `net_turn_off_fast`
+(`signoff sim signoff/comparator.toml comparator_delay --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0`,
+0.90, 3.20, -0.60 and 1.59 ns). The bench's 1.28 V rail is lower than the circuit's at ss_cold and its input
+falls at the 16 mV/ns of the fourth corner, so it is harsher there than `pce_fast`. X sat at 1.24 V and Z
+only rose once X had fallen to about 0.45 V (the low-rail trip above). The attempts ran on copies of the
+bench's run folder at ss_cold with the fast run alone and the devices changed in the extracted comparator's
+subcircuit, once at the corner's 1.28 V and once with vdd at 1.0 V, the rail at which WAKE rises. Opening
+and closing are counted from INP crossing INN to GF crossing half the rail.
+
+| Change | 1.28 V: opening, closing (ns) | 1.0 V: opening, closing (ns) |
+|---|---|---|
+| None (the drawn boost) | 3.20, 10.63 | 5.41, 18.14 |
+| MI2N at L 0.3, 0.5 and 1 um | 3.24, 3.32 and 3.52; 10.49 to 11.68 | not run |
+| MI2F of 3, 6, 10, 15 and 20 units, MI2N as drawn | 2.87, 2.47, 1.85, 1.03 and 0.36; 10.74 to 11.66 | not run |
+| MI2F of 12 units, drawn | 1.76, 11.45 | OUT never rises |
+| MI2F of 8, 10 and 12 units, MI2N W 0.84 um | 2.63, 2.43 and 2.23; 10.35 to 10.42 | 3.91 and 3.48 (16.1, 16.6); with 12 units no gate closing |
+| MI2F of 12 units, MI2N low-Vt W 0.42 um | 2.16, 10.62 | no gate closing |
+| MI2F of 12, 14, 16, 20 and 24 units, MI2N low-Vt W 0.84 um | 2.46, 2.30, 2.15, 1.85 and 1.58; 10.02 to 10.16 | 3.27, 2.80, 2.36, 1.69 and 1.21; 14.35 to 15.18 |
+| MI2F of 32 units, MI2N low-Vt W 0.84 um | not run | no gate closing |
+| MI2F of 24 units, MI2N low-Vt W 1.26 um | 1.86, 9.95 | 1.68, 14.19 |
+
+A longer MI2N raised the trip too little, because MI2P, not MI2N, sets it on a low rail. MI2F raises it,
+but on a 1.0 V rail MI2N must still pull Z down against MI2F with X at the rail. With the minimum regular
+MI2N that failed from 12 units on. The drawn 12 units met the reverse charge (0.62% at tt, 3.14% at ss_cold)
+but closed no gate after WAKE at ss_cold in `control_wake` (`signoff sim signoff/violin_bridge.toml
+control_wake range_switch pce_fast --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0`), so they were
+replaced. A low-Vt MI2N of W 0.84 um holds Z low against up to 24 units and fails at 32. The drawn design has
+20 units, which gives 1.85 ns at 1.28 V and 1.69 ns at 1.0 V in these copies (0.67 ns at tt, -0.28 ns at
+ff_hot and 1.29 ns at ss_cold_high_coil).
+
+### The slow range
+
 The first drawn boost had no series switch on RL, so in the slow range Z connected the idle nodes E1 and E2
 (about ten off units each) to D1 and D2 while the switch conducted. The slow folding nodes carry 0.25 uA, and
 the reverse charge at 125 kHz at tt rose from 0.88% to 1.80% (`signoff sim signoff/violin_bridge.toml
@@ -516,7 +560,7 @@ redraws the picture below. The cell is 51.2 um by 98.9 um (5059 um2).
 
 ### Floorplan
 
-The devices sit in fifteen rows, NMOS in the lower half and PMOS in the upper half under one n-well tied to
+The devices sit in sixteen rows, NMOS in the lower half and PMOS in the upper half under one n-well tied to
 VDD. Each row has a tap strip across the whole cell at its bottom (p-tap to VSS, n-tap to VDD), its gate
 tracks on metal2 above the strip, the devices with their gate contacts below, and the drain and source
 tracks on metal2 above the devices. A row whose neighbour above is of the same kind takes its supply
@@ -532,6 +576,7 @@ aligned on the right, next to the spines.
 | pair | M1 and M2 with dummies, then MCL next to the spines |
 | mirror | MN3 and MN4 with dummies, MI2N, MNO1, MNO2 |
 | cascode | MCB, MPO1, MPO2, MI2P, MC2, MSR2, MSE2, MC1, MSR1, MSE1 |
+| z_pull | MI2F (ten two-finger units) |
 | fold_d2_low, fold_d1_low, fold_d1_high, fold_d2_high | MP1F, MP2F, MP1C, MP2C |
 | boost_e1, boost_e2 | MP1E, MP2E (ten two-finger units each) |
 | logic_p | MRI1P, MRI2P, MOKP |
