@@ -208,8 +208,20 @@ def closing_figures(time, terminal, vout, gate, start, stop, period):
     counted = np.array(counted)
     overdrive = np.interp(counted, time, terminal - vout)
     terminal_rises = rising_edges(time, terminal, vout)
-    delays = -np.array(edge_delays(counted, terminal_rises, period, "terminal rising through the rail"))
+    delays = np.array([closing - terminal_rise_before(terminal_rises, closing, period) for closing in counted])
     return overdrive, delays, np.array(conduction)
+
+
+def terminal_rise_before(rises, closing, period):
+    """The terminal's last rise through the rail before a closing, or the nearest one after it.
+
+    The switch's own closing and opening kick the terminal back across the rail, so the nearest rise can
+    come after the closing while the terminal rose well before it.
+    """
+    before = rises[(rises <= closing) & (rises > closing - 0.25 * period)]
+    if before.size:
+        return float(before[-1])
+    return closing + edge_delays([closing], rises, period, "terminal rising through the rail")[0]
 
 
 # The F gate rises in about 0.1 ns and couples several mA into the VOUT pin while it moves (+6.5 mA at half the

@@ -171,6 +171,16 @@ def test_closing_figures_known_answer():
     assert overdrive.size == 10
 
 
+def test_closing_figures_ignore_a_kick_of_the_terminal_after_the_closing():
+    waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
+    rise = math.asin(0.625) / (2 * math.pi * FREQ)
+    kicked = waves["v(acp)"].copy()
+    for closing in rise + 5e-9 + PERIOD * np.arange(20):
+        kicked[(time > closing + 1e-9) & (time < closing + 3.5e-9)] = 1.4
+    _, delay, _ = measure.closing_figures(time, kicked, waves["v(store)"], waves["v(xdut.gp1f)"], start, stop, PERIOD)
+    assert delay == pytest.approx(5e-9, abs=0.01e-9)
+
+
 def test_closing_figures_of_the_wrong_terminal_fail():
     waves, time, start, stop = closing_run((5e-9, 5e-9), (25e-9, 25e-9))
     with pytest.raises(measure.MeasureError):
