@@ -270,39 +270,33 @@ C {lab_pin.sym} 20 1720 0 1 {name=l170 lab=VDD}
 C {lab_pin.sym} 20 1780 0 1 {name=l171 lab=Z}
 C {lab_pin.sym} 20 1750 0 1 {name=l172 lab=VDD}
 T {low Vt, half the former width for a light X} -20 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1750 0 0 {name=MI2N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1750 0 0 {name=MI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1750 0 0 {name=l173 lab=X}
 C {lab_pin.sym} 420 1720 0 1 {name=l174 lab=Z}
 C {lab_pin.sym} 420 1780 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 420 1750 0 1 {name=l176 lab=VSS}
-T {low Vt, still holds Z low against MI2F on a 1.0 V rail} 380 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1750 0 0 {name=MI2F W=1 L=1 nf=1 mult=20 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 1750 0 0 {name=l177 lab=BPF}
-C {lab_pin.sym} 820 1720 0 1 {name=l178 lab=VDD}
-C {lab_pin.sym} 820 1780 0 1 {name=l179 lab=Z}
-C {lab_pin.sym} 820 1750 0 1 {name=l180 lab=VDD}
-T {20 units, fast range, lifts Z once MI2N lets go, far above X's low-rail trip} 780 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1750 0 0 {name=MNO1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 1750 0 0 {name=l181 lab=Z}
+T {minimum, X carries a few fF} 380 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1750 0 0 {name=MNO1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1750 0 0 {name=l177 lab=Z}
+C {lab_pin.sym} 820 1720 0 1 {name=l178 lab=OUT}
+C {lab_pin.sym} 820 1780 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 820 1750 0 1 {name=l180 lab=VSS}
+T {fast turn-off edge into the driver} 780 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1750 0 0 {name=MNO2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 1750 0 0 {name=l181 lab=NOKB}
 C {lab_pin.sym} 1220 1720 0 1 {name=l182 lab=OUT}
 C {lab_pin.sym} 1220 1780 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 1220 1750 0 1 {name=l184 lab=VSS}
-T {fast turn-off edge into the driver} 1180 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1750 0 0 {name=MNO2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {holds OUT low without bias} 1180 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1750 0 0 {name=MPO1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1750 0 0 {name=l185 lab=NOKB}
-C {lab_pin.sym} 1620 1720 0 1 {name=l186 lab=OUT}
-C {lab_pin.sym} 1620 1780 0 1 {name=l187 lab=VSS}
-C {lab_pin.sym} 1620 1750 0 1 {name=l188 lab=VSS}
-T {holds OUT low without bias} 1580 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1750 0 0 {name=MPO1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1980 1750 0 0 {name=l189 lab=NOKB}
-C {lab_pin.sym} 2020 1720 0 1 {name=l190 lab=VDD}
-C {lab_pin.sym} 2020 1780 0 1 {name=l191 lab=NO1}
+C {lab_pin.sym} 1620 1720 0 1 {name=l186 lab=VDD}
+C {lab_pin.sym} 1620 1780 0 1 {name=l187 lab=NO1}
+C {lab_pin.sym} 1620 1750 0 1 {name=l188 lab=VDD}
+T {series pair, low Vt for turn-on at 0.95 V} 1580 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1750 0 0 {name=MPO2 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 1750 0 0 {name=l189 lab=Z}
+C {lab_pin.sym} 2020 1720 0 1 {name=l190 lab=NO1}
+C {lab_pin.sym} 2020 1780 0 1 {name=l191 lab=OUT}
 C {lab_pin.sym} 2020 1750 0 1 {name=l192 lab=VDD}
-T {series pair, low Vt for turn-on at 0.95 V} 1980 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=MPO2 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 2000 0 0 {name=l193 lab=Z}
-C {lab_pin.sym} 20 1970 0 1 {name=l194 lab=NO1}
-C {lab_pin.sym} 20 2030 0 1 {name=l195 lab=OUT}
-C {lab_pin.sym} 20 2000 0 1 {name=l196 lab=VDD}
-T {off while OUT is low, L 0.5 for low leakage, light load on Z} -20 2050 0 0 0.2 0.2 {}
+T {off while OUT is low, L 0.5 for low leakage, light load on Z} 1980 1800 0 0 0.2 0.2 {}

@@ -63,8 +63,7 @@ DEV = [
     ("MN4", "nl", 2, 0.5, 1, "X", "C1", "VSS", "VSS", "matches MN3"),
     # gain to logic
     ("MI2P", "pl", 1.5, 0.35, 1, "Z", "X", "VDD", "VDD", "low Vt, half the former width for a light X"),
-    ("MI2N", "nl", 0.84, 0.15, 1, "Z", "X", "VSS", "VSS", "low Vt, still holds Z low against MI2F on a 1.0 V rail"),
-    ("MI2F", "pl", 1, 1, 20, "Z", "BPF", "VDD", "VDD", "20 units, fast range, lifts Z once MI2N lets go, far above X's low-rail trip"),
+    ("MI2N", "n", 0.42, 0.15, 1, "Z", "X", "VSS", "VSS", "minimum, X carries a few fF"),
     ("MNO1", "n", 1.5, 0.15, 1, "OUT", "Z", "VSS", "VSS", "fast turn-off edge into the driver"),
     ("MNO2", "n", 0.42, 0.15, 1, "OUT", "NOKB", "VSS", "VSS", "holds OUT low without bias"),
     ("MPO1", "pl", 2, 0.35, 1, "NO1", "NOKB", "VDD", "VDD", "series pair, low Vt for turn-on at 0.95 V"),

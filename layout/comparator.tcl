@@ -127,7 +127,7 @@ set mirror [list \
     [single DUMMY_N3 $nlvt 2 0.5 VSS VSS VSS] \
     [list MN3_MN4 $nlvt 2 0.5 {C1 C1} {C1 VSS X}] \
     [single DUMMY_N4 $nlvt 2 0.5 VSS VSS VSS] \
-    [single MI2N $nlvt 0.84 0.15 VSS X Z] [single MNO1 $nfet 1.5 0.15 VSS Z OUT] \
+    [single MI2N $nfet 0.42 0.15 VSS X Z] [single MNO1 $nfet 1.5 0.15 VSS Z OUT] \
     [single MNO2 $nfet 0.42 0.15 OUT NOKB VSS]]
 
 # Output pull-ups, the VCP diode and the cascodes, which sit right above the pair
@@ -166,12 +166,6 @@ set fold_d1_low [fold_row 1 {F F F F C F F F}]
 set fold_d1_high [fold_row 1 {F F F F C F F F}]
 set fold_d2_high [fold_row 2 {H F F C F F F}]
 
-# Fast pull-up of Z as ten units
-set z_pull {}
-for {set k 0} {$k < 10} {incr k} {
-    lappend z_pull [unit MI2F_$k $plvt BPF Z VDD]
-}
-
 # Folding boost as two rows of ten units, one for each side
 proc boost_row {side} {
     global plvt
@@ -202,7 +196,6 @@ set rows [list \
     [list pair n {INP INN RH} {=TAIL D1 - D2} $pair] \
     [list mirror n {NOKB Z C1 X} {X C1 Z OUT VSS} $mirror] \
     [list cascode p {X Z NOKB VCP RL} {X C1 Z OUT D2 - D1 NO1 VCP B2 B1 E2 E1} $cascode] \
-    [list z_pull p {BPF} {=Z} $z_pull] \
     [list fold_d2_low p {BPF BP} {=D2} $fold_d2_low] \
     [list fold_d1_low p {BPF BP} {=D1} $fold_d1_low] \
     [list fold_d1_high p {BPF BP} {=D1} $fold_d1_high] \
