@@ -111,11 +111,8 @@ MOKN, so NOKB is high when NB carries no current and OUT is then held low. With 
 pulls NOKB to within a few millivolts of VSS.
 
 On a low rail the inverter trips late. At 1.28 V and ss, -40 C, MI2P and MI2N are both near their
-thresholds when X is at mid-rail, and Z only rises once X has fallen to about 0.45 V. In the fast range MI2F,
-20 PMOS units from BPF, pulls Z up beside MI2P, so Z rises as soon as MI2N carries less than about 20 uA,
-while X is still well above mid-rail. MI2N is a low-Vt device of twice the minimum width, so that it still
-holds Z low against MI2F with X at a 1.0 V rail at ss and -40 C. MI2F draws current only while X is high,
-that is while the switch is closed, and BPF turns it off in the slow range.
+thresholds when X is at mid-rail, and Z only rises once X has fallen to about 0.45 V. This sets the
+fast turn-off at ss_cold (section the comparator's own row at ss_cold below).
 
 ## Device sizes
 
@@ -144,9 +141,7 @@ that is while the switch is closed, and BPF turns it off in the slow range.
 | MCB | pfet lvt | 0.42 | 2 | 1 | VCP diode, VSG well above that of MC1 |
 | MPFOFF | pfet lvt | 0.42 | 0.35 | 1 | holds BPF at VDD in the slow range |
 | MN3, MN4 | nfet lvt | 2 | 0.5 | 1 | mirror load, C1 stays below D1 at 0.95 V, small for a light X |
-| MI2P | pfet lvt | 1.5 | 0.35 | 1 | turn-off edge of Z, a light gate on X |
-| MI2N | nfet lvt | 0.84 | 0.15 | 1 | holds Z low against MI2F on a 1.0 V rail |
-| MI2F | pfet lvt | 1 | 1 | 20 | fast-range pull-up of Z, raises the trip of X on a low rail |
+| MI2P, MI2N | pfet lvt, nfet | 1.5, 0.42 | 0.35, 0.15 | 1 | turn-off edge of Z, a light gate on X |
 | MCL | nfet lvt | 1 | 0.15 | 1 | folding-node clamp, fast range only |
 | MNO1 | nfet | 1.5 | 0.15 | 1 | turn-off edge of OUT into the driver |
 | MNO2 | nfet | 0.42 | 0.15 | 1 | holds OUT low without bias |
@@ -514,7 +509,10 @@ falls at the 16 mV/ns of the fourth corner, so it is harsher there than `pce_fas
 only rose once X had fallen to about 0.45 V (the low-rail trip above). The attempts ran on copies of the
 bench's run folder at ss_cold with the fast run alone and the devices changed in the extracted comparator's
 subcircuit, once at the corner's 1.28 V and once with vdd at 1.0 V, the rail at which WAKE rises. Opening
-and closing are counted from INP crossing INN to GF crossing half the rail.
+and closing are counted from INP crossing INN to GF crossing half the rail. MI2F in the table is a pull-up
+of Z made of PMOS units from BPF beside MI2P, so that Z rises as soon as MI2N carries less than the units'
+current, with X still well above mid-rail. It draws current only while X is high, and BPF turns it off in
+the slow range.
 
 | Change | 1.28 V: opening, closing (ns) | 1.0 V: opening, closing (ns) |
 |---|---|---|
@@ -533,9 +531,18 @@ but on a 1.0 V rail MI2N must still pull Z down against MI2F with X at the rail.
 MI2N that failed from 12 units on. The drawn 12 units met the reverse charge (0.62% at tt, 3.14% at ss_cold)
 but closed no gate after WAKE at ss_cold in `control_wake` (`signoff sim signoff/violin_bridge.toml
 control_wake range_switch pce_fast --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0`), so they were
-replaced. A low-Vt MI2N of W 0.84 um holds Z low against up to 24 units and fails at 32. The drawn design has
-20 units, which gives 1.85 ns at 1.28 V and 1.69 ns at 1.0 V in these copies (0.67 ns at tt, -0.28 ns at
-ff_hot and 1.29 ns at ss_cold_high_coil).
+replaced. A low-Vt MI2N of W 0.84 um holds Z low against up to 24 units and fails at 32. With 20 units it gave
+1.85 ns at 1.28 V and 1.69 ns at 1.0 V in these copies (0.67 ns at tt, -0.28 ns at ff_hot and 1.29 ns at
+ss_cold_high_coil), and on its drawn layout `pce_fast` gave 0.62% reverse charge at tt and 3.51% at ss_cold,
+and `control_wake` opened the switch at most 0.65 ns after the crossing at tt (`signoff sim
+signoff/violin_bridge.toml BENCH --samples 0`, the runs that finished). But the larger gate on X and the lower
+trip of the X inverter slowed the slow range, which has no MI2F: the slow half of the bench at ss_cold opened
+the switch 85.6 ns after INP fell through INN against 77.0 ns without the change and the 80 ns of row
+`net_turn_off_slow` (copies of the bench's run folder with the slow run alone). MI2N alone at low Vt and
+W 0.84 um gave 82.9 ns there, and MI2F alone 78.0 ns. A regular MI2N with a low-Vt W 0.84 um device behind a
+switch on RH gave 1.95 ns at 1.28 V but no gate closing at 1.0 V and 84.9 ns in the slow range, because the
+second gate still loads X. The Z pull-up was therefore taken out again, and the comparator is the drawn boost
+with its series switches. The row stays open at ss_cold, listed in `signoff/pending` after these attempts.
 
 ### The slow range
 
@@ -560,7 +567,7 @@ redraws the picture below. The cell is 51.2 um by 98.9 um (5059 um2).
 
 ### Floorplan
 
-The devices sit in sixteen rows, NMOS in the lower half and PMOS in the upper half under one n-well tied to
+The devices sit in fifteen rows, NMOS in the lower half and PMOS in the upper half under one n-well tied to
 VDD. Each row has a tap strip across the whole cell at its bottom (p-tap to VSS, n-tap to VDD), its gate
 tracks on metal2 above the strip, the devices with their gate contacts below, and the drain and source
 tracks on metal2 above the devices. A row whose neighbour above is of the same kind takes its supply
@@ -576,7 +583,6 @@ aligned on the right, next to the spines.
 | pair | M1 and M2 with dummies, then MCL next to the spines |
 | mirror | MN3 and MN4 with dummies, MI2N, MNO1, MNO2 |
 | cascode | MCB, MPO1, MPO2, MI2P, MC2, MSR2, MSE2, MC1, MSR1, MSE1 |
-| z_pull | MI2F (ten two-finger units) |
 | fold_d2_low, fold_d1_low, fold_d1_high, fold_d2_high | MP1F, MP2F, MP1C, MP2C |
 | boost_e1, boost_e2 | MP1E, MP2E (ten two-finger units each) |
 | logic_p | MRI1P, MRI2P, MOKP |
