@@ -552,6 +552,17 @@ the reverse charge at 125 kHz at tt rose from 0.88% to 1.80% (`signoff sim signo
 pce_slow --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0`, 2.11% at ss_cold). MSR1 and MSR2, opened
 by RL in the slow range, brought it back to 1.02% at tt (PCE 90.33%, the same command at tt).
 
+The series switches cost the fast range at ss_cold. `signoff sim signoff/violin_bridge.toml pce_fast --corner
+tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0` gave 7.42% of reverse charge at ss_cold with them against
+6.29% without them (0.62% and 0.63% at tt), and a copy of the run folder with the driver of the earlier
+design gave 7.36%, so the difference is the comparator's. A single switch per side whose gate is the NAND of
+OUT and RH, in place of the two in series, was drawn and run too (`signoff sim signoff/violin_bridge.toml
+pce_fast pce_slow comparator_delay --corner ss_cold,tt --samples 0`). It gave 8.31% at ss_cold, and the slow
+half of `comparator_delay` opened the switch 85.1 ns after INP fell through INN at ss_cold, because the gate's
+extra tracks lengthened the rows between the pair and the folding nodes. It was taken out, and the series
+switches on RL stay. The project's 7% row `reverse_fast_margin` is therefore missed at ss_cold and listed in
+`signoff/pending` with these attempts.
+
 The boost needs no change of threshold with the switch's state, so the conditions on such a change (the
 closed-state threshold below the input that conduction gives, a state taken from the gate with no delay
 element, and a lower closing threshold armed only after the terminal has fallen) do not arise. The static
