@@ -30,14 +30,16 @@ rload store 0 {rload}
 set wr_singlescale
 set wr_vecnames
 
-* run the fast range from a preset tank and store, 30 cycles
-tran 0.25n 4.425u 0 0.25n uic
+* run the fast range from a preset tank and store, 20 cycles
+* Only closings are counted, and WAKE rises within 4 cycles, so a 0.5 ns step limit and 20 cycles suffice.
+tran 0.25n 2.950u 0 0.5n uic
 rusage time
 wrdata function_fast.txt v(vddc) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake) v(store)
 echo "freq_hz $&p_freq" > params_fast.txt
 echo "vcoil_v $&p_vcoil" >> params_fast.txt
 
-* run the slow range from an empty store and a coil at rest, 60 cycles
+* run the slow range from an empty store and a coil at rest, 40 cycles
+* WAKE rises by cycle 14 at every corner, and a run cut at 30 cycles already counts one closing per cycle.
 alterparam freq=125e3
 alterparam lcoil=8.2e-6
 alterparam rload=20k
@@ -46,7 +48,7 @@ alterparam preset=0
 alterparam rhigh=1e12
 alterparam rlow=1k
 reset
-tran 10n 480u 0 10n uic
+tran 10n 320u 0 20n uic
 rusage time
 wrdata function_slow.txt v(vddc) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake) v(store)
 echo "freq_hz $&p_freq" > params_slow.txt
