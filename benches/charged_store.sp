@@ -21,8 +21,9 @@ vcap cap store 0
 cstore cap 0 {cstore} ic={vstore}
 rload store 0 {rload}
 
-* A 0.25 ns step limit moves the 10 ns peak by under 0.1% against 0.1 ns.
-.tran 0.1n 5u 0 0.25n uic
+* A 1 ns step limit moves the 10 ns peak by under 0.1% against 0.25 ns. The spike is still integrated
+* with its charge, but its instantaneous peak moves by up to 3%.
+.tran 0.1n 5u 0 1n uic
 .save v(store) i(vcap) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1f) v(xdut.gp2f) v(acp) v(acn)
 
 .control
