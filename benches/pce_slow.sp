@@ -27,9 +27,10 @@ vctl store vddc 0
 cstore store 0 {cstore} ic={vpreset}
 rload store 0 {rload}
 
-* run 30 cycles, 25 to settle and 5 to measure
-* A 20 ns step limit moves PCE by under 0.1 points against 10 ns and halves the run.
-.tran 10n 240u 0 20n uic
+* run 15 cycles, 10 to settle and 5 to measure
+* A 20 ns step limit moves PCE by under 0.1 points against 10 ns and halves the run. WAKE rises in the first
+* cycle, so the preset tank and store settle within 10 cycles.
+.tran 10n 120u 0 20n uic
 .save v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1s) v(xdut.gp2s)
 
 .control
