@@ -21,7 +21,8 @@ cstore store 0 {cstore} ic=0
 rload store 0 {rload}
 
 * 190 cycles, 8 us past the end of the ramp
-.tran 0.25n 28u 0 0.25n uic
+* Only falls of WAKE and closings are counted, and a 0.5 ns step limit gives the same counts as 0.25 ns.
+.tran 0.25n 28u 0 0.5n uic
 .save v(store) v(vddc) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake)
 
 .control
