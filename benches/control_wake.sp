@@ -7,7 +7,8 @@
 .csparam p_freq={freq}
 
 * rail held while the reference starts, then ramped slowly through the wake threshold, 0.96 V to 1.07 V in 11 us
-* The ramp runs past 1.05 V so that the cycles after WAKE fit in the run at ff_hot, where WAKE rises near 1.04 V.
+* The ramp runs past 1.05 V, the highest WAKE that row wake_rise allows, so that the cycles after any such WAKE
+* fit in the run. The run stops 13 cycles after WAKE.
 * It holds 0.90 V, the least wake threshold that the rows allow, and climbs to 0.96 V at 40 mV/us, below the
 * lowest WAKE of the mismatch samples at ss_cold (0.984 V), because the rail below it only costs run time.
 vsup sup 0 pwl(0 0.90 3u 0.90 4.5u 0.96 15.5u 1.07)
@@ -37,7 +38,21 @@ xrep drep nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 .save v(vddc) v(wake) v(gp1f) v(gp1s) i(vrep) v(acp)
 
 .control
+* skip the power-on, in which WAKE follows the rail for a ns
+stop when time > 1u
 run
+
+* stop 13 cycles after WAKE, because the measure reads 12
+delete all
+stop when v(wake) > 0.75
+resume
+let t_wake = time[length(time) - 1]
+if t_wake < 15.4u
+  let t_end = t_wake + 13 / p_freq
+  delete all
+  stop when time > $&t_end
+  resume
+end
 rusage time
 set wr_singlescale
 set wr_vecnames
