@@ -257,6 +257,11 @@ def cycle_mean(time, values, period):
     return np.where(valid, (running - earlier) / period, np.nan)
 
 
+def window_drift(time, values, period, start, stop):
+    """Mean over the last cycle of a window less the mean over its first cycle."""
+    return mean(time, values, stop - period, stop) - mean(time, values, start, start + period)
+
+
 def t90(time, vout, period, final_cycles, vcoil, gate_edges):
     """Time to 90% of the final output, or None when the final value is not an active one."""
     start, stop = last_cycles(time, period, final_cycles)
@@ -340,6 +345,9 @@ def gate_closings(waves, gate):
     return falling_edges(time, column(waves, f"v(xdut.{gate})"), 0.5 * column(waves, "v(vddc)"))
 
 
+SETTLED_SHARE = 0.01
+
+
 def bench_startup(folder, final_cycles):
     waves, params, period, time = load_run(folder, "startup.txt")
     vout = column(waves, "v(store)")
@@ -364,6 +372,14 @@ def bench_startup(folder, final_cycles):
     start, stop = last_cycles(time, period, final_cycles)
     if not wake_held(time, wake, supply, start, stop):
         print(f"WAKE was not held high over the last {final_cycles} cycles, so no t90_us")
+        return
+
+    # refuse a final window in which the output still rises or falls
+    drift = window_drift(time, vout, period, start, stop)
+    report("final_drift_mv", 1e3 * drift)
+    if abs(drift) >= SETTLED_SHARE * mean(time, vout, start, stop):
+        print(f"the output moved {1e3 * drift:.1f} mV over the last {final_cycles} cycles, "
+              f"{100 * SETTLED_SHARE:.0f}% of its mean or more, so the start-up has not ended and no t90_us")
         return
     edges = [gate_closings(waves, gate) for gate in GATES_FAST]
     rise, final = t90(time, vout, period, final_cycles, params["vcoil_v"], edges)

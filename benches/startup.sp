@@ -20,9 +20,11 @@ vctl store vddc 0
 cstore store 0 {cstore} ic=0
 rload store 0 {rload}
 
-* run 85 cycles
-* A 1 ns step limit moves the rise to 90% by under 1% against 0.25 ns and cuts the run by half.
-.tran 0.25n 12.537u 0 1n uic
+* run 70 cycles
+* A 1 ns step limit moves the rise to 90% by under 1% against 0.25 ns and cuts the run by half. The measure
+* refuses a final window in which the output still moves by 1% or more, so a start-up that ends too late for
+* 70 cycles gives no figure.
+.tran 0.25n 10.325u 0 1n uic
 .save v(store) v(vddc) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake)
 
 .control

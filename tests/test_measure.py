@@ -306,6 +306,47 @@ def test_t90_refuses_a_gate_that_stopped_closing():
     assert rise is None
 
 
+
+def write_startup_run(folder, vout, cycles=70, t_wake=2e-6):
+    time = np.linspace(0, cycles * PERIOD, cycles * 200 + 1)
+    store = vout(time)
+    edges = closing_times([1] * cycles)
+    columns = {"time": time, "v(store)": store, "v(vddc)": store}
+    for gate in measure.GATES_FAST:
+        columns[f"v(xdut.{gate})"] = gate_wave(time, edges, store)
+    columns["v(xdut.wake)"] = np.where(time >= t_wake, store, 0.0)
+    write_waves(str(folder / "startup.txt"), columns)
+    write_params(str(folder / "params.txt"), freq_hz=FREQ, vcoil_v=1.7)
+
+
+def test_startup_bench_known_answer(tmp_path, capsys):
+    tau = 1e-6
+    write_startup_run(tmp_path, lambda t: 1.55 * (1 - np.exp(-t / tau)))
+    assert measure.main(["startup", "--cycles", "20", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "t90_us") == pytest.approx(1e6 * (tau * np.log(10) + PERIOD / 2), rel=0.02)
+    assert printed(out, "final_v") == pytest.approx(1.55, rel=2e-3)
+
+
+# a rise of 0.6% over the final window is settled and one of 1.3% is not, so a factor of 2 in the share shows
+@pytest.mark.parametrize("tau, settled", [(1.5e-6, True), (1.8e-6, False)])
+def test_startup_bench_refuses_an_unfinished_rise(tmp_path, capsys, tau, settled):
+    write_startup_run(tmp_path, lambda t: 1.55 * (1 - np.exp(-t / tau)))
+    assert measure.main(["startup", "--cycles", "20", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "final_drift_mv") > 0
+    assert ("t90_us = " in out) == settled
+    if not settled:
+        assert "has not ended" in out
+
+
+def test_startup_bench_refuses_an_unfinished_fall(tmp_path, capsys):
+    write_startup_run(tmp_path, lambda t: 1.55 * (1 + np.exp(-t / 1.8e-6)))
+    assert measure.main(["startup", "--cycles", "20", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "final_drift_mv") < 0
+    assert "t90_us = " not in out
+
 def test_settle_time_known_answer():
     time = np.linspace(0, 20e-6, 2001)
     current = 0.25e-6 * (1 - np.exp(-time / 1e-6))
