@@ -483,21 +483,27 @@ clamp on VCP (2, 3) limits X near VCP plus a PMOS threshold, which is at or abov
 the closing trip point by the same amount, and 30 units once left a switch without a closing in a mismatch
 sample at tt (section folding-node clamp, gain node and offset), so MP1F stays at 28 units.
 
-The boost is drawn in `layout/comparator.tcl` (two rows of ten units and the two switches), DRC and LVS
-clean in `signoff run signoff/comparator.toml --only drc,lvs`. The run `signoff sim signoff/violin_bridge.toml
-pce_fast --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0` on its extraction, with the driver and
-the reference from their schematics, gave:
+The boost is drawn in `layout/comparator.tcl` (two rows of ten units, the two switches on Z and the two series
+switches on RL described under the slow range below), DRC and LVS clean in `signoff run
+signoff/comparator.toml --only drc,lvs`. The run `signoff sim signoff/violin_bridge.toml BENCH --samples 0` of
+every bench of the configuration on its extraction, with the driver and the reference from their schematics,
+gave:
 
-| Corner | PCE (%) | VCR | Reverse charge (%) | Control current (uA) | Opening (ns) | Before the boost: PCE, VCR, reverse charge |
+| Corner | PCE (%) | VCR | Reverse charge (%) | Control current (uA) | Opening, latest (ns) | Before the boost: PCE, VCR, reverse charge |
 |---|---|---|---|---|---|---|
-| tt | 82.42 | 0.902 | 0.63 | 128.1 | -0.19 | 82.41, 0.901, 2.47 |
-| ss_cold | 81.73 | 0.882 | 6.29 | 93.3 | 2.45 | 81.45, 0.881, 9.34 |
-| ff_hot | 80.74 | 0.906 | 0.59 | 178.2 | -2.00 | 81.16, 0.907, 0.60 |
-| ss_cold_high_coil | 84.54 | 0.910 | 1.39 | 124.8 | 0.76 | 83.64, 0.906, 10.32 |
+| tt | 82.29 | 0.899 | 0.62 | 127.7 | 0.21 | 82.41, 0.901, 2.47 |
+| ss_cold | 81.30 | 0.878 | 7.42 | 92.7 | 2.69 | 81.45, 0.881, 9.34 |
+| ff_hot | 80.72 | 0.905 | 0.56 | 178.1 | -1.50 | 81.16, 0.907, 0.60 |
+| ss_cold_high_coil | 84.34 | 0.908 | 2.08 | 124.2 | 1.08 | 83.64, 0.906, 10.32 |
 
-The figures before the boost are the drawn-core rows of the table above. The largest reverse charge is now at ss_cold, under the project's 7% margin row. PCE at
-ff_hot is 0.42 points lower, because the switch opens 2 ns before the terminal's crossing there and the
-conduction is shorter.
+The figures before the boost are the drawn-core rows of the table above. The largest reverse charge is now at
+ss_cold, 0.42 points over the project's 7% margin row and well under the specification's 10%. PCE at ff_hot
+is 0.44 points lower, because the switch opens 1.5 ns before the terminal's crossing there and the
+conduction is shorter. The static trip points that `comparator_delay` prints in the same run are 61.8 mV with
+the switch open and 59.1 mV with it closed at tt, 46.5 and 42.1 mV at ss_cold, 76.7 and 74.3 mV at ff_hot, and
+50.7 and 48.4 mV at ss_cold_high_coil, so the boost moves the threshold by 2 to 4 mV. In the slow range the
+same run gave 1.03% of reverse charge at tt (0.88% before the boost) and a slow opening 77.0 ns after INP fell
+through INN at ss_cold in `comparator_delay` (row `net_turn_off_slow`, 80 ns).
 
 ### The comparator's own row at ss_cold
 
@@ -558,8 +564,9 @@ tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0` gave 7.42% of reverse charge at
 design gave 7.36%, so the difference is the comparator's. A single switch per side whose gate is the NAND of
 OUT and RH, in place of the two in series, was drawn and run too (`signoff sim signoff/violin_bridge.toml
 pce_fast pce_slow comparator_delay --corner ss_cold,tt --samples 0`). It gave 8.31% at ss_cold, and the slow
-half of `comparator_delay` opened the switch 85.1 ns after INP fell through INN at ss_cold, because the gate's
-extra tracks lengthened the rows between the pair and the folding nodes. It was taken out, and the series
+half of `comparator_delay` opened the switch 85.1 ns after INP fell through INN at ss_cold. The gate's extra tracks
+lengthen the rows between the pair and the folding nodes, which may be the cause, but it was not traced
+further. It was taken out, and the series
 switches on RL stay. The project's 7% row `reverse_fast_margin` is therefore missed at ss_cold and listed in
 `signoff/pending` with these attempts.
 
