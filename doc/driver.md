@@ -447,6 +447,18 @@ and the rail falls by 4.7 and 13.7 mV. Over the four cycles after RANGE rises th
 against 290 pC without the arming, and the rail is back at 1.7 V one cycle sooner. `range_switch_overlap` stays in
 `signoff/pending`. The attempts are listed in the design notes.
 
+### With the comparator's folding boost
+
+The comparator now feeds its folding nodes more current while its switch is closed (comparator notes, turn-off
+after conduction). On that comparator, with the arming latch, `signoff sim signoff/violin_bridge.toml range_switch
+--samples 0` (every corner, extracted bridge and comparator) printed both_closed_ns 65.72 at ss_cold_high_coil and
+0 at tt, ss_cold and ff_hot, closings_max 1 at every corner, both_closed_low_ns 0 at every corner, and
+closings_max_low 2 at ss_cold and 1 elsewhere. The overlap at ss_cold_high_coil is thus longer than the 9.58 ns
+above, and the overlap at ss_cold after a brown-out is gone. The longer overlap was not traced, and its charge
+drawn from the store was not measured. With RANGE held low at ss_cold, GP2S closes at 1.606 us while WAKE is low
+after a brown-out and again at 1.629 us, 3 ns after WAKE rises, in one counting cycle, so row
+`range_low_closings` misses. Both rows are in `signoff/pending`.
+
 ## Design notes
 
 - With RANGE low at 6.78 MHz at ss_cold (`range_switch` in the `.ci/run` of the comparator's clamp, extracted
