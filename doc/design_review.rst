@@ -161,11 +161,13 @@ that covers it. Status says what the project runs today. A case marked *open* is
        VOUT.
      - blocks the specification
      - The fourth corner ``ss_cold_high_coil``. A folding boost (MP1E and MP2E, 20 units on each side,
-       switched in by Z while OUT is high) keeps D1 at its cascode level while the switch conducts, so X
-       starts to fall at the static trip point.
+       switched in by Z while OUT is high, and kept off the folding nodes in the slow range by series switches
+       on RL) keeps D1 at its cascode level while the switch conducts, so X starts to fall at the static trip
+       point.
      - Every row at ``ss_cold_high_coil``. ``pce_fast`` prints the opening time after the terminal's
        crossing and the switch current at the opening. Row ``reverse_fast_margin`` (7% at every corner).
-     - covered
+     - covered for the specification's 10%; the project's 7% margin is missed at ss_cold (7.42%) and listed
+       in ``signoff/pending``
    * - Found in the review of the drawn core: an offset large enough to buy the late turn-off back while the
        switch is closed would sit near the 129 mV that conduction gives at its peak, and trip at once.
      - costs margin
@@ -194,7 +196,7 @@ that covers it. Status says what the project runs today. A case marked *open* is
        180 mV, a step to 130 mV as the switch closes, and a fall at 16 mV/ns to -50 mV, at every corner,
        with a step limit fine enough for the edge that it times.
      - ``comparator_delay`` (row ``net_turn_off_fast``), also in ``signoff/comparator.toml``.
-     - covered
+     - covered; the row is missed at ss_cold (3.20 ns) and listed in ``signoff/pending``
    * - Found in the review of the drawn core: one sigma of offset (11 to 12 mV) moves the opening by 0.6 to
        1.2 ns at the fourth corner, and every locked mismatch row runs at tt.
      - sign-off gap
