@@ -5,7 +5,9 @@ SKY130 at transistor level. It turns the voltage of a tuned receiver coil into a
 its only supply. The static pin RANGE selects the fast range at 6.78 MHz (high) or the low-power range at
 125 kHz (low). Each high-side switch is an active diode, closed by an NMOS differential-pair comparator whose
 tail current RANGE moves from weak inversion (slow range, about 0.5 uA) to strong inversion (fast range, about
-40 uA). The low side is a gate-cross-coupled NMOS pair.
+40 uA). While its switch conducts, each comparator feeds both folding nodes of its input stage 20 more current
+units, so the input pair never empties the fold and the deliberate offset opens the switch close to the moment
+the current would reverse. The low side is a gate-cross-coupled NMOS pair.
 
 ```
  coil                                                                     store and load
@@ -59,19 +61,24 @@ is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest
 The start-up time and the project's own rows are in the run's report (`build/signoff/violin_bridge/spec/table.md`
 after `make check`). Every row that misses is in `signoff/pending`, with its figure. On the extraction every
 locked row holds at every corner and in every mismatch sample, except the model's two rows, whose model is not
-built yet. The project's own rows that still miss are the
-turn-off on a rail at the wake threshold (`net_turn_off_at_wake`, 4.73 ns at ss_cold against 2.5 ns, and its
-mismatch row) the start-up with a 1.2 V coil (`wake_low_held`, `wake_low_closings`), both set by the
-comparator's speed on a 1.0 V rail (the comparator's notes and the design notes), and both sides closed
-together for up to 3 ns at ss_cold with RANGE low at 6.78 MHz (`range_switch_overlap`, `range_low_overlap`, the
-driver's notes). The comparator's turn-off row `net_turn_off_fast`, now measured on a testbench that drives
-INP as the terminal of a conducting switch, misses at ss_cold (3.37 ns) and ss_cold_high_coil (2.79 ns),
-because the comparator saturates while its switch conducts (the comparator's notes).
+built yet. The project's own rows that still miss are listed there with their figures and attempts. They are
+the turn-off on a rail at the wake threshold (`net_turn_off_at_wake` and its mismatch row) and the start-up with
+a 1.2 V coil (`wake_low_held`, `wake_low_closings`), both set by the comparator's speed on a 1.0 V rail, the
+comparator's own turn-off row at ss_cold (`net_turn_off_fast`, on a testbench that drives INP as the terminal
+of a conducting switch) and the 7% margin on the reverse charge at ss_cold (`reverse_fast_margin`), both set by
+the comparator's second stage on a 1.28 V rail (the comparator's notes), and two cases with RANGE set wrong
+for the input (`range_switch_overlap` at ss_cold_high_coil, `range_low_closings` at ss_cold, the driver's
+notes).
 
 The comparator's first layout made it slower than its schematic, because the wiring on the drains of its input
 pair was about ten times the schematic's estimate, and the fast range then missed its voltage conversion ratio.
 A clamp that keeps the idle folding node from collapsing, a lighter gain node and a smaller deliberate offset
 brought it back (the comparator's notes, section folding-node clamp, gain node and offset).
+
+At ss, -40 C with a 1.95 V coil that comparator saturated while its switch conducted, so its offset acted at
+turn-on but hardly at turn-off, and the reverse charge at 6.78 MHz was 10.3%. That condition is now the fourth
+corner, `ss_cold_high_coil`. The folding boost keeps the comparator out of saturation while the switch
+conducts (the comparator's notes, section turn-off after conduction).
 
 The coil is a 12 nH inductor at Q 30 for 6.78 MHz (8.2 uH for 125 kHz), tuned by a parallel capacitor, with the
 EMF set so that the open-circuit peak across ACP and ACN is the corner's coil amplitude. The voltage conversion
@@ -90,9 +97,10 @@ RANGE must match the input frequency. With RANGE high at 125 kHz every closing r
 so each gate closes 39 times per cycle and PCE falls to 36.9% (`wrong_range` at tt, extracted bridge and
 comparator, `make special_cases`). With RANGE low at 6.78 MHz the slow comparators
 can not follow, the rail collapses, and the brown-out detector makes the part hiccup between its passive start
-and wake-up. At tt and ff_hot both sides are never closed together (`range_switch`). At ss_cold, with RANGE
-low at 6.78 MHz, both sides close together for up to 3 ns at a WAKE after a brown-out, and that row is listed
-in `signoff/pending`. Below the specified coil peak the part may not settle. With a 1.2 V coil at ss_cold the
+and wake-up. When RANGE is switched at 6.78 MHz, both sides never close together at tt, ss_cold and
+ff_hot (`range_switch`). At ss, -40 C with a 1.95 V coil they close together for up to 66 ns in the cycles
+after RANGE returns high, and with RANGE held low at ss_cold a gate can close twice in one cycle at a WAKE
+after a brown-out. Both rows are listed in `signoff/pending`. Below the specified coil peak the part may not settle. With a 1.2 V coil at ss_cold the
 rail collapses after WAKE and the part restarts repeatedly, because the comparator closes the switch only
 after the coil terminal's peak, while the passive start-up closes it as the terminal rises above the rail (see
 the design notes, section "A 1.2 V coil at ss_cold"). The crossings and special cases are recorded in
@@ -115,7 +123,8 @@ scipy and pytest, and `signoff`, the sign-off command of this machine. `signoff`
 `signoff/corners.toml` and holds every figure to the limits in `signoff/violin_bridge.limits.toml`. Only a run
 whose last line is SIGNOFF PASS is signed off.
 
-Run the PCE at 6.78 MHz at the typical corner:
+Run the PCE at 6.78 MHz at the typical corner, without mismatch samples (it builds the netlists and the
+layouts first):
 
     make pce_fast
 
