@@ -137,8 +137,10 @@ that covers it. Status says what the project runs today. A case marked *open* is
        which both comparator outputs sat high at ss_cold.
      - ``range_switch`` at every corner (rows ``range_switch_overlap``, ``range_low_overlap``,
        ``range_switch_closings``, ``range_low_closings``), ``reference_wake`` (row ``brownout_wake_fall``).
-     - open at ss_cold: both sides close for 2.98 ns and 1.90 ns at a WAKE after a brown-out with RANGE
-       low, listed in ``signoff/pending`` after three recorded attempts on the driver
+     - met at tt, ss_cold and ff_hot on the comparator with the folding boost and the driver's S enable chain
+       (``signoff sim`` of ``range_switch`` at every corner, the driver's notes, section "The S enable chain");
+       open at ss_cold_high_coil, where both sides close for 65.7 ns in the cycles after RANGE returns high,
+       listed in ``signoff/pending`` after three recorded attempts on the driver
    * - Found in the review of the first circuit: with a charged store, WAKE low and the coil at rest, each gate
        followed the opposite terminal and all four switches conducted, up to 92 mA from the store.
      - costs margin

@@ -64,8 +64,10 @@ gate that changes on the turn-off edge is sized for that edge, and its opposite 
   both output devices are off.
 - In the slow range GF is held at VDD by the keeper MPK, whose gate hold_n is NAND(awake, not RANGE).
   Because MPF is off with GF at VDD, neither MPF nor the pre-driver PMOS devices leak in the slow range.
-- The S path forms open_s as the inverse of in_buf. A NAND with awake drives gate_ps and a NOR with sleep
-  drives gate_ns.
+- The S path forms open_s as the inverse of in_buf. A NAND with awake_s drives gate_ps and a NOR with sleep
+  drives gate_ns. awake_s is awake after four more inverters with slow rising edges (the S enable chain), so
+  at WAKE the S output stage may lift GS only once open_s has followed IN through the three stages of the
+  input path. The F path gets the same order from the range decode, whose fast comes two stages after awake.
 - The range decode forms fast_n as NAND(awake, RANGE) and fast as its inverse.
 - The arming latch forms armed, which hold_n clears in the slow range and which is set again while IN is low
   or while asleep. When RANGE rises while IN is already high, the F segment therefore waits for the next
@@ -147,9 +149,11 @@ devices that must work from a 0.5 V rail use low-Vt devices at L=0.7.
 | MP10 | pfet_01v8_lvt | 4 (L=0.7) | holds gate_pf at VDD outside the fast range and at a 0.5 V rail |
 | MP16 | pfet_01v8_lvt | 2 (L=0.5) | fast rise, so that the F stage is live about 5 ns after WAKE |
 | MP17, MN17 | pfet_01v8_lvt, nfet_01v8_lvt | 3 (L=0.5), 1 | open_s inverter |
-| MN12, MN13 | nfet_01v8_lvt | 2, 2 | gate_ps fall, turn-off edge |
+| MN12, MN13 | nfet_01v8_lvt | 2, 2 | gate_ps fall, turn-off edge, MN13 static once awake_s is high |
 | MP12 | pfet_01v8_lvt | 2 (L=0.5) | gate_ps rise, turn-on edge |
-| MP13 | pfet | 0.5 | holds MPS off once asleep, where MPS may conduct because GS is held at VDD anyway |
+| MP13 | pfet | 0.5 | holds MPS off until awake_s rises, where MPS may conduct because GS is held at VDD anyway |
+| MP32, MN32, MP34, MN34 | pfet_01v8_lvt, nfet_01v8_lvt | 1 (L=0.7), 0.5 | S enable chain, sleep_s1 and sleep_s |
+| MP33, MN33, MP35, MN35 | pfet_01v8_lvt, nfet_01v8_lvt | 0.5 (L=0.7), 1 | S enable chain, awake_s1 and awake_s, slow rise, held low at a 0.5 V rail |
 | MP14, MP15 | pfet_01v8_lvt | 1.5, 1.5 (L=0.5) | gate_ns rise, weak on purpose |
 | MN14 | nfet_01v8_lvt | 1 | gate_ns fall, MNS off before MPS turns on |
 | MPS, MNS | pfet_01v8_lvt, nfet_01v8_lvt | 5 (L=0.5), 2 | S output stage into the S gate |
@@ -247,15 +251,16 @@ vdd=0.95`):
 | i_fast_ua | 13.4 | 13.6 | |
 | i_slow_ua | 0.030 | 0.028 | |
 
-The hand-over at WAKE on a 0.965 V rail (`signoff sim signoff/violin_bridge.toml driver_wake --corner ss_cold
---at vdd=0.965`, and `tt`, `ff_hot`):
+The hand-over at WAKE on a 0.965 V rail, from the run of the S enable chain (`signoff sim
+signoff/violin_bridge.toml driver_wake ... --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0`, section
+"The S enable chain"; the bench sets its own rail and coil, so ss_cold_high_coil repeats ss_cold):
 
 | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
-| t_wake_gf_ns | 5.42 | 8.74 | 4.18 | 20 or less |
-| t_wake_gs_ns | 2.12 | 3.39 | 1.68 | |
-| t_release_ns | 9.82 | 12.73 | 7.59 | |
-| release_margin_ns | 4.40 | 3.98 | 3.41 | 1 or more |
+| t_wake_gf_ns | 5.44 | 8.75 | 4.21 | 20 or less |
+| t_wake_gs_ns | 4.30 | 7.30 | 3.22 | |
+| t_release_ns | 9.83 | 12.72 | 7.61 | |
+| release_margin_ns | 4.39 | 3.97 | 3.40 | 1 or more |
 | t_wake_slow_gf_ns | 16.7 | 24.0 | 12.7 | |
 | gf_open_min_v, gf_close_max_v after the release | 0.965, 0.000 | 0.965, 0.000 | 0.965, 0.001 | |
 
@@ -455,9 +460,32 @@ after conduction). On that comparator, with the arming latch, `signoff sim signo
 0 at tt, ss_cold and ff_hot, closings_max 1 at every corner, both_closed_low_ns 0 at every corner, and
 closings_max_low 2 at ss_cold and 1 elsewhere. The overlap at ss_cold_high_coil is thus longer than the 9.58 ns
 above, and the overlap at ss_cold after a brown-out is gone. The longer overlap was not traced, and its charge
-drawn from the store was not measured. With RANGE held low at ss_cold, GP2S closes at 1.606 us while WAKE is low
-after a brown-out and again at 1.629 us, 3 ns after WAKE rises, in one counting cycle, so row
-`range_low_closings` misses. Both rows are in `signoff/pending`.
+drawn from the store was not measured, so `range_switch_overlap` stays in `signoff/pending`. With RANGE held low
+at ss_cold, GP2S closed at 1.606 us while WAKE was low after a brown-out and again at 1.629 us, 3 ns after WAKE
+rose, in one counting cycle, so row `range_low_closings` missed. The next section mends it.
+
+### The S enable chain
+
+A debug copy of the `range_low` half of that run at ss_cold (its deck and cells, run with `ngspice -b`, with
+the inner nodes of driver 2 saved) showed the cause of the second closing. When WAKE rose at 1.626 us after the
+brown-out, GP2S had been held closed by the start-up pull-down since 1.606 us, and OUT2 rose with WAKE. awake
+reached the S pre-driver's NAND about 0.7 ns before open_s had followed IN through inb and in_buf, so gate_ps
+fell for under 1 ns, the S output stage lifted GS to 1.14 V, and GS fell again at 1.629 us: two closings in one
+counting cycle. The F path does not do this, because its enable fast comes two stages after awake.
+
+The S path now takes its enable from awake_s, awake after four more inverters whose rising edges are slow
+(MP32 to MP35, at L=0.7 where they pull up). In the same debug copy GP2S closed once, at 1.606 us, awake_s rose
+0.67 ns after open_s had fallen, and gate_ps did not fall. `signoff sim signoff/violin_bridge.toml range_switch
+control_wake function startup wake_low wake_ramp driver_delay driver_sleep driver_wake charged_store pce_slow
+pce_fast --samples 0 --corner tt,ss_cold,ff_hot,ss_cold_high_coil` (extracted bridge and comparator, driver and
+reference on their schematics) then printed closings_max_low 1 at every corner, with both_closed_low_ns 0,
+closings_max 1 and both_closed_ns 0 at tt, ss_cold and ff_hot, and 65.72 ns at ss_cold_high_coil as before.
+The S gate now opens later at WAKE: t_wake_gs_ns in `driver_wake` went from 2.12 to 4.30 ns at tt, 3.39 to
+7.30 ns at ss_cold and 1.68 to 3.22 ns at ff_hot, still inside the F gate's 5.44, 8.75 and 4.21 ns, and
+release_margin_ns stayed at 4.39, 3.97 and 3.40 ns. Against the same command before the change, `pce_fast`
+moved by at most 0.01 points of PCE and its latest opening by at most 0.01 ns at each corner, and the worst
+net_off_at_wake_ns of `control_wake` by 0.01 ns. `pce_slow` moved by up to 0.08 points (87.33% to 87.25% at
+ff_hot), but its deck was shortened between the two runs, so that change is not the driver's alone.
 
 ## Design notes
 
