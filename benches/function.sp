@@ -38,8 +38,8 @@ wrdata function_fast.txt v(vddc) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.g
 echo "freq_hz $&p_freq" > params_fast.txt
 echo "vcoil_v $&p_vcoil" >> params_fast.txt
 
-* run the slow range from an empty store and a coil at rest, 40 cycles
-* WAKE rises by cycle 14 at every corner, and a run cut at 30 cycles already counts one closing per cycle.
+* run the slow range from an empty store and a coil at rest, 30 cycles
+* WAKE rises by cycle 14 at every corner, so the 10 measured cycles come at least 6 cycles after it.
 alterparam freq=125e3
 alterparam lcoil=8.2e-6
 alterparam rload=20k
@@ -48,7 +48,7 @@ alterparam preset=0
 alterparam rhigh=1e12
 alterparam rlow=1k
 reset
-tran 10n 320u 0 20n uic
+tran 10n 240u 0 20n uic
 rusage time
 wrdata function_slow.txt v(vddc) v(xdut.gp1f) v(xdut.gp1s) v(xdut.gp2f) v(xdut.gp2s) v(xdut.wake) v(store)
 echo "freq_hz $&p_freq" > params_slow.txt
