@@ -49,16 +49,12 @@ $(HOME)/.xschem:
 test: netlists
 	python3 -m pytest -v tests
 
-# runs at a time: at most four, because with eight at a time on eight cores each ngspice run here took about 40%
-# more CPU time than alone (the run-time notes, section "Runs at a time")
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
-
 signoff: netlists layout
 	@echo "signoff/pending, the rows and parts not met or not built yet:"
 	@cat signoff/pending
-	signoff run signoff/bridge.toml -j $(JOBS)
-	signoff run signoff/comparator.toml -j $(JOBS)
-	signoff run signoff/violin_bridge.toml -j $(JOBS)
+	signoff run signoff/bridge.toml
+	signoff run signoff/comparator.toml
+	signoff run signoff/violin_bridge.toml
 
 check: test signoff
 

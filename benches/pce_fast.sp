@@ -27,8 +27,19 @@ vctl store vddc 0
 cstore store 0 {cstore} ic={vpreset}
 rload store 0 {rload}
 
-* run 30 cycles, 20 to settle and 10 to measure
-.tran 0.25n 4.425u 0 0.25n uic
+* preset the reference awake, at its operating point at tt
+* From zero the reference takes about 3 cycles to raise WAKE, and the passive start in between draws the tank
+* down by about 1%, which its Q of 30 restores only over some 20 cycles. Preset awake, the part starts driven.
+* A mismatch sample's rail can still settle some 60 mV from the preset store, with a time constant of about
+* 4 cycles, so 25 cycles settle it before the 10 measured ones.
+.ic v(xdut.nb)=0.58 v(xdut.xref.pb)={vpreset-0.48} v(xdut.xref.s)=0 v(xdut.xref.nr)=0.09
+.ic v(xdut.xref.a)={vpreset-0.52} v(xdut.xref.a1)=0.21 v(xdut.xref.a2)=0.12 v(xdut.xref.a3)=0.054
+.ic v(xdut.xref.y)=0.08 v(xdut.xref.y2)={vpreset-0.3} v(xdut.xref.b1)=0.06 v(xdut.xref.b2)=0.038 v(xdut.xref.b3)=0.018
+.ic v(xdut.xref.x)={vpreset} v(xdut.xref.n1)={vpreset} v(xdut.xref.n)={vpreset} v(xdut.xref.ni)=0 v(xdut.xref.ni1)=0
+.ic v(xdut.wake)={vpreset}
+
+* run 35 cycles, 25 to settle and 10 to measure
+.tran 0.25n 5.162u 0 0.25n uic
 .save v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1f) v(xdut.gp2f)
 
 .control
