@@ -6,12 +6,12 @@
 .param freq=6.78e6
 .csparam p_freq={freq}
 
-* rail held while the reference starts, then ramped slowly through the wake threshold, 0.97 V to 1.07 V in 10 us
+* rail held while the reference starts, then ramped slowly through the wake threshold, 0.96 V to 1.07 V in 11 us
 * The ramp runs past 1.05 V, the highest WAKE that row wake_rise allows, so that the cycles after any such WAKE
 * fit in the run. The run stops 13 cycles after WAKE.
-* It holds 0.97 V for 3 us, below the lowest WAKE of the mismatch samples at ss_cold (0.984 V), while the
-* reference starts, because the rail below the wake threshold only costs run time.
-vsup sup 0 pwl(0 0.97 3u 0.97 13u 1.07)
+* It holds 0.90 V, the least wake threshold that the rows allow, and climbs to 0.96 V at 40 mV/us, below the
+* lowest WAKE of the mismatch samples at ss_cold (0.984 V), because the rail below it only costs run time.
+vsup sup 0 pwl(0 0.90 3u 0.90 4.5u 0.96 15.5u 1.07)
 rsup sup vddc 1
 
 * coil terminal of the active diode under test crosses the rail near its 1.2 V peak
@@ -34,7 +34,7 @@ rrange range vddc 1k
 vrep vddc drep 0
 xrep drep nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 
-.tran 0.25n 13u 0 0.25n uic
+.tran 0.25n 15.5u 0 0.25n uic
 .save v(vddc) v(wake) v(gp1f) v(gp1s) i(vrep) v(acp)
 
 .control
@@ -47,7 +47,7 @@ delete all
 stop when v(wake) > 0.75
 resume
 let t_wake = time[length(time) - 1]
-if t_wake < 12.9u
+if t_wake < 15.4u
   let t_end = t_wake + 13 / p_freq
   delete all
   stop when time > $&t_end
