@@ -168,8 +168,9 @@ that covers it. Status says what the project runs today. A case marked *open* is
        point.
      - Every row at ``ss_cold_high_coil``. ``pce_fast`` prints the opening time after the terminal's
        crossing and the switch current at the opening. Row ``reverse_fast_margin`` (7% at every corner).
-     - covered for the specification's 10%; the project's 7% margin is missed at ss_cold (7.42%) and listed
-       in ``signoff/pending``
+     - covered for the specification's 10% at the four corners; the project's 7% margin is missed at ss_cold
+       (7.42%), and the mismatch samples at ``ss_cold_high_coil`` miss 10% (the finding on one sigma of
+       offset below); both listed in ``signoff/pending``
    * - Found in the review of the drawn core: an offset large enough to buy the late turn-off back while the
        switch is closed would sit near the 129 mV that conduction gives at its peak, and trip at once.
      - costs margin
@@ -204,7 +205,9 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - sign-off gap
      - A project row on the reverse charge at 6.78 MHz over ten mismatch samples at ``ss_cold_high_coil``.
      - ``pce_fast`` (row ``reverse_fast_high_coil_mismatch``).
-     - covered
+     - open: the row misses (13.9% in sample 7, and comparator 1 of sample 6 stops switching once its bias
+       has settled, the comparator's notes, section "Mismatch at ss_cold_high_coil"), listed in
+       ``signoff/pending`` with no repair tried yet
    * - Found in the review of the drawn core: ``make pce_fast``, the README's first command, failed in a fresh
        clone, because it built the netlists but not the layouts, and it would have run ten mismatch samples.
      - costs a user

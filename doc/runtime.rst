@@ -4,12 +4,216 @@ Run time
 The CI run spends most of its time in the transient benches of ``signoff/violin_bridge.toml`` on the extracted
 bridge and comparator. Those benches switch at 6.78 MHz with 1 ns gate edges, and ngspice takes nearly every
 step at the deck's step limit, so the run time follows the simulated window divided by that limit. Each run
-prints ngspice's "Total analysis time" in its ``run.log``. ``signoff run`` runs eight of them at a time, so the
-wall time of the rows follows the sum of these times.
+prints ngspice's "Total analysis time" in its ``run.log``. CI's budget is the sum of these times over every run
+of the three configurations and their planted faults: 160 CPU-minutes or less with four corners, so that CI
+ends within its 120-minute limit on a machine with two cores.
 
-In the last CI run before the changes below, the rows of ``signoff/violin_bridge.toml`` took 2573 s and its
-planted fault 349 s, and the whole run took 49 minutes on eight cores. ``startup``, ``control_wake``,
-``pce_slow`` and ``pce_fast`` used 14719 of the roughly 18700 CPU seconds of the rows.
+You sum them after ``make check`` with::
+
+    grep -r --include=run.log "Total analysis time" build/signoff | awk -F'[:=]' '{split($1, p, "/"); b = p[3] "/" p[4] "/" p[5]; t[b] += $NF; n[b]++; s += $NF} END {for (b in t) printf "%-45s %3d %8.1f\n", b, n[b], t[b]; printf "%-45s %8.1f s, %.1f min\n", "all", s, s / 60}' | sort -k3 -n -r
+
+Each line gives the configuration, ``spec`` or ``faults``, the bench or the planted fault, the number of
+analyses (a deck with two or three transient runs counts each) and their seconds.
+
+Four corners
+------------
+
+Four ``.ci/run`` runs were made in fresh clones with an empty HOME on eight cores, with the fourth corner and
+the ten mismatch samples of ``pce_fast`` at ss_cold_high_coil, and nothing else running on the machine except
+where said.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit and setting
+     - Simulations (CPU-minutes)
+     - Whole run (minutes)
+     - Verdict
+   * - 5c73642: four runs at a time, ``pce_fast`` 20 cycles from the reference preset
+     - 191.7
+     - 50.7
+     - exit 2: no value in two mismatch samples of ``pce_fast`` at ss_cold_high_coil (one not settled); two
+       special-case runs shared the machine for its first minutes and two trial runs for about 3 minutes
+   * - 1a2e001: four runs at a time, ``pce_fast`` 30 cycles from zero
+     - 227.8
+     - 59.6
+     - exit 2: no value in mismatch sample 6 of ``pce_fast`` at tt (not settled, 2.03 mV)
+   * - 5f3be45: one run a core, ``pce_fast`` 35 cycles from the reference preset, ``control_wake`` held at 0.97 V
+     - 229.5
+     - 33.5
+     - exit 0, SIGNOFF OPEN
+   * - 52c70de: as 5f3be45, ``control_wake`` held at 0.90 V again
+     - 286.0
+     - 40.6
+     - exit 0, SIGNOFF OPEN; ``make pce_fast`` in another fresh clone shared the machine for its first 5 minutes
+
+The last two runs' simulations add up to 229.5 and 286.0 CPU-minutes, over the 160 that CI must stay under, so
+the budget is not met. The same decks vary by about 20% from run to run: ``pce_fast``, unchanged between the
+two, took 4669 s and 5676 s, and ``control_wake`` 2164 s with the 0.97 V hold and 3299 s with the 0.90 V one.
+The sum per bench of the last run, from the command above in that run's clone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, spec or faults, bench
+     - Analyses
+     - CPU seconds
+     - CPU minutes
+   * - ``violin_bridge/spec/pce_fast``
+     - 24
+     - 5676
+     - 94.6
+   * - ``violin_bridge/spec/control_wake``
+     - 14
+     - 3299
+     - 55.0
+   * - ``violin_bridge/spec/startup``
+     - 14
+     - 2906
+     - 48.4
+   * - ``violin_bridge/spec/range_switch``
+     - 8
+     - 1310
+     - 21.8
+   * - ``violin_bridge/spec/pce_slow``
+     - 15
+     - 1271
+     - 21.2
+   * - ``violin_bridge/spec/function``
+     - 8
+     - 766
+     - 12.8
+   * - ``violin_bridge/spec/wake_ramp``
+     - 1
+     - 546
+     - 9.1
+   * - ``violin_bridge/spec/wake_low``
+     - 1
+     - 354
+     - 5.9
+   * - ``comparator/spec/comparator_delay``
+     - 12
+     - 275
+     - 4.6
+   * - ``violin_bridge/spec/comparator_delay``
+     - 12
+     - 271
+     - 4.5
+   * - ``violin_bridge/spec/charged_store``
+     - 4
+     - 106
+     - 1.8
+   * - ``violin_bridge/spec/driver_delay``
+     - 2
+     - 103
+     - 1.7
+   * - ``violin_bridge/spec/driver_sleep``
+     - 4
+     - 79
+     - 1.3
+   * - ``violin_bridge/spec/comparator_dc``
+     - 4
+     - 77
+     - 1.3
+   * - ``violin_bridge/spec/reference_wake``
+     - 4
+     - 35
+     - 0.6
+   * - ``violin_bridge/spec/driver_wake``
+     - 4
+     - 33
+     - 0.5
+   * - ``violin_bridge/faults/wake_stuck_low``
+     - 4
+     - 31
+     - 0.5
+   * - ``violin_bridge/spec/ref_startup``
+     - 4
+     - 22
+     - 0.4
+
+``pce_fast`` (24 runs, 95 CPU-minutes), ``control_wake`` (14 runs, 55), ``startup`` (14 runs, 48) and
+``range_switch`` (22) are the largest parts. What is left to try: moving the turn-off at the wake threshold over
+its ten mismatch samples (about 23 to 39 CPU-minutes, a row that misses nominally) and the 1.2 V coil (5 CPU-minutes, below
+the specified coil amplitude) to the special cases, running ``comparator_delay`` once instead of in both the
+comparator's and the whole rectifier's configurations (4 CPU-minutes, identical figures in both), and a 2 ns
+step limit in ``startup``, which times no edge (``signoff sim COPY su2 --corner tt,ss_cold --samples 0`` took
+132 s and 137 s against 171 s and 161 s with the 1 ns limit in the first of these runs, with t90_us 1.5% and
+0.5% shorter, the final rail 21 mV and 19 mV lower, and WAKE 0.28 us later at ss_cold). Together they save about 40
+CPU-minutes, not enough on their own, and none was made.
+
+Runs at a time
+--------------
+
+The machine has eight cores, and each ngspice run uses one thread, but the runs do not scale to eight at a
+time. ``pce_fast`` at tt with its 30-cycle deck took 122.8 s of analysis alone (``signoff sim
+signoff/violin_bridge.toml pce_fast --corner tt --samples 0 -j 1``) and 176.6 s with eight runs at a time
+(the same bench among 52 runs of twelve benches at four corners, ``-j 8``). Two ``.ci/run`` runs were made
+with ``signoff run ... -j 4`` (section "Four corners"). In the second, with the same 30-cycle ``pce_fast``,
+that bench took 158.0 s at tt and 129 to 245 s over its 24 runs, and ``startup`` 124 to 227 s, against 165 to
+231 s with eight at a time. Four at a time thus saved little CPU time, and the whole run took 50.7 and 59.6
+minutes. ``make check`` therefore runs ``signoff run`` with its default, one run a core.
+
+Shorter benches for the fourth corner
+-------------------------------------
+
+The fourth corner adds a run of every bench and ten mismatch samples of ``pce_fast`` at ss_cold_high_coil (row
+``reverse_fast_high_coil_mismatch``). With the settings of the section "Transient settings" below as they
+were before, ``signoff sim signoff/violin_bridge.toml range_switch control_wake function startup wake_low
+wake_ramp driver_delay driver_sleep driver_wake charged_store pce_slow pce_fast --samples 0 --corner
+tt,ss_cold,ff_hot,ss_cold_high_coil -j 8`` (extracted bridge and comparator, driver and reference on their
+schematics) gave these analysis times per run, at eight runs at a time: ``pce_fast`` 177 to 203 s,
+``startup`` 165 to 231 s, ``control_wake`` 178 to 222 s, ``pce_slow`` 51 to 103 s, ``function`` 196 to 285 s
+for both ranges, ``range_switch`` 296 to 314 s for both runs, ``wake_ramp`` 542 s and ``wake_low`` 363 s at
+ss_cold. Scaled to the runs of a whole sign-off (24 of ``pce_fast``, 14 of ``startup`` and of
+``control_wake``, 15 of ``pce_slow``), that is about 250 CPU-minutes at eight runs at a time. Two benches
+were tried, each compared with the run above at the same corners and the same circuit. One of them was kept,
+and ``pce_fast`` changed its start.
+
+``pce_fast`` now starts with the reference preset awake, at its operating point at tt, and runs 35 cycles, the
+last 10 measured, in place of 30 cycles from zero. From zero the reference took about 3 cycles to raise WAKE,
+and the passive start in between drew the tank about 1% below its driven amplitude, which the tank's Q of 30
+restored over some 20 cycles (the coil's peak rose from 1.655 V at cycle 4 to 1.665 V at cycle 28 at tt). This
+change does not save time. It came out of three trials:
+
+- 20 cycles with the preset, the last 5 measured, ran in the first ``.ci/run`` of section "Four corners". At
+  the four corners it moved PCE by at most 0.03 points and the reverse charge by at most 0.16 points (7.26%
+  against 7.42% at ss_cold) against the 30-cycle deck (``signoff sim COPY pce_B --corner
+  tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0``, where COPY is a configuration under ``build/`` that
+  includes ``signoff/violin_bridge.toml`` and adds the trial deck as a bench). In mismatch sample 10 at
+  ss_cold_high_coil, though, the rail fell from the 1.755 V preset to 1.696 V with a time constant of about 4
+  cycles and still moved 3.08 mV over the last 5, so the measure refused the run as not settled. The same
+  preset with 15 cycles had given 6.83% at ss_cold, 0.59 points below the 30-cycle deck.
+- The 30-cycle deck from zero ran in the second ``.ci/run``. In mismatch sample 6 at tt the output moved
+  2.03 mV over the 10 measured cycles, so the measure refused that run, and with it the three locked mismatch
+  rows of ``pce_fast``.
+- 35 cycles with the preset, the last 10 measured, ran over both sets of ten mismatch samples and the four
+  corners (``signoff sim COPY pce_C --samples 10``). Every run settled, with at most 0.70 mV of drift at tt
+  and 0.54 mV at ss_cold_high_coil, and at the four corners PCE, VCR and reverse charge came within 0.02
+  points, 0.002 and 0.03 points of the 30-cycle deck (82.292%, 0.9000, 0.623% at tt; 81.312%, 0.8777, 7.446%
+  at ss_cold; 80.714%, 0.9058, 0.563% at ff_hot; 84.344%, 0.9080, 2.084% at ss_cold_high_coil). Only sample
+  6 at ss_cold_high_coil gave no value, because one of its gates no longer closes (the comparator's notes).
+
+A ``control_wake`` rail held at 0.97 V for 3 us, in place of 0.90 V for 3 us and a climb at 40 mV/us to 0.96
+V, then ramped at the same 10 mV/us to 1.07 V at 13 us, was tried and taken back. The reference's unit current
+has settled within 3 us at 0.90 V already (0.210 uA at tt and 0.162 uA of 0.174 uA at ss_cold at 3 us).
+``signoff sim COPY cw --corner tt,ss_cold,ff_hot --samples 0`` gave wake_v 1.0012, 0.99667 and 1.0342 V and
+net_off_at_wake_ns 3.213 to 3.402, 5.369 to 5.583 and 0.045 to 0.330 ns, against 1.0012, 0.9979 and 1.0343 V
+and 3.200 to 3.408, 5.371 to 5.585 and 0.038 to 0.327 ns before, with closings_at_wake 1 in every run, and
+WAKE came about 2.5 us sooner in each run. In the ``.ci/run`` of commit 5f3be45, though, mismatch samples 5 and
+7 at ss_cold raised WAKE at 0.970 V, during the hold, so their openings were timed on a flat rail and not on the
+ramp through their threshold. The lowest WAKE of the samples had been 0.984 V on the circuit before the
+driver's S enable chain, whose added devices change the draws of the later devices. The rail holds 0.90 V
+again.
+
+``function`` now runs its slow range for 30 cycles in place of 40. WAKE rises by cycle 14 at every corner, so
+the 10 measured cycles start at least 6 cycles after it. ``signoff sim COPY fn --corner
+ss_cold,ss_cold_high_coil --samples 0`` gave pulses_per_cycle 1 and no F closing in the slow range at both.
+
+``startup`` keeps its 70 cycles: from an empty store and a coil at rest the tank needs them, and its final
+drift of 6.9 to 9.5 mV over the last 20 cycles is already about two thirds of the 1% at which the measure
+refuses a figure. ``range_switch``, ``wake_ramp`` and ``wake_low`` time their windows from the events that they
+judge, and were not shortened.
 
 Measured CI runs
 ----------------
@@ -58,6 +262,8 @@ and ``control_wake`` (13 runs) is still their largest part.
 Transient settings
 ------------------
 
+The settings of the present decks, and the runs of each in one whole sign-off with four corners.
+
 .. list-table::
    :header-rows: 1
 
@@ -66,31 +272,52 @@ Transient settings
      - Step limit
      - Runs in a whole sign-off
    * - ``startup``
-     - 85 cycles at 6.78 MHz, the last 20 measured
+     - 70 cycles at 6.78 MHz from an empty store, the last 20 measured
      - 1 ns
-     - 13
+     - 14 (four corners, ten samples at tt)
    * - ``control_wake``
-     - 15.5 us, rail held at 0.90 V for 3 us, raised to 0.96 V at 40 mV/us and ramped on at 10 mV/us, 11 cycles
-       measured from one cycle after WAKE
+     - up to 15.5 us: rail held at 0.90 V for 3 us, raised to 0.96 V at 40 mV/us and ramped on at 10 mV/us,
+       stopped 13 cycles after WAKE
      - 0.25 ns
-     - 13
+     - 14 (four corners, ten samples at ss_cold)
    * - ``pce_fast``
-     - 30 cycles at 6.78 MHz, the last 10 measured
+     - 35 cycles at 6.78 MHz from a preset tank, store and reference, the last 10 measured
      - 0.25 ns
-     - 13
+     - 24 (four corners, ten samples at tt, ten at ss_cold_high_coil)
    * - ``pce_slow``
-     - 30 cycles at 125 kHz, the last 5 measured
+     - 15 cycles at 125 kHz, the last 5 measured
      - 20 ns
-     - 14
+     - 15 (four corners, ff_hot with a 1.5 V coil, ten samples at tt)
+   * - ``function``
+     - 20 cycles at 6.78 MHz, then 30 cycles at 125 kHz from an empty store
+     - 0.5 ns and 20 ns
+     - 4
+   * - ``range_switch``
+     - 45 cycles with RANGE switched, then 30 cycles with RANGE held low
+     - 0.25 ns
+     - 4
    * - ``charged_store``
      - 5 us
-     - 0.25 ns
-     - 3
+     - 1 ns
+     - 4
+   * - ``driver_delay``
+     - 9.3 us
+     - 1 ns
+     - 2
+   * - ``wake_ramp``
+     - 28 us, the field ramped over 20 us
+     - 0.5 ns
+     - 1 (ss_cold)
+   * - ``wake_low``
+     - 20 us with a 1.2 V coil
+     - 0.5 ns
+     - 1 (ss_cold)
    * - ``comparator_delay``
-     - three runs: two fast cycles, the second measured (247 ns at 1.66 V), 1.75 periods of the slow sine,
-       the last one measured (15.4 us at 1.66 V), and 13.5 us of trip-point ramps
-     - 0.05 ns, 2 ns and 10 ns
+     - three runs: two fast cycles, 1.75 periods of the slow sine, and the trip-point ramps
+     - set per run in the deck
      - 4 in ``signoff/comparator.toml``, 4 in ``signoff/violin_bridge.toml``
+
+The subsections below record how earlier settings were chosen, with the decks of their time.
 
 Every bench of the configuration uses Gear integration and the KLU solver. Before these changes the solver
 was Sparse, ``startup`` had a 0.25 ns step limit, ``control_wake`` held the rail at 0.85 V and ran for 25 us,

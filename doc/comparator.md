@@ -575,6 +575,34 @@ closed-state threshold below the input that conduction gives, a state taken from
 element, and a lower closing threshold armed only after the terminal has fallen) do not arise. The static
 trip point in each state of the switch is printed by `comparator_delay`.
 
+### Mismatch at ss_cold_high_coil
+
+Row `reverse_fast_high_coil_mismatch` runs `pce_fast` over ten mismatch samples at ss_cold_high_coil. With
+the 35-cycle deck (`signoff sim` of that deck over both sets of mismatch samples, run-time notes, section
+"Shorter benches for the fourth corner"; extracted bridge and comparator) it gave 1.79% to 7.42% reverse charge
+in seven samples, 13.7% in sample 10 and 13.3% in sample 7, and no value in sample 6, where GP1F stops
+closing after the third cycle. In sample 7 the latest opening comes 3.47 ns after ACP falls through VOUT with
+-12.6 mA through the switch (PCE 78.6%, VCR 0.861), in sample 10 3.06 ns with -9.9 mA (PCE 82.1%, VCR 0.869),
+against 1.07 ns and -2.7 mA without mismatch. The first run of the row, in a `.ci/run` with a 20-cycle deck,
+gave 13.9% in sample 7 and the same stop in sample 6. The locked mismatch rows run at tt, so only this row sees
+it. The slow openings of samples 7 and 10 were not traced.
+
+A debug copy of the run of sample 6 (its deck and `cells.spice`, run with `ngspice -b run.sp`, with the inner
+nodes of comparator 1 and driver 1 saved) shows why comparator 1 stops. In the first three cycles NB is still
+at 0.71 to 0.79 V, and with ACP 0.2 V above VOUT D2 rises to 1.65 V, X to 1.64 V and OUT closes the switch.
+From the fourth cycle NB has settled to 0.65 V. The same 0.19 V of input then pulls D1 down to 0.85 V, where
+MCL holds it, about 0.85 V below VDD, and MCL feeds D1 from D2. D2 only reaches 1.30 V, 0.4 V below VDD, so
+neither cascode MC1 nor MC2 conducts into the gain node, X stays below 0.12 V and OUT stays low. The larger
+the input, the more M1 takes and the more MCL draws from D2. The run does not show whether a slower input
+would trip the comparator on its way up. It shows that with the coil's input, rising at about 20 mV/ns to
+0.19 V, the comparator of this sample no longer trips once the bias has settled. Both gates of that side then
+stay open, ACP rises only about 0.2 V above VOUT, and the run still gives PCE 82.0%, VCR 0.877 and 1.2%
+reverse charge, while side 2 closes in every cycle.
+
+No repair was tried yet. The clamp's current from the idle side, the folding currents on D2 and the tail at
+-40 C with the ss process set the window, so a repair changes the input stage and its layout, and it is left
+open with the row in `signoff/pending`.
+
 ## Layout
 
 The layout is drawn by `layout/comparator.tcl`, which places devices from the kit's Magic generators in rows
@@ -754,6 +782,20 @@ limit at tt and ff_hot. The switch still turns on late (delay_on_ns is 18.6 at t
 the conduction is short and VCR misses its row at both corners, and the turn-off on a rail at the wake
 threshold is 4.10 ns against 2.5 ns. The first cut's control_wake figure is its nominal run, and its
 pce_fast run at ff_hot was not made.
+
+### Schematic against layout at ff_hot
+
+On the schematics of all four cells (`signoff sim signoff/violin_bridge.toml pce_fast pce_slow startup
+--schematic --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0`, with the schematics' estimated wire
+loads, not a sign-off), `pce_fast` at ff_hot gave 78.3% against 80.7% on the extracted comparator, with
+conduction_ns 3.6 against 7.1. In that run GP1F closes twice in most cycles: it opens while the switch still
+carries about 7.6 mA forward with ACP 66 mV above VOUT, because the faster schematic comparator trips on its
+static offset (about 70 mV at ff_hot) as soon as the I R_on input falls to it, and it closes again for under
+1 ns some 3 ns later while ACP is still 40 to 50 mV above VOUT. On the extracted comparator the same opening
+comes 1.5 ns before the terminal's crossing with about 4.6 mA forward (`pce_fast` at ff_hot in the run of the
+S enable chain, the driver's notes), and `function` counts one closing per cycle at every corner, so the
+sign-off netlist does not do it. The schematic's figures are therefore not a guide to the fast range at
+ff_hot.
 
 ### Operating point on the extraction
 

@@ -14,65 +14,91 @@ and read the figures in `build/crossings/spec/values.csv` and `build/special_cas
 
 | Corner | Process | Temperature | Coil peak | vdd of the block benches | Resistors and capacitors |
 |---|---|---|---|---|---|
-| ss_cold_high_coil | ss | -40 C | 1.95 V | 1.66 V | high |
 | ff_hot_low_coil | ff | 85 C | 1.5 V | 1.28 V | low |
 | ss_hot_low_coil | ss | 85 C | 1.5 V | 1.28 V | high |
 | ss_cold_low_passives | ss | -40 C | 1.5 V | 1.28 V | low |
 | ff_hot_high_passives | ff | 85 C | 1.95 V | 1.66 V | high |
 
-The figures below come from one run of all nine benches of `make crossings` at the five crossings,
+ss, -40 C with a 1.95 V coil, the crossing where the reverse charge at 6.78 MHz was worst, is now the fourth corner
+of `signoff/corners.toml` (`ss_cold_high_coil`), so CI holds every row there and it is no longer a crossing.
+
+The figures below come from one run of all nine benches of `make crossings` at the four crossings,
 `signoff sim benches/cases.toml bridge_ron comparator_dc comparator_delay driver_sleep reference_wake ref_startup
-pce_fast pce_slow startup --corner <the five crossings> --samples 0`, on the extracted bridge and comparator
-(with its folding-node clamp and 28 units on MP1F) and the driver and reference on the schematic. This is
-the circuit of the final CI run. The rows that hold at every corner are held here too, and the rows set at tt alone
-are given for reference.
+pce_fast pce_slow startup --corner <the four crossings> --samples 0 --out build/crossings`, on the extracted
+bridge and comparator (with its folding boost) and the driver (with its S enable chain) and the reference on
+their schematics. This is the circuit of the final CI run. `pce_fast` ran there from the reference preset awake
+for 20 cycles, a deck that was then lengthened to 35 cycles; at the four corners of `signoff/corners.toml` the
+two decks differ by at most 0.04 points of PCE and 0.19 points of reverse charge (the run-time notes). The rows that hold at every corner are held here too, and the rows set at one corner are given
+for reference.
 
-| Figure | Limit | ss_cold_high_coil | ff_hot_low_coil | ss_hot_low_coil | ss_cold_low_passives | ff_hot_high_passives |
-|---|---|---|---|---|---|---|
-| `bridge_ron` r_path_ohm | 20 | 8.44 | 11.6 | 13.8 | 14.0 | 8.43 |
-| `pce_fast` pce_pct | 70 | 83.6 | 79.5 | 80.0 | 80.7 | 82.0 |
-| `pce_fast` vcr | 0.85 | 0.906 | 0.892 | 0.877 | 0.888 | 0.901 |
-| `pce_fast` reverse_pct | 10 | **10.3** | 0.55 | 1.67 | 3.66 | 5.46 |
-| `pce_fast` delay_on_ns | | 8.77 | 9.87 | 11.4 | 9.59 | 9.97 |
-| `pce_slow` pce_pct | 80 | 91.7 | 86.4 | 88.9 | 88.5 | 88.1 |
-| `pce_slow` reverse_pct | 5 | 1.42 | 0.19 | 0.60 | 0.66 | 0.42 |
-| `pce_slow` ictl_ua | 6 at tt | 2.86 | 5.63 | 3.05 | 3.13 | 6.54 |
-| `startup` t90_us | 10 | 3.40 | 3.71 | 3.81 | 3.71 | 3.38 |
-| `ref_startup` start_us, worst | 10 | 4.53 | 2.17 | 2.50 | 3.63 | 2.74 |
-| `comparator_delay` net_off_gate_fast_ns | 2.5 | 1.42 | 0.45 | 0.75 | 1.85 | 0.71 |
-| `comparator_delay` net_off_gate_slow_ns | 80 | 37.4 | -18.1 | 26.2 | 47.7 | -11.7 |
-| `comparator_dc` worst saturation margin (mV) | 50 | 440 | 246 | 270 | 302 | 193 |
-| `comparator_dc` out_nobias_fast_v | 0.1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| `reference_wake` wake_rise_v | | 1.007 | 1.036 | 1.035 | 1.050 | 0.982 |
-| `driver_sleep` gf_rest_v | | 1.660 | 1.280 | 1.280 | 1.280 | 1.660 |
+| Figure | Limit | ff_hot_low_coil | ss_hot_low_coil | ss_cold_low_passives | ff_hot_high_passives |
+|---|---|---|---|---|---|
+| `bridge_ron` current path (ohm) | 20 (12 at tt) | 11.6 | 13.8 | 14.0 | 8.43 |
+| `bridge_ron` S segment alone (ohm) | 200 or more at tt | 222 | 261 | 277 | 167 |
+| `pce_fast` pce_pct | 70 | 79.1 | 80.1 | 80.2 | 82.5 |
+| `pce_fast` vcr | 0.85 | 0.890 | 0.873 | 0.883 | 0.904 |
+| `pce_fast` reverse_pct | 10 (project 7) | 0.53 | 1.36 | 4.06 | 0.56 |
+| `pce_fast` delay_on_ns | | 10.3 | 12.2 | 10.2 | 9.92 |
+| `pce_fast` delay_off_max_ns, latest opening after the terminal's fall through VOUT | | -1.16 | 1.16 | 1.95 | -0.19 |
+| `pce_fast` ictl_ua | 200 at tt | 141 | 112 | 117 | 150 |
+| `pce_slow` pce_pct | 80 | 86.1 | 88.8 | 88.5 | 87.8 |
+| `pce_slow` reverse_pct | 5 | 0.19 | 0.73 | 0.77 | 0.41 |
+| `pce_slow` ictl_ua | 6 at tt | 5.85 | 3.06 | 3.13 | 6.84 |
+| `startup` t90_us | 10 | 3.70 | 3.80 | 3.46 | 3.40 |
+| `ref_startup` start_us, worse range | 10 | 2.17 | 2.50 | 3.62 | 2.68 |
+| `comparator_delay` net_off_gate_fast_ns | 2.5 | -0.08 | 1.54 | **2.50** | 0.37 |
+| `comparator_delay` net_off_gate_slow_ns | 80 | -18.0 | 38.2 | 57.0 | -9.60 |
+| `comparator_dc` least saturation margin (mV) | 50 | 251 | 270 | 302 | 209 |
+| `comparator_dc` inversion coefficient, slow and fast tail | 0.1 or less and 7 or more at tt | 0.065, 4.45 | 0.066, 4.78 | 0.149, 10.3 | 0.070, 5.15 |
+| `reference_wake` wake_rise_v | 0.9 to 1.05 | 1.036 | 1.035 | 1.050 | 0.982 |
+| `reference_wake` wake_fall_v | 0.85 or less | 0.822 | 0.832 | **0.864** | 0.770 |
+| `reference_wake` reference current, slow range (uA) | 0.8 at tt | 0.807 | 0.642 | 0.716 | 0.673 |
 
-Figures in bold miss the specification's limit. Every block works at every crossing. The reverse charge at
-6.78 MHz misses by 0.3 points at ss and -40 C with a 1.95 V coil, where the comparator opens the switch latest
-(net_off_gate_fast_ns 1.42 ns from the crossing) while the coil drives the most current. It is listed in
-`signoff/pending`. The deliberate offset that would open the switch earlier there is the one that kept a switch
-of one mismatch sample from closing (the comparator notes).
+Figures in bold miss a limit that holds at every corner. Every block works at every crossing, and the locked rows
+of the specification hold at all four. Two of the project's own rows miss at ss, -40 C with a 1.5 V coil and low
+resistors and capacitors:
+
+- `net_turn_off_fast`, the comparator bench driven as the terminal of a conducting switch, gives 2.504 ns
+  against 2.5 ns. The same row misses at ss_cold in CI (3.20 ns) and is in `signoff/pending`; the crossing
+  adds no new cause.
+- `wake_fall`, the rail at which WAKE falls again, is 0.864 V against 0.85 V. The passive rail at a 1.5 V coil
+  does not dip that low, but the margin below the wake threshold is smaller there. This crossing miss was not
+  traced further and is not in `signoff/pending`, which lists the rows of the sign-off configurations.
+
+The rows of one corner (the tt rows of the bridge's path, the S segment, the inversion coefficients, the control
+and reference currents, and `brownout_wake_fall` at ss_cold) are printed as missed in the run's report where a
+crossing falls outside them, as `bridge_small_segment` at ff_hot_high_passives (167 ohm) and
+`brownout_wake_fall` at three crossings (0.94 to 1.28 us). Those are not limits there. `brownout_wake_fall`
+holds at ss_cold alone because at the faster and hotter corners the brown-out detector trips below 0.6 V and
+the rail detector drops WAKE about 1 us after the crossing instead (the row's reason): `signoff sim
+signoff/violin_bridge.toml reference_wake --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0` gave
+1.17 us at tt and 0.23 us at ss_cold, and wake_fall_v 0.810, 0.824, 0.815 and 0.816 V at the four corners.
 
 ## Special cases
 
-The special cases ran on the circuit of the last CI run (extracted bridge and comparator, the driver and the
-reference on the schematic), each at the corner where it is hardest. `benches/cases.toml` holds a row for
-each of them, so the runs below say met or missed.
+The special cases ran with `make special_cases` on the circuit of the final CI run (extracted bridge and
+comparator with its folding boost, the driver with its S enable chain and the reference on their schematics),
+each at the corner where it is hardest. `benches/cases.toml` holds a row for each of them, so the runs below say
+met or missed.
 
 | Case | Command | Figure | Row |
 |---|---|---|---|
-| RANGE high at 125 kHz | `signoff sim benches/cases.toml wrong_range --corner tt --samples 0` | 39 closings of every gate in each cycle, PCE 36.9%, reverse charge 1.9%, VCR 0.911, control current 118 uA | wrong_range_overlap, met (0 ns with both sides closed) |
+| RANGE high at 125 kHz | `signoff sim benches/cases.toml wrong_range --corner tt --samples 0` | 37 to 39 closings of every gate in each cycle, PCE 36.7%, reverse charge 1.7%, VCR 0.909, control current 119 uA | wrong_range_overlap, met (0 ns with both sides closed) |
 | Field removed from a charged store, fast range | `signoff sim benches/cases.toml field_removed device_voltages --corner ff_hot --samples 0` | no gate closing after the field, 2.2e-5% of the load's charge back through the bridge | field_removed_closings_fast, met |
 | Field removed from a charged store, slow range | same run | no gate closing after the field, 0.084% of the load's charge back through the bridge | field_removed_closings_slow, met |
-| Device voltages, 1.95 V coil, 20 kohm | same run | at most 1.942 V between two terminals of a bridge device over the second half of each run (MN1 and MN2, fast range), 1.951 V over the whole run | device_voltages, met |
+| Device voltages, 1.95 V coil, 20 kohm | same run | at most 1.942 V between two terminals of a bridge device over the second half of each run (MN1 and MN2, fast range), 1.9504 V over the whole run | device_voltages, met |
 
-The largest voltage over the whole run, 1.951 V, comes in the first microseconds, while the control starts into
-a store preset near the coil peak with the coil at its full amplitude, and it stays within 1 mV of the kit's
-1.95 V rating. On the first circuit that start gave 2.11 V across MP1F. The start-up hold of the repaired driver
-keeps a gate at the rail unless its own terminal is above it, which removed that peak.
+The largest voltage over the whole run, 1.9504 V, is 0.4 mV over the kit's 1.95 V rating. It comes in the first
+microseconds, while the control starts into a store preset near the coil peak with the coil at its full
+amplitude. The row judges the second half of each run, where the part runs in steady state, so it is met. The
+run before the folding boost and the S enable chain gave 1.951 V, 1 mV over the rating, in the same place. On the
+first circuit that start gave 2.11 V across MP1F. The start-up hold of the repaired driver keeps a gate at the
+rail unless its own terminal is above it, which removed that peak.
 
 An earlier run of the same cases, with a driver interlock on the opposite terminal that was later taken out
 (the driver's notes), gave 38 to 40 closings per cycle with RANGE high at 125 kHz and 7.1e-5% of the load's
-charge back after the field in the fast range, and within 0.1 point or 1 mV of the figures above otherwise.
+charge back after the field in the fast range, and otherwise within 0.1 point or 1 mV of the run before the
+folding boost, which gave 39 closings per cycle and PCE 36.9% with RANGE high at 125 kHz.
 
 The first circuit, before the repairs, gave 25 gate closings after the field in the slow range and 60 closings
 of every gate in each cycle with RANGE high at 125 kHz (PCE 34.8%). The project's own rows `range_switch`
