@@ -6,12 +6,13 @@
 .param freq=6.78e6
 .csparam p_freq={freq}
 
-* rail held while the reference starts, then ramped slowly through the wake threshold, 0.96 V to 1.07 V in 11 us
+* rail held at 0.90 V from an operating point, then ramped slowly through the wake threshold, 0.96 V to 1.07 V
+* in 11 us
 * The ramp runs past 1.05 V, the highest WAKE that row wake_rise allows, so that the cycles after any such WAKE
 * fit in the run. The run stops 13 cycles after WAKE.
-* It holds 0.90 V, the least wake threshold that the rows allow, and climbs to 0.96 V at 40 mV/us, below the
-* lowest WAKE of the mismatch samples at ss_cold (0.984 V), because the rail below it only costs run time.
-vsup sup 0 pwl(0 0.90 3u 0.90 4.5u 0.96 15.5u 1.07)
+* It holds 0.90 V, the least wake threshold that the rows allow, and climbs to 0.96 V at 120 mV/us, below the
+* lowest WAKE of the mismatch samples at ss_cold (0.970 V), because the rail below it only costs run time.
+vsup sup 0 pwl(0 0.90 0.5u 0.90 1u 0.96 12u 1.07)
 rsup sup vddc 1
 
 * coil terminal of the active diode under test crosses the rail near its 1.2 V peak
@@ -34,12 +35,17 @@ rrange range vddc 1k
 vrep vddc drep 0
 xrep drep nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 
-.tran 0.25n 15.5u 0 0.25n uic
+* start from an operating point on the 0.90 V rail with WAKE guessed low
+* Between its falling and rising thresholds the reference holds either state, and the circuit starts asleep.
+* The operating point gives the reference its settled current at once, where the earlier start from 0 V with
+* uic held the rail for 3 us while the reference settled.
+.nodeset v(wake)=0
+.tran 0.25n 12u 0 0.25n
 .save v(vddc) v(wake) v(gp1f) v(gp1s) i(vrep) v(acp)
 
 .control
-* skip the power-on, in which WAKE follows the rail for a ns
-stop when time > 1u
+* skip the first 0.2 us
+stop when time > 0.2u
 run
 
 * stop 13 cycles after WAKE, because the measure reads 12
@@ -47,7 +53,7 @@ delete all
 stop when v(wake) > 0.75
 resume
 let t_wake = time[length(time) - 1]
-if t_wake < 15.4u
+if t_wake < 11.9u
   let t_end = t_wake + 13 / p_freq
   delete all
   stop when time > $&t_end

@@ -13,8 +13,8 @@
 .csparam p_cstore={cstore}
 .csparam p_vcoil={vcoil}
 
-* coil, preset at its loaded amplitude
-xcoil tp acn coil freq={freq} lcoil={lcoil} vpeak={vcoil} vtank0={-vtank}
+* coil, preset at its loaded amplitude by the operating point
+xcoil tp acn coil_preset freq={freq} lcoil={lcoil} vpeak={vcoil} vtank0={-vtank}
 vin tp acp 0
 
 * rectifier, fast range
@@ -24,22 +24,25 @@ rrange range vddc 1k
 * meters to the store, kept apart so that the control current is not counted as reverse charge
 vmout vout store 0
 vctl store vddc 0
-cstore store 0 {cstore} ic={vpreset}
+cstore store 0 {cstore}
 rload store 0 {rload}
 
-* preset the reference awake, at its operating point at tt
-* From zero the reference takes about 3 cycles to raise WAKE, and the passive start in between draws the tank
-* down by about 1%, which its Q of 30 restores only over some 20 cycles. Preset awake, the part starts driven.
-* A mismatch sample's rail can still settle some 60 mV from the preset store, with a time constant of about
-* 4 cycles, so 25 cycles settle it before the 10 measured ones.
-.ic v(xdut.nb)=0.58 v(xdut.xref.pb)={vpreset-0.48} v(xdut.xref.s)=0 v(xdut.xref.nr)=0.09
-.ic v(xdut.xref.a)={vpreset-0.52} v(xdut.xref.a1)=0.21 v(xdut.xref.a2)=0.12 v(xdut.xref.a3)=0.054
-.ic v(xdut.xref.y)=0.08 v(xdut.xref.y2)={vpreset-0.3} v(xdut.xref.b1)=0.06 v(xdut.xref.b2)=0.038 v(xdut.xref.b3)=0.018
-.ic v(xdut.xref.x)={vpreset} v(xdut.xref.n1)={vpreset} v(xdut.xref.n)={vpreset} v(xdut.xref.ni)=0 v(xdut.xref.ni1)=0
-.ic v(xdut.wake)={vpreset}
+* start from an operating point with the store held at its preset and the reference guessed awake
+* The guesses are the reference's operating point at tt, and the operating point settles each corner's own
+* bias from them. Started with uic instead, the driver's and the reference's nodes that no initial condition
+* covered pulled WAKE low within 1 ns, and the gates, opened by it, drew the store some 300 mV down
+* before WAKE rose again, so the run needed 25 cycles to settle before the measured ones.
+.nodeset v(xdut.nb)=0.58 v(xdut.xref.pb)={vpreset-0.48} v(xdut.xref.s)=0 v(xdut.xref.nr)=0.09
+.nodeset v(xdut.xref.a)={vpreset-0.52} v(xdut.xref.a1)=0.21 v(xdut.xref.a2)=0.12 v(xdut.xref.a3)=0.054
+.nodeset v(xdut.xref.y)=0.08 v(xdut.xref.y2)={vpreset-0.3} v(xdut.xref.b1)=0.06 v(xdut.xref.b2)=0.038 v(xdut.xref.b3)=0.018
+.nodeset v(xdut.xref.x)={vpreset} v(xdut.xref.n1)={vpreset} v(xdut.xref.n)={vpreset} v(xdut.xref.ni)=0 v(xdut.xref.ni1)=0
+.nodeset v(xdut.wake)={vpreset}
+.ic v(store)={vpreset}
 
-* run 35 cycles, 25 to settle and 10 to measure
-.tran 0.25n 5.162u 0 0.25n uic
+* run 12 cycles, 7 to settle and 5 to measure
+* From this start the store moves under 0.5 mV over the measured cycles in every corner and mismatch sample,
+* and the figures come within 0.01 points of PCE and 0.05 points of reverse charge of a 20-cycle run.
+.tran 0.25n 1.770u 0 0.25n
 .save v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1f) v(xdut.gp2f)
 
 .control

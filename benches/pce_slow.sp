@@ -13,8 +13,8 @@
 .csparam p_cstore={cstore}
 .csparam p_vcoil={vcoil}
 
-* coil, preset at its loaded amplitude
-xcoil tp acn coil freq={freq} lcoil={lcoil} vpeak={vcoil} vtank0={-vtank}
+* coil, preset at its loaded amplitude by the operating point
+xcoil tp acn coil_preset freq={freq} lcoil={lcoil} vpeak={vcoil} vtank0={-vtank}
 vin tp acp 0
 
 * rectifier, slow range
@@ -24,13 +24,25 @@ rrange range 0 1k
 * meters to the store, kept apart so that the control current is not counted as reverse charge
 vmout vout store 0
 vctl store vddc 0
-cstore store 0 {cstore} ic={vpreset}
+cstore store 0 {cstore}
 rload store 0 {rload}
 
-* run 15 cycles, 10 to settle and 5 to measure
-* A 20 ns step limit moves PCE by under 0.1 points against 10 ns and halves the run. WAKE rises in the first
-* cycle, so the preset tank and store settle within 10 cycles.
-.tran 10n 120u 0 20n uic
+* start from an operating point with the store held at its preset and the reference guessed awake
+* The guesses are the reference's operating point at tt, as in the 6.78 MHz bench, and the operating point
+* settles each corner's own bias from them.
+.nodeset v(xdut.nb)=0.58 v(xdut.xref.pb)={vpreset-0.48} v(xdut.xref.s)=0 v(xdut.xref.nr)=0.09
+.nodeset v(xdut.xref.a)={vpreset-0.52} v(xdut.xref.a1)=0.21 v(xdut.xref.a2)=0.12 v(xdut.xref.a3)=0.054
+.nodeset v(xdut.xref.y)=0.08 v(xdut.xref.y2)={vpreset-0.3} v(xdut.xref.b1)=0.06 v(xdut.xref.b2)=0.038 v(xdut.xref.b3)=0.018
+.nodeset v(xdut.xref.x)={vpreset} v(xdut.xref.n1)={vpreset} v(xdut.xref.n)={vpreset} v(xdut.xref.ni)=0 v(xdut.xref.ni1)=0
+.nodeset v(xdut.wake)={vpreset}
+.ic v(store)={vpreset}
+
+* run 10 cycles, 5 to settle and 5 to measure
+* A 20 ns step limit moves PCE by under 0.1 points against 10 ns and halves the run. From the operating point
+* the store moves under 0.5 mV over the measured cycles, and the figures come within 0.07 points of PCE of the
+* earlier 15-cycle run from uic.
+.tran 10n 80u 0 20n
+
 .save v(acp) v(acn) v(store) i(vin) i(vmout) i(vctl) v(xdut.wake) v(xdut.gp1s) v(xdut.gp2s)
 
 .control

@@ -190,7 +190,9 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - blocks the specification
      - No lower closing threshold is used, so nothing has to be armed.
      - ``function`` and ``startup`` (one closing per cycle) at every corner and mismatch sample.
-     - covered
+     - covered; without such a threshold, in four of the ten mismatch samples of ``pce_fast`` at
+       ``ss_cold_high_coil`` one gate still closes a second time in a cycle after opening with under 1 mA
+       left (the comparator's notes, section "Mismatch at ss_cold_high_coil"), which no row counts
    * - Found in the review of the drawn core: the comparator's own row drove INP as an unloaded sine 100 mV
        above INN and gave 1.42 ns at ss, -40 C with a 1.95 V coil, while the circuit opened 2.7 ns after the
        crossing.
@@ -198,7 +200,8 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - The fast half of ``comparator_delay`` drives INP with the circuit's input: a rise at 30 mV/ns to
        180 mV, a step to 130 mV as the switch closes, and a fall at 16 mV/ns to -50 mV, at every corner,
        with a step limit fine enough for the edge that it times.
-     - ``comparator_delay`` (row ``net_turn_off_fast``), also in ``signoff/comparator.toml``.
+     - ``comparator_delay`` (row ``net_turn_off_fast``) in ``signoff/comparator.toml``, on the same extracted
+       comparator, driver and reference as the whole rectifier's runs.
      - covered; the row is missed at ss_cold (3.20 ns) and listed in ``signoff/pending``
    * - Found in the review of the drawn core: one sigma of offset (11 to 12 mV) moves the opening by 0.6 to
        1.2 ns at the fourth corner, and every locked mismatch row runs at tt.

@@ -101,7 +101,8 @@ set bias [list \
     [single MRF_2 $nfet 1 1 VSS NB RFD] [single MRF_3 $nfet 1 1 VSS NB RFD] \
     [single MCBN2 $nfet 1 1 VSS NB VCD] [single MOKN $nfet 1 1 VSS NB NOKB] \
     [single MCBN1 $nfet 1 4 VSS NB VCP] \
-    [single MNF0 $nlvt 1 1 VSS VBNF VBNF] [single MSF $nlvt 1 0.15 RFD RH BPF] \
+    [single MNF0_0 $nlvt 1 1 VSS VBNF VBNF] [single MNF0_1 $nlvt 1 1 VBNF VBNF VSS] \
+    [single MNF0_2 $nlvt 1 1 VSS VBNF VBNF] [single MNF0_3 $nlvt 1 1 VBNF VBNF VSS] [single MSF $nlvt 1 0.15 RFD RH BPF] \
     [single MSC $nlvt 0.42 0.15 VCD RH VCP]]
 
 # Range decode
@@ -182,7 +183,8 @@ set boost_e2 [boost_row 2]
 set reference [list \
     [single MP0 $plvt 1 1 VDD BP DR0] [single MP0C $plvt 2 0.35 DR0 VCP BP] \
     [single MPF0 $plvt 1 1 VDD BPF DRF] [single MPFC $plvt 2 0.35 DRF VCP BPF] \
-    [single MPFN $plvt 1 1 VDD BPF DRN] [single MPFNC $plvt 2 0.35 DRN VCP VBNF] \
+    [single MPFN_0 $plvt 1 1 VDD BPF DRN] [single MPFN_1 $plvt 1 1 DRN BPF VDD] \
+    [single MPFN_2 $plvt 1 1 VDD BPF DRN] [single MPFN_3 $plvt 1 1 DRN BPF VDD] [single MPFNC $plvt 2 0.35 DRN VCP VBNF] \
     [single MPFOFF $plvt 0.42 0.35 VDD RH BPF]]
 
 # name kind gate-tracks stripe-tracks devices. A dash leaves a track empty, to keep fast nets

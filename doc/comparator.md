@@ -80,7 +80,11 @@ in series, about 0.12 uA into the slow PMOS reference BP), MTS (the 0.5 uA slow 
 ranges), MCBN1 (about 0.06 uA into VCP), MOKN, MRF (4 units, 1 uA into the fast PMOS reference
 BPF) and MCBN2 (0.25 uA more into VCP). MRF and MCBN2 reach their loads through the drain switches
 MSF and MSC, which RH closes in the fast range. The fast tail comes from a local multiplier: MPFN
-copies BPF into the low-Vt diode MNF0, and MTF mirrors it with 38 units at 1 uA each.
+(4 units) copies BPF into the low-Vt diode MNF0 (4 units, 4 uA), and MTF mirrors it with 38 units at 1 uA
+each. The tail must stay below the sum of the folding currents (49 units) in every mismatch sample, or
+neither cascode drives X once M1 takes the tail (section "Mismatch at ss_cold_high_coil"). MPF0 feeds both
+the folding sources and MPFN, so its own error cancels from that ratio, and the ratio's spread comes from
+MPFN and MNF0; four units of each halve it.
 
 The PMOS references BP and BPF are cascoded diodes. MP0C and MPFC hold the drains of MP0 and MPF0
 at the same VCP-derived voltage as the folding sources, so that the units copy their current
@@ -122,14 +126,15 @@ fast turn-off at ss_cold (section the comparator's own row at ss_cold below).
 | M2 | nfet | 0.93 | 0.5 | 4 | INN side, 4 fingers, width ratio 4/3 |
 | MTS | nfet | 1 | 1 | 2 | slow tail, 0.5 uA from NB |
 | MTF | nfet lvt | 1 | 1 | 38 | fast tail, 38 units at 1 uA, IC of M2 above 7, headroom at 0.95 V |
-| MNF0 | nfet lvt | 1 | 1 | 1 | diode for MTF |
+| MNF0 | nfet lvt | 1 | 1 | 4 | diode for MTF at 1 uA a unit, 4 units for half the spread of the tail |
 | MR1, MR2 | nfet | 1 | 1 | 1 each | series pair, about 0.12 uA into BP |
 | MOKN | nfet | 1 | 1 | 1 | NB unit |
 | MRF | nfet | 1 | 1 | 4 | 1 uA fast reference |
 | MCBN1 | nfet | 1 | 4 | 1 | about 0.06 uA into VCP |
 | MCBN2 | nfet | 1 | 1 | 1 | 0.25 uA more into VCP in the fast range |
 | MSF, MSC | nfet lvt | 1, 0.42 | 0.15 | 1 | drain switches, closed in the fast range |
-| MP0, MPF0, MPFN | pfet lvt | 1 | 1 | 1 | PMOS unit, references and tail feed, 1 um2 for matching and low leakage |
+| MP0, MPF0 | pfet lvt | 1 | 1 | 1 | PMOS unit, references, 1 um2 for matching and low leakage |
+| MPFN | pfet lvt | 1 | 1 | 4 | tail feed, 4 uA into MNF0, 4 units for half the spread of the tail |
 | MP1C, MP2C | pfet lvt | 1 | 1 | 4 | 0.5 uA each, 0.25 uA folded in the slow range |
 | MP1F | pfet lvt | 1 | 1 | 28 | 7 more than MP2F, early turn-off, still closes in the worst mismatch sample |
 | MP2F | pfet lvt | 1 | 1 | 21 | near M2 with both inputs at VDD |
@@ -599,15 +604,46 @@ would trip the comparator on its way up. It shows that with the coil's input, ri
 stay open, ACP rises only about 0.2 V above VOUT, and the run still gives PCE 82.0%, VCR 0.877 and 1.2%
 reverse charge, while side 2 closes in every cycle.
 
-No repair was tried yet. The clamp's current from the idle side, the folding currents on D2 and the tail at
--40 C with the ss process set the window, so a repair changes the input stage and its layout, and it is left
-open with the row in `signoff/pending`.
+The currents of comparator 1 in a second debug copy of the same run (ngspice on the run folder of sample 6,
+1.2 us, with the drain currents of every tail and folding unit, MNF0, MPFN and MPF0 saved) show what sets
+the window. At the peak of the input in cycle 8 the 38 tail units carry 51.9 uA and the folding sources
+31.0 uA (MP1F) and 21.3 uA (MP2F), 52.3 uA together. Once M1 takes the tail, D1 can only hold its folding
+current, so the rest of the tail comes from D2 through MCL and M2, and with the tail as large as both folding
+currents nothing is left for MC2 and X. By design the tail is 38 units against 49, 22% less. In this sample
+a tail unit carries 1.366 uA against 1.142 uA in its diode MNF0 (a ratio of 1.196), and MPFN 1.106 uA against
+1.07 uA in an average folding unit. MPF0 feeds both the folding sources and MPFN, so its own error cancels,
+and the ratio of the tail to the folding currents rests on the two single units MPFN and MNF0. The kit's
+mismatch of a single low-Vt PMOS unit of 1 um2 is about twice that of the NMOS unit (10.9 mV and 5.5 mV of
+threshold), and at -40 C a few millivolts move a unit's current by several percent.
+
+#### Repair: four units in MPFN and MNF0
+
+MPFN and MNF0 now have four units each, at the same 1 uA a unit, so the ratio of the tail to the folding
+currents spreads half as far and the tail is unchanged. The fast range draws 3 uA more in each comparator.
+The layout places the four MNF0 units in the bias row and the four MPFN units in the reference row, each pair
+sharing a supply stripe, and the cell grows from 51.2 um to 55.0 um in width (5442 um2); DRC and LVS are
+clean (`signoff run signoff/comparator.toml --only drc,lvs,pex`).
+
+The same `pce_fast` deck of 35 cycles on the new extraction (`signoff sim signoff/violin_bridge.toml pce_fast
+--corner ss_cold_high_coil --samples 10`) met the row: every sample switched in every cycle, and the reverse
+charge came to 0.68% to 8.15% (sample 9, the latest opening 2.49 ns after the terminal's fall with -7.72 mA),
+against 1.66% without mismatch. PCE over the samples was 80.80% to 84.72% and VCR 0.897 to 0.912. The draws
+differ from those before, because each added device takes its own draw, so the samples are not the same
+circuits as the ones above. At tt, ss_cold and ff_hot without mismatch the new comparator gave PCE 82.22%,
+81.27% and 80.56%, VCR 0.902, 0.880 and 0.907 and reverse charge 0.61%, 7.35% and 0.57%, against 82.29%,
+81.31%, 80.71%, 0.900, 0.878, 0.906, 0.62%, 7.45% and 0.56% in the `.ci/run` of commit 52c70de. The
+fast range's control current rose by about 6 uA (130.6 uA at tt), and PCE fell by 0.04 to 0.15 points.
+
+In four of the ten samples one gate closed twice in a cycle (20 openings in 10 cycles): the switch opened
+0.05 to 0.25 ns after the terminal's fall with under 1 mA left, and the comparator closed it once more in the
+same cycle. The waveforms of these closings were not traced. Before the repair one sample of ten did this. The reverse charge of those samples stays at 0.80% to 2.57%. The
+locked rows count closings at the four corners without mismatch, where every gate closes once per cycle.
 
 ## Layout
 
 The layout is drawn by `layout/comparator.tcl`, which places devices from the kit's Magic generators in rows
 and wires them by hand. `make layout` runs it and writes `build/layout/comparator.gds`, and `make plots`
-redraws the picture below. The cell is 51.2 um by 98.9 um (5059 um2).
+redraws the picture below. The cell is 55.0 um by 98.9 um (5442 um2).
 
 ![Comparator layout, drawn by layout/plot.py from build/layout/comparator.gds](comparator_layout.png)
 
@@ -623,7 +659,7 @@ aligned on the right, next to the spines.
 
 | Row, from the bottom | Devices |
 |---|---|
-| bias | MR1, MR2, MRF (4 units), MCBN2, MOKN, MCBN1, MNF0, MSF, MSC |
+| bias | MR1, MR2, MRF (4 units), MCBN2, MOKN, MCBN1, MNF0 (4 units), MSF, MSC |
 | logic_n | MRI1N, MRI2N, MNFOFF |
 | tail_a, tail_b | MTF (19 two-finger units), MTS (one two-finger unit) |
 | pair | M1 and M2 with dummies, then MCL next to the spines |
@@ -632,7 +668,7 @@ aligned on the right, next to the spines.
 | fold_d2_low, fold_d1_low, fold_d1_high, fold_d2_high | MP1F, MP2F, MP1C, MP2C |
 | boost_e1, boost_e2 | MP1E, MP2E (ten two-finger units each) |
 | logic_p | MRI1P, MRI2P, MOKP |
-| reference | MP0, MP0C, MPF0, MPFC, MPFN, MPFNC, MPFOFF |
+| reference | MP0, MP0C, MPF0, MPFC, MPFN (4 units), MPFNC, MPFOFF |
 
 The rows are stacked so that the nets of the signal path stay short. The tail rows lie right under the
 pair, the mirror and the output pull-downs lie between the pair and the cascodes, and the output pull-ups
@@ -725,7 +761,8 @@ carried `lvs_ignore=open`, so the LVS netlist is the same with or without them.
 
 ## Layout results
 
-All figures in this section come from the extracted layout, and the figures of `comparator_delay` in it
+This section records the first layouts, before the folding boost and before MPFN and MNF0 took four units
+each (section "Mismatch at ss_cold_high_coil"). All figures in this section come from the extracted layout, and the figures of `comparator_delay` in it
 from its earlier version (section Results). The wiring is the sum of the extracted
 capacitances on each net in `build/signoff/comparator/netlists/comparator.spice`. The first cut is the
 layout of single-finger devices that this one replaces.
