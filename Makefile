@@ -9,6 +9,7 @@ PYTHON_EXE ?= python3
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = bridge comparator
 LAYOUT_GDS = $(LAYOUTS:%=build/layout/%.gds)
+LAYOUT_MERGED = $(LAYOUTS:%=build/extracted/%_merged.spice)
 
 .PHONY: all netlists layout plots test signoff check pce_fast crossings special_cases clean
 
@@ -28,7 +29,7 @@ build/lvs/%.spice: cells/%.sch | $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set lvs_netlist 1; set lvs_ignore 1' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(LAYOUT_MERGED)
 
 # draw a cell with Magic from its Tcl script, in its own folder
 build/layout/%.gds: layout/%.tcl
@@ -37,6 +38,11 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@grep '^$*:' $(@D)/$*.log
 	@test -s $@ || { echo "magic wrote no layout for $*, see $(@D)/$*.log"; exit 1; }
+
+# extract a drawn cell (capacitance only) and write its parallel fingers as one device each, for simulation
+build/extracted/%_merged.spice: build/layout/%.gds build/sch/%.spice build/lvs/%.spice layout/merge_parallel.py
+	signoff extract layout/extract.toml $*
+	python3 layout/merge_parallel.py build/extracted/$*.spice $@
 
 # redraw the layout plot of the documents
 plots: layout

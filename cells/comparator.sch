@@ -108,12 +108,12 @@ C {lab_pin.sym} 1220 470 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 1220 530 0 1 {name=l63 lab=DRN}
 C {lab_pin.sym} 1220 500 0 1 {name=l64 lab=VDD}
 T {4 units, 4 uA into the tail diode, a quarter of the mismatch of one unit} 1180 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 500 0 0 {name=MPFNC W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 500 0 0 {name=MPFNC W=2 L=0.35 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 500 0 0 {name=l65 lab=VCP}
 C {lab_pin.sym} 1620 470 0 1 {name=l66 lab=DRN}
 C {lab_pin.sym} 1620 530 0 1 {name=l67 lab=VBNF}
 C {lab_pin.sym} 1620 500 0 1 {name=l68 lab=VDD}
-T {same VSD as MPF0} 1580 550 0 0 0.2 0.2 {}
+T {4 units like MPFN, so that MPFN has the VSD of MPF0} 1580 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 500 0 0 {name=MNF0 W=1 L=1 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 500 0 0 {name=l69 lab=VBNF}
 C {lab_pin.sym} 2020 470 0 1 {name=l70 lab=VBNF}

@@ -28,7 +28,7 @@ DEV = [
     ("MPFC", "pl", 2, 0.35, 1, "BPF", "VCP", "DRF", "VDD", "copies the VSD of the folding sources"),
     ("MPFOFF", "pl", 0.42, 0.35, 1, "BPF", "RH", "VDD", "VDD", "holds BPF at VDD in the slow range"),
     ("MPFN", "pl", 1, 1, 4, "DRN", "BPF", "VDD", "VDD", "4 units, 4 uA into the tail diode, a quarter of the mismatch of one unit"),
-    ("MPFNC", "pl", 2, 0.35, 1, "VBNF", "VCP", "DRN", "VDD", "same VSD as MPF0"),
+    ("MPFNC", "pl", 2, 0.35, 4, "VBNF", "VCP", "DRN", "VDD", "4 units like MPFN, so that MPFN has the VSD of MPF0"),
     ("MNF0", "nl", 1, 1, 4, "VBNF", "VBNF", "VSS", "VSS", "tail diode, 4 units at 1 uA, so the tail stays below MP1F and MP2F together in mismatch"),
     ("MNFOFF", "n", 0.42, 0.15, 1, "VBNF", "RL", "VSS", "VSS", "holds VBNF at VSS in the slow range"),
     # tail

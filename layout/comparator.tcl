@@ -184,7 +184,9 @@ set reference [list \
     [single MP0 $plvt 1 1 VDD BP DR0] [single MP0C $plvt 2 0.35 DR0 VCP BP] \
     [single MPF0 $plvt 1 1 VDD BPF DRF] [single MPFC $plvt 2 0.35 DRF VCP BPF] \
     [single MPFN_0 $plvt 1 1 VDD BPF DRN] [single MPFN_1 $plvt 1 1 DRN BPF VDD] \
-    [single MPFN_2 $plvt 1 1 VDD BPF DRN] [single MPFN_3 $plvt 1 1 DRN BPF VDD] [single MPFNC $plvt 2 0.35 DRN VCP VBNF] \
+    [single MPFN_2 $plvt 1 1 VDD BPF DRN] [single MPFN_3 $plvt 1 1 DRN BPF VDD] \
+    [single MPFNC_0 $plvt 2 0.35 DRN VCP VBNF] [single MPFNC_1 $plvt 2 0.35 VBNF VCP DRN] \
+    [single MPFNC_2 $plvt 2 0.35 DRN VCP VBNF] [single MPFNC_3 $plvt 2 0.35 VBNF VCP DRN] \
     [single MPFOFF $plvt 0.42 0.35 VDD RH BPF]]
 
 # name kind gate-tracks stripe-tracks devices. A dash leaves a track empty, to keep fast nets

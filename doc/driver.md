@@ -338,10 +338,11 @@ stay in `signoff/pending`. Three attempts on the driver are recorded in the desi
 the slow range at 6.78 MHz is outside the operating conditions in the README.
 
 At ss_cold_high_coil the same mode change holds the rail at about 1.04 V with WAKE high, and after RANGE rises
-again the fast comparators decide 35 to 71 ns late for two to three cycles. Both sides are then closed
-together for 9.58 ns in two windows (`range_switch` at ss_cold_high_coil, after the F arming), so
-`range_switch_overlap` stays in `signoff/pending` at that corner too. The section "RANGE switched back at
-ss_cold_high_coil" below gives the charge that the overlap draws from the store.
+again the fast comparators decide late for two to three cycles. Both sides are then closed together, for
+9.58 ns in two windows after the F arming and 66.8 ns in four windows on the present comparator (`range_switch`
+at ss_cold_high_coil, extracted comparator), so `range_switch_overlap` stays in `signoff/pending` at that
+corner too. The section "The charge that the overlap
+draws from the store" below gives that charge.
 
 With a 1.2 V coil at ss_cold (`wake_low` with the extracted comparator) the active rail does not hold after
 WAKE. The comparator's output rises about 11 ns after its trip point, past the coil terminal's peak, and the
@@ -459,8 +460,9 @@ after conduction). On that comparator, with the arming latch, `signoff sim signo
 --samples 0` (every corner, extracted bridge and comparator) printed both_closed_ns 65.72 at ss_cold_high_coil and
 0 at tt, ss_cold and ff_hot, closings_max 1 at every corner, both_closed_low_ns 0 at every corner, and
 closings_max_low 2 at ss_cold and 1 elsewhere. The overlap at ss_cold_high_coil is thus longer than the 9.58 ns
-above, and the overlap at ss_cold after a brown-out is gone. The longer overlap was not traced, and its charge
-drawn from the store was not measured, so `range_switch_overlap` stays in `signoff/pending`. With RANGE held low
+above, and the overlap at ss_cold after a brown-out is gone. The longer overlap was not traced; the section "The charge that the overlap draws from the
+store" below measures that charge on the present circuit, and `range_switch_overlap` stays in
+`signoff/pending`. With RANGE held low
 at ss_cold, GP2S closed at 1.606 us while WAKE was low after a brown-out and again at 1.629 us, 3 ns after WAKE
 rose, in one counting cycle, so row `range_low_closings` missed. The next section mends it.
 
@@ -486,6 +488,22 @@ release_margin_ns stayed at 4.39, 3.97 and 3.40 ns. Against the same command bef
 moved by at most 0.01 points of PCE and its latest opening by at most 0.01 ns at each corner, and the worst
 net_off_at_wake_ns of `control_wake` by 0.01 ns. `pce_slow` moved by up to 0.08 points (87.33% to 87.25% at
 ff_hot), but its deck was shortened between the two runs, so that change is not the driver's alone.
+
+### The charge that the overlap draws from the store
+
+On the comparator with four units in MPFN and MNF0 (comparator notes, section "Mismatch at ss_cold_high_coil"),
+`signoff sim signoff/violin_bridge.toml range_switch --corner ss_cold_high_coil --samples 0` printed
+both_closed_ns 66.84, closings_max 1, both_closed_low_ns 0 and closings_max_low 1 (extracted bridge and
+comparator, schematic driver and reference). A debug copy of the run's first half, with the store current
+i(vmout) and the store saved (the same deck and cells, run with `ngspice -b`), gives four overlap windows after
+RANGE rises at 4.43 us: 3.87 ns at 4.609 us, 16.56 ns at 4.683 us, 23.43 ns at 4.749 us and 22.43 ns at 4.816
+us, 66.3 ns in all. In them the store delivers 37.6 pC back into the bridge, with at most 1.49 mA, and the
+rail falls by 6, 13, 32 and 35 mV within the windows, to 0.971 V at its lowest. The load draws about 104 pC a
+cycle from the 1.06 V rail, and the store took in 104 to 105 pC a cycle with RANGE low, 75, 94 and 93 pC in the
+three cycles after RANGE rose, and 727 pC in the next, once the fast comparators decide in time. The overlap
+thus costs about a third of one cycle's load charge, WAKE does not fall (wake_falls 0), and the rail is at 1.75
+V again two cycles later. It happens only on the 1.0 V rail that the slow range leaves at 6.78 MHz, so
+`range_switch_overlap` stays in `signoff/pending` with 66.8 ns.
 
 ## Design notes
 
