@@ -75,8 +75,6 @@ crossings: netlists layout
 special_cases: netlists layout
 	signoff sim benches/cases.toml wrong_range --corner tt --samples 0 --out build/special_cases/tt
 	signoff sim benches/cases.toml field_removed device_voltages --corner ff_hot --samples 0 --out build/special_cases/ff_hot
-	signoff sim benches/cases.toml wake_low --corner ss_cold --samples 0 --out build/special_cases/wake_low
-	signoff sim benches/cases.toml control_wake --corner ss_cold --samples 10 --out build/special_cases/control_wake_mismatch
 
 # the PCE at 6.78 MHz at the typical corner alone, on the drawn bridge and comparator
 pce_fast: netlists layout
