@@ -168,9 +168,9 @@ that covers it. Status says what the project runs today. A case marked *open* is
        point.
      - Every row at ``ss_cold_high_coil``. ``pce_fast`` prints the opening time after the terminal's
        crossing and the switch current at the opening. Row ``reverse_fast_margin`` (7% at every corner).
-     - covered for the specification's 10% at the four corners; the project's 7% margin is missed at ss_cold
-       (7.42%), and the mismatch samples at ``ss_cold_high_coil`` miss 10% (the finding on one sigma of
-       offset below); both listed in ``signoff/pending``
+     - covered: 10% or less at the four corners (0.62%, 7.43%, 0.56% and 1.95% at tt, ss_cold, ff_hot and
+       ``ss_cold_high_coil``) and in every mismatch sample (``.ci/run`` of commit 57e53a7, extracted
+       comparator); the project's 7% margin is missed at ss_cold (7.43%) and listed in ``signoff/pending``
    * - Found in the review of the drawn core: an offset large enough to buy the late turn-off back while the
        switch is closed would sit near the 129 mV that conduction gives at its peak, and trip at once.
      - costs margin
@@ -190,9 +190,10 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - blocks the specification
      - No lower closing threshold is used, so nothing has to be armed.
      - ``function`` and ``startup`` (one closing per cycle) at every corner and mismatch sample.
-     - covered; without such a threshold, in four of the ten mismatch samples of ``pce_fast`` at
-       ``ss_cold_high_coil`` one gate still closes a second time in a cycle after opening with under 1 mA
-       left (the comparator's notes, section "Mismatch at ss_cold_high_coil"), which no row counts
+     - covered at the four corners; without such a threshold, in five of the ten mismatch samples of
+       ``pce_fast`` at ``ss_cold_high_coil`` and five of the ten at tt one gate still closes a second time in
+       some cycles after opening early with forward current (``.ci/run`` of commit 57e53a7; the
+       comparator's notes, section "Mismatch at ss_cold_high_coil"), which no row counts
    * - Found in the review of the drawn core: the comparator's own row drove INP as an unloaded sine 100 mV
        above INN and gave 1.42 ns at ss, -40 C with a 1.95 V coil, while the circuit opened 2.7 ns after the
        crossing.
@@ -202,15 +203,17 @@ that covers it. Status says what the project runs today. A case marked *open* is
        with a step limit fine enough for the edge that it times.
      - ``comparator_delay`` (row ``net_turn_off_fast``) in ``signoff/comparator.toml``, on the same extracted
        comparator, driver and reference as the whole rectifier's runs.
-     - covered; the row is missed at ss_cold (3.20 ns) and listed in ``signoff/pending``
+     - covered; the row is missed at ss_cold (3.19 ns in the ``.ci/run`` of commit 57e53a7) and listed
+       in ``signoff/pending``
    * - Found in the review of the drawn core: one sigma of offset (11 to 12 mV) moves the opening by 0.6 to
        1.2 ns at the fourth corner, and every locked mismatch row runs at tt.
      - sign-off gap
      - A project row on the reverse charge at 6.78 MHz over ten mismatch samples at ``ss_cold_high_coil``.
      - ``pce_fast`` (row ``reverse_fast_high_coil_mismatch``).
-     - open: the row misses (13.9% in sample 7, and comparator 1 of sample 6 stops switching once its bias
-       has settled, the comparator's notes, section "Mismatch at ss_cold_high_coil"), listed in
-       ``signoff/pending`` with no repair tried yet
+     - covered: the row missed (13.9% in sample 7, and comparator 1 of sample 6 stopped switching once its
+       bias had settled) until MPFN, its cascode MPFNC and MNF0 took four units each (the comparator's notes,
+       section "Mismatch at ss_cold_high_coil"); it is met with 0.76% to 5.38% over the ten samples in the
+       ``.ci/run`` of commit 57e53a7
    * - Found in the review of the drawn core: ``make pce_fast``, the README's first command, failed in a fresh
        clone, because it built the netlists but not the layouts, and it would have run ten mismatch samples.
      - costs a user

@@ -15,6 +15,77 @@ You sum them after ``make check`` with::
 Each line gives the configuration, ``spec`` or ``faults``, the bench or the planted fault, the number of
 analyses (a deck with two or three transient runs counts each) and their seconds.
 
+Merged fingers and preset starts
+--------------------------------
+
+CI's simulations now add up to well under the budget (section "Four corners", the runs of commits 92d84b5
+and 57e53a7). Two changes did it: the drawn cells are simulated with their parallel fingers merged, and
+the longest PCE and wake decks start from an operating point in place of a preset with ``uic``.
+
+Magic writes each finger of a drawn device as a transistor of its own: 204 in the bridge and 198 in the
+comparator, so the whole rectifier simulated 801 transistors, 600 of them in the bridge and the two
+comparators. ``layout/merge_parallel.py`` writes the fingers that share model, width, length and nets as one
+instance with ``m`` and ``mult`` set to their count. It first puts each finger's source and drain in one
+order, with their junction areas and perimeters, and gives the merged instance the mean of them, so that ``m``
+times the mean is each node's total. ``mult`` scales the kit's mismatch by one over the square root of the
+count, as for one device of the total area. The bridge becomes 6 devices and each comparator 50, 307
+transistors for the whole rectifier. ``make layout`` extracts each drawn cell (``signoff extract
+layout/extract.toml``, capacitance only, the same netlist that signoff's own extraction gives) and merges it,
+and ``signoff/violin_bridge.toml`` and ``signoff/comparator.toml`` name the merged netlist as the cell's
+``extracted`` netlist. signoff's lvs check matches it against the schematic and its pex check counts its
+wiring capacitance (670 fF in the comparator) before any bench simulates it. ``signoff/bridge.toml`` keeps
+Magic's own extraction with wire resistance, and its planted layout slip builds the layout alone, since the
+extraction's match refuses it before the merge.
+
+On the same circuit at tt, ``pce_fast`` gave PCE 81.921%, VCR 0.9006, reverse charge 0.616% and the latest
+opening 0.172 ns after the terminal's fall with the merged netlist (``signoff sim COPY pce_fast --corner tt
+--samples 0 -j 1``, COPY a copy of ``signoff/violin_bridge.toml`` that named the merged netlists), against
+81.917%, 0.9006, 0.616% and 0.174 ns with Magic's (``signoff sim signoff/violin_bridge.toml pce_fast --corner
+tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0 -j 4``), and took 19.7 s of analysis against 59.2 s. Both ran
+while four other runs shared the machine. ``comparator_dc`` at tt printed the same figures to the last digit
+with both netlists (an inversion coefficient of 7.32562 at the fast tail). Each merged device takes one
+mismatch draw in place of one draw per finger, so the mismatch samples are new draws of the same statistics
+and not the circuits of the same sample numbers before.
+
+The PCE and wake decks start from an operating point. The coil subcircuit ``coil_preset`` holds the tuning
+capacitor at its loaded amplitude through a source in series with the EMF that steps to 0 V in 1 ps, the store
+takes its preset by ``.ic``, and the reference's nodes take their operating point at tt as ``.nodeset``
+guesses, from which each corner settles its own bias. With ``uic`` and initial conditions on those nodes
+instead, WAKE fell within 1 ns at every corner, and the gates, opened by it, drew the store about 300 mV
+down; with the guesses as ``.ic`` the operating point at ss_cold did not converge. Three decks changed:
+
+- ``pce_fast`` runs 12 cycles, the last 5 measured, in place of 35 and 10. A trial deck of 20 cycles with the
+  same start, run over the four corners and both sets of ten mismatch samples (``signoff sim COPY`` as above,
+  on the comparator before MPFNC took four units), came within 0.02 points of PCE and 0.07 points of reverse
+  charge of the 35-cycle deck. Its waves, cut to their first 12 cycles and measured over the last 5 with
+  ``benches/measure.py``, came within 0.01 points of PCE, 0.05 points of reverse charge and 0.0003 of VCR of
+  the same 20-cycle runs, with at most 0.48 mV of drift over the measured cycles (the measure refuses 2 mV).
+  The 12-cycle deck itself gave 81.297%, 0.8799 and 7.364% at ss_cold against 81.273%, 0.8796 and 7.353%
+  with 35 cycles on the same comparator.
+- ``pce_slow`` runs 10 cycles, the last 5 measured, in place of 15. A trial of that window with the same start
+  but no ``.nodeset`` gave PCE 90.287% at tt and 87.280% at ff_hot against 90.355% and 87.226%, with at most
+  0.50 mV of drift, in 33 s against 65 s; the deck with the guesses gave 90.358% at tt.
+- ``control_wake`` starts from an operating point on a rail of 0.90 V with WAKE guessed low, holds it for
+  0.5 us, raises it to 0.96 V at 1 us and ramps it at 10 mV/us to 1.07 V at 12 us, and stops 13 cycles after
+  WAKE. Without the guess the operating point at ff_hot found the reference awake at 0.90 V, inside the
+  detector's hysteresis. A trial without the guess gave wake_v 0.99803 V and net_off_at_wake_ns 5.475 to
+  5.693 ns at ss_cold against 0.99790 V and 5.499 to 5.712 ns before, and 1.00125 V and 3.293 to 3.491 ns at
+  tt against 1.00123 V and 3.282 to 3.490 ns, in 100 s against 206 s at ss_cold. With the guess, ff_hot
+  printed wake_v 1.0343 V and 0.025 to 0.252 ns (``signoff sim signoff/violin_bridge.toml control_wake
+  --corner ff_hot --samples 0``).
+
+``comparator_delay`` runs once, in ``signoff/comparator.toml``, whose rows ``net_turn_off_fast`` and
+``net_turn_off_slow`` are the comparator's turn-off rows; it ran with the same figures in both configurations
+before. ``benches/cases.toml`` keeps it for the crossings.
+
+A 2 ns step limit in ``startup`` was tried and not kept: it moved t90_us by -3.4% at ss_cold and -1.5% at tt,
+the final rail by -17 and -21 mV and WAKE 0.28 us later, for 5% and 18% less time.
+
+Before the merge, with the shorter decks alone, the ``.ci/run`` of commit 1d08ead added up to 187.4
+CPU-minutes, over the budget. With the merge nothing had to leave CI: the turn-off at the wake threshold over
+its ten mismatch samples and the start-up with a 1.2 V coil, which that commit had moved to the special cases,
+are rows of ``signoff/violin_bridge.toml`` again.
+
 Four corners
 ------------
 
@@ -46,11 +117,108 @@ where said.
      - 286.0
      - 40.6
      - exit 0, SIGNOFF OPEN; ``make pce_fast`` in another fresh clone shared the machine for its first 5 minutes
+   * - 1d08ead: ``pce_fast`` 12 cycles, ``pce_slow`` 10 and ``control_wake`` from an operating point,
+       ``comparator_delay`` once, the wake rows over mismatch and the 1.2 V coil out of CI
+     - 187.4
+     - 30.9
+     - exit 2: ``inversion_fast`` missed at tt (6.83, MPFNC at one unit); two other processes shared the
+       machine for its last 10 minutes
+   * - 5659887: MPFNC at four units, the drawn cells' fingers merged
+     - not summed
+     - 5
+     - exit 2: the bridge's planted layout slip failed in its build, because ``make layout`` now extracts and
+       the extraction refuses the slipped layout; the fault builds the layout alone since
+   * - 92d84b5: as 5659887, the fault building the layout alone
+     - 56.4
+     - 9.4
+     - exit 0, SIGNOFF OPEN
+   * - 57e53a7: as 92d84b5, the wake rows over mismatch and the 1.2 V coil in CI again
+     - 63.0
+     - 10.2
+     - exit 0, SIGNOFF OPEN; one model run of about 80 s shared the machine
 
-The last two runs' simulations add up to 229.5 and 286.0 CPU-minutes, over the 160 that CI must stay under, so
-the budget is not met. The same decks vary by about 20% from run to run: ``pce_fast``, unchanged between the
+The run of commit 57e53a7 adds up to 63.0 CPU-minutes, under the 160 that CI must stay under, and took 10.2
+minutes on eight cores. The sum per bench of that run, from the command above in its clone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, spec or faults, bench
+     - Analyses
+     - CPU seconds
+     - CPU minutes
+   * - ``violin_bridge/spec/control_wake``
+     - 14
+     - 851
+     - 14.2
+   * - ``violin_bridge/spec/startup``
+     - 14
+     - 681
+     - 11.3
+   * - ``violin_bridge/spec/pce_fast``
+     - 24
+     - 563
+     - 9.4
+   * - ``violin_bridge/spec/range_switch``
+     - 8
+     - 441
+     - 7.3
+   * - ``violin_bridge/spec/function``
+     - 8
+     - 282
+     - 4.7
+   * - ``violin_bridge/spec/pce_slow``
+     - 15
+     - 186
+     - 3.1
+   * - ``violin_bridge/spec/wake_ramp``
+     - 1
+     - 169
+     - 2.8
+   * - ``violin_bridge/spec/driver_delay``
+     - 2
+     - 124
+     - 2.1
+   * - ``comparator/spec/comparator_delay``
+     - 12
+     - 111
+     - 1.8
+   * - ``violin_bridge/spec/driver_sleep``
+     - 4
+     - 102
+     - 1.7
+   * - ``violin_bridge/spec/wake_low``
+     - 1
+     - 97
+     - 1.6
+   * - ``violin_bridge/spec/driver_wake``
+     - 4
+     - 44
+     - 0.7
+   * - ``violin_bridge/spec/charged_store``
+     - 4
+     - 40
+     - 0.7
+   * - ``violin_bridge/faults/wake_stuck_low``
+     - 4
+     - 35
+     - 0.6
+   * - ``violin_bridge/spec/reference_wake``
+     - 4
+     - 34
+     - 0.6
+   * - ``violin_bridge/spec/comparator_dc``
+     - 4
+     - 12
+     - 0.2
+   * - ``violin_bridge/spec/ref_startup``
+     - 4
+     - 10
+     - 0.2
+
+The runs of 5f3be45 and 52c70de, before these changes, added up to 229.5 and 286.0 CPU-minutes. The same decks vary by about 20% from run to run: ``pce_fast``, unchanged between the
 two, took 4669 s and 5676 s, and ``control_wake`` 2164 s with the 0.97 V hold and 3299 s with the 0.90 V one.
-The sum per bench of the last run, from the command above in that run's clone:
+The sum per bench of the run of 52c70de:
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +308,9 @@ comparator's and the whole rectifier's configurations (4 CPU-minutes, identical 
 step limit in ``startup``, which times no edge (``signoff sim COPY su2 --corner tt,ss_cold --samples 0`` took
 132 s and 137 s against 171 s and 161 s with the 1 ns limit in the first of these runs, with t90_us 1.5% and
 0.5% shorter, the final rail 21 mV and 19 mV lower, and WAKE 0.28 us later at ss_cold). Together they save about 40
-CPU-minutes, not enough on their own, and none was made.
+CPU-minutes, not enough on their own. Of them, ``comparator_delay`` now runs once, the 2 ns step limit in
+``startup`` was tried again and not kept, and the two wake cases left CI in commit 1d08ead and came back in
+57e53a7 once the merged fingers had cut the run (section "Merged fingers and preset starts").
 
 Runs at a time
 --------------
@@ -262,7 +432,8 @@ and ``control_wake`` (13 runs) is still their largest part.
 Transient settings
 ------------------
 
-The settings of the present decks, and the runs of each in one whole sign-off with four corners.
+The settings of the present decks, and the runs of each in one whole sign-off with four corners. Every deck
+simulates the drawn cells with their fingers merged (section "Merged fingers and preset starts").
 
 .. list-table::
    :header-rows: 1
@@ -276,16 +447,17 @@ The settings of the present decks, and the runs of each in one whole sign-off wi
      - 1 ns
      - 14 (four corners, ten samples at tt)
    * - ``control_wake``
-     - up to 15.5 us: rail held at 0.90 V for 3 us, raised to 0.96 V at 40 mV/us and ramped on at 10 mV/us,
-       stopped 13 cycles after WAKE
+     - up to 12 us from an operating point: rail held at 0.90 V for 0.5 us, raised to 0.96 V at 1 us and ramped
+       on at 10 mV/us, stopped 13 cycles after WAKE
      - 0.25 ns
      - 14 (four corners, ten samples at ss_cold)
    * - ``pce_fast``
-     - 35 cycles at 6.78 MHz from a preset tank, store and reference, the last 10 measured
+     - 12 cycles at 6.78 MHz from an operating point with the tank, store and reference preset, the last 5
+       measured
      - 0.25 ns
      - 24 (four corners, ten samples at tt, ten at ss_cold_high_coil)
    * - ``pce_slow``
-     - 15 cycles at 125 kHz, the last 5 measured
+     - 10 cycles at 125 kHz from the same operating point, the last 5 measured
      - 20 ns
      - 15 (four corners, ff_hot with a 1.5 V coil, ten samples at tt)
    * - ``function``
@@ -315,7 +487,7 @@ The settings of the present decks, and the runs of each in one whole sign-off wi
    * - ``comparator_delay``
      - three runs: two fast cycles, 1.75 periods of the slow sine, and the trip-point ramps
      - set per run in the deck
-     - 4 in ``signoff/comparator.toml``, 4 in ``signoff/violin_bridge.toml``
+     - 4 in ``signoff/comparator.toml``
 
 The subsections below record how earlier settings were chosen, with the decks of their time.
 

@@ -30,46 +30,45 @@ detector in the reference drops WAKE again when the rail collapses, so the part 
 
 ## Results
 
-The sign-off netlists are the extracted layouts of the bridge and the comparator (capacitance only) with the
-driver and the reference on their schematics. The table gives their figures from the `.ci/run` of commit 52c70de
-in a fresh clone with an empty HOME (`signoff run signoff/violin_bridge.toml` ended SIGNOFF OPEN, and the whole
-run took 40.6 minutes on eight cores), beside the same benches on the schematics of all four cells (`signoff sim
-signoff/violin_bridge.toml pce_fast pce_slow startup --schematic --corner tt,ss_cold,ff_hot,ss_cold_high_coil
---samples 0`, with the schematics' estimated wire loads and a 20-cycle `pce_fast` deck, not a sign-off). The
-typical corner is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest figure of the
-four corners of `signoff/corners.toml`; ss_cold_high_coil is ss, -40 C with a 1.95 V coil.
+The sign-off netlists are the extracted layouts of the bridge and the comparator (capacitance only, with the
+parallel fingers of each device merged into one) with the driver and the reference on their schematics. The
+table gives their figures from the `.ci/run` of commit 57e53a7 in a fresh clone with an empty HOME (`signoff
+run signoff/violin_bridge.toml` ended SIGNOFF OPEN, and the whole run took 10.2 minutes on eight cores),
+beside the same benches on the schematics of all four cells (`signoff sim signoff/violin_bridge.toml pce_fast
+pce_slow startup --schematic --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0` on the same commit,
+with the schematics' estimated wire loads, not a sign-off). The typical corner is tt, 27 C with a 1.7 V coil
+peak. The worst corner is the one with the poorest figure of the four corners of `signoff/corners.toml`;
+ss_cold_high_coil is ss, -40 C with a 1.95 V coil.
 
 | Figure | Specification | Extracted, tt | Extracted, worst corner | Schematic, tt | Schematic, worst corner | Bench |
 |---|---|---|---|---|---|---|
-| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 82.3% | 80.7% (ff_hot) | 82.7% | 78.3% (ff_hot) | `pce_fast` |
-| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.900 | 0.878 (ss_cold) | 0.906 | 0.899 (ss_cold) | `pce_fast` |
-| Reverse charge at 6.78 MHz | 10% or less | 0.62% | 7.4% (ss_cold) | 0.50% | 0.73% (ff_hot) | `pce_fast` |
-| Reverse charge at 6.78 MHz, margin | 7% or less (own row) | 0.62% | 7.4% (ss_cold), missed | 0.50% | 0.73% (ff_hot) | `pce_fast` |
-| Latest opening after the terminal falls through VOUT, 6.78 MHz | none | 0.21 ns | 2.69 ns (ss_cold) | -2.95 ns | -0.06 ns (ss_cold) | `pce_fast` |
-| Switch current at that opening, most negative | none | -0.03 mA | -3.90 mA (ss_cold) | +5.33 mA | -2.70 mA (ff_hot) | `pce_fast` |
-| Control current, fast range | 200 uA or less at tt | 128 uA |  | 127 uA |  | `pce_fast` |
-| PCE at 125 kHz into 20 kohm | 80% or more | 90.4% | 87.3% (ff_hot) | 90.4% | 87.6% (ff_hot) | `pce_slow` |
-| Reverse charge at 125 kHz | 5% or less | 1.04% | 1.62% (ss_cold_high_coil) | 0.08% | 0.17% (ff_hot) | `pce_slow` |
+| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 81.9% | 80.3% (ff_hot) | 82.3% | 77.4% (ff_hot) | `pce_fast` |
+| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.901 | 0.878 (ss_cold) | 0.907 | 0.900 (ss_cold) | `pce_fast` |
+| Reverse charge at 6.78 MHz | 10% or less | 0.62% | 7.4% (ss_cold) | 0.50% | 0.74% (ff_hot) | `pce_fast` |
+| Reverse charge at 6.78 MHz, margin | 7% or less (own row) | 0.62% | 7.4% (ss_cold), missed | 0.50% | 0.74% (ff_hot) | `pce_fast` |
+| Latest opening after the terminal falls through VOUT, 6.78 MHz | none | 0.17 ns | 2.70 ns (ss_cold) | -2.94 ns | -0.06 ns (ss_cold) | `pce_fast` |
+| Switch current at that opening, most negative | none | +0.08 mA | -3.91 mA (ss_cold) | +5.31 mA | +0.28 mA (ss_cold) | `pce_fast` |
+| Control current, fast range | 200 uA or less at tt | 133 uA |  | 133 uA |  | `pce_fast` |
+| PCE at 125 kHz into 20 kohm | 80% or more | 90.3% | 87.2% (ff_hot) | 90.4% | 87.6% (ff_hot) | `pce_slow` |
+| Reverse charge at 125 kHz | 5% or less | 1.05% | 1.59% (ss_cold_high_coil) | 0.08% | 0.17% (ff_hot) | `pce_slow` |
 | Control current, slow range | 6 uA or less at tt | 3.3 uA |  | 3.1 uA |  | `pce_slow` |
-| PCE at 125 kHz, ff_hot with a 1.5 V coil | 80% or more (own row) |  | 86.1% (ff_hot vcoil=1.5) |  | 86.2% (ff_hot vcoil=1.5) | `pce_slow` |
-| Start-up to 90% at 6.78 MHz | 10 us or less | 3.47 us | 3.68 us (ss_cold) | 3.45 us | 3.63 us (ss_cold) | `startup` |
+| PCE at 125 kHz, ff_hot with a 1.5 V coil | 80% or more (own row) |  | 86.1% (ff_hot vcoil=1.5) |  | 86.1% (ff_hot vcoil=1.5) | `pce_slow` |
+| Start-up to 90% at 6.78 MHz | 10 us or less | 3.47 us | 3.67 us (ss_cold) | 3.44 us | 3.63 us (ss_cold) | `startup` |
 | Closings per cycle, both ranges | 1 | 1 | 1 (every corner) | not run | not run | `function` |
-| Reference start-up, both ranges | 10 us or less | 2.20 us | 3.50 us (ss_cold) | not run | not run | `ref_startup` |
-| PCE at 6.78 MHz, ten mismatch samples at tt | 70% or more |  | 78.4% (tt sample 6) |  | not run | `pce_fast` |
-| VCR at 6.78 MHz, ten mismatch samples at tt | 0.85 or more |  | 0.868 (tt sample 6) |  | not run | `pce_fast` |
-| Reverse charge at 6.78 MHz, ten mismatch samples at tt | 10% or less |  | 4.6% (tt sample 10) |  | not run | `pce_fast` |
-| Reverse charge at 6.78 MHz, ten mismatch samples at ss_cold_high_coil | 10% or less (own row) |  | 13.7% (sample 10), missed; no value in sample 6 |  | not run | `pce_fast` |
+| Reference start-up, both ranges | 10 us or less | 2.20 us | 3.51 us (ss_cold) | not run | not run | `ref_startup` |
+| PCE at 6.78 MHz, ten mismatch samples at tt | 70% or more |  | 80.1% (tt sample 6) |  | not run | `pce_fast` |
+| VCR at 6.78 MHz, ten mismatch samples at tt | 0.85 or more |  | 0.898 (tt sample 1) |  | not run | `pce_fast` |
+| Reverse charge at 6.78 MHz, ten mismatch samples at tt | 10% or less |  | 1.7% (tt sample 1) |  | not run | `pce_fast` |
+| Reverse charge at 6.78 MHz, ten mismatch samples at ss_cold_high_coil | 10% or less (own row) |  | 5.4% (sample 7) |  | not run | `pce_fast` |
 | PCE at 125 kHz, ten mismatch samples at tt | 80% or more |  | 89.8% (tt sample 5) |  | not run | `pce_slow` |
-| Reverse charge at 125 kHz, ten mismatch samples at tt | 5% or less |  | 3.9% (tt sample 6) |  | not run | `pce_slow` |
-| Start-up, ten mismatch samples at tt | 10 us or less |  | 3.48 us (tt sample 2) |  | not run | `startup` |
+| Reverse charge at 125 kHz, ten mismatch samples at tt | 5% or less |  | 3.5% (tt sample 1) |  | not run | `pce_slow` |
+| Start-up, ten mismatch samples at tt | 10 us or less |  | 3.49 us (tt sample 7) |  | not run | `startup` |
 
 The start-up time and the project's own rows are in the run's report (`build/signoff/violin_bridge/spec/table.md`
 after `make check`). Every row that misses is in `signoff/pending`, with its figure. On the extraction every
 locked row holds at every corner and in every mismatch sample, except the model's two rows, whose model is not
-built yet. The locked mismatch rows run at tt. At ss_cold_high_coil over ten mismatch samples the reverse charge
-at 6.78 MHz is 13.7% and 13.3% in two samples, and in a third comparator 1 stops switching once its bias has
-settled (`reverse_fast_high_coil_mismatch`, the comparator's notes, section "Mismatch at ss_cold_high_coil"), so
-the specification's 10% does not hold over mismatch at that corner. No repair has been tried yet.
+built yet. The locked mismatch rows run at tt; the project's own row at ss_cold_high_coil holds the reverse
+charge at 6.78 MHz to 10% over ten more samples there.
 
 The project's other rows that still miss are listed with their figures and attempts. They are the turn-off on a
 rail at the wake threshold (`net_turn_off_at_wake` and its mismatch row) and the start-up with a 1.2 V coil
@@ -79,14 +78,19 @@ switch) and the 7% margin on the reverse charge at ss_cold (`reverse_fast_margin
 second stage on a 1.28 V rail (the comparator's notes), and RANGE switched back at ss_cold_high_coil
 (`range_switch_overlap`, the driver's notes).
 
+In five of the ten mismatch samples at tt and five at ss_cold_high_coil one gate opens early with forward current
+in some cycles and closes once more in the same cycle (the comparator's notes, section "Results after the
+repair"). The reverse charge of those samples stays under 2%, and no row counts closings over mismatch.
+
 On the schematics at ff_hot the F gates close twice in most cycles, because the faster schematic comparator opens
 the switch while it still carries forward current and then trips again. The extraction does not do this, and
 `function` counts one closing per cycle there (the comparator's notes, section "Schematic against layout at
 ff_hot").
 
-The simulations of that CI run add up to 286.0 CPU-minutes (229.5 in the run before it, with a shorter
-`control_wake`), over the 160 CPU-minutes with which CI would end within its 120-minute limit on a two-core
-machine (the run-time notes, with the sum per bench).
+The simulations of that CI run add up to 63.0 CPU-minutes, under the 160 CPU-minutes with which CI ends within
+its 120-minute limit on a two-core machine (the run-time notes, with the sum per bench). Most of the saving
+comes from the merged fingers: Magic writes each finger as a transistor of its own, 801 in the whole rectifier,
+and with the merged netlists the benches simulate 307, with the same figures.
 
 The comparator's first layout made it slower than its schematic, because the wiring on the drains of its input
 pair was about ten times the schematic's estimate, and the fast range then missed its voltage conversion ratio.
@@ -96,7 +100,9 @@ brought it back (the comparator's notes, section folding-node clamp, gain node a
 At ss, -40 C with a 1.95 V coil that comparator saturated while its switch conducted, so its offset acted at
 turn-on but hardly at turn-off, and the reverse charge at 6.78 MHz was 10.3%. That condition is now the fourth
 corner, `ss_cold_high_coil`. The folding boost keeps the comparator out of saturation while the switch
-conducts (the comparator's notes, section turn-off after conduction).
+conducts (the comparator's notes, section turn-off after conduction), and the tail's multiplier takes four units
+in each of its devices, so that the tail stays below the folding currents over mismatch (the comparator's
+notes, section "Mismatch at ss_cold_high_coil").
 
 The coil is a 12 nH inductor at Q 30 for 6.78 MHz (8.2 uH for 125 kHz), tuned by a parallel capacitor, with the
 EMF set so that the open-circuit peak across ACP and ACN is the corner's coil amplitude. The voltage conversion
@@ -112,12 +118,13 @@ ratio depends on the coil's resistance, so it holds for this coil.
 | Load | 1.5 kohm and 1 nF at 6.78 MHz, 20 kohm and 10 nF at 125 kHz |
 
 RANGE must match the input frequency. With RANGE high at 125 kHz every closing re-trips the fast comparator,
-so each gate closes 39 times per cycle and PCE falls to 36.9% (`wrong_range` at tt, extracted bridge and
+so each gate closes 37 to 39 times per cycle and PCE falls to 35.7% (`wrong_range` at tt, extracted bridge and
 comparator, `make special_cases`). With RANGE low at 6.78 MHz the slow comparators
 can not follow, the rail collapses, and the brown-out detector makes the part hiccup between its passive start
 and wake-up. When RANGE is switched at 6.78 MHz, both sides never close together at tt, ss_cold and
-ff_hot (`range_switch`). At ss, -40 C with a 1.95 V coil they close together for up to 66 ns in the cycles
-after RANGE returns high (`range_switch_overlap`, listed in `signoff/pending`). With RANGE held low, each gate
+ff_hot (`range_switch`). At ss, -40 C with a 1.95 V coil they close together for up to 67 ns in the cycles
+after RANGE returns high (`range_switch_overlap`, listed in `signoff/pending`), which returns about 38 pC from
+the store (the driver's notes). With RANGE held low, each gate
 closes at most once in a cycle at every corner, also at a WAKE after a brown-out. Below the specified coil peak the part may not settle. With a 1.2 V coil at ss_cold the
 rail collapses after WAKE and the part restarts repeatedly, because the comparator closes the switch only
 after the coil terminal's peak, while the passive start-up closes it as the terminal rises above the rail (see
@@ -151,7 +158,9 @@ Run the tests and the whole sign-off:
     make check
 
 `make` netlists the leaf cells from `cells/*.sch` into `build/sch` (with estimated wire loads where a cell is not
-drawn) and `build/lvs` (without them), and draws the bridge and the comparator with Magic into `build/layout`.
+drawn) and `build/lvs` (without them), draws the bridge and the comparator with Magic into `build/layout`, and
+extracts them into `build/extracted`, where `layout/merge_parallel.py` writes the parallel fingers of each device
+as one instance for the benches.
 `make check` runs the measurement tests with pytest, prints `signoff/pending`, and then runs `signoff run` on
 `signoff/bridge.toml` and `signoff/comparator.toml` (each drawn block alone, with DRC, LVS and one row on its
 extraction) and on `signoff/violin_bridge.toml` (every row of the whole rectifier).
@@ -169,6 +178,6 @@ The crossings and the special cases run outside CI:
 | `netlist/` | the top cell `violin_bridge` with its wire loads between cells |
 | `benches/` | ngspice testbenches, the coil, `measure.py`, which takes the figures from the waveforms, and `cases.toml`, the crossings and special cases |
 | `tests/` | pytest tests of the measurements, their inputs in `cases/`, and the planted faults in `faults/` |
-| `layout/` | the Magic scripts of the drawn cells and the layout plot script |
+| `layout/` | the Magic scripts of the drawn cells, the extraction configuration, the finger merge and the layout plot script |
 | `signoff/` | the sign-off configurations, the locked limits and corners, and the pending list |
 | `doc/` | design notes, the design review table, the notes and layout plots of each block, the crossings and special cases |

@@ -86,8 +86,8 @@ neither cascode drives X once M1 takes the tail (section "Mismatch at ss_cold_hi
 the folding sources and MPFN, so its own error cancels from that ratio, and the ratio's spread comes from
 MPFN and MNF0; four units of each halve it.
 
-The PMOS references BP and BPF are cascoded diodes. MP0C and MPFC hold the drains of MP0 and MPF0
-at the same VCP-derived voltage as the folding sources, so that the units copy their current
+The PMOS references BP and BPF are cascoded diodes. MP0C and MPFC hold the drains of MP0 and MPF0,
+and MPFNC (4 units, one for each unit of MPFN) the drain of MPFN, at the same VCP-derived voltage as the folding sources, so that the units copy their current
 without a channel-length-modulation error. VCP is the gate of MCB, a narrow and long low-Vt diode
 whose VSG is larger than that of the cascodes, so the folding sources keep some V_SD down to a
 0.95 V rail.
@@ -142,7 +142,8 @@ fast turn-off at ss_cold (section the comparator's own row at ss_cold below).
 | MSE1, MSE2 | pfet lvt | 2 | 0.35 | 1 | boost switches, closed while Z is low |
 | MSR1, MSR2 | pfet lvt | 2 | 0.35 | 1 | series switches on RL, keep E1 and E2 off D1 and D2 in the slow range |
 | MC1, MC2 | pfet lvt | 2 | 0.35 | 1 | cascodes, VSG below that of MCB |
-| MP0C, MPFC, MPFNC | pfet lvt | 2 | 0.35 | 1 | copy the V_SD of the folding sources |
+| MP0C, MPFC | pfet lvt | 2 | 0.35 | 1 | copy the V_SD of the folding sources |
+| MPFNC | pfet lvt | 2 | 0.35 | 4 | gives MPFN the V_SD of MPF0, 4 units like MPFN |
 | MCB | pfet lvt | 0.42 | 2 | 1 | VCP diode, VSG well above that of MC1 |
 | MPFOFF | pfet lvt | 0.42 | 0.35 | 1 | holds BPF at VDD in the slow range |
 | MN3, MN4 | nfet lvt | 2 | 0.5 | 1 | mirror load, C1 stays below D1 at 0.95 V, small for a light X |
@@ -634,10 +635,50 @@ circuits as the ones above. At tt, ss_cold and ff_hot without mismatch the new c
 81.31%, 80.71%, 0.900, 0.878, 0.906, 0.62%, 7.45% and 0.56% in the `.ci/run` of commit 52c70de. The
 fast range's control current rose by about 6 uA (130.6 uA at tt), and PCE fell by 0.04 to 0.15 points.
 
+#### MPFNC with four units
+
+That repair left the cascode MPFNC of MPFN at one unit. With four times its current MPFNC needs a larger
+V_SG, so DRN sits higher and MPFN has a smaller V_SD than MPF0, whose cascode MPFC carries one unit. MPFN then
+fed 0.98 uA a unit into MNF0, and the fast tail fell from 40.0 uA to 37.1 uA at tt (`comparator_dc` in the
+`.ci/run` of commit 1d08ead), so row `inversion_fast` missed with an inversion coefficient of 6.83 against 7.
+MPFNC now has four units like MPFN, one in each of four places of the reference row. `signoff sim
+signoff/violin_bridge.toml comparator_dc --corner tt --samples 0` gives 7.33 again and a tail of 40 uA, and
+DRC, LVS and extraction stay clean with the same cell size. `pce_fast` with this comparator (`signoff sim
+signoff/violin_bridge.toml pce_fast --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0`, 12 cycles,
+extracted bridge and comparator) gave PCE 81.92%, 81.03%, 80.32% and 84.06%, VCR 0.901, 0.878, 0.906 and
+0.909, and reverse charge 0.62%, 7.44%, 0.56% and 1.94% at tt, ss_cold, ff_hot and ss_cold_high_coil. The
+figures of the sign-off are in the section "Results after the repair" below.
+
 In four of the ten samples one gate closed twice in a cycle (20 openings in 10 cycles): the switch opened
 0.05 to 0.25 ns after the terminal's fall with under 1 mA left, and the comparator closed it once more in the
 same cycle. The waveforms of these closings were not traced. Before the repair one sample of ten did this. The reverse charge of those samples stays at 0.80% to 2.57%. The
 locked rows count closings at the four corners without mismatch, where every gate closes once per cycle.
+
+#### Results after the repair
+
+The `.ci/run` of commit 57e53a7 simulates the comparator with MPFN, MPFNC and MNF0 at four units and with
+its parallel fingers merged into one device each (run-time notes, section "Merged fingers and preset
+starts"), so its mismatch samples are new draws. `pce_fast` there (12 cycles, the last 5 measured, extracted
+bridge and comparator) gave:
+
+| Corner | PCE (%) | VCR | Reverse charge (%) | Latest opening after the terminal's fall (ns) | Most negative current at an opening (mA) |
+|---|---|---|---|---|---|
+| tt | 81.92 | 0.9006 | 0.62 | 0.17 | +0.08 |
+| ss_cold | 81.03 | 0.8783 | 7.43 | 2.70 | -3.91 |
+| ff_hot | 80.32 | 0.9064 | 0.56 | -1.58 | +4.80 |
+| ss_cold_high_coil | 84.06 | 0.9087 | 1.95 | 1.03 | -2.54 |
+| ss_cold_high_coil, ten samples | 82.41 to 84.69 | 0.9028 to 0.9119 | 0.76 to 5.38 | 0.34 to 2.23 | -6.43 to -0.43 |
+| tt, ten samples | 80.10 to 82.97 | 0.8979 to 0.9022 | 0.60 to 1.73 | -0.66 to 1.38 | -2.85 to +1.87 |
+
+Row `reverse_fast_high_coil_mismatch` is met (5.38% in sample 7, against 13.7% before the repair), and every
+sample switched in every measured cycle. Against the `.ci/run` of commit 52c70de, before the repair, PCE fell by
+0.37, 0.28, 0.39 and 0.28 points at tt, ss_cold, ff_hot and ss_cold_high_coil, inside one point, mostly because
+the fast range's control current rose by 5.4 uA at tt (133.4 uA against 128.0), the three added units of 1 uA
+in each comparator's MPFN branch. VCR moved by at most 0.001. In five samples at ss_cold_high_coil (2, 4, 5, 6 and 10) and five at tt (1, 3, 6, 7 and 9) one gate
+opens early with forward current in some cycles, and the terminal, driven up by the coil's current, trips the
+comparator once more in the same cycle: 7 to 10 openings of that gate over the 5 measured cycles. The reverse
+charge of those samples stays at 0.60% to 1.73%. No row counts closings over mismatch; `function` counts
+one closing per cycle at the four corners.
 
 ## Layout
 
@@ -668,7 +709,7 @@ aligned on the right, next to the spines.
 | fold_d2_low, fold_d1_low, fold_d1_high, fold_d2_high | MP1F, MP2F, MP1C, MP2C |
 | boost_e1, boost_e2 | MP1E, MP2E (ten two-finger units each) |
 | logic_p | MRI1P, MRI2P, MOKP |
-| reference | MP0, MP0C, MPF0, MPFC, MPFN (4 units), MPFNC, MPFOFF |
+| reference | MP0, MP0C, MPF0, MPFC, MPFN (4 units), MPFNC (4 units), MPFOFF |
 
 The rows are stacked so that the nets of the signal path stay short. The tail rows lie right under the
 pair, the mirror and the output pull-downs lie between the pair and the cascodes, and the output pull-ups
@@ -709,8 +750,10 @@ and sit mirrored about their shared source.
 
 ### Sign-off of the block
 
-`signoff/comparator.toml` checks the block alone. Its one row, `net_turn_off_fast`, is
-`comparator_delay.net_off_gate_fast_ns` at most 2.5 ns at every corner on the extracted comparator. The
+`signoff/comparator.toml` checks the block alone. Its rows are `net_turn_off_fast`,
+`comparator_delay.net_off_gate_fast_ns` at most 2.5 ns at every corner on the extracted comparator, and
+`net_turn_off_slow`, `comparator_delay.net_off_gate_slow_ns` at most 80 ns; the bench runs in this
+configuration alone. The
 testbench (section Testbenches) drives INP as the terminal of a conducting switch at ss_cold_high_coil:
 up at 30 mV/ns to 180 mV above INN, down to 130 mV as the switch closes, and through INN at 16 mV/ns. It
 biases NB from the reference and loads each comparator with a driver, and neither of them is drawn, so the
@@ -740,8 +783,11 @@ same figures at tt.
 | i_slow_ua | | 1.20 | 0.85 | 2.57 | 1.01 |
 | iu_ua | | 0.250 | 0.199 | 0.325 | 0.229 |
 
-The row is missed at ss_cold and ss_cold_high_coil, and it is listed in `signoff/pending` (see the design
-notes). At ss_cold_high_coil the testbench agrees with the
+Those figures are from the comparator before its folding boost and before MPFN, MPFNC and MNF0 took four units.
+On the present comparator the `.ci/run` of commit 57e53a7 gave net_off_gate_fast_ns 0.84, 3.19, -0.66 and 1.52
+ns and net_off_gate_slow_ns 44.3, 77.0, -13.8 and 60.0 ns at tt, ss_cold, ff_hot and ss_cold_high_coil, so
+`net_turn_off_fast` is missed at ss_cold alone, and it is listed in `signoff/pending` (see the design notes).
+Row `net_turn_off_slow` (80 ns) is met at every corner. At ss_cold_high_coil the testbench agrees with the
 whole rectifier. `signoff sim signoff/violin_bridge.toml pce_fast --corner ss_cold_high_coil --samples 0`
 (extracted bridge and comparator) opens each switch 2.72 ns after its terminal falls through VOUT
 (delay_off_ns, 2.72 ns in the latest opening), with -7.44 mA through the switch (i_off_ma, -7.46 mA at

@@ -24,29 +24,28 @@ of `signoff/corners.toml` (`ss_cold_high_coil`), so CI holds every row there and
 
 The figures below come from one run of all nine benches of `make crossings` at the four crossings,
 `signoff sim benches/cases.toml bridge_ron comparator_dc comparator_delay driver_sleep reference_wake ref_startup
-pce_fast pce_slow startup --corner <the four crossings> --samples 0 --out build/crossings`, on the extracted
-bridge and comparator (with its folding boost) and the driver (with its S enable chain) and the reference on
-their schematics. This is the circuit of the final CI run. `pce_fast` ran there from the reference preset awake
-for 20 cycles, a deck that was then lengthened to 35 cycles; at the four corners of `signoff/corners.toml` the
-two decks differ by at most 0.04 points of PCE and 0.19 points of reverse charge (the run-time notes). The rows that hold at every corner are held here too, and the rows set at one corner are given
-for reference.
+pce_fast pce_slow startup --corner <the four crossings> --samples 0 --out build/crossings`, on the circuit of the
+`.ci/run` of commit 57e53a7: the extracted bridge and comparator (with its folding boost, MPFN, MPFNC and MNF0 at
+four units, and the parallel fingers merged) and the driver and the reference on their schematics, with the
+decks of that commit (`pce_fast` 12 cycles from an operating point). The rows that hold at every corner are held
+here too, and the rows set at one corner are given for reference.
 
 | Figure | Limit | ff_hot_low_coil | ss_hot_low_coil | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|---|
 | `bridge_ron` current path (ohm) | 20 (12 at tt) | 11.6 | 13.8 | 14.0 | 8.43 |
 | `bridge_ron` S segment alone (ohm) | 200 or more at tt | 222 | 261 | 277 | 167 |
-| `pce_fast` pce_pct | 70 | 79.1 | 80.1 | 80.2 | 82.5 |
-| `pce_fast` vcr | 0.85 | 0.890 | 0.873 | 0.883 | 0.904 |
-| `pce_fast` reverse_pct | 10 (project 7) | 0.53 | 1.36 | 4.06 | 0.56 |
-| `pce_fast` delay_on_ns | | 10.3 | 12.2 | 10.2 | 9.92 |
-| `pce_fast` delay_off_max_ns, latest opening after the terminal's fall through VOUT | | -1.16 | 1.16 | 1.95 | -0.19 |
-| `pce_fast` ictl_ua | 200 at tt | 141 | 112 | 117 | 150 |
-| `pce_slow` pce_pct | 80 | 86.1 | 88.8 | 88.5 | 87.8 |
-| `pce_slow` reverse_pct | 5 | 0.19 | 0.73 | 0.77 | 0.41 |
-| `pce_slow` ictl_ua | 6 at tt | 5.85 | 3.06 | 3.13 | 6.84 |
-| `startup` t90_us | 10 | 3.70 | 3.80 | 3.46 | 3.40 |
-| `ref_startup` start_us, worse range | 10 | 2.17 | 2.50 | 3.62 | 2.68 |
-| `comparator_delay` net_off_gate_fast_ns | 2.5 | -0.08 | 1.54 | **2.50** | 0.37 |
+| `pce_fast` pce_pct | 70 | 78.5 | 79.3 | 79.8 | 82.2 |
+| `pce_fast` vcr | 0.85 | 0.890 | 0.874 | 0.884 | 0.905 |
+| `pce_fast` reverse_pct | 10 (project 7) | 0.53 | 0.93 | 4.10 | 0.56 |
+| `pce_fast` delay_on_ns | | 10.2 | 12.0 | 10.1 | 9.78 |
+| `pce_fast` delay_off_max_ns, latest opening after the terminal's fall through VOUT | | -1.32 | 0.77 | 1.96 | -0.23 |
+| `pce_fast` ictl_ua | 200 at tt | 148 | 123 | 122 | 154 |
+| `pce_slow` pce_pct | 80 | 86.1 | 88.9 | 88.5 | 87.7 |
+| `pce_slow` reverse_pct | 5 | 0.19 | 0.73 | 0.76 | 0.40 |
+| `pce_slow` ictl_ua | 6 at tt | 5.87 | 3.06 | 3.13 | 6.90 |
+| `startup` t90_us | 10 | 3.70 | 3.80 | 3.70 | 3.41 |
+| `ref_startup` start_us, worse range | 10 | 2.17 | 2.51 | 3.63 | 2.72 |
+| `comparator_delay` net_off_gate_fast_ns | 2.5 | -0.14 | 1.45 | **2.51** | 0.29 |
 | `comparator_delay` net_off_gate_slow_ns | 80 | -18.0 | 38.2 | 57.0 | -9.60 |
 | `comparator_dc` least saturation margin (mV) | 50 | 251 | 270 | 302 | 209 |
 | `comparator_dc` inversion coefficient, slow and fast tail | 0.1 or less and 7 or more at tt | 0.065, 4.45 | 0.066, 4.78 | 0.149, 10.3 | 0.070, 5.15 |
@@ -54,12 +53,15 @@ for reference.
 | `reference_wake` wake_fall_v | 0.85 or less | 0.822 | 0.832 | **0.864** | 0.770 |
 | `reference_wake` reference current, slow range (uA) | 0.8 at tt | 0.807 | 0.642 | 0.716 | 0.673 |
 
+Against the run on the comparator before the four units, PCE at 6.78 MHz fell by 0.3 to 0.8 points at the
+crossings, as at the corners, because the fast range's control current rose.
+
 Figures in bold miss a limit that holds at every corner. Every block works at every crossing, and the locked rows
 of the specification hold at all four. Two of the project's own rows miss at ss, -40 C with a 1.5 V coil and low
 resistors and capacitors:
 
-- `net_turn_off_fast`, the comparator bench driven as the terminal of a conducting switch, gives 2.504 ns
-  against 2.5 ns. The same row misses at ss_cold in CI (3.20 ns) and is in `signoff/pending`; the crossing
+- `net_turn_off_fast`, the comparator bench driven as the terminal of a conducting switch, gives 2.506 ns
+  against 2.5 ns. The same row misses at ss_cold in CI (3.19 ns) and is in `signoff/pending`; the crossing
   adds no new cause.
 - `wake_fall`, the rail at which WAKE falls again, is 0.864 V against 0.85 V. The passive rail at a 1.5 V coil
   does not dip that low, but the margin below the wake threshold is smaller there. This crossing miss was not
@@ -76,24 +78,29 @@ signoff/violin_bridge.toml reference_wake --corner tt,ss_cold,ff_hot,ss_cold_hig
 
 ## Special cases
 
-The special cases ran with `make special_cases` on the circuit of the final CI run (extracted bridge and
-comparator with its folding boost, the driver with its S enable chain and the reference on their schematics),
-each at the corner where it is hardest. `benches/cases.toml` holds a row for each of them, so the runs below say
-met or missed.
+The special cases ran with `make special_cases` on the circuit of the `.ci/run` of commit 57e53a7 (extracted
+bridge and comparator with its folding boost, MPFN, MPFNC and MNF0 at four units and the parallel fingers
+merged, the driver with its S enable chain and the reference on their schematics), each at the corner where it
+is hardest. `benches/cases.toml` holds a row for each of them, so the runs below say met or missed.
 
 | Case | Command | Figure | Row |
 |---|---|---|---|
-| RANGE high at 125 kHz | `signoff sim benches/cases.toml wrong_range --corner tt --samples 0` | 37 to 39 closings of every gate in each cycle, PCE 36.7%, reverse charge 1.7%, VCR 0.909, control current 119 uA | wrong_range_overlap, met (0 ns with both sides closed) |
-| Field removed from a charged store, fast range | `signoff sim benches/cases.toml field_removed device_voltages --corner ff_hot --samples 0` | no gate closing after the field, 2.2e-5% of the load's charge back through the bridge | field_removed_closings_fast, met |
+| RANGE high at 125 kHz | `signoff sim benches/cases.toml wrong_range --corner tt --samples 0` | 37 to 39 closings of every gate in each cycle, PCE 35.7%, reverse charge 1.7%, VCR 0.907, control current 125 uA | wrong_range_overlap, met (0 ns with both sides closed) |
+| Field removed from a charged store, fast range | `signoff sim benches/cases.toml field_removed device_voltages --corner ff_hot --samples 0` | no gate closing after the field, 3.0e-5% of the load's charge back through the bridge | field_removed_closings_fast, met |
 | Field removed from a charged store, slow range | same run | no gate closing after the field, 0.084% of the load's charge back through the bridge | field_removed_closings_slow, met |
 | Device voltages, 1.95 V coil, 20 kohm | same run | at most 1.942 V between two terminals of a bridge device over the second half of each run (MN1 and MN2, fast range), 1.9504 V over the whole run | device_voltages, met |
 
-The largest voltage over the whole run, 1.9504 V, is 0.4 mV over the kit's 1.95 V rating. It comes in the first
-microseconds, while the control starts into a store preset near the coil peak with the coil at its full
-amplitude. The row judges the second half of each run, where the part runs in steady state, so it is met. The
-run before the folding boost and the S enable chain gave 1.951 V, 1 mV over the rating, in the same place. On the
-first circuit that start gave 2.11 V across MP1F. The start-up hold of the repaired driver keeps a gate at the
-rail unless its own terminal is above it, which removed that peak.
+The largest voltage over the whole run, 1.9504 V in this run, is 0.4 mV over the kit's 1.95 V rating. It comes
+in the first microseconds, while the control starts into a store preset near the coil peak with the coil at
+its full amplitude. The row judges the second half of each run, where the part runs in steady state, so it is
+met. The run before the folding boost and the S enable chain gave 1.951 V, 1 mV over the rating, in the same
+place, and the repaired comparator does not move it. On the first circuit that start gave 2.11 V across MP1F.
+The start-up hold of the repaired driver keeps a gate at the rail unless its own terminal is above it, which
+removed that peak.
+
+The run before MPFN, MPFNC and MNF0 took four units gave 37 to 39 closings per cycle and PCE 36.7% with RANGE
+high at 125 kHz, 2.2e-5% of the load's charge back after the field in the fast range and the same 0.084% in
+the slow range.
 
 An earlier run of the same cases, with a driver interlock on the opposite terminal that was later taken out
 (the driver's notes), gave 38 to 40 closings per cycle with RANGE high at 125 kHz and 7.1e-5% of the load's
