@@ -11,7 +11,7 @@ LAYOUTS = bridge comparator
 LAYOUT_GDS = $(LAYOUTS:%=build/layout/%.gds)
 LAYOUT_MERGED = $(LAYOUTS:%=build/extracted/%_merged.spice)
 
-.PHONY: all netlists layout plots test signoff check pce_fast crossings special_cases clean
+.PHONY: all netlists layout plots test signoff check pce_fast crossings special_cases sweep datasheet_plots clean
 
 all: netlists layout
 
@@ -75,6 +75,18 @@ crossings: netlists layout
 special_cases: netlists layout
 	signoff sim benches/cases.toml wrong_range --corner tt --samples 0 --out build/special_cases/tt
 	signoff sim benches/cases.toml field_removed device_voltages --corner ff_hot --samples 0 --out build/special_cases/ff_hot
+
+# the model fitted at the four corners, and its sweep over coil amplitude and load
+SWEEP_CORNERS = tt,ss_cold,ff_hot,ss_cold_high_coil
+
+sweep: netlists layout
+	signoff sim signoff/violin_bridge.toml model --corner $(SWEEP_CORNERS) --samples 0 --out build/sweep
+	OMP_NUM_THREADS=1 python3 model/sweep.py --runs build/sweep --csv build/sweep/sweep.csv --markdown doc/sweep.md
+
+# the datasheet's plots, from the model's sweep and the latest sign-off
+datasheet_plots:
+	python3 doc/plot_datasheet.py --sweep-csv build/sweep/sweep.csv --model-runs build/sweep \
+		--signoff build/signoff/violin_bridge/spec --out doc
 
 # the PCE at 6.78 MHz at the typical corner alone, on the drawn bridge and comparator
 pce_fast: netlists layout

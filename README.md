@@ -66,8 +66,9 @@ ss_cold_high_coil is ss, -40 C with a 1.95 V coil.
 
 The start-up time and the project's own rows are in the run's report (`build/signoff/violin_bridge/spec/table.md`
 after `make check`). Every row that misses is in `signoff/pending`, with its figure. On the extraction every
-locked row holds at every corner and in every mismatch sample, except the model's two rows, whose model is not
-built yet. The locked mismatch rows run at tt; the project's own row at ss_cold_high_coil holds the reverse
+locked row holds at every corner and in every mismatch sample, the model's two rows among them: the Python model,
+fitted at each corner to block benches on the same netlists, gives the transistors' PCE within 0.6 points in
+both ranges (the datasheet, section "The model"). The locked mismatch rows run at tt; the project's own row at ss_cold_high_coil holds the reverse
 charge at 6.78 MHz to 10% over ten more samples there.
 
 The project's other rows that still miss are listed with their figures and attempts. They are the turn-off on a
@@ -144,7 +145,7 @@ the design notes, section "A 1.2 V coil at ss_cold"). The crossings and special 
 ## Using it
 
 You need the SKY130 PDK (sky130A) under `$PDK_ROOT`, xschem, ngspice, Magic, GNU make, Python 3 with numpy,
-scipy and pytest, and `signoff`, the sign-off command of this machine. `signoff` runs the testbenches at the corners of
+scipy and pytest (and matplotlib for the datasheet's plots), and `signoff`, the sign-off command of this machine. `signoff` runs the testbenches at the corners of
 `signoff/corners.toml` and holds every figure to the limits in `signoff/violin_bridge.limits.toml`. Only a run
 whose last line is SIGNOFF PASS is signed off.
 
@@ -170,6 +171,12 @@ The crossings and the special cases run outside CI:
     make crossings
     make special_cases
 
+The model's sweep over coil amplitude and load fits the model at the four corners and writes `doc/sweep.md`, and
+the datasheet's plots need it and a sign-off run (`make check`) first, and matplotlib:
+
+    make sweep
+    make datasheet_plots
+
 ## Files
 
 | Folder | Contents |
@@ -177,7 +184,8 @@ The crossings and the special cases run outside CI:
 | `cells/` | the leaf cells as xschem schematics; three of them are written by the `*_sch.py` script beside them |
 | `netlist/` | the top cell `violin_bridge` with its wire loads between cells |
 | `benches/` | ngspice testbenches, the coil, `measure.py`, which takes the figures from the waveforms, and `cases.toml`, the crossings and special cases |
-| `tests/` | pytest tests of the measurements, their inputs in `cases/`, and the planted faults in `faults/` |
+| `model/` | the Python model of the rectifier, its fits to the block benches, its command testbench and its sweep |
+| `tests/` | pytest tests of the measurements, the model and the fits, their inputs in `cases/`, and the planted faults in `faults/` |
 | `layout/` | the Magic scripts of the drawn cells, the extraction configuration, the finger merge and the layout plot script |
 | `signoff/` | the sign-off configurations, the locked limits and corners, and the pending list |
-| `doc/` | design notes, the design review table, the notes and layout plots of each block, the crossings and special cases |
+| `doc/` | the datasheet and its plots, the model's sweep, design notes, the design review table, the notes and layout plots of each block, the crossings and special cases |
