@@ -126,25 +126,25 @@ def corners_of(rows):
     return names
 
 
+def sweep_points(rows, corner, rng, along, held, value, what):
+    """(along, PCE) of the sweep rows of one corner and range with the column held at value."""
+    points = sorted((r[along], r["pce_pct"]) for r in rows
+                    if r["corner"] == corner and r["range"] == rng and math.isclose(r[held], value))
+    if len(points) < 2:
+        raise PlotError(f"the sweep holds {len(points)} point(s) at {what} for {corner}, {rng} range; "
+                        "a sweep needs two or more")
+    return np.array(points).T
+
+
 def coil_sweep(rows, corner, rng):
     """(vcoil, PCE) of the sweep over the coil amplitude at the specification's load."""
     load = BENCH[rng]["r_load_ohm"]
-    points = sorted((r["vcoil_v"], r["pce_pct"]) for r in rows
-                    if r["corner"] == corner and r["range"] == rng and math.isclose(r["rload_ohm"], load))
-    if len(points) < 2:
-        raise PlotError(f"the sweep holds {len(points)} point(s) at {load:g} ohm for {corner}, {rng} range; "
-                        "the coil sweep needs two or more")
-    return np.array(points).T
+    return sweep_points(rows, corner, rng, "vcoil_v", "rload_ohm", load, f"{load:g} ohm")
 
 
 def load_sweep(rows, corner, rng, vcoil):
     """(load, PCE) of the sweep over the load at the corner's coil amplitude."""
-    points = sorted((r["rload_ohm"], r["pce_pct"]) for r in rows
-                    if r["corner"] == corner and r["range"] == rng and math.isclose(r["vcoil_v"], vcoil))
-    if len(points) < 2:
-        raise PlotError(f"the sweep holds {len(points)} point(s) at {vcoil:g} V for {corner}, {rng} range; "
-                        "the load sweep needs two or more")
-    return np.array(points).T
+    return sweep_points(rows, corner, rng, "rload_ohm", "vcoil_v", vcoil, f"{vcoil:g} V")
 
 
 # read the model's fits
@@ -360,6 +360,23 @@ def save(plt, figure, path, source):
     return size
 
 
+def finish_pce_axes(ax, title, xlabel, which="major"):
+    """Title, labels, grid and legend of one PCE panel."""
+    ax.set_title(title, fontsize=10)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel("PCE (%)")
+    ax.grid(True, which=which, alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+
+
+def finish_pce_figure(plt, figure, against, data, path):
+    """Title line naming the sources, then the saved figure's size."""
+    figure.suptitle(f"PCE against {against}. Lines: model ({data['model_run']}). "
+                    f"Markers: {data['source']}, {data['run']}", fontsize=10)
+    figure.tight_layout()
+    return save(plt, figure, path, data["inputs"])
+
+
 def plot_pce_vs_vcoil(plt, data, path):
     figure, axes = plt.subplots(1, 2, figsize=(11, 4.6))
     for ax, rng in zip(axes, RANGES):
@@ -372,15 +389,8 @@ def plot_pce_vs_vcoil(plt, data, path):
                     marker=MARKERS.get(corner, "o"), color=colour, markerfacecolor="none", markersize=8,
                     label=f"{corner}, {data['source']}")
         load = BENCH[rng]["r_load_ohm"]
-        ax.set_title(f"{RANGE_TITLES[rng]}, load {load / 1e3:g} kohm", fontsize=10)
-        ax.set_xlabel("coil open-circuit peak (V)")
-        ax.set_ylabel("PCE (%)")
-        ax.grid(True, alpha=0.3)
-        ax.legend(fontsize=7, ncol=2)
-    figure.suptitle(f"PCE against coil amplitude. Lines: model ({data['model_run']}). "
-                    f"Markers: {data['source']}, {data['run']}", fontsize=10)
-    figure.tight_layout()
-    return save(plt, figure, path, data["inputs"])
+        finish_pce_axes(ax, f"{RANGE_TITLES[rng]}, load {load / 1e3:g} kohm", "coil open-circuit peak (V)")
+    return finish_pce_figure(plt, figure, "coil amplitude", data, path)
 
 
 def plot_pce_vs_load(plt, data, path):
@@ -397,15 +407,8 @@ def plot_pce_vs_load(plt, data, path):
                     markerfacecolor="none", markersize=8, label=f"{corner}, {data['source']}")
         ax.axvline(load, color="0.5", linestyle=":", linewidth=1, label="specification's load")
         ax.set_xscale("log")
-        ax.set_title(f"{RANGE_TITLES[rng]}, each corner's coil amplitude", fontsize=10)
-        ax.set_xlabel("load (ohm)")
-        ax.set_ylabel("PCE (%)")
-        ax.grid(True, which="both", alpha=0.3)
-        ax.legend(fontsize=7, ncol=2)
-    figure.suptitle(f"PCE against load. Lines: model ({data['model_run']}). "
-                    f"Markers: {data['source']}, {data['run']}", fontsize=10)
-    figure.tight_layout()
-    return save(plt, figure, path, data["inputs"])
+        finish_pce_axes(ax, f"{RANGE_TITLES[rng]}, each corner's coil amplitude", "load (ohm)", which="both")
+    return finish_pce_figure(plt, figure, "load", data, path)
 
 
 def plot_comparator_transfer(plt, data, path):

@@ -136,9 +136,18 @@ where said.
      - 63.0
      - 10.2
      - exit 0, SIGNOFF OPEN; one model run of about 80 s shared the machine
+   * - 4ac7db1: as 57e53a7, with the model's command testbench at the four corners and its planted fault
+     - 72.8
+     - 12.8
+     - exit 0, SIGNOFF OPEN
 
 The run of commit 57e53a7 adds up to 63.0 CPU-minutes, under the 160 that CI must stay under, and took 10.2
-minutes on eight cores. The sum per bench of that run, from the command above in its clone:
+minutes on eight cores. With the model, whose budget is 190 CPU-minutes, the run of commit 4ac7db1 adds up to
+72.8 and took 12.8 minutes: the command testbench ``model`` took 317.8 s over its 52 ngspice analyses at the four
+corners (about 80 s a corner: the block decks, then ``pce_fast`` and ``pce_slow`` on the same netlists), and the
+planted slip ``pair_ratio_inverted``, which reruns it at the four corners on the patched comparator, 365.5 s.
+Every other bench took within 10% of its time in the run of 57e53a7. The sum per bench of that run, from the
+command above in its clone:
 
 .. list-table::
    :header-rows: 1
@@ -488,6 +497,10 @@ simulates the drawn cells with their fingers merged (section "Merged fingers and
      - three runs: two fast cycles, 1.75 periods of the slow sine, and the trip-point ramps
      - set per run in the deck
      - 4 in ``signoff/comparator.toml``
+   * - ``model``
+     - the block decks of the model's fit, then ``pce_fast`` and ``pce_slow`` as above
+     - as in each deck
+     - 4, and 4 more for its planted fault
 
 The subsections below record how earlier settings were chosen, with the decks of their time.
 

@@ -32,10 +32,11 @@ detector in the reference drops WAKE again when the rail collapses, so the part 
 
 The sign-off netlists are the extracted layouts of the bridge and the comparator (capacitance only, with the
 parallel fingers of each device merged into one) with the driver and the reference on their schematics. The
-table gives their figures from the `.ci/run` of commit 57e53a7 in a fresh clone with an empty HOME (`signoff
-run signoff/violin_bridge.toml` ended SIGNOFF OPEN, and the whole run took 10.2 minutes on eight cores),
+table gives their figures from the `.ci/run` of commit 4ac7db1 in a fresh clone with an empty HOME (`signoff
+run signoff/violin_bridge.toml` ended SIGNOFF OPEN, and the whole run took 12.8 minutes on eight cores; the
+`.ci/run` of commit 57e53a7, before the model, gave the same figures to the last digit),
 beside the same benches on the schematics of all four cells (`signoff sim signoff/violin_bridge.toml pce_fast
-pce_slow startup --schematic --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0` on the same commit,
+pce_slow startup --schematic --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0` on commit 57e53a7,
 with the schematics' estimated wire loads, not a sign-off). The typical corner is tt, 27 C with a 1.7 V coil
 peak. The worst corner is the one with the poorest figure of the four corners of `signoff/corners.toml`;
 ss_cold_high_coil is ss, -40 C with a 1.95 V coil.
@@ -63,6 +64,8 @@ ss_cold_high_coil is ss, -40 C with a 1.95 V coil.
 | PCE at 125 kHz, ten mismatch samples at tt | 80% or more |  | 89.8% (tt sample 5) |  | not run | `pce_slow` |
 | Reverse charge at 125 kHz, ten mismatch samples at tt | 5% or less |  | 3.5% (tt sample 1) |  | not run | `pce_slow` |
 | Start-up, ten mismatch samples at tt | 10 us or less |  | 3.49 us (tt sample 7) |  | not run | `startup` |
+| Model PCE less the transistors' PCE, 6.78 MHz | 3 points or less | 0.56 | 0.56 (tt) | | | `model` |
+| Model PCE less the transistors' PCE, 125 kHz | 3 points or less | 0.02 | 0.31 (ss_cold) | | | `model` |
 
 The start-up time and the project's own rows are in the run's report (`build/signoff/violin_bridge/spec/table.md`
 after `make check`). Every row that misses is in `signoff/pending`, with its figure. On the extraction every
@@ -88,8 +91,9 @@ the switch while it still carries forward current and then trips again. The extr
 `function` counts one closing per cycle there (the comparator's notes, section "Schematic against layout at
 ff_hot").
 
-The simulations of that CI run add up to 63.0 CPU-minutes, under the 160 CPU-minutes with which CI ends within
-its 120-minute limit on a two-core machine (the run-time notes, with the sum per bench). Most of the saving
+The simulations of that CI run add up to 72.8 CPU-minutes with the model's testbench and its planted fault
+(63.0 without them in the run of 57e53a7), under the 190 CPU-minutes with which CI ends within its 120-minute
+limit on a two-core machine (the run-time notes, with the sum per bench). Most of the saving
 comes from the merged fingers: Magic writes each finger as a transistor of its own, 801 in the whole rectifier,
 and with the merged netlists the benches simulate 307, with the same figures.
 

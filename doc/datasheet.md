@@ -1,0 +1,207 @@
+# violin-bridge datasheet
+
+violin-bridge is an active full-wave rectifier for the wireless-power receiver of a power-management chip, in
+SKY130 at transistor level. You connect a tuned receiver coil across ACP and ACN and a store capacitor with
+its load on VOUT, and tie VDDC to VOUT. The IP turns the coil's voltage into a DC rail that is also its only
+supply. The static pin RANGE selects the fast range at 6.78 MHz (high) or the low-power range at 125 kHz (low).
+
+Each high-side switch is an active diode, closed by an NMOS differential-pair comparator whose tail current
+RANGE moves from weak inversion (slow range, about 0.5 uA) to strong inversion (fast range, about 40 uA). A
+deliberate offset, set by the pair's width ratio and unequal folding currents, opens each switch just before
+its current would reverse. The low side is a gate-cross-coupled NMOS pair. Until the rail reaches about 1.0 V
+the bridge rectifies passively; a reference then raises WAKE and the comparators take the gates.
+
+## Block diagram
+
+```
+ coil                                                                     store and load
+ ACP o----+-------------------------------------------+------------------o VOUT --+-- C_store, R_L
+          |            bridge                         |                            |
+ ACN o----|--+   MP1 ACP->VOUT, MP2 ACN->VOUT (F, S)  |                            |
+          |  |   MN1 ACP->VSS, MN2 ACN->VSS (cross-coupled)                        |
+          |  |                                                                     |
+          +--|--> comparator 1 (INP=ACP, INN=VOUT) --> driver 1 (OPP=ACN) --> GP1F, GP1S
+             +--> comparator 2 (INP=ACN, INN=VOUT) --> driver 2 (OPP=ACP) --> GP2F, GP2S
+   reference (beta multiplier, start-up, WAKE) --> NB, WAKE                         |
+ VDDC o--- comparators, reference, drivers; tied to VOUT outside the IP -----------+
+```
+
+In the fast range each high side closes both its segments, F and S (10.1 ohm for the whole current path at
+tt); in the slow range it closes S alone (209 ohm), which the slow comparator can open in time.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ACP, ACN | input | Coil terminals, each swinging from about -0.1 V to VOUT + 0.1 V |
+| VOUT | output | Rectified output, 1.28 V to about 1.9 V, also the n-well of the high-side switches |
+| VDDC | supply | Supply of the comparators, reference and drivers; tie it to VOUT |
+| RANGE | input | Static CMOS level referred to VDDC: high for 6.78 MHz, low for 125 kHz |
+| VSS | supply | Ground and substrate |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Coil open-circuit peak | 1.5 V to 1.95 V |
+| Temperature | -40 C to 85 C |
+| Input frequency | 6.78 MHz with RANGE high, 125 kHz with RANGE low |
+| Load | 1.5 kohm and 1 nF at 6.78 MHz, 20 kohm and 10 nF at 125 kHz |
+| Coil | 12 nH at Q 30 (6.78 MHz) or 8.2 uH at Q 30 (125 kHz), tuned by a parallel capacitor |
+
+Keep RANGE matched to the input frequency. With RANGE high at 125 kHz every closing re-trips the fast
+comparator: each gate closes 37 to 39 times per cycle and PCE falls to 35.7%, though the sides never close
+together (`wrong_range` at tt, `make special_cases`). With RANGE low at 6.78 MHz the slow comparators cannot
+follow, the rail collapses, and the brown-out detector makes the part cycle between its passive start and
+wake-up. You may switch RANGE while the part runs at 6.78 MHz: at tt, ss_cold and ff_hot the sides never close
+together, and at ss, -40 C with a 1.95 V coil they do for 67 ns in the cycles after RANGE returns high, which
+returns about 38 pC from the store (`range_switch`; the driver's notes). Below a 1.5 V coil the part may not
+hold its rail: with 1.2 V at ss_cold WAKE falls four times in 20 us (`wake_low`). A removed field leaves both
+switches open, and the store discharges through the load and the control alone (`field_removed`). No bridge
+device sees more than 1.942 V in steady state at ff_hot with a 1.95 V coil and a 20 kohm load, and 1.9504 V in
+the first microseconds of that run, 0.4 mV over the kit's 1.95 V rating (`device_voltages`; the corner-cases
+page).
+
+## Electrical characteristics
+
+Conditions are those of the benches: the coil above, 1.5 kohm and 1 nF at 6.78 MHz, 20 kohm and 10 nF at
+125 kHz. The corners are those of `signoff/corners.toml`:
+
+| Corner | Process | Temperature | Coil peak | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 27 C | 1.7 V | typical |
+| ss_cold | ss | -40 C | 1.5 V | high |
+| ff_hot | ff | 85 C | 1.95 V | low |
+| ss_cold_high_coil | ss | -40 C | 1.95 V | high |
+
+Each figure has three rows, by source:
+
+- Schematic: all four cells on their schematics with estimated wire loads, `signoff sim
+  signoff/violin_bridge.toml pce_fast pce_slow startup --schematic --corner tt,ss_cold,ff_hot,ss_cold_high_coil
+  --samples 0` on commit 57e53a7 (not a sign-off).
+- Extracted: the sign-off netlists, the bridge and the comparator from their extracted layouts (capacitance
+  only) with the driver and the reference on their schematics, in the `.ci/run` of commit 4ac7db1.
+- Model: the Python model fitted at each corner by the command testbench `model` in the same `.ci/run`.
+
+The mismatch column is the worst of the ten mismatch samples at tt on the extraction, and where a second set
+of ten samples runs at ss_cold_high_coil, that too. The crossings column is the worst of the four crossings of
+`make crossings` on the extraction (the corner-cases page). The model is not sampled over mismatch, and no
+figure of the crossings comes from it.
+
+| Figure | Specification | Source | tt | ss_cold | ff_hot | ss_cold_high_coil | Mismatch, worst | Crossings, worst |
+|---|---|---|---|---|---|---|---|---|
+| PCE at 6.78 MHz (%) | 70 or more | schematic | 82.3 | 83.3 | 77.4 | 84.9 | | |
+| | | extracted | 81.9 | 81.0 | 80.3 | 84.1 | 80.1 (tt sample 6); 82.4 at ss_cold_high_coil | 78.5 (ff_hot_low_coil) |
+| | | model | 82.5 | 80.5 | 80.7 | 84.3 | | |
+| VCR at 6.78 MHz | 0.85 or more | schematic | 0.907 | 0.900 | 0.902 | 0.917 | | |
+| | | extracted | 0.901 | 0.878 | 0.906 | 0.909 | 0.898 (tt sample 1); 0.903 at ss_cold_high_coil | 0.874 (ss_hot_low_coil) |
+| | | model | 0.901 | 0.876 | 0.908 | 0.907 | | |
+| Reverse charge at 6.78 MHz (%) | 10 or less | schematic | 0.50 | 0.57 | 0.74 | 0.55 | | |
+| | | extracted | 0.62 | 7.43 | 0.56 | 1.95 | 1.73 (tt sample 1); 5.38 at ss_cold_high_coil (sample 7) | 4.10 (ss_cold_low_passives) |
+| | | model | 0.73 | 11.63 | 0.00 | 4.58 | | |
+| Latest opening after the terminal falls through VOUT, 6.78 MHz (ns) | none | schematic | -2.94 | -0.06 | -2.24 | -1.81 | | |
+| | | extracted | 0.17 | 2.70 | -1.58 | 1.03 | 1.38 (tt sample 1); 2.23 at ss_cold_high_coil (sample 1) | 1.96 (ss_cold_low_passives) |
+| | | model, mean opening | 0.74 | 3.35 | -0.96 | 1.78 | | |
+| Control current, fast range (uA) | 200 or less at tt | schematic | 132.9 | 98.1 | 229.0 | 129.0 | | |
+| | | extracted | 133.4 | 96.5 | 185.4 | 129.3 | 160.2 (tt sample 6) | 154 (ff_hot_high_passives) |
+| | | model | 126.9 | 94.0 | 185.4 | 120.7 | | |
+| PCE at 125 kHz (%) | 80 or more | schematic | 90.4 | 89.5 | 87.6 | 91.7 | | |
+| | | extracted | 90.3 | 89.4 | 87.2 | 91.6 | 89.8 (tt sample 5) | 86.1 (ff_hot_low_coil) |
+| | | model | 90.3 | 89.7 | 87.4 | 91.6 | | |
+| Reverse charge at 125 kHz (%) | 5 or less | schematic | 0.08 | 0.16 | 0.17 | 0.14 | | |
+| | | extracted | 1.05 | 1.26 | 0.30 | 1.59 | 3.53 (tt sample 1) | 0.76 (ss_cold_low_passives) |
+| | | model | 0.97 | 1.83 | 0.10 | 1.62 | | |
+| Control current, slow range (uA) | 6 or less at tt | schematic | 3.10 | 2.30 | 6.89 | 2.73 | | |
+| | | extracted | 3.26 | 2.32 | 7.54 | 2.87 | 3.69 (tt sample 6) | 6.90 (ff_hot_high_passives) |
+| | | model | 3.11 | 2.27 | 7.46 | 2.66 | | |
+| Start-up to 90% from an empty store, 6.78 MHz (us) | 10 or less | schematic | 3.44 | 3.63 | 3.41 | 3.40 | | |
+| | | extracted | 3.47 | 3.67 | 3.42 | 3.41 | 3.49 (tt sample 7) | 3.80 (ss_hot_low_coil) |
+| Reference start-up, worse range (us) | 10 or less | extracted | 2.20 | 3.51 | 2.13 | 1.99 | | 3.63 (ss_cold_low_passives) |
+| Closings of each gate per cycle, both ranges | 1 | extracted | 1 | 1 | 1 | 1 | | |
+| Model PCE less the transistors', 6.78 MHz (points) | 3 or less | model against extracted | 0.56 | 0.54 | 0.33 | 0.29 | | |
+| Model PCE less the transistors', 125 kHz (points) | 3 or less | model against extracted | 0.02 | 0.31 | 0.15 | 0.03 | | |
+
+The schematic's comparator is faster than its layout, so on the schematic the switch opens before the
+terminal falls through VOUT and the reverse charge stays under 1%; the extraction adds the wiring of the input
+pair's drains. At ff_hot the schematic's F gates close twice in most cycles (the comparator's notes), which
+raises its control current to 229 uA. The mismatch rows at tt hold every locked limit; in five of the ten
+samples at tt and five at ss_cold_high_coil one gate closes twice in some cycles after opening early with
+forward current, with the reverse charge of those samples under 2% (the comparator's notes, section "Results
+after the repair").
+
+The rows that the IP still misses are in `signoff/pending`, each with its figure and its recorded attempts:
+the project's 7% margin on the reverse charge at 6.78 MHz at ss_cold (7.43%), the comparator's own turn-off
+bench at ss_cold (3.19 ns against 2.5 ns), the turn-off on a rail at the wake threshold (5.53 ns against
+2.5 ns), the start-up with a 1.2 V coil, below the specified amplitude, and RANGE switched back at
+ss_cold_high_coil (67 ns with both sides closed).
+
+## The model
+
+The model (`model/`) describes the comparator by the pair's differential current, Ib tanh(kappa Vdm / 2 UT)
+in the slow range and Ib (Vdm / Vov) sqrt(1 - (Vdm / 2 Vov)^2) in the fast range, clipped at +-Ib beyond
+sqrt(2) Vov, with Vdm taken after the trip point of the switch's present state. The current charges the first
+stage's output until a fitted charge is reached, and a fitted delay of the gain stages and the driver follows.
+The power path has the fitted on-resistances of the F and S segments and the low side, the body diode of an
+open high side, the coil as a series L-R at Q 30 with its tuning capacitor, the store and the load. The model
+integrates one cycle at a time to a steady state and gives the figures of `pce_fast` and `pce_slow`.
+
+The command testbench `model` fits it at each corner to block decks on the sign-off netlists: the pair's
+transfer at both tails (`benches/model_pair.sp`), the comparator's trip points and delays on the bench that
+drives INP as the circuit does (`benches/comparator_delay.sp` and `benches/model_trip.sp`), the on-resistances
+(`benches/bridge_ron.sp`, `benches/model_switches.sp`), the control current of the comparators, drivers and
+reference (`benches/model_control.sp`) and the input-referred noise (`benches/model_noise.sp`). It then runs
+the whole circuit's PCE in both ranges and prints the difference.
+
+| Fitted figure | tt | ss_cold | ff_hot | ss_cold_high_coil |
+|---|---|---|---|---|
+| Fast tail Ib (uA), Vov (mV), residual (% of Ib) | 40.2, 207, 3.2 | 34.6, 177, 4.4 | 40.6, 217, 2.6 | 41.2, 185, 3.7 |
+| Slow tail Ib, kappa, residual (% of Ib) | 525 nA, 0.593, 1.1 | 498 nA, 0.534, 1.4 | 548 nA, 0.627, 0.9 | 532 nA, 0.537, 1.3 |
+| Fast trip point, switch open / closed (mV) | 60.9 / 59.8 | 43.7 / 44.9 | 75.2 / 75.7 | 50.0 / 48.9 |
+| Slow trip point, switch open / closed (mV) | 16.6 / 22.0 | 11.5 / 18.9 | 28.7 / 32.3 | 13.5 / 20.5 |
+| Input-referred noise, fast / slow (uV rms) | 1257 / 518 | 4381 / 433 | 1650 / 670 | 835 / 417 |
+| Opening jitter, fast / slow (ps) | 77 / 1080 | 235 / 899 | 107 / 1385 | 47 / 771 |
+
+The noise is an estimate from `.noise`, integrated from a tenth of each range's frequency to a hundred times
+it, because ngspice has no periodic noise analysis and its devices are silent in transient; the jitter is that
+noise over the model's slope of the terminal at the opening. The model's `jitter` (in `model/rectifier.py`), run
+on the tt parameters of `make sweep`, turns 77 ps at 6.78 MHz into a one-sigma spread of 0.016 points of PCE and
+0.15 points of reverse charge, and 1.08 ns at 125 kHz into 0.004 and 0.04 points.
+
+The first fit of the low side took its threshold from a straight line through the conductance against the gate
+near the rail. The conductance flattens above about 1.5 V, so at ff_hot the line met zero at -0.34 V, the
+model's low side never turned off, and its PCE came to 16% against 80.3% (a run of the command testbench at
+the four corners before this fix). The fit now takes the whole gate sweep from 0.9 V to 2.0 V,
+which gives 0.25 V at ff_hot and 0.41 V at tt, and the error at ff_hot fell to 0.33 points.
+
+The delay law with one fixed delay for both edges has no solution on this comparator, which takes longer after
+its trip point to close than to open. The fit therefore runs the trip ramps of `comparator_delay` twice as steep
+(`benches/model_trip.sp`) and takes each edge's fixed delay and charge from the shift between the two ramps.
+
+A planted slip, the input pair's width ratio inverted in the layout and the schematic
+(`tests/faults/pair_ratio_inverted.patch`, so LVS still matches), moves the pair's own offset from 17.6 mV to
+-33.6 mV and the fitted trip point with the switch closed from 59.8 mV to 11.4 mV at tt (the command testbench
+on a copy of the project with the patch applied), which row `model_offset_fast` (20 mV or more) refuses. The
+model's PCE error stays at 0.23 points there, so the fitted figure, not the PCE, is what catches it.
+
+The model's PCE over the coil amplitude and the load at each corner is in the sweep page (`make sweep`, which
+fits the model at the four corners and writes `doc/sweep.md`). Away from the specification's loads those
+figures have no limit. The model's reverse charge at 6.78 MHz runs higher than the transistors' at the slow
+corners (11.6% against 7.43% at ss_cold), because its opening comes later after the terminal's fall, while its
+PCE stays within 0.6 points.
+
+## Plots
+
+The plots are drawn by `doc/plot_datasheet.py` (`make datasheet_plots`, after `make sweep` and `make check`).
+Each says whether it comes from the model or from the extracted layouts.
+
+![PCE against coil amplitude, model with the extracted layouts' points](pce_vs_vcoil.png)
+
+![PCE against load, model with the extracted layouts' points](pce_vs_load.png)
+
+![The pair's differential current in both ranges, with the fitted laws](comparator_transfer.png)
+
+![Start-up from an empty store at tt, extracted layouts](startup.png)
+
+![Bridge layout](bridge_layout.png)
+
+![Comparator layout](comparator_layout.png)
