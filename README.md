@@ -134,7 +134,7 @@ closes at most once in a cycle at every corner, also at a WAKE after a brown-out
 rail collapses after WAKE and the part restarts repeatedly, because the comparator closes the switch only
 after the coil terminal's peak, while the passive start-up closes it as the terminal rises above the rail (see
 the design notes, section "A 1.2 V coil at ss_cold"). The crossings and special cases are recorded in
-`doc/corner_cases.md`.
+the page "Crossings and special cases".
 
 ## Ports
 
@@ -175,8 +175,8 @@ The crossings and the special cases run outside CI:
     make crossings
     make special_cases
 
-The model's sweep over coil amplitude and load fits the model at the four corners and writes `doc/sweep.md`, and
-the datasheet's plots need it and a sign-off run (`make check`) first, and matplotlib:
+The model's sweep over coil amplitude and load fits the model at the four corners and writes the page "Model
+sweep over coil amplitude and load" in `doc/`, and the datasheet's plots need it and a sign-off run (`make check`) first, and matplotlib:
 
     make sweep
     make datasheet_plots

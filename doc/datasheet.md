@@ -183,8 +183,8 @@ A planted slip, the input pair's width ratio inverted in the layout and the sche
 on a copy of the project with the patch applied), which row `model_offset_fast` (20 mV or more) refuses. The
 model's PCE error stays at 0.23 points there, so the fitted figure, not the PCE, is what catches it.
 
-The model's PCE over the coil amplitude and the load at each corner is in the sweep page (`make sweep`, which
-fits the model at the four corners and writes `doc/sweep.md`). Away from the specification's loads those
+The model's PCE over the coil amplitude and the load at each corner is in the page "Model sweep over coil amplitude and
+load", which `make sweep` writes after it fits the model at the four corners. Away from the specification's loads those
 figures have no limit. The model's reverse charge at 6.78 MHz runs higher than the transistors' at the slow
 corners (11.6% against 7.43% at ss_cold), because its opening comes later after the terminal's fall, while its
 PCE stays within 0.6 points.
