@@ -32,11 +32,7 @@ rload store 0 {rload}
 * bias from them. Started with uic instead, the driver's and the reference's nodes that no initial condition
 * covered pulled WAKE low within 1 ns, and the gates, opened by it, drew the store some 300 mV down
 * before WAKE rose again, so the run needed 25 cycles to settle before the measured ones.
-.nodeset v(xdut.nb)=0.58 v(xdut.xref.pb)={vpreset-0.48} v(xdut.xref.s)=0 v(xdut.xref.nr)=0.09
-.nodeset v(xdut.xref.a)={vpreset-0.52} v(xdut.xref.a1)=0.21 v(xdut.xref.a2)=0.12 v(xdut.xref.a3)=0.054
-.nodeset v(xdut.xref.y)=0.08 v(xdut.xref.y2)={vpreset-0.3} v(xdut.xref.b1)=0.06 v(xdut.xref.b2)=0.038 v(xdut.xref.b3)=0.018
-.nodeset v(xdut.xref.x)={vpreset} v(xdut.xref.n1)={vpreset} v(xdut.xref.n)={vpreset} v(xdut.xref.ni)=0 v(xdut.xref.ni1)=0
-.nodeset v(xdut.wake)={vpreset}
+.include benches/reference_awake.spice
 .ic v(store)={vpreset}
 
 * run 12 cycles, 7 to settle and 5 to measure
