@@ -144,6 +144,10 @@ where said.
      - 69.4
      - 12.6
      - exit 0, SIGNOFF OPEN, the same figures as 4ac7db1
+   * - d0b253a: as 8f97bbe, the PCE decks' operating-point guesses in one include
+     - 75.4
+     - 13.4
+     - exit 0, SIGNOFF OPEN, the same figures as 4ac7db1
 
 The run of commit 57e53a7 adds up to 63.0 CPU-minutes, under the 160 that CI must stay under, and took 10.2
 minutes on eight cores. With the model, whose budget is 190 CPU-minutes, the run of commit 4ac7db1 adds up to
