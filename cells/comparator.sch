@@ -168,12 +168,12 @@ C {lab_pin.sym} 420 970 0 1 {name=l102 lab=VDD}
 C {lab_pin.sym} 420 1030 0 1 {name=l103 lab=D2}
 C {lab_pin.sym} 420 1000 0 1 {name=l104 lab=VDD}
 T {matches MP1C} 380 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MP1F W=1 L=1 nf=1 mult=28 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MP1F W=1 L=1 nf=1 mult=32 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 1000 0 0 {name=l105 lab=BPF}
 C {lab_pin.sym} 820 970 0 1 {name=l106 lab=VDD}
 C {lab_pin.sym} 820 1030 0 1 {name=l107 lab=D1}
 C {lab_pin.sym} 820 1000 0 1 {name=l108 lab=VDD}
-T {28 units, 7 more than MP2F, early turn-off, still closes in the worst mismatch sample} 780 1050 0 0 0.2 0.2 {}
+T {32 units, 11 more than MP2F, early turn-off at ss and -40 C} 780 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MP2F W=1 L=1 nf=1 mult=21 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1000 0 0 {name=l109 lab=BPF}
 C {lab_pin.sym} 1220 970 0 1 {name=l110 lab=VDD}
@@ -240,25 +240,25 @@ C {lab_pin.sym} 420 1470 0 1 {name=l150 lab=VCP}
 C {lab_pin.sym} 420 1530 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 420 1500 0 1 {name=l152 lab=VSS}
 T {long, about 0.06 uA} 380 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MCBN2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MCBN2 W=1 L=1 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 1500 0 0 {name=l153 lab=NB}
 C {lab_pin.sym} 820 1470 0 1 {name=l154 lab=VCD}
 C {lab_pin.sym} 820 1530 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 820 1500 0 1 {name=l156 lab=VSS}
-T {adds 0.25 uA in the fast range} 780 1550 0 0 0.2 0.2 {}
+T {adds 1.5 uA in the fast range, so that VCP gives the folding sources their saturation} 780 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=MSC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1500 0 0 {name=l157 lab=RH}
 C {lab_pin.sym} 1220 1470 0 1 {name=l158 lab=VCP}
 C {lab_pin.sym} 1220 1530 0 1 {name=l159 lab=VCD}
 C {lab_pin.sym} 1220 1500 0 1 {name=l160 lab=VSS}
 T {drain switch, on in the fast range} 1180 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1500 0 0 {name=MN3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1500 0 0 {name=MN3 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1500 0 0 {name=l161 lab=C1}
 C {lab_pin.sym} 1620 1470 0 1 {name=l162 lab=C1}
 C {lab_pin.sym} 1620 1530 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 1620 1500 0 1 {name=l164 lab=VSS}
-T {low Vt, C1 stays below D1 at 0.95 V, small for a light X} 1580 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1500 0 0 {name=MN4 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {low Vt, C1 stays below D1 at 0.95 V, L 1 for matching} 1580 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1500 0 0 {name=MN4 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 1500 0 0 {name=l165 lab=C1}
 C {lab_pin.sym} 2020 1470 0 1 {name=l166 lab=X}
 C {lab_pin.sym} 2020 1530 0 1 {name=l167 lab=VSS}

@@ -42,7 +42,7 @@ DEV = [
     # folding current sources
     ("MP1C", "pl", 1, 1, 4, "D1", "BP", "VDD", "VDD", "4 units, 0.5 uA, 0.25 uA folded in the slow range"),
     ("MP2C", "pl", 1, 1, 4, "D2", "BP", "VDD", "VDD", "matches MP1C"),
-    ("MP1F", "pl", 1, 1, 28, "D1", "BPF", "VDD", "VDD", "28 units, 7 more than MP2F, early turn-off, still closes in the worst mismatch sample"),
+    ("MP1F", "pl", 1, 1, 32, "D1", "BPF", "VDD", "VDD", "32 units, 11 more than MP2F, early turn-off at ss and -40 C"),
     ("MP2F", "pl", 1, 1, 21, "D2", "BPF", "VDD", "VDD", "21 units, near M2 with both inputs at VDD"),
     # folding boost while the switch conducts
     ("MP1E", "pl", 1, 1, 20, "E1", "BPF", "VDD", "VDD", "20 units more into D1 while OUT is high, so M1 never empties the fold"),
@@ -56,11 +56,11 @@ DEV = [
     ("MC2", "pl", 2, 0.35, 1, "X", "VCP", "D2", "VDD", "matches MC1"),
     ("MCB", "pl", 0.42, 2, 1, "VCP", "VCP", "VDD", "VDD", "narrow and long, VSG well above that of MC1"),
     ("MCBN1", "n", 1, 4, 1, "VCP", "NB", "VSS", "VSS", "long, about 0.06 uA"),
-    ("MCBN2", "n", 1, 1, 1, "VCD", "NB", "VSS", "VSS", "adds 0.25 uA in the fast range"),
+    ("MCBN2", "n", 1, 1, 6, "VCD", "NB", "VSS", "VSS", "adds 1.5 uA in the fast range, so that VCP gives the folding sources their saturation"),
     ("MSC", "nl", 0.42, 0.15, 1, "VCP", "RH", "VCD", "VSS", "drain switch, on in the fast range"),
     # mirror load
-    ("MN3", "nl", 2, 0.5, 1, "C1", "C1", "VSS", "VSS", "low Vt, C1 stays below D1 at 0.95 V, small for a light X"),
-    ("MN4", "nl", 2, 0.5, 1, "X", "C1", "VSS", "VSS", "matches MN3"),
+    ("MN3", "nl", 2, 1, 1, "C1", "C1", "VSS", "VSS", "low Vt, C1 stays below D1 at 0.95 V, L 1 for matching"),
+    ("MN4", "nl", 2, 1, 1, "X", "C1", "VSS", "VSS", "matches MN3"),
     # gain to logic
     ("MI2P", "pl", 1.5, 0.35, 1, "Z", "X", "VDD", "VDD", "low Vt, half the former width for a light X"),
     ("MI2N", "n", 0.42, 0.15, 1, "Z", "X", "VSS", "VSS", "minimum, X carries a few fF"),

@@ -99,7 +99,10 @@ set bias [list \
     [single MR1 $nfet 1 1 RS NB BP] [single MR2 $nfet 1 1 VSS NB RS] \
     [single MRF_0 $nfet 1 1 VSS NB RFD] [single MRF_1 $nfet 1 1 VSS NB RFD] \
     [single MRF_2 $nfet 1 1 VSS NB RFD] [single MRF_3 $nfet 1 1 VSS NB RFD] \
-    [single MCBN2 $nfet 1 1 VSS NB VCD] [single MOKN $nfet 1 1 VSS NB NOKB] \
+    [single MCBN2_0 $nfet 1 1 VSS NB VCD] [single MCBN2_1 $nfet 1 1 VCD NB VSS] \
+    [single MCBN2_2 $nfet 1 1 VSS NB VCD] [single MCBN2_3 $nfet 1 1 VCD NB VSS] \
+    [single MCBN2_4 $nfet 1 1 VSS NB VCD] [single MCBN2_5 $nfet 1 1 VCD NB VSS] \
+    [single MOKN $nfet 1 1 VSS NB NOKB] \
     [single MCBN1 $nfet 1 4 VSS NB VCP] \
     [single MNF0_0 $nlvt 1 1 VSS VBNF VBNF] [single MNF0_1 $nlvt 1 1 VBNF VBNF VSS] \
     [single MNF0_2 $nlvt 1 1 VSS VBNF VBNF] [single MNF0_3 $nlvt 1 1 VBNF VBNF VSS] [single MSF $nlvt 1 0.15 RFD RH BPF] \
@@ -125,9 +128,9 @@ lappend pair [single MCL $nlvt 1 0.15 D1 RH D2]
 # Mirror load as one two-finger device, MN3 and MN4 on a shared source between dummies of the
 # same size, then the output pull-downs
 set mirror [list \
-    [single DUMMY_N3 $nlvt 2 0.5 VSS VSS VSS] \
-    [list MN3_MN4 $nlvt 2 0.5 {C1 C1} {C1 VSS X}] \
-    [single DUMMY_N4 $nlvt 2 0.5 VSS VSS VSS] \
+    [single DUMMY_N3 $nlvt 2 1 VSS VSS VSS] \
+    [list MN3_MN4 $nlvt 2 1 {C1 C1} {C1 VSS X}] \
+    [single DUMMY_N4 $nlvt 2 1 VSS VSS VSS] \
     [single MI2N $nfet 0.42 0.15 VSS X Z] [single MNO1 $nfet 1.5 0.15 VSS Z OUT] \
     [single MNO2 $nfet 0.42 0.15 OUT NOKB VSS]]
 
@@ -163,8 +166,8 @@ proc fold_row {side pattern} {
 }
 set fold_count 0
 set fold_d2_low [fold_row 2 {F F F C F F}]
-set fold_d1_low [fold_row 1 {F F F F C F F F}]
-set fold_d1_high [fold_row 1 {F F F F C F F F}]
+set fold_d1_low [fold_row 1 {F F F F C F F F F}]
+set fold_d1_high [fold_row 1 {F F F F C F F F F}]
 set fold_d2_high [fold_row 2 {H F F C F F F}]
 
 # Folding boost as two rows of ten units, one for each side
@@ -181,7 +184,8 @@ set boost_e2 [boost_row 2]
 
 # Slow and fast PMOS references with their cascodes, kept apart from the pair
 set reference [list \
-    [single MP0 $plvt 1 1 VDD BP DR0] [single MP0C $plvt 2 0.35 DR0 VCP BP] \
+    [single MP0 $plvt 1 1 VDD BP DR0] \
+    [single MP0C $plvt 2 0.35 DR0 VCP BP] \
     [single MPF0 $plvt 1 1 VDD BPF DRF] [single MPFC $plvt 2 0.35 DRF VCP BPF] \
     [single MPFN_0 $plvt 1 1 VDD BPF DRN] [single MPFN_1 $plvt 1 1 DRN BPF VDD] \
     [single MPFN_2 $plvt 1 1 VDD BPF DRN] [single MPFN_3 $plvt 1 1 DRN BPF VDD] \
