@@ -168,9 +168,9 @@ that covers it. Status says what the project runs today. A case marked *open* is
        point.
      - Every row at ``ss_cold_high_coil``. ``pce_fast`` prints the opening time after the terminal's
        crossing and the switch current at the opening. Row ``reverse_fast_margin`` (7% at every corner).
-     - covered: 10% or less at the four corners (0.62%, 7.43%, 0.56% and 1.95% at tt, ss_cold, ff_hot and
-       ``ss_cold_high_coil``) and in every mismatch sample (``.ci/run`` of commit 57e53a7, extracted
-       comparator); the project's 7% margin is missed at ss_cold (7.43%) and listed in ``signoff/pending``
+     - covered: 10% or less at the four corners and in every mismatch sample, and under the project's 7% at
+       every corner (0.61%, 2.52%, 0.56% and 0.69% at tt, ss_cold, ff_hot and ``ss_cold_high_coil``,
+       ``make check`` on commit 6bf3713, extracted comparator)
    * - Found in the review of the drawn core: an offset large enough to buy the late turn-off back while the
        switch is closed would sit near the 129 mV that conduction gives at its peak, and trip at once.
      - costs margin
@@ -190,10 +190,11 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - blocks the specification
      - No lower closing threshold is used, so nothing has to be armed.
      - ``function`` and ``startup`` (one closing per cycle) at every corner and mismatch sample.
-     - covered at the four corners; without such a threshold, in five of the ten mismatch samples of
-       ``pce_fast`` at ``ss_cold_high_coil`` and five of the ten at tt one gate still closes a second time in
-       some cycles after opening early with forward current (``.ci/run`` of commit 57e53a7; the
-       comparator's notes, section "Mismatch at ss_cold_high_coil"), which no row counts
+     - covered at the four corners in ``function``; without such a threshold a gate still closes a second
+       time in some cycles after an opening near the current's reversal, in ``pce_fast`` at
+       ``ss_cold_high_coil`` without mismatch and in some of its mismatch samples there and at ss_cold
+       (``make check`` on commit 6bf3713; the comparator's notes, section "Mismatch at ss_cold and in the slow
+       range"), which no row counts
    * - Found in the review of the drawn core: the comparator's own row drove INP as an unloaded sine 100 mV
        above INN and gave 1.42 ns at ss, -40 C with a 1.95 V coil, while the circuit opened 2.7 ns after the
        crossing.
@@ -203,8 +204,8 @@ that covers it. Status says what the project runs today. A case marked *open* is
        with a step limit fine enough for the edge that it times.
      - ``comparator_delay`` (row ``net_turn_off_fast``) in ``signoff/comparator.toml``, on the same extracted
        comparator, driver and reference as the whole rectifier's runs.
-     - covered; the row is missed at ss_cold (3.19 ns in the ``.ci/run`` of commit 57e53a7) and listed
-       in ``signoff/pending``
+     - covered; the row is met at every corner (2.21 ns at ss_cold with the fast folding sources in saturation,
+       ``make check`` on commit 6bf3713)
    * - Found in the review of the drawn core: one sigma of offset (11 to 12 mV) moves the opening by 0.6 to
        1.2 ns at the fourth corner, and every locked mismatch row runs at tt.
      - sign-off gap
@@ -220,6 +221,12 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - The target builds the layouts and runs the typical corner alone.
      - The README's two commands in a fresh clone with an empty HOME.
      - covered
+   * - Mismatch rows ran at tt and ``ss_cold_high_coil`` (6.78 MHz), not where each range's reverse charge
+       is worst.
+     - blocks the specification
+     - Twenty-sample rows at ss_cold and ``ss_cold_high_coil`` (125 kHz); comparator repaired.
+     - ``reverse_fast_cold_mismatch``, ``reverse_slow_high_coil_mismatch``
+     - fast met; slow missed (6.43%), listed
 
 The driver has one port more than the architecture gives it (TERM). That change has not been through a review
 of its own by reviewers who had no part in it.

@@ -32,69 +32,73 @@ detector in the reference drops WAKE again when the rail collapses, so the part 
 
 The sign-off netlists are the extracted layouts of the bridge and the comparator (capacitance only, with the
 parallel fingers of each device merged into one) with the driver and the reference on their schematics. The
-table gives their figures from the `.ci/run` of commit 4ac7db1 in a fresh clone with an empty HOME (`signoff
-run signoff/violin_bridge.toml` ended SIGNOFF OPEN, and the whole run took 12.8 minutes on eight cores; the
-`.ci/run` of commit 57e53a7, before the model, gave the same figures to the last digit),
-beside the same benches on the schematics of all four cells (`signoff sim signoff/violin_bridge.toml pce_fast
-pce_slow startup --schematic --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0` on commit 57e53a7,
-with the schematics' estimated wire loads, not a sign-off). The typical corner is tt, 27 C with a 1.7 V coil
-peak. The worst corner is the one with the poorest figure of the four corners of `signoff/corners.toml`;
-ss_cold_high_coil is ss, -40 C with a 1.95 V coil.
+table gives their figures from `make check` on commit 6bf3713, beside the same benches on the schematics of all four cells (`signoff sim
+signoff/violin_bridge.toml pce_fast pce_slow startup --schematic --corner tt,ss_cold,ff_hot,ss_cold_high_coil
+--samples 0` on the same commit, with the schematics' estimated wire loads, not a sign-off). The typical corner
+is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest figure of the four corners of
+`signoff/corners.toml`; ss_cold_high_coil is ss, -40 C with a 1.95 V coil.
 
 | Figure | Specification | Extracted, tt | Extracted, worst corner | Schematic, tt | Schematic, worst corner | Bench |
 |---|---|---|---|---|---|---|
-| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 81.9% | 80.3% (ff_hot) | 82.3% | 77.4% (ff_hot) | `pce_fast` |
-| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.901 | 0.878 (ss_cold) | 0.907 | 0.900 (ss_cold) | `pce_fast` |
-| Reverse charge at 6.78 MHz | 10% or less | 0.62% | 7.4% (ss_cold) | 0.50% | 0.74% (ff_hot) | `pce_fast` |
-| Reverse charge at 6.78 MHz, margin | 7% or less (own row) | 0.62% | 7.4% (ss_cold), missed | 0.50% | 0.74% (ff_hot) | `pce_fast` |
-| Latest opening after the terminal falls through VOUT, 6.78 MHz | none | 0.17 ns | 2.70 ns (ss_cold) | -2.94 ns | -0.06 ns (ss_cold) | `pce_fast` |
-| Switch current at that opening, most negative | none | +0.08 mA | -3.91 mA (ss_cold) | +5.31 mA | +0.28 mA (ss_cold) | `pce_fast` |
-| Control current, fast range | 200 uA or less at tt | 133 uA |  | 133 uA |  | `pce_fast` |
-| PCE at 125 kHz into 20 kohm | 80% or more | 90.3% | 87.2% (ff_hot) | 90.4% | 87.6% (ff_hot) | `pce_slow` |
-| Reverse charge at 125 kHz | 5% or less | 1.05% | 1.59% (ss_cold_high_coil) | 0.08% | 0.17% (ff_hot) | `pce_slow` |
+| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 80.8% | 78.6% (ff_hot) | 80.6% | 75.8% (ff_hot) | `pce_fast` |
+| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.900 | 0.882 (ss_cold) | 0.900 | 0.895 (ff_hot) | `pce_fast` |
+| Reverse charge at 6.78 MHz | 10% or less | 0.61% | 2.52% (ss_cold) | 0.48% | 0.59% (ff_hot) | `pce_fast` |
+| Reverse charge at 6.78 MHz, margin | 7% or less (own row) | 0.61% | 2.52% (ss_cold) | 0.48% | 0.59% (ff_hot) | `pce_fast` |
+| Latest opening after the terminal falls through VOUT, 6.78 MHz | none | -1.42 ns | 1.45 ns (ss_cold) | -4.54 ns | -1.15 ns (ss_cold) | `pce_fast` |
+| Switch current at that opening, most negative | none | +3.55 mA | -2.01 mA (ss_cold) | +7.69 mA | +1.82 mA (ss_cold) | `pce_fast` |
+| Control current, fast range | 200 uA or less at tt | 148 uA |  | 146 uA |  | `pce_fast` |
+| PCE at 125 kHz into 20 kohm | 80% or more | 90.3% | 87.1% (ff_hot) | 90.4% | 87.4% (ff_hot) | `pce_slow` |
+| Reverse charge at 125 kHz | 5% or less | 1.00% | 1.60% (ss_cold_high_coil) | 0.08% | 0.17% (ff_hot) | `pce_slow` |
 | Control current, slow range | 6 uA or less at tt | 3.3 uA |  | 3.1 uA |  | `pce_slow` |
-| PCE at 125 kHz, ff_hot with a 1.5 V coil | 80% or more (own row) |  | 86.1% (ff_hot vcoil=1.5) |  | 86.1% (ff_hot vcoil=1.5) | `pce_slow` |
-| Start-up to 90% at 6.78 MHz | 10 us or less | 3.47 us | 3.67 us (ss_cold) | 3.44 us | 3.63 us (ss_cold) | `startup` |
+| PCE at 125 kHz, ff_hot with a 1.5 V coil | 80% or more (own row) |  | 86.0% (ff_hot vcoil=1.5) |  | 86.1% (ff_hot vcoil=1.5) | `pce_slow` |
+| Start-up to 90% at 6.78 MHz | 10 us or less | 3.50 us | 3.73 us (ss_cold) | 3.48 us | 3.66 us (ss_cold) | `startup` |
 | Closings per cycle, both ranges | 1 | 1 | 1 (every corner) | not run | not run | `function` |
-| Reference start-up, both ranges | 10 us or less | 2.20 us | 3.51 us (ss_cold) | not run | not run | `ref_startup` |
-| PCE at 6.78 MHz, ten mismatch samples at tt | 70% or more |  | 80.1% (tt sample 6) |  | not run | `pce_fast` |
-| VCR at 6.78 MHz, ten mismatch samples at tt | 0.85 or more |  | 0.898 (tt sample 1) |  | not run | `pce_fast` |
-| Reverse charge at 6.78 MHz, ten mismatch samples at tt | 10% or less |  | 1.7% (tt sample 1) |  | not run | `pce_fast` |
-| Reverse charge at 6.78 MHz, ten mismatch samples at ss_cold_high_coil | 10% or less (own row) |  | 5.4% (sample 7) |  | not run | `pce_fast` |
-| PCE at 125 kHz, ten mismatch samples at tt | 80% or more |  | 89.8% (tt sample 5) |  | not run | `pce_slow` |
-| Reverse charge at 125 kHz, ten mismatch samples at tt | 5% or less |  | 3.5% (tt sample 1) |  | not run | `pce_slow` |
-| Start-up, ten mismatch samples at tt | 10 us or less |  | 3.49 us (tt sample 7) |  | not run | `startup` |
-| Model PCE less the transistors' PCE, 6.78 MHz | 3 points or less | 0.56 | 0.56 (tt) | | | `model` |
-| Model PCE less the transistors' PCE, 125 kHz | 3 points or less | 0.02 | 0.31 (ss_cold) | | | `model` |
+| Reference start-up, both ranges | 10 us or less | 2.17 us | 3.75 us (ss_cold) | not run | not run | `ref_startup` |
+| PCE at 6.78 MHz, ten mismatch samples at tt | 70% or more |  | 79.1% (tt sample 6) |  | not run | `pce_fast` |
+| VCR at 6.78 MHz, ten mismatch samples at tt | 0.85 or more |  | 0.897 (tt sample 2) |  | not run | `pce_fast` |
+| Reverse charge at 6.78 MHz, ten mismatch samples at tt | 10% or less |  | 0.62% (tt sample 9) |  | not run | `pce_fast` |
+| Reverse charge at 6.78 MHz, ten mismatch samples at ss_cold_high_coil | 10% or less (own row) |  | 3.06% (sample 9) |  | not run | `pce_fast` |
+| Reverse charge at 6.78 MHz, twenty mismatch samples at ss_cold | 10% or less (own row) |  | 7.47% (sample 19) |  | not run | `pce_fast` |
+| PCE at 125 kHz, ten mismatch samples at tt | 80% or more |  | 89.5% (tt sample 8) |  | not run | `pce_slow` |
+| Reverse charge at 125 kHz, ten mismatch samples at tt | 5% or less |  | 2.91% (tt sample 5) |  | not run | `pce_slow` |
+| Reverse charge at 125 kHz, twenty mismatch samples at ss_cold_high_coil | 5% or less (own row) |  | 6.43% (sample 17), missed |  | not run | `pce_slow` |
+| Start-up, ten mismatch samples at tt | 10 us or less |  | 3.51 us (tt sample 3) |  | not run | `startup` |
+| Model PCE less the transistors' PCE, 6.78 MHz | 3 points or less | 0.75 | 0.75 (tt) | | | `model` |
+| Model PCE less the transistors' PCE, 125 kHz | 3 points or less | 0.01 | 0.31 (ss_cold) | | | `model` |
 
 The start-up time and the project's own rows are in the run's report (`build/signoff/violin_bridge/spec/table.md`
 after `make check`). Every row that misses is in `signoff/pending`, with its figure. On the extraction every
-locked row holds at every corner and in every mismatch sample, the model's two rows among them: the Python model,
-fitted at each corner to block benches on the same netlists, gives the transistors' PCE within 0.6 points in
-both ranges (the datasheet, section "The model"). The locked mismatch rows run at tt; the project's own row at ss_cold_high_coil holds the reverse
-charge at 6.78 MHz to 10% over ten more samples there.
+locked row holds at every corner and in the ten mismatch samples at tt, the model's two rows among them: the
+Python model, fitted at each corner to block benches on the same netlists, gives the transistors' PCE within
+0.8 points in both ranges (the datasheet, section "The model").
+
+The reverse charge over twenty mismatch samples at the corner where each range is worst is a row of the
+project's own. At 6.78 MHz and ss_cold it reads 1.05% to 7.47% (mean 3.39%, standard deviation 2.11%), under
+the specification's 10% in every sample. At 125 kHz and ss_cold_high_coil it reads 0.79% to 6.43% (mean 2.79%,
+standard deviation 1.52%), so the specification's 5% fails there in two of the twenty samples, 6.43% in sample
+17 and 5.08% in sample 5. That row is listed in `signoff/pending` with its recorded attempts: the slow
+comparator's untrimmed offset comes mostly from its slow folding sources, and every larger or longer slow
+source or larger slow offset that met the row made a gate close twice or both sides close together with RANGE
+held low at 6.78 MHz (the comparator's notes, section "Mismatch at ss_cold and in the slow range").
 
 The project's other rows that still miss are listed with their figures and attempts. They are the turn-off on a
 rail at the wake threshold (`net_turn_off_at_wake` and its mismatch row) and the start-up with a 1.2 V coil
-(`wake_low_held`, `wake_low_closings`), both set by the comparator's speed on a 1.0 V rail, the comparator's own
-turn-off row at ss_cold (`net_turn_off_fast`, on a testbench that drives INP as the terminal of a conducting
-switch) and the 7% margin on the reverse charge at ss_cold (`reverse_fast_margin`), both set by the comparator's
-second stage on a 1.28 V rail (the comparator's notes), and RANGE switched back at ss_cold_high_coil
-(`range_switch_overlap`, the driver's notes).
+(`wake_low_held`, `wake_low_closings`), both set by the comparator's speed on a 1.0 V rail, and RANGE switched
+back at ss_cold_high_coil (`range_switch_overlap`, the driver's notes).
 
-In five of the ten mismatch samples at tt and five at ss_cold_high_coil one gate opens early with forward current
-in some cycles and closes once more in the same cycle (the comparator's notes, section "Results after the
-repair"). The reverse charge of those samples stays under 2%, and no row counts closings over mismatch.
+In `pce_fast` at ss_cold_high_coil, and in some of its mismatch samples there and at ss_cold, a gate opens near
+the current's reversal and closes once more in the same cycle (the comparator's notes, section "Mismatch at
+ss_cold and in the slow range"). The reverse charge stays under 3.1% there, `function` counts one closing per
+cycle at the four corners, and no row counts closings in `pce_fast`.
 
 On the schematics at ff_hot the F gates close twice in most cycles, because the faster schematic comparator opens
 the switch while it still carries forward current and then trips again. The extraction does not do this, and
 `function` counts one closing per cycle there (the comparator's notes, section "Schematic against layout at
 ff_hot").
 
-The simulations of that CI run add up to 72.8 CPU-minutes with the model's testbench and its planted fault
-(63.0 without them in the run of 57e53a7), under the 190 CPU-minutes with which CI ends within its 120-minute
-limit on a two-core machine (the run-time notes, with the sum per bench). Most of the saving
-comes from the merged fingers: Magic writes each finger as a transistor of its own, 801 in the whole rectifier,
+The simulations of that run add up to 104 CPU-minutes, under the 190 CPU-minutes with which CI ends within its
+120-minute limit on a two-core machine (the run-time notes, with the sum per bench). Most of the saving comes
+from the merged fingers: Magic writes each finger as a transistor of its own, 819 in the whole rectifier,
 and with the merged netlists the benches simulate 307, with the same figures.
 
 The comparator's first layout made it slower than its schematic, because the wiring on the drains of its input
@@ -107,7 +111,13 @@ turn-on but hardly at turn-off, and the reverse charge at 6.78 MHz was 10.3%. Th
 corner, `ss_cold_high_coil`. The folding boost keeps the comparator out of saturation while the switch
 conducts (the comparator's notes, section turn-off after conduction), and the tail's multiplier takes four units
 in each of its devices, so that the tail stays below the folding currents over mismatch (the comparator's
-notes, section "Mismatch at ss_cold_high_coil").
+notes, section "Mismatch at ss_cold_high_coil"). At ss, -40 C the fast folding sources then still sat in triode
+near the trip point, and the comparator's mirror carried most of its offset's spread, so over twenty samples at
+ss_cold six exceeded 10%. In the fast range VCP now sits lower, so that the folding sources stay in saturation,
+the mirror is longer and the deliberate offset larger (the comparator's notes, section "Mismatch at ss_cold
+and in the slow range"). This costs one to two points of PCE at 6.78 MHz (80.8% against 81.9% at tt, 78.6% against
+80.3% at ff_hot), because each switch now opens earlier with forward current and the fast range draws 14 uA
+more at tt.
 
 The coil is a 12 nH inductor at Q 30 for 6.78 MHz (8.2 uH for 125 kHz), tuned by a parallel capacitor, with the
 EMF set so that the open-circuit peak across ACP and ACN is the corner's coil amplitude. The voltage conversion
@@ -123,13 +133,13 @@ ratio depends on the coil's resistance, so it holds for this coil.
 | Load | 1.5 kohm and 1 nF at 6.78 MHz, 20 kohm and 10 nF at 125 kHz |
 
 RANGE must match the input frequency. With RANGE high at 125 kHz every closing re-trips the fast comparator,
-so each gate closes 37 to 39 times per cycle and PCE falls to 35.7% (`wrong_range` at tt, extracted bridge and
-comparator, `make special_cases`). With RANGE low at 6.78 MHz the slow comparators
+so each gate closes 28 to 29 times per cycle and PCE falls to 34.3% (`wrong_range` at tt, extracted bridge and
+comparator, `make special_cases` on commit 6bf3713). With RANGE low at 6.78 MHz the slow comparators
 can not follow, the rail collapses, and the brown-out detector makes the part hiccup between its passive start
 and wake-up. When RANGE is switched at 6.78 MHz, both sides never close together at tt, ss_cold and
-ff_hot (`range_switch`). At ss, -40 C with a 1.95 V coil they close together for up to 67 ns in the cycles
-after RANGE returns high (`range_switch_overlap`, listed in `signoff/pending`), which returns about 38 pC from
-the store (the driver's notes). With RANGE held low, each gate
+ff_hot (`range_switch`). At ss, -40 C with a 1.95 V coil they close together for 26 ns in the cycles after
+RANGE returns high (`range_switch_overlap`, listed in `signoff/pending`); the driver's notes give the charge
+that the earlier 67 ns overlap drew from the store, about 38 pC. With RANGE held low, each gate
 closes at most once in a cycle at every corner, also at a WAKE after a brown-out. Below the specified coil peak the part may not settle. With a 1.2 V coil at ss_cold the
 rail collapses after WAKE and the part restarts repeatedly, because the comparator closes the switch only
 after the coil terminal's peak, while the passive start-up closes it as the terminal rises above the rail (see

@@ -39,10 +39,10 @@ The pair is one common-centroid device in the layout. M1 is 3 and M2 is 4 finger
 W=0.93 L=0.5, so with both gates at VDD the INN side carries 4/3 of the current of the INP side and
 OUT is low. OUT therefore falls slightly before INP reaches INN. In the slow range the pair runs in
 weak inversion (IC 0.096 at tt) and the offset follows n UT ln N. In the fast range it runs in strong
-inversion (IC of M2 is 7.3 at tt) and the offset follows Vov (1 - 1/sqrt N). MP1F has 28 units
+inversion (IC of M2 is 7.3 at tt) and the offset follows Vov (1 - 1/sqrt N). MP1F has 32 units
 against 21 for MP2F so that the switch opens before the current in it reverses. This asymmetry adds
-to the offset in the fast range (a closing trip point of 58.8 mV at tt, 46.2 mV at ss_cold and 69.3 mV
-at ff_hot on the extracted layout, runs of `comparator_delay` in the section Sign-off of the block). It
+to the offset in the fast range (a closing trip point of 76.9 mV at tt, 60.9 mV at ss_cold and 92.9 mV
+at ff_hot on the extracted layout, section "Mismatch at ss_cold and in the slow range"). It
 must stay well below the overdrive at which the switch closes (173 mV in the whole rectifier at
 ss_cold_high_coil, and 180 mV at the peak of the testbench's input), and below the overdrive that the
 coil gives in the worst mismatch sample, or the switch never closes.
@@ -78,10 +78,10 @@ ratio between devices of different widths or finger counts. The NMOS unit is the
 W=1 L=1 device and the PMOS unit is a pfet_01v8_lvt W=1 L=1. NB drives MR1 and MR2 (two units
 in series, about 0.12 uA into the slow PMOS reference BP), MTS (the 0.5 uA slow tail, on in both
 ranges), MCBN1 (about 0.06 uA into VCP), MOKN, MRF (4 units, 1 uA into the fast PMOS reference
-BPF) and MCBN2 (0.25 uA more into VCP). MRF and MCBN2 reach their loads through the drain switches
+BPF) and MCBN2 (6 units, 1.5 uA more into VCP). MRF and MCBN2 reach their loads through the drain switches
 MSF and MSC, which RH closes in the fast range. The fast tail comes from a local multiplier: MPFN
 (4 units) copies BPF into the low-Vt diode MNF0 (4 units, 4 uA), and MTF mirrors it with 38 units at 1 uA
-each. The tail must stay below the sum of the folding currents (49 units) in every mismatch sample, or
+each. The tail must stay below the sum of the folding currents (53 units) in every mismatch sample, or
 neither cascode drives X once M1 takes the tail (section "Mismatch at ss_cold_high_coil"). MPF0 feeds both
 the folding sources and MPFN, so its own error cancels from that ratio, and the ratio's spread comes from
 MPFN and MNF0; four units of each halve it.
@@ -90,12 +90,17 @@ The PMOS references BP and BPF are cascoded diodes. MP0C and MPFC hold the drain
 and MPFNC (4 units, one for each unit of MPFN) the drain of MPFN, at the same VCP-derived voltage as the folding sources, so that the units copy their current
 without a channel-length-modulation error. VCP is the gate of MCB, a narrow and long low-Vt diode
 whose VSG is larger than that of the cascodes, so the folding sources keep some V_SD down to a
-0.95 V rail.
+0.95 V rail. In the fast range MCBN2 draws 1.5 uA more through MCB, which lowers VCP by about 0.2 V at
+ss, -40 C, so that the fast folding sources stay in saturation near the trip point (section "Mismatch at
+ss_cold and in the slow range"). In the slow range MCB carries MCBN1's current alone and VCP sits where the
+slow comparator is fastest.
 
 The PMOS unit is 1 um2 (W = 1 um, L = 1 um). It matches four times better than the earlier
 W = 0.5 um, L = 0.5 um unit, which halves the spread of the slow offset, and an off unit leaks
-about a third as much at ff_hot. In the slow range the 51 fast folding units are off, and their
-leakage at ff_hot would otherwise add to the 0.5 uA slow folding currents.
+about a third as much at ff_hot. In the slow range the 53 fast folding units are off, and their
+leakage at ff_hot would otherwise add to the 0.5 uA slow folding currents. The slow folding sources MP1C
+and MP2C have eight units each and their reference MP0 two, so that each side has 8 um2 of gate for
+matching while BP keeps the capacitance that a rail recovering from a brown-out lets it follow.
 
 ### Range decode
 
@@ -131,12 +136,13 @@ fast turn-off at ss_cold (section the comparator's own row at ss_cold below).
 | MOKN | nfet | 1 | 1 | 1 | NB unit |
 | MRF | nfet | 1 | 1 | 4 | 1 uA fast reference |
 | MCBN1 | nfet | 1 | 4 | 1 | about 0.06 uA into VCP |
-| MCBN2 | nfet | 1 | 1 | 1 | 0.25 uA more into VCP in the fast range |
+| MCBN2 | nfet | 1 | 1 | 6 | 1.5 uA more into VCP in the fast range, the fast folding sources in saturation |
 | MSF, MSC | nfet lvt | 1, 0.42 | 0.15 | 1 | drain switches, closed in the fast range |
-| MP0, MPF0 | pfet lvt | 1 | 1 | 1 | PMOS unit, references, 1 um2 for matching and low leakage |
+| MP0 | pfet lvt | 1 | 1 | 2 | slow PMOS reference, 2 units at about 0.06 uA each |
+| MPF0 | pfet lvt | 1 | 1 | 1 | fast PMOS reference, 1 um2 for matching and low leakage |
 | MPFN | pfet lvt | 1 | 1 | 4 | tail feed, 4 uA into MNF0, 4 units for half the spread of the tail |
-| MP1C, MP2C | pfet lvt | 1 | 1 | 4 | 0.5 uA each, 0.25 uA folded in the slow range |
-| MP1F | pfet lvt | 1 | 1 | 28 | 7 more than MP2F, early turn-off, still closes in the worst mismatch sample |
+| MP1C, MP2C | pfet lvt | 1 | 1 | 8 each | 0.5 uA each, 0.25 uA folded in the slow range, 8 um2 a side for matching |
+| MP1F | pfet lvt | 1 | 1 | 32 | 11 more than MP2F, early turn-off at ss and -40 C |
 | MP2F | pfet lvt | 1 | 1 | 21 | near M2 with both inputs at VDD |
 | MP1E, MP2E | pfet lvt | 1 | 1 | 20 each | folding boost while OUT is high, equal on both sides so that no threshold moves |
 | MSE1, MSE2 | pfet lvt | 2 | 0.35 | 1 | boost switches, closed while Z is low |
@@ -146,7 +152,7 @@ fast turn-off at ss_cold (section the comparator's own row at ss_cold below).
 | MPFNC | pfet lvt | 2 | 0.35 | 4 | gives MPFN the V_SD of MPF0, 4 units like MPFN |
 | MCB | pfet lvt | 0.42 | 2 | 1 | VCP diode, VSG well above that of MC1 |
 | MPFOFF | pfet lvt | 0.42 | 0.35 | 1 | holds BPF at VDD in the slow range |
-| MN3, MN4 | nfet lvt | 2 | 0.5 | 1 | mirror load, C1 stays below D1 at 0.95 V, small for a light X |
+| MN3, MN4 | nfet lvt | 2 | 1 | 1 | mirror load, C1 stays below D1 at 0.95 V, L 1 for matching |
 | MI2P, MI2N | pfet lvt, nfet | 1.5, 0.42 | 0.35, 0.15 | 1 | turn-off edge of Z, a light gate on X |
 | MCL | nfet lvt | 1 | 0.15 | 1 | folding-node clamp, fast range only |
 | MNO1 | nfet | 1.5 | 0.15 | 1 | turn-off edge of OUT into the driver |
@@ -356,8 +362,8 @@ current in the reference or a faster comparator on a 1.0 V rail, and is left ope
   followed its input would open the switch about 2.9 ns before INP falls through INN. The comparator
   instead saturates while its switch conducts and opens it 2.79 ns after, so `net_turn_off_fast` is missed
   at ss_cold (3.37 ns) and ss_cold_high_coil (2.79 ns). The fix is in the comparator, which must recover
-  from conduction fast enough that its opening trip point acts. The row stays in `signoff/pending` until
-  then.
+  from conduction fast enough that its opening trip point acts. The row was met by the repair in the
+  section "Mismatch at ss_cold and in the slow range".
 - The deliberate offset at the wake threshold had a spread larger than its margin. In `control_wake`
   at ss_cold over ten mismatch samples (`signoff sim signoff/violin_bridge.toml control_wake --corner
   ss_cold`, row `net_turn_off_at_wake_mismatch`), the switch of the earlier design opened up to 3.10 ns
@@ -378,9 +384,9 @@ current in the reference or a faster comparator on a 1.0 V rail, and is left ope
   2.61 ns in the worst of ten samples (9 of 110 openings over 2.5 ns), but in the DC deck the fast
   offset rose to 92 mV at tt and 110 mV at ff_hot (83 mV and 99 mV with 32 units). With 36 units OUT
   never rose at tt and ff_hot in `comparator_delay`, because the offset (99 mV at tt) reached the
-  100 mV by which INP rises above INN. MP1F therefore stayed at 30 units then. It has 28 units
-  today, since the mismatch samples of the drawn comparator (section folding-node clamp, gain node
-  and offset below).
+  100 mV by which INP rises above INN. MP1F therefore stayed at 30 units then. It had 28 units
+  after the mismatch samples of the drawn comparator (section folding-node clamp, gain node and offset
+  below), and has 32 since the mismatch repair (section "Mismatch at ss_cold and in the slow range").
 - The remaining spread at the wake threshold is not only the comparator's. In the samples of
   `control_wake` at ss_cold, the unit current when WAKE rises spreads from 0.129 to 0.200 uA around
   0.177 uA, and the sample with the lowest unit current opened latest. The reference's unit diode
@@ -487,7 +493,9 @@ clamp on VCP (2, 3) limits X near VCP plus a PMOS threshold, which is at or abov
 -40 C, so it does not act where it is needed. A higher inverter trip (4) moved the opening by less than
 0.1 ns. Two more units on MP1F (5) raise the static trip point and open the switch earlier, but they move
 the closing trip point by the same amount, and 30 units once left a switch without a closing in a mismatch
-sample at tt (section folding-node clamp, gain node and offset), so MP1F stays at 28 units.
+sample at tt (section folding-node clamp, gain node and offset), so MP1F stayed at 28 units until the mismatch
+repair of the section "Mismatch at ss_cold and in the slow range", whose smaller spread of the closing trip
+point lets it take 32.
 
 The boost is drawn in `layout/comparator.tcl` (two rows of ten units, the two switches on Z and the two series
 switches on RL described under the slow range below), DRC and LVS clean in `signoff run
@@ -554,7 +562,8 @@ the switch 85.6 ns after INP fell through INN against 77.0 ns without the change
 W 0.84 um gave 82.9 ns there, and MI2F alone 78.0 ns. A regular MI2N with a low-Vt W 0.84 um device behind a
 switch on RH gave 1.95 ns at 1.28 V but no gate closing at 1.0 V and 84.9 ns in the slow range, because the
 second gate still loads X. The Z pull-up was therefore taken out again, and the comparator is the drawn boost
-with its series switches. The row stays open at ss_cold, listed in `signoff/pending` after these attempts.
+with its series switches. The row stayed open at ss_cold after these attempts, until the repair in the section
+"Mismatch at ss_cold and in the slow range" met it.
 
 ### The slow range
 
@@ -573,8 +582,8 @@ pce_fast pce_slow comparator_delay --corner ss_cold,tt --samples 0`). It gave 8.
 half of `comparator_delay` opened the switch 85.1 ns after INP fell through INN at ss_cold. The gate's extra tracks
 lengthen the rows between the pair and the folding nodes, which may be the cause, but it was not traced
 further. It was taken out, and the series
-switches on RL stay. The project's 7% row `reverse_fast_margin` is therefore missed at ss_cold and listed in
-`signoff/pending` with these attempts.
+switches on RL stay. The project's 7% row `reverse_fast_margin` stayed missed at ss_cold after these attempts,
+until the repair in the section "Mismatch at ss_cold and in the slow range" met it.
 
 The boost needs no change of threshold with the switch's state, so the conditions on such a change (the
 closed-state threshold below the input that conduction gives, a state taken from the gate with no delay
@@ -680,11 +689,138 @@ comparator once more in the same cycle: 7 to 10 openings of that gate over the 5
 charge of those samples stays at 0.60% to 1.73%. No row counts closings over mismatch; `function` counts
 one closing per cycle at the four corners.
 
+### Mismatch at ss_cold and in the slow range
+
+Two rows of the project's own hold the reverse charge over twenty mismatch samples where each range is worst:
+`reverse_fast_cold_mismatch` runs `pce_fast` at ss_cold (10% or less) and `reverse_slow_high_coil_mismatch`
+runs `pce_slow` at ss_cold_high_coil (5% or less). On the comparator of the section above (`signoff sim
+signoff/violin_bridge.toml pce_fast --corner ss_cold --samples 20` and the same for `pce_slow` at
+ss_cold_high_coil, on commit ca011f4, extracted bridge and comparator) the fast row read 1.83% to 12.11%
+(mean 7.16%, standard deviation 3.16%, six samples over 10%) and the slow row 0.31% to 6.88% (mean 2.74%,
+standard deviation 1.61%, sample 1 over 5%). Over the 40 openings of each run the fast switches opened 0.74
+to 4.68 ns after the terminal's fall (standard deviation 0.85 ns), and the slow ones -20.7 to 161.6 ns after
+it (standard deviation 46.9 ns).
+
+A trip-point deck outside the configuration found where the spread comes from. It shifts the gate of each
+device of the LVS netlist by 5 mV in turn, sweeps INP through INN in DC with the boost switches held in one
+state, and multiplies each shift of the trip point by the kit's mismatch sigma of that device, A_VT over the
+square root of W L m (3.36 mV um for nfet_01v8, 5.46 for nfet_01v8_lvt, 10.89 for pfet_01v8_lvt). NB came
+from an ideal unit current, and the deck is a tool of this analysis only.
+
+| Figure | Fast range, ss_cold, switch closed | Slow range, ss_cold_high_coil |
+|---|---|---|
+| Trip point, no mismatch | 45.7 mV | 16.9 mV |
+| Sigma of the trip point, all devices | 15.0 mV | 13.5 mV |
+| MN3, MN4 | 7.9, 8.2 mV | 5.5, 5.5 mV |
+| MC1, MC2 | 6.1, 6.1 mV | 0.6, 0.4 mV |
+| M1, M2 | 2.8, 2.5 mV | 2.8, 2.5 mV |
+| MP1F, MP2F or MP1C, MP2C | 1.6, 1.4 mV | 7.8, 6.6 mV |
+
+In the fast range the folding sources sat in triode near the trip point (V_SD of 0.11 to 0.12 V against a
+V_DSAT of 0.15 V at ss, -40 C on a 1.28 V rail, the boost sources at 0.06 V), so a cascode's threshold moved
+its side's current, and only part of a change in pair current reached X, which made the mirror's error
+large against the pair's. In the slow range the slow folding sources, four units a side in weak inversion
+at twice the pair's current, carry more than half of the spread.
+
+Each attempt below ran on the whole rectifier: the devices were changed in the extracted comparator and in
+its schematic in a copy of the configuration, and the run was `signoff sim COPY pce_fast --corner ss_cold
+--samples 20` (or `pce_slow` at ss_cold_high_coil), so the wiring is that of the drawn cell before the change.
+Rows marked drawn ran on a redrawn and extracted layout. The openings are those of both switches over the
+twenty samples.
+
+| Attempt | Fast row over 20 samples (%) | Fast openings (ns) | Slow row over 20 samples (%) | Kept |
+|---|---|---|---|---|
+| Comparator of the section above | 1.83 to 12.11, mean 7.16 | mean 2.53, sd 0.85 | 0.31 to 6.88, mean 2.74 | |
+| 1. MCB at L 8, VCP lower in both ranges | 1.06 to 9.19, mean 4.43 | mean 1.89, sd 0.75 | not run; the slow half of `comparator_delay` at ss_cold opened 89.0 ns after the crossing against the 80 ns of `net_turn_off_slow` | no |
+| 2. MCBN2 at 6 units, VCP lower in the fast range alone | 1.04 to 9.13, mean 4.40 | mean 1.89, sd 0.75 | unchanged | yes |
+| 3. 2, and MN3 and MN4 at L 1 | 1.77 to 9.37, mean 5.28 | mean 2.18, sd 0.56 | | yes |
+| 4. MCB at L 8, MN3 and MN4 at L 2 | 3.67 to 11.71, mean 7.68 | mean 2.72, sd 0.48 | | no |
+| 5. 3, and MC1 and MC2 at W 4 | 1.54 to 9.15, mean 4.77 | mean 2.04, sd 0.59 | | no, drawn the slow opening at ss_cold came 88.5 ns after the crossing |
+| 6. 5, and a clamp of X on VCP (pfet_01v8_lvt W 2 L 0.35) | no value in 2 samples, whose rail did not settle | mean 1.70, sd 0.46 | | no |
+| 7. 5, and MPF0 at 4 units with MRF at 16 | 1.64 to 7.57, mean 4.87 | mean 2.08, sd 0.54 | | no |
+| 8. 5, and MP1F at 30 units | 0.87 to 7.13, mean 3.29 | mean 1.60, sd 0.61 | 0.44 to 6.97, mean 2.89 | yes, without 5 |
+| 9. 8, and MP1C, MP2C and MP0 at L 8 | 0.84 to 7.06, mean 3.23 | mean 1.58, sd 0.61 | 0.75 to 5.89, mean 2.90 | no |
+| 10. 9, and MP1C at 5 units | 0.83 to 6.89 | | 0.12 to 2.04, mean 0.59 | no, OUT of the slow comparator rose twice in one slow period at ff_hot in `comparator_delay` |
+| 11. 5 and 8, and MP1C 9, MP2C 8 and MP0 2 units of W 0.5 L 4, drawn | 1.17 to 10.85, mean 5.12 | | 0.52 to 3.43, mean 1.52 | no, `range_switch` at ss_cold |
+| 12. 2, 3 and 8, and MP1C and MP2C at 8 units, MP0 at 2, drawn | 1.94 to 9.16, mean 4.57 | | 0.50 to 5.40, mean 2.37 | no, `range_switch` at ss_cold and ss_cold_high_coil |
+| 13. 2, 3 and 8, drawn | 1.69 to 9.27, mean 4.66 | mean 1.98, sd 0.67 | 0.81 to 6.34, mean 2.76 | |
+| 14. 13 with MP1F at 32 units, drawn | 1.05 to 7.47, mean 3.39 | mean 1.59, sd 0.70 | 0.79 to 6.43, mean 2.79 | yes |
+
+Attempt 2 lowers VCP by about 0.2 V in the fast range only, so the fast folding sources keep 0.2 V of V_SD
+at the trip point on a 1.28 V rail. In the trip-point deck the fast spread with the switch closed fell from
+15.0 mV to 11.7 mV, and the cascodes' share from 6.1 mV to 2.5 mV. Attempt 1 did the same with a longer MCB,
+but in the slow range D2 then sat lower, and X, which sits at the rail while the switch conducts, drags D2
+down with it through MC2 in triode before it reaches the trip of the X inverter, so the slow turn-off took
+12 ns longer. Attempt 3 halves the mirror's share (8.1 mV in all); a longer mirror (4) loads C1 and slows the
+fast turn-off more than its matching gains. The wider cascodes of attempt 5 added junction capacitance on D2
+and X that the drawn layout showed in the slow turn-off. The clamp of X (6) caught X near VCP plus a threshold,
+which in two samples was below the trip of the X inverter, so those comparators stopped closing. MPF0 (7) sets
+the level of every fast folding current, not the offset, and its four units changed nothing. Two more units
+on MP1F (8) and two more again (14) raise the deliberate offset: the closing trip point is 76.9 mV at tt and
+92.9 mV at ff_hot, under the 160 mV of overdrive at which the switch closes there.
+
+In the slow range the spread comes from MP1C and MP2C, and the attempts on them met a limit in `range_switch`.
+With RANGE held low at 6.78 MHz the rail collapses and the reference cycles WAKE. At each WAKE the slow
+comparator must give the right output while its bias nodes come back from a 0.7 V rail, or the driver hands
+the gate over twice in one cycle. `range_switch` at ss_cold on copies of the configuration with the
+comparator of the section above and the slow sources changed alone found a second closing in a cycle with 9
+against 8 units of W 1 L 1, 5 against 4, and 9 against 8 of W 0.5 L 2, and both sides closed together with
+8 units of W 0.5 L 4 a side (40.8 ns), 17 against 16 of them, 12 units of W 1 L 1 a side (1.0 ns) and 16
+(5.1 ns). Four times the current into BP (MR1 and MR2 at four units, MP0 at eight) did not help with 9 against
+8 units of W 0.5 L 4. Eight units of W 1 L 1 a side passed there, and at all four corners with the changes of
+attempt 8, but failed once drawn (12). Attempt 10 passed `range_switch` on the
+earlier extraction and lost `comparator_delay` at ff_hot instead. Without the reference's own mismatch (every
+device of the reference drawn with `mult` raised, so that its draws vanish) the slow openings spread by
+45.0 ns against 46.9 ns, so the reference is not the cause. Row `reverse_slow_high_coil_mismatch` is
+therefore missed with the slow sources as they were, 0.79% to 6.43% on the present comparator, and listed in
+`signoff/pending` with that figure.
+
+#### Results of the repair
+
+The figures below come from `make check` on commit 6bf3713 (extracted bridge and comparator, the driver and the
+reference on their schematics). The comparator's own bench, `comparator_delay`:
+
+| Figure | Limit | tt | ss_cold | ff_hot | ss_cold_high_coil |
+|---|---|---|---|---|---|
+| net_off_gate_fast_ns | 2.5 | -0.58 | 1.82 | -2.28 | 0.50 |
+| net_off_gate_slow_ns | 80 | 44.1 | 76.7 | -21.8 | 59.5 |
+| vos_close_fast_mv, vos_open_fast_mv | | 76.9, 73.8 | 60.9, 55.4 | 92.9, 89.6 | 62.0, 60.0 |
+
+`pce_fast`, 12 cycles, the last 5 measured:
+
+| Corner | PCE (%) | VCR | Reverse charge (%) | Latest opening after the terminal's fall (ns) | Control current (uA) |
+|---|---|---|---|---|---|
+| tt | 80.79 | 0.9002 | 0.61 | -1.42 | 147.5 |
+| ss_cold | 80.89 | 0.8819 | 2.52 | 1.45 | 108.4 |
+| ff_hot | 78.59 | 0.9009 | 0.56 | -3.61 | 202.8 |
+| ss_cold_high_coil | 83.64 | 0.9116 | 0.69 | 0.15 | 140.7 |
+| ss_cold, twenty samples | | | 1.05 to 7.47, mean 3.39, sd 2.11 | 0.18 to 3.16 | |
+| ss_cold_high_coil, ten samples | | | 0.67 to 3.06 | | |
+| tt, ten samples | 79.13 to 82.94 | 0.8974 to 0.9026 | 0.60 to 0.62 | | |
+
+Against the comparator of the section above, PCE at 6.78 MHz is 1.1 points lower at tt and 1.7 points lower at
+ff_hot, because each switch now opens earlier with forward current (3.6 mA at tt, 9.6 mA at ff_hot) and the
+fast range draws 14 uA more at tt (147.5 uA against 133.4 uA), most of it in the folding sources, which now
+deliver their full current out of triode. VCR moved by at most 0.004. At ss_cold_high_coil the opening now
+falls within 0.15 ns of the current's reversal, and there both gates close a second time in each cycle, for
+about a nanosecond, after an opening with 0.2 mA of forward current: the terminal, still driven by the coil,
+rises back through the closing trip point. The reverse charge there is 0.69% and `function` counts one closing
+per cycle at the four corners; the same happens in five of the ten samples at ss_cold_high_coil and two of
+the twenty at ss_cold, and no row counts closings in `pce_fast`.
+
+`pce_slow` over twenty samples at ss_cold_high_coil gave 0.79% to 6.43% (mean 2.79%, standard deviation
+1.52%), and at the four corners 1.00%, 1.29%, 0.26% and 1.60% (PCE 90.31%, 89.39%, 87.13% and 91.56%).
+`range_switch` keeps its rows at tt, ss_cold and ff_hot, and at ss_cold_high_coil both sides close together
+for 26.0 ns (67.1 ns before). `control_wake` opens the switch 4.45 to 4.73 ns after ACP falls through the rail
+at ss_cold (5.31 to 5.53 ns before) and 3.76 to 5.06 ns over its ten samples, and the 1.2 V coil of
+`wake_low` still restarts the part, so those rows stay listed. Every other row of the configuration holds at
+every corner and in every sample where it held before.
+
 ## Layout
 
 The layout is drawn by `layout/comparator.tcl`, which places devices from the kit's Magic generators in rows
 and wires them by hand. `make layout` runs it and writes `build/layout/comparator.gds`, and `make plots`
-redraws the picture below. The cell is 55.0 um by 98.9 um (5442 um2).
+redraws the picture below. The cell is 60.5 um by 98.9 um (5982 um2).
 
 ![Comparator layout, drawn by layout/plot.py from build/layout/comparator.gds](comparator_layout.png)
 
@@ -700,7 +836,7 @@ aligned on the right, next to the spines.
 
 | Row, from the bottom | Devices |
 |---|---|
-| bias | MR1, MR2, MRF (4 units), MCBN2, MOKN, MCBN1, MNF0 (4 units), MSF, MSC |
+| bias | MR1, MR2, MRF (4 units), MCBN2 (6 units), MOKN, MCBN1, MNF0 (4 units), MSF, MSC |
 | logic_n | MRI1N, MRI2N, MNFOFF |
 | tail_a, tail_b | MTF (19 two-finger units), MTS (one two-finger unit) |
 | pair | M1 and M2 with dummies, then MCL next to the spines |
@@ -709,7 +845,7 @@ aligned on the right, next to the spines.
 | fold_d2_low, fold_d1_low, fold_d1_high, fold_d2_high | MP1F, MP2F, MP1C, MP2C |
 | boost_e1, boost_e2 | MP1E, MP2E (ten two-finger units each) |
 | logic_p | MRI1P, MRI2P, MOKP |
-| reference | MP0, MP0C, MPF0, MPFC, MPFN (4 units), MPFNC (4 units), MPFOFF |
+| reference | MP0 (2 units), MP0C, MPF0, MPFC, MPFN (4 units), MPFNC (4 units), MPFOFF |
 
 The rows are stacked so that the nets of the signal path stay short. The tail rows lie right under the
 pair, the mirror and the output pull-downs lie between the pair and the cascodes, and the output pull-ups
@@ -734,8 +870,8 @@ units and one single finger at the end of a row.
 | Group | Pattern | Where |
 |---|---|---|
 | M1, M2 | D M2 M1 M2 M1 M2 M1 M2 D, single fingers of W = 0.93 um | pair row |
-| MP1F, MP1C | F F F F C F F F in both rows, in units | fold_d1_low, fold_d1_high |
-| MP2F, MP2C | F F F C F F and H F F C F F F, in units (H is the single finger) | fold_d2_low, fold_d2_high |
+| MP1F, MP1C | F F F F C C F F F F and F F F C C F F F F, in units | fold_d1_low, fold_d1_high |
+| MP2F, MP2C | F F F C C F F and H F F C C F F F, in units (H is the single finger) | fold_d2_low, fold_d2_high |
 | MN3, MN4 | D MN3 MN4 D, one two-finger device with a shared source | mirror row |
 | MC1, MC2 | side by side | cascode row |
 | MP1E, MP2E | ten units each, one row a side | boost_e1, boost_e2 |
@@ -784,10 +920,10 @@ same figures at tt.
 | iu_ua | | 0.250 | 0.199 | 0.325 | 0.229 |
 
 Those figures are from the comparator before its folding boost and before MPFN, MPFNC and MNF0 took four units.
-On the present comparator the `.ci/run` of commit 57e53a7 gave net_off_gate_fast_ns 0.84, 3.19, -0.66 and 1.52
-ns and net_off_gate_slow_ns 44.3, 77.0, -13.8 and 60.0 ns at tt, ss_cold, ff_hot and ss_cold_high_coil, so
-`net_turn_off_fast` is missed at ss_cold alone, and it is listed in `signoff/pending` (see the design notes).
-Row `net_turn_off_slow` (80 ns) is met at every corner. At ss_cold_high_coil the testbench agrees with the
+On the comparator before the repair of the section "Mismatch at ss_cold and in the slow range" the `.ci/run`
+of commit 57e53a7 gave net_off_gate_fast_ns 0.84, 3.19, -0.66 and 1.52 ns and net_off_gate_slow_ns 44.3, 77.0,
+-13.8 and 60.0 ns at tt, ss_cold, ff_hot and ss_cold_high_coil, so `net_turn_off_fast` was missed at ss_cold
+alone. The present comparator's figures are in that section, and both rows are met at every corner. At ss_cold_high_coil the testbench agrees with the
 whole rectifier. `signoff sim signoff/violin_bridge.toml pce_fast --corner ss_cold_high_coil --samples 0`
 (extracted bridge and comparator) opens each switch 2.72 ns after its terminal falls through VOUT
 (delay_off_ns, 2.72 ns in the latest opening), with -7.44 mA through the switch (i_off_ma, -7.46 mA at

@@ -24,48 +24,51 @@ of `signoff/corners.toml` (`ss_cold_high_coil`), so CI holds every row there and
 
 The figures below come from one run of all nine benches of `make crossings` at the four crossings,
 `signoff sim benches/cases.toml bridge_ron comparator_dc comparator_delay driver_sleep reference_wake ref_startup
-pce_fast pce_slow startup --corner <the four crossings> --samples 0 --out build/crossings`, on the circuit of the
-`.ci/run` of commit 57e53a7: the extracted bridge and comparator (with its folding boost, MPFN, MPFNC and MNF0 at
-four units, and the parallel fingers merged) and the driver and the reference on their schematics, with the
-decks of that commit (`pce_fast` 12 cycles from an operating point). The rows that hold at every corner are held
-here too, and the rows set at one corner are given for reference.
+pce_fast pce_slow startup --corner <the four crossings> --samples 0 --out build/crossings`, on the circuit of
+commit 6bf3713: the extracted bridge and comparator (with its fast folding sources held in saturation by MCBN2's
+six units, MN3 and MN4 at L 1, MP1F at 32 units and the slow folding sources at eight units a side, and the
+parallel fingers merged) and the driver and the reference on their schematics. The rows that hold at every
+corner are held here too, and the rows set at one corner are given for reference.
 
 | Figure | Limit | ff_hot_low_coil | ss_hot_low_coil | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|---|
 | `bridge_ron` current path (ohm) | 20 (12 at tt) | 11.6 | 13.8 | 14.0 | 8.43 |
 | `bridge_ron` S segment alone (ohm) | 200 or more at tt | 222 | 261 | 277 | 167 |
-| `pce_fast` pce_pct | 70 | 78.5 | 79.3 | 79.8 | 82.2 |
-| `pce_fast` vcr | 0.85 | 0.890 | 0.874 | 0.884 | 0.905 |
-| `pce_fast` reverse_pct | 10 (project 7) | 0.53 | 0.93 | 4.10 | 0.56 |
-| `pce_fast` delay_on_ns | | 10.2 | 12.0 | 10.1 | 9.78 |
-| `pce_fast` delay_off_max_ns, latest opening after the terminal's fall through VOUT | | -1.32 | 0.77 | 1.96 | -0.23 |
-| `pce_fast` ictl_ua | 200 at tt | 148 | 123 | 122 | 154 |
-| `pce_slow` pce_pct | 80 | 86.1 | 88.9 | 88.5 | 87.7 |
-| `pce_slow` reverse_pct | 5 | 0.19 | 0.73 | 0.76 | 0.40 |
-| `pce_slow` ictl_ua | 6 at tt | 5.87 | 3.06 | 3.13 | 6.90 |
-| `startup` t90_us | 10 | 3.70 | 3.80 | 3.70 | 3.41 |
-| `ref_startup` start_us, worse range | 10 | 2.17 | 2.51 | 3.63 | 2.72 |
-| `comparator_delay` net_off_gate_fast_ns | 2.5 | -0.14 | 1.45 | **2.51** | 0.29 |
-| `comparator_delay` net_off_gate_slow_ns | 80 | -18.0 | 38.2 | 57.0 | -9.60 |
-| `comparator_dc` least saturation margin (mV) | 50 | 251 | 270 | 302 | 209 |
-| `comparator_dc` inversion coefficient, slow and fast tail | 0.1 or less and 7 or more at tt | 0.065, 4.45 | 0.066, 4.78 | 0.149, 10.3 | 0.070, 5.15 |
+| `pce_fast` pce_pct | 70 | 76.1 | 77.9 | 78.9 | 81.3 |
+| `pce_fast` vcr | 0.85 | 0.882 | 0.872 | 0.885 | 0.905 |
+| `pce_fast` reverse_pct | 10 (project 7) | 0.52 | 0.48 | 0.84 | 0.57 |
+| `pce_fast` delay_on_ns | | 10.5 | 12.2 | 10.3 | 9.32 |
+| `pce_fast` delay_off_max_ns, latest opening after the terminal's fall through VOUT | | -3.48 | -1.00 | 0.61 | -1.73 |
+| `pce_fast` ictl_ua | 200 at tt | 166 | 138 | 138 | 167 |
+| `pce_slow` pce_pct | 80 | 86.0 | 88.8 | 88.5 | 87.7 |
+| `pce_slow` reverse_pct | 5 | 0.18 | 0.76 | 0.80 | 0.30 |
+| `pce_slow` ictl_ua | 6 at tt | 5.90 | 3.06 | 3.13 | 6.94 |
+| `startup` t90_us | 10 | 3.69 | 3.81 | 3.75 | 3.42 |
+| `ref_startup` start_us, worse range | 10 | 2.15 | 2.68 | 3.81 | 2.69 |
+| `comparator_delay` net_off_gate_fast_ns | 2.5 | -1.70 | -0.03 | 1.07 | -1.11 |
+| `comparator_delay` net_off_gate_slow_ns | 80 | -26.1 | 39.0 | 56.7 | -21.7 |
+| `comparator_dc` least saturation margin (mV) | 50 | 81 | 103 | 300 | 86 |
+| `comparator_dc` inversion coefficient, slow and fast tail | 0.1 or less and 7 or more at tt | 0.065, 4.47 | 0.066, 4.70 | 0.149, 10.3 | 0.070, 5.18 |
 | `reference_wake` wake_rise_v | 0.9 to 1.05 | 1.036 | 1.035 | 1.050 | 0.982 |
 | `reference_wake` wake_fall_v | 0.85 or less | 0.822 | 0.832 | **0.864** | 0.770 |
 | `reference_wake` reference current, slow range (uA) | 0.8 at tt | 0.807 | 0.642 | 0.716 | 0.673 |
 
-Against the run on the comparator before the four units, PCE at 6.78 MHz fell by 0.3 to 0.8 points at the
-crossings, as at the corners, because the fast range's control current rose.
+Against the run on the comparator before this repair (commit 57e53a7), PCE at 6.78 MHz fell by 0.9 to 2.4
+points at the crossings, most at ff_hot_low_coil, because the switch now opens earlier with forward current
+and the fast range's control current rose (the comparator's notes, section "Mismatch at ss_cold and in the slow
+range"). The least saturation margin, that of the INN side in the fast range, fell from 209 to 270 mV to 81 to
+103 mV at the three hot crossings, because VCP sits lower in the fast range.
 
-Figures in bold miss a limit that holds at every corner. Every block works at every crossing, and the locked rows
-of the specification hold at all four. Two of the project's own rows miss at ss, -40 C with a 1.5 V coil and low
-resistors and capacitors:
+The figure in bold misses a limit that holds at every corner. Every block works at every crossing, and the
+locked rows of the specification hold at all four. One row of the project's own misses at ss, -40 C with a
+1.5 V coil and low resistors and capacitors:
 
-- `net_turn_off_fast`, the comparator bench driven as the terminal of a conducting switch, gives 2.506 ns
-  against 2.5 ns. The same row misses at ss_cold in CI (3.19 ns) and is in `signoff/pending`; the crossing
-  adds no new cause.
 - `wake_fall`, the rail at which WAKE falls again, is 0.864 V against 0.85 V. The passive rail at a 1.5 V coil
   does not dip that low, but the margin below the wake threshold is smaller there. This crossing miss was not
   traced further and is not in `signoff/pending`, which lists the rows of the sign-off configurations.
+
+The comparator's own row `net_turn_off_fast`, which missed at this crossing before the repair (2.506 ns), gives
+1.07 ns.
 
 The rows of one corner (the tt rows of the bridge's path, the S segment, the inversion coefficients, the control
 and reference currents, and `brownout_wake_fall` at ss_cold) are printed as missed in the run's report where a

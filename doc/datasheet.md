@@ -50,15 +50,15 @@ tt); in the slow range it closes S alone (209 ohm), which the slow comparator ca
 | Coil | 12 nH at Q 30 (6.78 MHz) or 8.2 uH at Q 30 (125 kHz), tuned by a parallel capacitor |
 
 Keep RANGE matched to the input frequency. With RANGE high at 125 kHz every closing re-trips the fast
-comparator: each gate closes 37 to 39 times per cycle and PCE falls to 35.7%, though the sides never close
+comparator: each gate closes 28 to 29 times per cycle and PCE falls to 34.3%, though the sides never close
 together (`wrong_range` at tt, `make special_cases`). With RANGE low at 6.78 MHz the slow comparators cannot
 follow, the rail collapses, and the brown-out detector makes the part cycle between its passive start and
 wake-up. You may switch RANGE while the part runs at 6.78 MHz: at tt, ss_cold and ff_hot the sides never close
-together, and at ss, -40 C with a 1.95 V coil they do for 67 ns in the cycles after RANGE returns high, which
-returns about 38 pC from the store (`range_switch`; the driver's notes). Below a 1.5 V coil the part may not
+together, and at ss, -40 C with a 1.95 V coil they do for 26 ns in the cycles after RANGE returns high
+(`range_switch`; the driver's notes give about 38 pC from the store for the earlier 67 ns overlap). Below a 1.5 V coil the part may not
 hold its rail: with 1.2 V at ss_cold WAKE falls four times in 20 us (`wake_low`). A removed field leaves both
 switches open, and the store discharges through the load and the control alone (`field_removed`). No bridge
-device sees more than 1.942 V in steady state at ff_hot with a 1.95 V coil and a 20 kohm load, and 1.9504 V in
+device sees more than 1.941 V in steady state at ff_hot with a 1.95 V coil and a 20 kohm load, and 1.9504 V in
 the first microseconds of that run, 0.4 mV over the kit's 1.95 V rating (`device_voltages`; the corner-cases
 page).
 
@@ -78,62 +78,66 @@ Each figure has three rows, by source:
 
 - Schematic: all four cells on their schematics with estimated wire loads, `signoff sim
   signoff/violin_bridge.toml pce_fast pce_slow startup --schematic --corner tt,ss_cold,ff_hot,ss_cold_high_coil
-  --samples 0` on commit 57e53a7 (not a sign-off).
+  --samples 0` on commit 6bf3713 (not a sign-off).
 - Extracted: the sign-off netlists, the bridge and the comparator from their extracted layouts (capacitance
-  only) with the driver and the reference on their schematics, in the `.ci/run` of commit 4ac7db1.
-- Model: the Python model fitted at each corner by the command testbench `model` in the same `.ci/run`.
+  only) with the driver and the reference on their schematics, in `make check` on commit 6bf3713.
+- Model: the Python model fitted at each corner by the command testbench `model` in the same run.
 
-The mismatch column is the worst of the ten mismatch samples at tt on the extraction, and where a second set
-of ten samples runs at ss_cold_high_coil, that too. The crossings column is the worst of the four crossings of
+The mismatch column is the worst of the ten mismatch samples at tt on the extraction, and where more samples run
+at ss_cold_high_coil (ten at 6.78 MHz, twenty at 125 kHz) or at ss_cold (twenty at 6.78 MHz), those too. The crossings column is the worst of the four crossings of
 `make crossings` on the extraction (the corner-cases page). The model is not sampled over mismatch, and no
 figure of the crossings comes from it.
 
 | Figure | Specification | Source | tt | ss_cold | ff_hot | ss_cold_high_coil | Mismatch, worst | Crossings, worst |
 |---|---|---|---|---|---|---|---|---|
-| PCE at 6.78 MHz (%) | 70 or more | schematic | 82.3 | 83.3 | 77.4 | 84.9 | | |
-| | | extracted | 81.9 | 81.0 | 80.3 | 84.1 | 80.1 (tt sample 6); 82.4 at ss_cold_high_coil | 78.5 (ff_hot_low_coil) |
-| | | model | 82.5 | 80.5 | 80.7 | 84.3 | | |
-| VCR at 6.78 MHz | 0.85 or more | schematic | 0.907 | 0.900 | 0.902 | 0.917 | | |
-| | | extracted | 0.901 | 0.878 | 0.906 | 0.909 | 0.898 (tt sample 1); 0.903 at ss_cold_high_coil | 0.874 (ss_hot_low_coil) |
-| | | model | 0.901 | 0.876 | 0.908 | 0.907 | | |
-| Reverse charge at 6.78 MHz (%) | 10 or less | schematic | 0.50 | 0.57 | 0.74 | 0.55 | | |
-| | | extracted | 0.62 | 7.43 | 0.56 | 1.95 | 1.73 (tt sample 1); 5.38 at ss_cold_high_coil (sample 7) | 4.10 (ss_cold_low_passives) |
-| | | model | 0.73 | 11.63 | 0.00 | 4.58 | | |
-| Latest opening after the terminal falls through VOUT, 6.78 MHz (ns) | none | schematic | -2.94 | -0.06 | -2.24 | -1.81 | | |
-| | | extracted | 0.17 | 2.70 | -1.58 | 1.03 | 1.38 (tt sample 1); 2.23 at ss_cold_high_coil (sample 1) | 1.96 (ss_cold_low_passives) |
-| | | model, mean opening | 0.74 | 3.35 | -0.96 | 1.78 | | |
-| Control current, fast range (uA) | 200 or less at tt | schematic | 132.9 | 98.1 | 229.0 | 129.0 | | |
-| | | extracted | 133.4 | 96.5 | 185.4 | 129.3 | 160.2 (tt sample 6) | 154 (ff_hot_high_passives) |
-| | | model | 126.9 | 94.0 | 185.4 | 120.7 | | |
-| PCE at 125 kHz (%) | 80 or more | schematic | 90.4 | 89.5 | 87.6 | 91.7 | | |
-| | | extracted | 90.3 | 89.4 | 87.2 | 91.6 | 89.8 (tt sample 5) | 86.1 (ff_hot_low_coil) |
-| | | model | 90.3 | 89.7 | 87.4 | 91.6 | | |
-| Reverse charge at 125 kHz (%) | 5 or less | schematic | 0.08 | 0.16 | 0.17 | 0.14 | | |
-| | | extracted | 1.05 | 1.26 | 0.30 | 1.59 | 3.53 (tt sample 1) | 0.76 (ss_cold_low_passives) |
-| | | model | 0.97 | 1.83 | 0.10 | 1.62 | | |
-| Control current, slow range (uA) | 6 or less at tt | schematic | 3.10 | 2.30 | 6.89 | 2.73 | | |
-| | | extracted | 3.26 | 2.32 | 7.54 | 2.87 | 3.69 (tt sample 6) | 6.90 (ff_hot_high_passives) |
-| | | model | 3.11 | 2.27 | 7.46 | 2.66 | | |
-| Start-up to 90% from an empty store, 6.78 MHz (us) | 10 or less | schematic | 3.44 | 3.63 | 3.41 | 3.40 | | |
-| | | extracted | 3.47 | 3.67 | 3.42 | 3.41 | 3.49 (tt sample 7) | 3.80 (ss_hot_low_coil) |
-| Reference start-up, worse range (us) | 10 or less | extracted | 2.20 | 3.51 | 2.13 | 1.99 | | 3.63 (ss_cold_low_passives) |
+| PCE at 6.78 MHz (%) | 70 or more | schematic | 80.6 | 82.1 | 75.8 | 83.9 |  |  |
+|  |  | extracted | 80.8 | 80.9 | 78.6 | 83.6 | 79.1 (tt sample 6); 82.3 at ss_cold_high_coil; 79.1 at ss_cold (sample 18) | 76.1 (ff_hot_low_coil) |
+|  |  | model | 81.5 | 80.9 | 78.9 | 84.2 |  |  |
+| VCR at 6.78 MHz | 0.85 or more | schematic | 0.900 | 0.896 | 0.895 | 0.915 |  |  |
+|  |  | extracted | 0.900 | 0.882 | 0.901 | 0.912 | 0.897 (tt sample 2); 0.907 at ss_cold_high_coil; 0.872 at ss_cold (sample 9) | 0.872 (ss_hot_low_coil) |
+|  |  | model | 0.902 | 0.880 | 0.902 | 0.911 |  |  |
+| Reverse charge at 6.78 MHz (%) | 10 or less | schematic | 0.48 | 0.56 | 0.59 | 0.55 |  |  |
+|  |  | extracted | 0.61 | 2.52 | 0.56 | 0.69 | 0.62 (tt sample 9); 3.06 at ss_cold_high_coil (sample 9); 7.47 at ss_cold (sample 19) | 0.84 (ss_cold_low_passives) |
+|  |  | model | 0.00 | 4.44 | 0.00 | 0.65 |  |  |
+| Latest opening after the terminal falls through VOUT, 6.78 MHz (ns) | none | schematic | -4.54 | -1.15 | -2.95 | -2.66 |  |  |
+|  |  | extracted | -1.42 | 1.45 | -3.61 | 0.15 | -0.05 (tt sample 9); 1.49 at ss_cold_high_coil (sample 9); 3.17 at ss_cold (sample 15) | 0.61 (ss_cold_low_passives) |
+|  |  | model, mean opening | -0.93 | 2.02 | -2.93 | 0.67 |  |  |
+| Control current, fast range (uA) | 200 or less at tt | schematic | 146.2 | 109.0 | 247.6 | 139.8 |  |  |
+|  |  | extracted | 147.5 | 108.4 | 202.8 | 140.7 | 167.4 (tt sample 6) | 167 (ff_hot_high_passives) |
+|  |  | model | 140.7 | 104.8 | 203.6 | 131.5 |  |  |
+| PCE at 125 kHz (%) | 80 or more | schematic | 90.4 | 89.5 | 87.4 | 91.7 |  |  |
+|  |  | extracted | 90.3 | 89.4 | 87.1 | 91.6 | 89.5 (tt sample 8); 90.7 at ss_cold_high_coil (sample 8) | 86.0 (ff_hot_low_coil) |
+|  |  | model | 90.3 | 89.7 | 87.3 | 91.6 |  |  |
+| Reverse charge at 125 kHz (%) | 5 or less | schematic | 0.08 | 0.15 | 0.17 | 0.15 |  |  |
+|  |  | extracted | 1.00 | 1.29 | 0.26 | 1.60 | 2.91 (tt sample 5); 6.43 at ss_cold_high_coil (sample 17), over 5% | 0.80 (ss_cold_low_passives) |
+|  |  | model | 0.99 | 1.85 | 0.05 | 1.64 |  |  |
+| Control current, slow range (uA) | 6 or less at tt | schematic | 3.10 | 2.30 | 6.95 | 2.74 |  |  |
+|  |  | extracted | 3.25 | 2.32 | 7.61 | 2.86 | 3.97 (tt sample 8) | 6.94 (ff_hot_high_passives) |
+|  |  | model | 3.11 | 2.27 | 7.52 | 2.67 |  |  |
+| Start-up to 90% from an empty store, 6.78 MHz (us) | 10 or less | schematic | 3.48 | 3.66 | 3.44 | 3.40 |  |  |
+|  |  | extracted | 3.50 | 3.73 | 3.44 | 3.41 | 3.51 (tt sample 3) | 3.81 (ss_hot_low_coil) |
+| Reference start-up, worse range (us) | 10 or less | extracted | 2.17 | 3.75 | 2.16 | 2.25 | | 3.81 (ss_cold_low_passives) |
 | Closings of each gate per cycle, both ranges | 1 | extracted | 1 | 1 | 1 | 1 | | |
-| Model PCE less the transistors', 6.78 MHz (points) | 3 or less | model against extracted | 0.56 | 0.54 | 0.33 | 0.29 | | |
-| Model PCE less the transistors', 125 kHz (points) | 3 or less | model against extracted | 0.02 | 0.31 | 0.15 | 0.03 | | |
+| Model PCE less the transistors', 6.78 MHz (points) | 3 or less | model against extracted | 0.75 | 0.02 | 0.32 | 0.59 | | |
+| Model PCE less the transistors', 125 kHz (points) | 3 or less | model against extracted | 0.01 | 0.31 | 0.14 | 0.01 | | |
 
 The schematic's comparator is faster than its layout, so on the schematic the switch opens before the
 terminal falls through VOUT and the reverse charge stays under 1%; the extraction adds the wiring of the input
 pair's drains. At ff_hot the schematic's F gates close twice in most cycles (the comparator's notes), which
-raises its control current to 229 uA. The mismatch rows at tt hold every locked limit; in five of the ten
-samples at tt and five at ss_cold_high_coil one gate closes twice in some cycles after opening early with
-forward current, with the reverse charge of those samples under 2% (the comparator's notes, section "Results
-after the repair").
+raises its control current to 248 uA. The mismatch rows at tt hold every locked limit. At ss_cold_high_coil,
+without mismatch and in five of its ten samples, and in two of the twenty samples at ss_cold, a gate opens near
+the current's reversal and closes once more in the same cycle, with the reverse charge of those runs at 3.1%
+or less (the comparator's notes, section "Results of the repair").
+
+The reverse charge at 125 kHz over the twenty samples at ss_cold_high_coil, a row of the project's own, fails
+the specification's 5% in two samples (6.43% in sample 17 and 5.08% in sample 5; mean 2.79%, standard
+deviation 1.52%). At 6.78 MHz over the twenty samples at ss_cold it reads 1.05% to 7.47% (mean 3.39%, standard
+deviation 2.11%), under 10% in every sample.
 
 The rows that the IP still misses are in `signoff/pending`, each with its figure and its recorded attempts:
-the project's 7% margin on the reverse charge at 6.78 MHz at ss_cold (7.43%), the comparator's own turn-off
-bench at ss_cold (3.19 ns against 2.5 ns), the turn-off on a rail at the wake threshold (5.53 ns against
-2.5 ns), the start-up with a 1.2 V coil, below the specified amplitude, and RANGE switched back at
-ss_cold_high_coil (67 ns with both sides closed).
+the reverse charge at 125 kHz over the twenty samples at ss_cold_high_coil (6.43%), the turn-off on a rail at
+the wake threshold (4.73 ns against 2.5 ns), the start-up with a 1.2 V coil, below the specified amplitude, and
+RANGE switched back at ss_cold_high_coil (26 ns with both sides closed).
 
 ## The model
 
@@ -154,18 +158,19 @@ the whole circuit's PCE in both ranges and prints the difference.
 
 | Fitted figure | tt | ss_cold | ff_hot | ss_cold_high_coil |
 |---|---|---|---|---|
-| Fast tail Ib (uA), Vov (mV), residual (% of Ib) | 40.2, 207, 3.2 | 34.6, 177, 4.4 | 40.6, 217, 2.6 | 41.2, 185, 3.7 |
-| Slow tail Ib, kappa, residual (% of Ib) | 525 nA, 0.593, 1.1 | 498 nA, 0.534, 1.4 | 548 nA, 0.627, 0.9 | 532 nA, 0.537, 1.3 |
-| Fast trip point, switch open / closed (mV) | 60.9 / 59.8 | 43.7 / 44.9 | 75.2 / 75.7 | 50.0 / 48.9 |
-| Slow trip point, switch open / closed (mV) | 16.6 / 22.0 | 11.5 / 18.9 | 28.7 / 32.3 | 13.5 / 20.5 |
-| Input-referred noise, fast / slow (uV rms) | 1257 / 518 | 4381 / 433 | 1650 / 670 | 835 / 417 |
-| Opening jitter, fast / slow (ps) | 77 / 1080 | 235 / 899 | 107 / 1385 | 47 / 771 |
+| Fast tail Ib (uA), Vov (mV), residual (% of Ib) | 40.1, 209, 3.1 | 34.7, 180, 4.3 | 40.9, 219, 2.3 | 41.1, 187, 3.7 |
+| Slow tail Ib, kappa, residual (% of Ib) | 525 nA, 0.593, 1.1 | 498 nA, 0.534, 1.4 | 548 nA, 0.628, 0.9 | 532 nA, 0.538, 1.3 |
+| Fast trip point, switch open / closed (mV) | 76.6 / 74.0 | 58.0 / 58.1 | 91.2 / 91.1 | 60.5 / 61.4 |
+| Slow trip point, switch open / closed (mV) | 16.5 / 23.3 | 11.9 / 19.4 | 30.8 / 34.6 | 13.7 / 21.5 |
+| Input-referred noise, fast / slow (uV rms) | 971 / 526 | 4936 / 435 | 1195 / 692 | 709 / 419 |
+| Opening jitter, fast / slow (ps) | 62 / 1095 | 266 / 901 | 78 / 1435 | 41 / 773 |
 
 The noise is an estimate from `.noise`, integrated from a tenth of each range's frequency to a hundred times
 it, because ngspice has no periodic noise analysis and its devices are silent in transient; the jitter is that
 noise over the model's slope of the terminal at the opening. The model's `jitter` (in `model/rectifier.py`), run
-on the tt parameters of `make sweep`, turns 77 ps at 6.78 MHz into a one-sigma spread of 0.016 points of PCE and
-0.15 points of reverse charge, and 1.08 ns at 125 kHz into 0.004 and 0.04 points.
+on the tt parameters of `make sweep` on commit 6bf3713, turns 62 ps at 6.78 MHz into a one-sigma spread of 0.012
+points of PCE and none of reverse charge, since the model's switch opens there with forward current, and 1.09 ns
+at 125 kHz into 0.004 and 0.04 points.
 
 The first fit of the low side took its threshold from a straight line through the conductance against the gate
 near the rail. The conductance flattens above about 1.5 V, so at ff_hot the line met zero at -0.34 V, the
@@ -178,16 +183,19 @@ its trip point to close than to open. The fit therefore runs the trip ramps of `
 (`benches/model_trip.sp`) and takes each edge's fixed delay and charge from the shift between the two ramps.
 
 A planted slip, the input pair's width ratio inverted in the layout and the schematic
-(`tests/faults/pair_ratio_inverted.patch`, so LVS still matches), moves the pair's own offset from 17.6 mV to
--33.6 mV and the fitted trip point with the switch closed from 59.8 mV to 11.4 mV at tt (the command testbench
-on a copy of the project with the patch applied), which row `model_offset_fast` (20 mV or more) refuses. The
-model's PCE error stays at 0.23 points there, so the fitted figure, not the PCE, is what catches it.
+(`tests/faults/pair_ratio_inverted.patch`, so LVS still matches), moves the pair's own offset from 16.7 mV to
+-34.7 mV and the fitted trip point with the switch closed from 74.0 mV to 26.9 mV at tt (the command testbench
+on a copy of the project with the patch applied, in the planted-fault run of `make check` on commit 6bf3713),
+which row `model_offset_fast` (40 mV or more) refuses. The model's PCE error stays at 0.52 points there, so
+the fitted figure, not the PCE, is what catches it. The unequal folding currents alone keep that trip point
+above zero, so the bound sits under the present comparator's least figure (58.1 mV at ss_cold) and above the
+slip's.
 
 The model's PCE over the coil amplitude and the load at each corner is in the page "Model sweep over coil amplitude and
 load", which `make sweep` writes after it fits the model at the four corners. Away from the specification's loads those
-figures have no limit. The model's reverse charge at 6.78 MHz runs higher than the transistors' at the slow
-corners (11.6% against 7.43% at ss_cold), because its opening comes later after the terminal's fall, while its
-PCE stays within 0.6 points.
+figures have no limit. The model's reverse charge at 6.78 MHz runs higher than the transistors' at ss_cold
+(4.44% against 2.52%), because its opening comes later after the terminal's fall, and lower at tt and ff_hot,
+where its switch opens with forward current; its PCE stays within 0.8 points.
 
 ## Plots
 

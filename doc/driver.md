@@ -339,8 +339,9 @@ the slow range at 6.78 MHz is outside the operating conditions in the README.
 
 At ss_cold_high_coil the same mode change holds the rail at about 1.04 V with WAKE high, and after RANGE rises
 again the fast comparators decide late for two to three cycles. Both sides are then closed together, for
-9.58 ns in two windows after the F arming and 66.8 ns in four windows on the present comparator (`range_switch`
-at ss_cold_high_coil, extracted comparator), so `range_switch_overlap` stays in `signoff/pending` at that
+9.58 ns in two windows after the F arming, 66.8 ns in four windows on the comparator before its mismatch repair,
+and 26.0 ns on the repaired comparator (`range_switch` at ss_cold_high_coil in `make check` on commit 6bf3713,
+extracted comparator; the comparator's notes), so `range_switch_overlap` stays in `signoff/pending` at that
 corner too. The section "The charge that the overlap
 draws from the store" below gives that charge.
 
@@ -503,7 +504,8 @@ cycle from the 1.06 V rail, and the store took in 104 to 105 pC a cycle with RAN
 three cycles after RANGE rose, and 727 pC in the next, once the fast comparators decide in time. The overlap
 thus costs about a third of one cycle's load charge, WAKE does not fall (wake_falls 0), and the rail is at 1.75
 V again two cycles later. It happens only on the 1.0 V rail that the slow range leaves at 6.78 MHz, so
-`range_switch_overlap` stays in `signoff/pending` with 66.8 ns.
+`range_switch_overlap` stayed in `signoff/pending` with 66.8 ns. The charge of the 26.0 ns overlap of the
+repaired comparator was not measured.
 
 ## Design notes
 
