@@ -99,8 +99,8 @@ The PMOS unit is 1 um2 (W = 1 um, L = 1 um). It matches four times better than t
 W = 0.5 um, L = 0.5 um unit, which halves the spread of the slow offset, and an off unit leaks
 about a third as much at ff_hot. In the slow range the 53 fast folding units are off, and their
 leakage at ff_hot would otherwise add to the 0.5 uA slow folding currents. The slow folding sources MP1C
-and MP2C have eight units each and their reference MP0 two, so that each side has 8 um2 of gate for
-matching while BP keeps the capacitance that a rail recovering from a brown-out lets it follow.
+and MP2C keep four units each: larger or longer ones matched better but upset the wake-up after a brown-out
+with RANGE held low (section "Mismatch at ss_cold and in the slow range").
 
 ### Range decode
 
@@ -138,10 +138,9 @@ fast turn-off at ss_cold (section the comparator's own row at ss_cold below).
 | MCBN1 | nfet | 1 | 4 | 1 | about 0.06 uA into VCP |
 | MCBN2 | nfet | 1 | 1 | 6 | 1.5 uA more into VCP in the fast range, the fast folding sources in saturation |
 | MSF, MSC | nfet lvt | 1, 0.42 | 0.15 | 1 | drain switches, closed in the fast range |
-| MP0 | pfet lvt | 1 | 1 | 2 | slow PMOS reference, 2 units at about 0.06 uA each |
-| MPF0 | pfet lvt | 1 | 1 | 1 | fast PMOS reference, 1 um2 for matching and low leakage |
+| MP0, MPF0 | pfet lvt | 1 | 1 | 1 | PMOS unit, references, 1 um2 for matching and low leakage |
 | MPFN | pfet lvt | 1 | 1 | 4 | tail feed, 4 uA into MNF0, 4 units for half the spread of the tail |
-| MP1C, MP2C | pfet lvt | 1 | 1 | 8 each | 0.5 uA each, 0.25 uA folded in the slow range, 8 um2 a side for matching |
+| MP1C, MP2C | pfet lvt | 1 | 1 | 4 | 0.5 uA each, 0.25 uA folded in the slow range |
 | MP1F | pfet lvt | 1 | 1 | 32 | 11 more than MP2F, early turn-off at ss and -40 C |
 | MP2F | pfet lvt | 1 | 1 | 21 | near M2 with both inputs at VDD |
 | MP1E, MP2E | pfet lvt | 1 | 1 | 20 each | folding boost while OUT is high, equal on both sides so that no threshold moves |
@@ -845,7 +844,7 @@ aligned on the right, next to the spines.
 | fold_d2_low, fold_d1_low, fold_d1_high, fold_d2_high | MP1F, MP2F, MP1C, MP2C |
 | boost_e1, boost_e2 | MP1E, MP2E (ten two-finger units each) |
 | logic_p | MRI1P, MRI2P, MOKP |
-| reference | MP0 (2 units), MP0C, MPF0, MPFC, MPFN (4 units), MPFNC (4 units), MPFOFF |
+| reference | MP0, MP0C, MPF0, MPFC, MPFN (4 units), MPFNC (4 units), MPFOFF |
 
 The rows are stacked so that the nets of the signal path stay short. The tail rows lie right under the
 pair, the mirror and the output pull-downs lie between the pair and the cascodes, and the output pull-ups
@@ -870,8 +869,8 @@ units and one single finger at the end of a row.
 | Group | Pattern | Where |
 |---|---|---|
 | M1, M2 | D M2 M1 M2 M1 M2 M1 M2 D, single fingers of W = 0.93 um | pair row |
-| MP1F, MP1C | F F F F C C F F F F and F F F C C F F F F, in units | fold_d1_low, fold_d1_high |
-| MP2F, MP2C | F F F C C F F and H F F C C F F F, in units (H is the single finger) | fold_d2_low, fold_d2_high |
+| MP1F, MP1C | F F F F C F F F F in both rows, in units | fold_d1_low, fold_d1_high |
+| MP2F, MP2C | F F F C F F and H F F C F F F, in units (H is the single finger) | fold_d2_low, fold_d2_high |
 | MN3, MN4 | D MN3 MN4 D, one two-finger device with a shared source | mirror row |
 | MC1, MC2 | side by side | cascode row |
 | MP1E, MP2E | ten units each, one row a side | boost_e1, boost_e2 |

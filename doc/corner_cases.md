@@ -26,9 +26,9 @@ The figures below come from one run of all nine benches of `make crossings` at t
 `signoff sim benches/cases.toml bridge_ron comparator_dc comparator_delay driver_sleep reference_wake ref_startup
 pce_fast pce_slow startup --corner <the four crossings> --samples 0 --out build/crossings`, on the circuit of
 commit 6bf3713: the extracted bridge and comparator (with its fast folding sources held in saturation by MCBN2's
-six units, MN3 and MN4 at L 1, MP1F at 32 units and the slow folding sources at eight units a side, and the
-parallel fingers merged) and the driver and the reference on their schematics. The rows that hold at every
-corner are held here too, and the rows set at one corner are given for reference.
+six units, MN3 and MN4 at L 1 and MP1F at 32 units, and the parallel fingers merged) and the driver and the
+reference on their schematics. The rows that hold at every corner are held here too, and the rows set at one
+corner are given for reference.
 
 | Figure | Limit | ff_hot_low_coil | ss_hot_low_coil | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|---|
