@@ -186,10 +186,16 @@ A planted slip, the input pair's width ratio inverted in the layout and the sche
 (`tests/faults/pair_ratio_inverted.patch`, so LVS still matches), moves the pair's own offset from 16.7 mV to
 -34.7 mV and the fitted trip point with the switch closed from 74.0 mV to 26.9 mV at tt (the command testbench
 on a copy of the project with the patch applied, in the planted-fault run of `make check` on commit 6bf3713),
-which row `model_offset_fast` (40 mV or more) refuses. The model's PCE error stays at 0.52 points there, so
-the fitted figure, not the PCE, is what catches it. The unequal folding currents alone keep that trip point
-above zero, so the bound sits under the present comparator's least figure (58.1 mV at ss_cold) and above the
-slip's.
+which row `model_offset_fast` (40 mV or more) refuses, as it does at ss_cold (20.4 mV) and ss_cold_high_coil
+(21.5 mV). The model's PCE error stays at 0.52 points there, so the fitted figure, not the PCE, is what moves.
+The unequal folding currents alone keep that trip point above zero, so the bound sits under the present
+comparator's least figure (58.1 mV at ss_cold) and above the slip's. At ff_hot the slip is not caught: the
+patched fast comparator's OUT rises at 30.3 mV on the trip ramp, falls 1.4 ns later and rises for good at
+33.0 mV, while on the ramp twice as steep it rises once at 33.3 mV. No trip charge and non-negative delay of
+the law give both ramps and the bench's 5.7 ns closing, so the model's fit stops, the command testbench exits
+with 1, and signoff counts a run without a value as no catch (CI on commit 67bafd6). The comparator before its
+mismatch repair was caught at all four corners. The fault stands in `signoff/pending` with the two changes of
+the fit that were run on those block decks and not kept.
 
 The model's PCE over the coil amplitude and the load at each corner is in the page "Model sweep over coil amplitude and
 load", which `make sweep` writes after it fits the model at the four corners. Away from the specification's loads those
