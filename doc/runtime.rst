@@ -89,9 +89,10 @@ are rows of ``signoff/violin_bridge.toml`` again.
 Four corners
 ------------
 
-Four ``.ci/run`` runs were made in fresh clones with an empty HOME on eight cores, with the fourth corner and
-the ten mismatch samples of ``pce_fast`` at ss_cold_high_coil, and nothing else running on the machine except
-where said.
+The ``.ci/run`` runs below were made in fresh clones with an empty HOME on eight cores, with the fourth corner
+and the ten mismatch samples of ``pce_fast`` at ss_cold_high_coil, and nothing else running on the machine
+except where said; the row of commit 67bafd6 is the project's CI on landing, of which only its exit and its
+time are known.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +149,20 @@ where said.
      - 75.4
      - 13.4
      - exit 0, SIGNOFF OPEN, the same figures as 4ac7db1
+   * - 67bafd6: as d0b253a, the comparator's mismatch repair, reverse charge over twenty mismatch samples at
+       ss_cold and at ss_cold_high_coil
+     - not summed
+     - 20.5
+     - exit 2: the planted slip ``pair_ratio_inverted`` not caught, its row without a value at ff_hot
+   * - 39dc9c1: as 67bafd6, that slip in ``signoff/pending``
+     - 123.9
+     - 21.2
+     - exit 0, SIGNOFF OPEN, the figures of the README's results table
+
+The run of commit 39dc9c1 adds up to 123.9 CPU-minutes and took 21.2 minutes, under both budgets. From the
+command above in its clone, ``pce_fast`` took 1318.5 s over 44 analyses and ``pce_slow`` 834.7 s over 35, each
+with its twenty mismatch samples at the corner where its reverse charge is worst, ``control_wake`` 1315.9 s,
+the command testbench ``model`` 494.4 s and the planted slip ``pair_ratio_inverted`` 447.5 s.
 
 The run of commit 57e53a7 adds up to 63.0 CPU-minutes, under the 160 that CI must stay under, and took 10.2
 minutes on eight cores. With the model, whose budget is 190 CPU-minutes, the run of commit 4ac7db1 adds up to
