@@ -184,8 +184,7 @@ set boost_e2 [boost_row 2]
 
 # Slow and fast PMOS references with their cascodes, kept apart from the pair
 set reference [list \
-    [single MP0 $plvt 1 1 VDD BP DR0] \
-    [single MP0C $plvt 2 0.35 DR0 VCP BP] \
+    [single MP0 $plvt 1 1 VDD BP DR0] [single MP0C $plvt 2 0.35 DR0 VCP BP] \
     [single MPF0 $plvt 1 1 VDD BPF DRF] [single MPFC $plvt 2 0.35 DRF VCP BPF] \
     [single MPFN_0 $plvt 1 1 VDD BPF DRN] [single MPFN_1 $plvt 1 1 DRN BPF VDD] \
     [single MPFN_2 $plvt 1 1 VDD BPF DRN] [single MPFN_3 $plvt 1 1 DRN BPF VDD] \
