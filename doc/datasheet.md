@@ -191,7 +191,8 @@ which row `model_offset_fast` (40 mV or more) refuses, as it does at ss_cold (20
 The unequal folding currents alone keep that trip point above zero, so the bound sits under the present
 comparator's least figure (58.1 mV at ss_cold) and above the slip's. At ff_hot the slip is not caught: the
 patched fast comparator's OUT rises at 30.3 mV on the trip ramp, falls 1.4 ns later and rises for good at
-33.0 mV, while on the ramp twice as steep it rises once at 33.3 mV. No trip charge and non-negative delay of
+33.0 mV, while on the ramp twice as steep it rises once at 33.3 mV (the model's block decks on the extracted
+patched comparator, in the same planted-fault run). No trip charge and non-negative delay of
 the law give both ramps and the bench's 5.7 ns closing, so the model's fit stops, the command testbench exits
 with 1, and signoff counts a run without a value as no catch (CI on commit 67bafd6). The comparator before its
 mismatch repair was caught at all four corners. The fault stands in `signoff/pending` with the two changes of
