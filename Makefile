@@ -11,7 +11,7 @@ LAYOUTS = bridge comparator
 LAYOUT_GDS = $(LAYOUTS:%=build/layout/%.gds)
 LAYOUT_MERGED = $(LAYOUTS:%=build/extracted/%_merged.spice)
 
-.PHONY: all netlists layout plots test signoff check pce_fast crossings special_cases sweep datasheet_plots clean
+.PHONY: all netlists layout plots test signoff check pce_fast reverse_spread crossings special_cases sweep datasheet_plots clean
 
 all: netlists layout
 
@@ -91,6 +91,15 @@ datasheet_plots:
 # the PCE at 6.78 MHz at the typical corner alone, on the drawn bridge and comparator
 pce_fast: netlists layout
 	signoff sim signoff/violin_bridge.toml pce_fast --corner tt --samples 0
+
+# the reverse charge at 6.78 MHz over 200 mismatch samples at ss_cold, enough to reach a sample whose control
+# current is a third under its nominal value, with each sample's control current beside its reverse charge
+SPREAD_SAMPLES = 200
+
+reverse_spread: netlists layout
+	signoff sim signoff/violin_bridge.toml pce_fast --corner ss_cold --samples $(SPREAD_SAMPLES) \
+		--out build/reverse_spread; status=$$?; \
+	python3 benches/spread.py build/reverse_spread/spec/pce_fast --corner ss_cold || exit 1; exit $$status
 
 clean:
 	rm -rf build

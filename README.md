@@ -58,7 +58,7 @@ is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest
 | VCR at 6.78 MHz, ten mismatch samples at tt | 0.85 or more |  | 0.897 (tt sample 2) |  | not run | `pce_fast` |
 | Reverse charge at 6.78 MHz, ten mismatch samples at tt | 10% or less |  | 0.62% (tt sample 9) |  | not run | `pce_fast` |
 | Reverse charge at 6.78 MHz, ten mismatch samples at ss_cold_high_coil | 10% or less (own row) |  | 3.06% (sample 9) |  | not run | `pce_fast` |
-| Reverse charge at 6.78 MHz, twenty mismatch samples at ss_cold | 10% or less (own row) |  | 7.47% (sample 19) |  | not run | `pce_fast` |
+| Reverse charge at 6.78 MHz, fifty mismatch samples at ss_cold | 10% or less (own row) |  | 11.71% (sample 32), missed |  | not run | `pce_fast` |
 | PCE at 125 kHz, ten mismatch samples at tt | 80% or more |  | 89.5% (tt sample 8) |  | not run | `pce_slow` |
 | Reverse charge at 125 kHz, ten mismatch samples at tt | 5% or less |  | 2.91% (tt sample 5) |  | not run | `pce_slow` |
 | Reverse charge at 125 kHz, twenty mismatch samples at ss_cold_high_coil | 5% or less (own row) |  | 6.43% (sample 17), missed |  | not run | `pce_slow` |
@@ -72,9 +72,15 @@ locked row holds at every corner and in the ten mismatch samples at tt, the mode
 Python model, fitted at each corner to block benches on the same netlists, gives the transistors' PCE within
 0.8 points in both ranges (the datasheet, section "The model").
 
-The reverse charge over twenty mismatch samples at the corner where each range is worst is a row of the
-project's own. At 6.78 MHz and ss_cold it reads 1.05% to 7.47% (mean 3.39%, standard deviation 2.11%), under
-the specification's 10% in every sample. At 125 kHz and ss_cold_high_coil it reads 0.79% to 6.43% (mean 2.79%,
+The reverse charge over mismatch samples at the corner where each range is worst is a row of the project's own.
+At 6.78 MHz the row draws fifty samples at ss_cold, and the reverse charge fails the specification's 10% there in
+a sample with low bias current: 11.71% in sample 32, whose control current is 84.1 uA against 108.4 uA without
+mismatch, and 1.04% to 11.71% over the fifty (`signoff sim signoff/violin_bridge.toml pce_fast --corner ss_cold
+--samples 50` on commit 9667ba2, extracted bridge and comparator). `make reverse_spread` runs the same bench over
+200 samples and prints each sample's control current beside its reverse charge; on the same commit it gave 0.59%
+to 11.71% (samples 32 and 136 over 10%) and control currents of 72.3 to 150.6 uA, the lowest a third under the
+nominal value. The row is listed in `signoff/pending`. At 125 kHz the row draws twenty samples at
+ss_cold_high_coil and reads 0.79% to 6.43% (mean 2.79%,
 standard deviation 1.52%), so the specification's 5% fails there in two of the twenty samples, 6.43% in sample
 17 and 5.08% in sample 5. That row is listed in `signoff/pending` with its recorded attempts: the slow
 comparator's untrimmed offset comes mostly from its slow folding sources, and every larger or longer slow
@@ -185,6 +191,11 @@ The crossings and the special cases run outside CI:
     make crossings
     make special_cases
 
+So does the reverse charge at 6.78 MHz over 200 mismatch samples at ss_cold, about an hour of simulation, which
+prints each sample's control current beside its reverse charge (`benches/spread.py`):
+
+    make reverse_spread
+
 The model's sweep over coil amplitude and load fits the model at the four corners and writes the page "Model
 sweep over coil amplitude and load" in `doc/`, and the datasheet's plots need it and a sign-off run (`make check`) first, and matplotlib:
 
@@ -197,7 +208,7 @@ sweep over coil amplitude and load" in `doc/`, and the datasheet's plots need it
 |---|---|
 | `cells/` | the leaf cells as xschem schematics; three of them are written by the `*_sch.py` script beside them |
 | `netlist/` | the top cell `violin_bridge` with its wire loads between cells |
-| `benches/` | ngspice testbenches, the coil, `measure.py`, which takes the figures from the waveforms, and `cases.toml`, the crossings and special cases |
+| `benches/` | ngspice testbenches, the coil, `measure.py`, which takes the figures from the waveforms, `spread.py`, which tables the mismatch samples of a run, and `cases.toml`, the crossings and special cases |
 | `model/` | the Python model of the rectifier, its fits to the block benches, its command testbench and its sweep |
 | `tests/` | pytest tests of the measurements, the model and the fits, their inputs in `cases/`, and the planted faults in `faults/` |
 | `layout/` | the Magic scripts of the drawn cells, the extraction configuration, the finger merge and the layout plot script |

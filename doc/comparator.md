@@ -815,6 +815,31 @@ at ss_cold (5.31 to 5.53 ns before) and 3.76 to 5.06 ns over its ten samples, an
 `wake_low` still restarts the part, so those rows stay listed. Every other row of the configuration holds at
 every corner and in every sample where it held before.
 
+### Bias spread at ss_cold
+
+Row `reverse_fast_cold_mismatch` now draws fifty mismatch samples at ss_cold, and `make reverse_spread` runs
+the same bench over 200 samples and prints each sample's control current beside its reverse charge
+(`benches/spread.py`). Each sample number keeps its seed, so samples 1 to 50 of the longer run are the
+row's samples.
+
+On the comparator of the section above (commit 9667ba2, extracted bridge and comparator, the driver and the
+reference on their schematics) the row failed: 1.04% to 11.71% over the fifty samples, with sample 32 at
+11.71% (`signoff sim signoff/violin_bridge.toml pce_fast --corner ss_cold --samples 50`). Over the 200 samples
+(`signoff sim signoff/violin_bridge.toml pce_fast --corner ss_cold --samples 200`, the run of `make
+reverse_spread`) it read 0.59% to 11.71% (mean 3.42%, standard deviation 2.09%), and two samples exceeded 10%:
+
+| Sample | Control current (uA) | Reverse charge (%) | Latest opening after the terminal's fall (ns) |
+|---|---|---|---|
+| none | 108.4 | 2.52 | 1.45 |
+| 32 | 84.1 | 11.71 | 4.05 |
+| 136 | 86.5 | 10.05 | 3.51 |
+| 141 | 77.7 | 9.11 | 3.66 |
+| 173, the lowest control current | 72.3 | 8.36 | 3.08 |
+
+The control current spread from 72.3 to 150.6 uA (standard deviation 14.7 uA), and the reverse charge followed
+it with a correlation of -0.76: the fast comparator opens later the less current its bias gives it. Among the
+first twenty samples, the row's draws before (worst 7.47%), the lowest control current was 82.3 uA (sample 9).
+
 ## Layout
 
 The layout is drawn by `layout/comparator.tcl`, which places devices from the kit's Magic generators in rows

@@ -91,13 +91,13 @@ figure of the crossings comes from it.
 | Figure | Specification | Source | tt | ss_cold | ff_hot | ss_cold_high_coil | Mismatch, worst | Crossings, worst |
 |---|---|---|---|---|---|---|---|---|
 | PCE at 6.78 MHz (%) | 70 or more | schematic | 80.6 | 82.1 | 75.8 | 83.9 |  |  |
-|  |  | extracted | 80.8 | 80.9 | 78.6 | 83.6 | 79.1 (tt sample 6); 82.3 at ss_cold_high_coil; 79.1 at ss_cold (sample 18) | 76.1 (ff_hot_low_coil) |
+|  |  | extracted | 80.8 | 80.9 | 78.6 | 83.6 | 79.1 (tt sample 6); 82.3 at ss_cold_high_coil; 78.9 at ss_cold (sample 35 of fifty) | 76.1 (ff_hot_low_coil) |
 |  |  | model | 81.5 | 80.9 | 78.9 | 84.2 |  |  |
 | VCR at 6.78 MHz | 0.85 or more | schematic | 0.900 | 0.896 | 0.895 | 0.915 |  |  |
-|  |  | extracted | 0.900 | 0.882 | 0.901 | 0.912 | 0.897 (tt sample 2); 0.907 at ss_cold_high_coil; 0.872 at ss_cold (sample 9) | 0.872 (ss_hot_low_coil) |
+|  |  | extracted | 0.900 | 0.882 | 0.901 | 0.912 | 0.897 (tt sample 2); 0.907 at ss_cold_high_coil; 0.868 at ss_cold (sample 43 of fifty) | 0.872 (ss_hot_low_coil) |
 |  |  | model | 0.902 | 0.880 | 0.902 | 0.911 |  |  |
 | Reverse charge at 6.78 MHz (%) | 10 or less | schematic | 0.48 | 0.56 | 0.59 | 0.55 |  |  |
-|  |  | extracted | 0.61 | 2.52 | 0.56 | 0.69 | 0.62 (tt sample 9); 3.06 at ss_cold_high_coil (sample 9); 7.47 at ss_cold (sample 19) | 0.84 (ss_cold_low_passives) |
+|  |  | extracted | 0.61 | 2.52 | 0.56 | 0.69 | 0.62 (tt sample 9); 3.06 at ss_cold_high_coil (sample 9); 11.71 at ss_cold (sample 32 of fifty), missed | 0.84 (ss_cold_low_passives) |
 |  |  | model | 0.00 | 4.44 | 0.00 | 0.65 |  |  |
 | Latest opening after the terminal falls through VOUT, 6.78 MHz (ns) | none | schematic | -4.54 | -1.15 | -2.95 | -2.66 |  |  |
 |  |  | extracted | -1.42 | 1.45 | -3.61 | 0.15 | -0.05 (tt sample 9); 1.49 at ss_cold_high_coil (sample 9); 3.17 at ss_cold (sample 15) | 0.61 (ss_cold_low_passives) |
@@ -131,11 +131,14 @@ or less (the comparator's notes, section "Results of the repair").
 
 The reverse charge at 125 kHz over the twenty samples at ss_cold_high_coil, a row of the project's own, fails
 the specification's 5% in two samples (6.43% in sample 17 and 5.08% in sample 5; mean 2.79%, standard
-deviation 1.52%). At 6.78 MHz over the twenty samples at ss_cold it reads 1.05% to 7.47% (mean 3.39%, standard
-deviation 2.11%), under 10% in every sample.
+deviation 1.52%). At 6.78 MHz the reverse charge fails 10% at ss_cold in a sample with low bias current: over
+fifty samples it reads 1.04% to 11.71%, and sample 32, at 11.71%, draws 84.1 uA of control current against
+108.4 uA without mismatch (`signoff sim signoff/violin_bridge.toml pce_fast --corner ss_cold --samples 50` on
+commit 9667ba2, extracted bridge and comparator).
 
 The rows that the IP still misses are in `signoff/pending`, each with its figure and its recorded attempts:
-the reverse charge at 125 kHz over the twenty samples at ss_cold_high_coil (6.43%), the turn-off on a rail at
+the reverse charge at 6.78 MHz over the fifty samples at ss_cold (11.71%), the reverse charge at 125 kHz over the
+twenty samples at ss_cold_high_coil (6.43%), the turn-off on a rail at
 the wake threshold (4.73 ns against 2.5 ns), the start-up with a 1.2 V coil, below the specified amplitude, and
 RANGE switched back at ss_cold_high_coil (26 ns with both sides closed).
 
