@@ -72,30 +72,30 @@ C {lab_pin.sym} 1220 220 0 1 {name=l38 lab=DR0}
 C {lab_pin.sym} 1220 280 0 1 {name=l39 lab=BP}
 C {lab_pin.sym} 1220 250 0 1 {name=l40 lab=VDD}
 T {copies the VSD of the folding sources} 1180 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MRF W=1 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MRF W=1 L=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 250 0 0 {name=l41 lab=NB}
 C {lab_pin.sym} 1620 220 0 1 {name=l42 lab=RFD}
 C {lab_pin.sym} 1620 280 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1620 250 0 1 {name=l44 lab=VSS}
-T {4 NB units, 1 uA} 1580 300 0 0 0.2 0.2 {}
+T {16 NB units, 4 uA, so that their copy of NB spreads half as far} 1580 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 250 0 0 {name=MSF W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 250 0 0 {name=l45 lab=RH}
 C {lab_pin.sym} 2020 220 0 1 {name=l46 lab=BPF}
 C {lab_pin.sym} 2020 280 0 1 {name=l47 lab=RFD}
 C {lab_pin.sym} 2020 250 0 1 {name=l48 lab=VSS}
 T {drain switch, on in the fast range} 1980 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MPF0 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MPF0 W=1 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l49 lab=BPF}
 C {lab_pin.sym} 20 470 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 20 530 0 1 {name=l51 lab=DRF}
 C {lab_pin.sym} 20 500 0 1 {name=l52 lab=VDD}
-T {one unit of MP1F at 1 uA} -20 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=MPFC W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {4 units at 1 uA each, the fast folding current spreads half as far as from one unit} -20 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=MPFC W=2 L=0.35 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 500 0 0 {name=l53 lab=VCP}
 C {lab_pin.sym} 420 470 0 1 {name=l54 lab=DRF}
 C {lab_pin.sym} 420 530 0 1 {name=l55 lab=BPF}
 C {lab_pin.sym} 420 500 0 1 {name=l56 lab=VDD}
-T {copies the VSD of the folding sources} 380 550 0 0 0.2 0.2 {}
+T {4 units like MPF0, copies the VSD of the folding sources} 380 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 500 0 0 {name=MPFOFF W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 500 0 0 {name=l57 lab=RH}
 C {lab_pin.sym} 820 470 0 1 {name=l58 lab=VDD}

@@ -22,10 +22,10 @@ DEV = [
     ("MP0", "pl", 1, 1, 1, "DR0", "BP", "VDD", "VDD", "PMOS unit, 1 um2 for matching, L 1 for low leakage at ff_hot"),
     ("MP0C", "pl", 2, 0.35, 1, "BP", "VCP", "DR0", "VDD", "copies the VSD of the folding sources"),
     # fast reference and local multiplier
-    ("MRF", "n", 1, 1, 4, "RFD", "NB", "VSS", "VSS", "4 NB units, 1 uA"),
+    ("MRF", "n", 1, 1, 16, "RFD", "NB", "VSS", "VSS", "16 NB units, 4 uA, so that their copy of NB spreads half as far"),
     ("MSF", "nl", 1, 0.15, 1, "BPF", "RH", "RFD", "VSS", "drain switch, on in the fast range"),
-    ("MPF0", "pl", 1, 1, 1, "DRF", "BPF", "VDD", "VDD", "one unit of MP1F at 1 uA"),
-    ("MPFC", "pl", 2, 0.35, 1, "BPF", "VCP", "DRF", "VDD", "copies the VSD of the folding sources"),
+    ("MPF0", "pl", 1, 1, 4, "DRF", "BPF", "VDD", "VDD", "4 units at 1 uA each, the fast folding current spreads half as far as from one unit"),
+    ("MPFC", "pl", 2, 0.35, 4, "BPF", "VCP", "DRF", "VDD", "4 units like MPF0, copies the VSD of the folding sources"),
     ("MPFOFF", "pl", 0.42, 0.35, 1, "BPF", "RH", "VDD", "VDD", "holds BPF at VDD in the slow range"),
     ("MPFN", "pl", 1, 1, 4, "DRN", "BPF", "VDD", "VDD", "4 units, 4 uA into the tail diode, a quarter of the mismatch of one unit"),
     ("MPFNC", "pl", 2, 0.35, 4, "VBNF", "VCP", "DRN", "VDD", "4 units like MPFN, so that MPFN has the VSD of MPF0"),

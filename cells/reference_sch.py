@@ -62,13 +62,16 @@ mos(PL, 0, -480, "MP1", "PB", "PB", "VDD", "VDD", 8, 4)
 mos(PL, 200, -480, "MP2", "NB", "PB", "VDD", "VDD", 8, 4)
 text(-100, -380, "K = 8, L = 2 against DIBL")
 mos(N, 0, -280, "M2", "PB", "NB", "NR", "VSS", 16, 2, 8)
-text(180, -380, "NB: the unit diode, Iu = 0.25 uA")
-mos(N, 200, -280, "M1", "NB", "NB", "VSS", "VSS", 1, 1)
+text(180, -380, "NB: Iu = 0.25 uA, 3 x 3 units, W/L of one unit, nine times its area")
+for col in range(3):
+    nets = ["NB", f"U{col}1", f"U{col}2", "VSS"]
+    for row in range(3):
+        mos(N, 200 + 130 * col, -280 + 100 * row, f"M1_{col}{row}", nets[row], "NB", nets[row + 1], "VSS", 1, 1)
 text(-100, -180, "sets Iu: 0.39 Mohm")
 two("sky130_fd_pr/res_high_po.sym", 20, -120,
     "name=R1 W=0.35 L=425 model=res_high_po spiceprefix=X mult=1", "NR", "VSS", "VSS")
-text(340, -380, "NB bypass, 1 pF")
-two("sky130_fd_pr/cap_mim_m3_1.sym", 400, -280,
+text(540, -380, "NB bypass, 1 pF")
+two("sky130_fd_pr/cap_mim_m3_1.sym", 600, -280,
     "name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X", "NB", "VSS")
 
 # start-up
