@@ -6,13 +6,15 @@
 .param freq=6.78e6
 .csparam p_freq={freq}
 
-* rail held at 0.90 V from an operating point, then ramped slowly through the wake threshold, 0.96 V to 1.07 V
+* rail held at 0.75 V from an operating point, then ramped slowly through the wake threshold, 0.96 V to 1.07 V
 * in 11 us
 * The ramp runs past 1.05 V, the highest WAKE that row wake_rise allows, so that the cycles after any such WAKE
 * fit in the run. The run stops 13 cycles after WAKE.
-* It holds 0.90 V, the least wake threshold that the rows allow, and climbs to 0.96 V at 120 mV/us, below the
-* lowest WAKE of the mismatch samples at ss_cold (0.970 V), because the rail below it only costs run time.
-vsup sup 0 pwl(0 0.90 0.5u 0.90 1u 0.96 12u 1.07)
+* It holds 0.75 V, under the falling threshold of WAKE (0.81 V or more without mismatch) and over the brown-out
+* detector's trip (0.70 V at ss_cold), where the reference can only be asleep, and climbs to 0.96 V at
+* 420 mV/us, below the lowest WAKE of the mismatch samples at ss_cold (0.980 V), because the rail below it only
+* costs run time.
+vsup sup 0 pwl(0 0.75 0.5u 0.75 1u 0.96 12u 1.07)
 rsup sup vddc 1
 
 * coil terminal of the active diode under test crosses the rail near its 1.2 V peak
@@ -35,8 +37,9 @@ rrange range vddc 1k
 vrep vddc drep 0
 xrep drep nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 
-* start from an operating point on the 0.90 V rail with WAKE guessed low
-* Between its falling and rising thresholds the reference holds either state, and the circuit starts asleep.
+* start from an operating point on the 0.75 V rail with WAKE guessed low
+* Between its falling and rising thresholds the reference holds either state: from an operating point on a
+* 0.90 V rail three of the ten mismatch samples at ss_cold started awake.
 * The operating point gives the reference its settled current at once, where the earlier start from 0 V with
 * uic held the rail for 3 us while the reference settled.
 .nodeset v(wake)=0
