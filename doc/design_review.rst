@@ -227,6 +227,11 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - Twenty-sample rows at ss_cold and ``ss_cold_high_coil`` (125 kHz); comparator repaired.
      - ``reverse_fast_cold_mismatch``, ``reverse_slow_high_coil_mismatch``
      - fast met; slow missed (6.43%), listed
+   * - Twenty samples held no low-bias sample; one reached 11.71% at ss_cold.
+     - blocks the specification
+     - Fifty-sample row; NB diode nine units, MPF0 four.
+     - ``reverse_fast_cold_mismatch``, ``make reverse_spread``
+     - met
 
 The driver has one port more than the architecture gives it (TERM). That change has not been through a review
 of its own by reviewers who had no part in it.

@@ -157,7 +157,21 @@ time are known.
    * - 39dc9c1: as 67bafd6, that slip in ``signoff/pending``
      - 123.9
      - 21.2
-     - exit 0, SIGNOFF OPEN, the figures of the README's results table
+     - exit 0, SIGNOFF OPEN
+   * - afc2ea3: the reference's NB diode at nine units and MPF0 at four, ``reverse_fast_cold_mismatch`` over
+       fifty samples
+     - 90.4
+     - 15.0
+     - exit 2: ``control_wake`` gave no value in one mismatch sample that started awake, and the slip
+       ``pair_ratio_inverted`` was caught, so its pending row matched nothing; the figures of the README's
+       results table
+
+The run of commit afc2ea3 adds up to 90.4 CPU-minutes and took 15.0 minutes. ``pce_fast`` took 1437.6 s over 74
+analyses, with its fifty mismatch samples at ss_cold, ``startup`` 690.4 s, ``control_wake`` 647.3 s, ``pce_slow``
+609.1 s, the planted slip ``pair_ratio_inverted`` 336.2 s and the command testbench ``model`` 310.8 s. Only
+short commands (a layout plot) shared the machine during it. The same ``control_wake`` deck took 1315.9 s in the
+run of commit 39dc9c1; the cause of that difference was not traced. ``make reverse_spread``, outside CI, runs 201 analyses of ``pce_fast`` at
+ss_cold, about 60 CPU-minutes (7 m 58 s on eight cores for commit afc2ea3).
 
 The run of commit 39dc9c1 adds up to 123.9 CPU-minutes and took 21.2 minutes, under both budgets. From the
 command above in its clone, ``pce_fast`` took 1318.5 s over 44 analyses and ``pce_slow`` 834.7 s over 35, each

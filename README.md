@@ -32,7 +32,7 @@ detector in the reference drops WAKE again when the rail collapses, so the part 
 
 The sign-off netlists are the extracted layouts of the bridge and the comparator (capacitance only, with the
 parallel fingers of each device merged into one) with the driver and the reference on their schematics. The
-table gives their figures from `make check` on commit 6bf3713, beside the same benches on the schematics of all four cells (`signoff sim
+table gives their figures from `make check` in the `.ci/run` of commit afc2ea3, beside the same benches on the schematics of all four cells (`signoff sim
 signoff/violin_bridge.toml pce_fast pce_slow startup --schematic --corner tt,ss_cold,ff_hot,ss_cold_high_coil
 --samples 0` on the same commit, with the schematics' estimated wire loads, not a sign-off). The typical corner
 is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest figure of the four corners of
@@ -40,31 +40,31 @@ is tt, 27 C with a 1.7 V coil peak. The worst corner is the one with the poorest
 
 | Figure | Specification | Extracted, tt | Extracted, worst corner | Schematic, tt | Schematic, worst corner | Bench |
 |---|---|---|---|---|---|---|
-| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 80.8% | 78.6% (ff_hot) | 80.6% | 75.8% (ff_hot) | `pce_fast` |
-| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.900 | 0.882 (ss_cold) | 0.900 | 0.895 (ff_hot) | `pce_fast` |
-| Reverse charge at 6.78 MHz | 10% or less | 0.61% | 2.52% (ss_cold) | 0.48% | 0.59% (ff_hot) | `pce_fast` |
-| Reverse charge at 6.78 MHz, margin | 7% or less (own row) | 0.61% | 2.52% (ss_cold) | 0.48% | 0.59% (ff_hot) | `pce_fast` |
-| Latest opening after the terminal falls through VOUT, 6.78 MHz | none | -1.42 ns | 1.45 ns (ss_cold) | -4.54 ns | -1.15 ns (ss_cold) | `pce_fast` |
-| Switch current at that opening, most negative | none | +3.55 mA | -2.01 mA (ss_cold) | +7.69 mA | +1.82 mA (ss_cold) | `pce_fast` |
-| Control current, fast range | 200 uA or less at tt | 148 uA |  | 146 uA |  | `pce_fast` |
-| PCE at 125 kHz into 20 kohm | 80% or more | 90.3% | 87.1% (ff_hot) | 90.4% | 87.4% (ff_hot) | `pce_slow` |
-| Reverse charge at 125 kHz | 5% or less | 1.00% | 1.60% (ss_cold_high_coil) | 0.08% | 0.17% (ff_hot) | `pce_slow` |
-| Control current, slow range | 6 uA or less at tt | 3.3 uA |  | 3.1 uA |  | `pce_slow` |
-| PCE at 125 kHz, ff_hot with a 1.5 V coil | 80% or more (own row) |  | 86.0% (ff_hot vcoil=1.5) |  | 86.1% (ff_hot vcoil=1.5) | `pce_slow` |
-| Start-up to 90% at 6.78 MHz | 10 us or less | 3.50 us | 3.73 us (ss_cold) | 3.48 us | 3.66 us (ss_cold) | `startup` |
+| PCE at 6.78 MHz into 1.5 kohm | 70% or more | 80.0% | 76.8% (ff_hot) | 79.9% | 74.3% (ff_hot) | `pce_fast` |
+| Voltage conversion ratio at 6.78 MHz | 0.85 or more | 0.900 | 0.882 (ss_cold) | 0.899 | 0.893 (ff_hot) | `pce_fast` |
+| Reverse charge at 6.78 MHz | 10% or less | 0.61% | 2.35% (ss_cold) | 0.47% | 0.55% (ss_cold_high_coil) | `pce_fast` |
+| Reverse charge at 6.78 MHz, margin | 7% or less (own row) | 0.61% | 2.35% (ss_cold) | 0.47% | 0.55% (ss_cold_high_coil) | `pce_fast` |
+| Latest opening after the terminal falls through VOUT, 6.78 MHz | none | -1.57 ns | 1.41 ns (ss_cold) | -4.59 ns | -1.15 ns (ss_cold) | `pce_fast` |
+| Switch current at that opening, most negative | none | +3.85 mA | -1.94 mA (ss_cold) | +7.77 mA | +1.82 mA (ss_cold) | `pce_fast` |
+| Control current, fast range | 200 uA or less at tt | 158 uA |  | 156 uA |  | `pce_fast` |
+| PCE at 125 kHz into 20 kohm | 80% or more | 90.2% | 87.0% (ff_hot) | 90.3% | 87.3% (ff_hot) | `pce_slow` |
+| Reverse charge at 125 kHz | 5% or less | 0.91% | 1.54% (ss_cold_high_coil) | 0.07% | 0.17% (ff_hot) | `pce_slow` |
+| Control current, slow range | 6 uA or less at tt | 3.4 uA |  | 3.2 uA |  | `pce_slow` |
+| PCE at 125 kHz, ff_hot with a 1.5 V coil | 80% or more (own row) |  | 85.8% (ff_hot vcoil=1.5) |  | 85.9% (ff_hot vcoil=1.5) | `pce_slow` |
+| Start-up to 90% at 6.78 MHz | 10 us or less | 3.49 us | 3.73 us (ss_cold) | 3.48 us | 3.67 us (ss_cold) | `startup` |
 | Closings per cycle, both ranges | 1 | 1 | 1 (every corner) | not run | not run | `function` |
-| Reference start-up, both ranges | 10 us or less | 2.17 us | 3.75 us (ss_cold) | not run | not run | `ref_startup` |
-| PCE at 6.78 MHz, ten mismatch samples at tt | 70% or more |  | 79.1% (tt sample 6) |  | not run | `pce_fast` |
-| VCR at 6.78 MHz, ten mismatch samples at tt | 0.85 or more |  | 0.897 (tt sample 2) |  | not run | `pce_fast` |
-| Reverse charge at 6.78 MHz, ten mismatch samples at tt | 10% or less |  | 0.62% (tt sample 9) |  | not run | `pce_fast` |
-| Reverse charge at 6.78 MHz, ten mismatch samples at ss_cold_high_coil | 10% or less (own row) |  | 3.06% (sample 9) |  | not run | `pce_fast` |
-| Reverse charge at 6.78 MHz, fifty mismatch samples at ss_cold | 10% or less (own row) |  | 11.71% (sample 32), missed |  | not run | `pce_fast` |
-| PCE at 125 kHz, ten mismatch samples at tt | 80% or more |  | 89.5% (tt sample 8) |  | not run | `pce_slow` |
-| Reverse charge at 125 kHz, ten mismatch samples at tt | 5% or less |  | 2.91% (tt sample 5) |  | not run | `pce_slow` |
-| Reverse charge at 125 kHz, twenty mismatch samples at ss_cold_high_coil | 5% or less (own row) |  | 6.43% (sample 17), missed |  | not run | `pce_slow` |
-| Start-up, ten mismatch samples at tt | 10 us or less |  | 3.51 us (tt sample 3) |  | not run | `startup` |
-| Model PCE less the transistors' PCE, 6.78 MHz | 3 points or less | 0.75 | 0.75 (tt) | | | `model` |
-| Model PCE less the transistors' PCE, 125 kHz | 3 points or less | 0.01 | 0.31 (ss_cold) | | | `model` |
+| Reference start-up, both ranges | 10 us or less | 1.66 us | 4.41 us (ss_cold) | not run | not run | `ref_startup` |
+| PCE at 6.78 MHz, ten mismatch samples at tt | 70% or more |  | 79.0% (tt sample 10) |  | not run | `pce_fast` |
+| VCR at 6.78 MHz, ten mismatch samples at tt | 0.85 or more |  | 0.896 (tt sample 1) |  | not run | `pce_fast` |
+| Reverse charge at 6.78 MHz, ten mismatch samples at tt | 10% or less |  | 0.61% (tt sample 4) |  | not run | `pce_fast` |
+| Reverse charge at 6.78 MHz, ten mismatch samples at ss_cold_high_coil | 10% or less (own row) |  | 0.89% (sample 5) |  | not run | `pce_fast` |
+| Reverse charge at 6.78 MHz, fifty mismatch samples at ss_cold | 10% or less (own row) |  | 8.59% (sample 32) |  | not run | `pce_fast` |
+| PCE at 125 kHz, ten mismatch samples at tt | 80% or more |  | 89.6% (tt sample 4) |  | not run | `pce_slow` |
+| Reverse charge at 125 kHz, ten mismatch samples at tt | 5% or less |  | 2.76% (tt sample 5) |  | not run | `pce_slow` |
+| Reverse charge at 125 kHz, twenty mismatch samples at ss_cold_high_coil | 5% or less (own row) |  | 5.22% (sample 17), missed |  | not run | `pce_slow` |
+| Start-up, ten mismatch samples at tt | 10 us or less |  | 3.50 us (tt sample 7) |  | not run | `startup` |
+| Model PCE less the transistors' PCE, 6.78 MHz | 3 points or less | 0.77 | 0.77 (tt) | | | `model` |
+| Model PCE less the transistors' PCE, 125 kHz | 3 points or less | 0.02 | 0.36 (ss_cold) | | | `model` |
 
 The start-up time and the project's own rows are in the run's report (`build/signoff/violin_bridge/spec/table.md`
 after `make check`). Every row that misses is in `signoff/pending`, with its figure. On the extraction every
@@ -73,39 +73,40 @@ Python model, fitted at each corner to block benches on the same netlists, gives
 0.8 points in both ranges (the datasheet, section "The model").
 
 The reverse charge over mismatch samples at the corner where each range is worst is a row of the project's own.
-At 6.78 MHz the row draws fifty samples at ss_cold, and the reverse charge fails the specification's 10% there in
-a sample with low bias current: 11.71% in sample 32, whose control current is 84.1 uA against 108.4 uA without
-mismatch, and 1.04% to 11.71% over the fifty (`signoff sim signoff/violin_bridge.toml pce_fast --corner ss_cold
---samples 50` on commit 9667ba2, extracted bridge and comparator). `make reverse_spread` runs the same bench over
-200 samples and prints each sample's control current beside its reverse charge; on the same commit it gave 0.59%
-to 11.71% (samples 32 and 136 over 10%) and control currents of 72.3 to 150.6 uA, the lowest a third under the
-nominal value. The row is listed in `signoff/pending`. At 125 kHz the row draws twenty samples at
-ss_cold_high_coil and reads 0.79% to 6.43% (mean 2.79%,
-standard deviation 1.52%), so the specification's 5% fails there in two of the twenty samples, 6.43% in sample
-17 and 5.08% in sample 5. That row is listed in `signoff/pending` with its recorded attempts: the slow
-comparator's untrimmed offset comes mostly from its slow folding sources, and every larger or longer slow
-source or larger slow offset that met the row made a gate close twice or both sides close together with RANGE
-held low at 6.78 MHz (the comparator's notes, section "Mismatch at ss_cold and in the slow range").
+At 6.78 MHz the row draws fifty samples at ss_cold and reads 0.82% to 8.59% (mean 2.75%, standard deviation
+1.40%), under the specification's 10% in every sample. `make reverse_spread` runs the same bench over 200
+samples and prints each sample's control current beside its reverse charge: on commit afc2ea3 it read 0.68% to
+8.59%, with control currents of 91.3 to 135.1 uA around 113.9 uA without mismatch (`signoff sim
+signoff/violin_bridge.toml pce_fast --corner ss_cold --samples 200`, extracted bridge and comparator). Before
+the reference's NB diode took nine units and the comparator's fast reference four, the same 200 samples read
+0.59% to 11.71%, and the control current fell to 72.3 uA, a third under its nominal value (the comparator's
+notes, section "Bias spread at ss_cold"). At 125 kHz the row draws twenty samples at ss_cold_high_coil and reads
+0.46% to 5.22% (mean 2.20%, standard deviation 1.42%), so the specification's 5% fails there in two of the
+twenty samples, 5.22% in sample 17 and 5.12% in sample 5. That row is listed in `signoff/pending` with its
+recorded attempts: the slow comparator's untrimmed offset comes mostly from its slow folding sources, and every
+larger or longer slow source or larger slow offset that met the row made a gate close twice or both sides close
+together with RANGE held low at 6.78 MHz (the comparator's notes, section "Mismatch at ss_cold and in the slow
+range").
 
 The project's other rows that still miss are listed with their figures and attempts. They are the turn-off on a
 rail at the wake threshold (`net_turn_off_at_wake` and its mismatch row) and the start-up with a 1.2 V coil
 (`wake_low_held`, `wake_low_closings`), both set by the comparator's speed on a 1.0 V rail, and RANGE switched
 back at ss_cold_high_coil (`range_switch_overlap`, the driver's notes).
 
-In `pce_fast` at ss_cold_high_coil, and in some of its mismatch samples there and at ss_cold, a gate opens near
-the current's reversal and closes once more in the same cycle (the comparator's notes, section "Mismatch at
-ss_cold and in the slow range"). The reverse charge stays under 3.1% there, `function` counts one closing per
-cycle at the four corners, and no row counts closings in `pce_fast`.
+In six of the ten mismatch samples of `pce_fast` at ss_cold_high_coil and four of the fifty at ss_cold, a gate
+opens near the current's reversal and closes once more in the same cycle (the comparator's notes, section
+"Mismatch at ss_cold and in the slow range"). The reverse charge stays at 3.05% or less there, `function` counts
+one closing per cycle at the four corners, and no row counts closings in `pce_fast`.
 
 On the schematics at ff_hot the F gates close twice in most cycles, because the faster schematic comparator opens
 the switch while it still carries forward current and then trips again. The extraction does not do this, and
 `function` counts one closing per cycle there (the comparator's notes, section "Schematic against layout at
 ff_hot").
 
-The simulations of that run add up to 104 CPU-minutes, under the 190 CPU-minutes with which CI ends within its
+The simulations of that run add up to 90 CPU-minutes, under the 190 CPU-minutes with which CI ends within its
 120-minute limit on a two-core machine (the run-time notes, with the sum per bench). Most of the saving comes
-from the merged fingers: Magic writes each finger as a transistor of its own, 819 in the whole rectifier,
-and with the merged netlists the benches simulate 307, with the same figures.
+from the merged fingers: Magic writes each finger as a transistor of its own, 860 in the whole rectifier,
+and with the merged netlists the benches simulate 312 devices (the count of the `.ci/run` of commit afc2ea3).
 
 The comparator's first layout made it slower than its schematic, because the wiring on the drains of its input
 pair was about ten times the schematic's estimate, and the fast range then missed its voltage conversion ratio.
@@ -121,9 +122,13 @@ notes, section "Mismatch at ss_cold_high_coil"). At ss, -40 C the fast folding s
 near the trip point, and the comparator's mirror carried most of its offset's spread, so over twenty samples at
 ss_cold six exceeded 10%. In the fast range VCP now sits lower, so that the folding sources stay in saturation,
 the mirror is longer and the deliberate offset larger (the comparator's notes, section "Mismatch at ss_cold
-and in the slow range"). This costs one to two points of PCE at 6.78 MHz (80.8% against 81.9% at tt, 78.6% against
-80.3% at ff_hot), because each switch now opens earlier with forward current and the fast range draws 14 uA
-more at tt.
+and in the slow range"). Over fifty samples at ss_cold a sample with low bias current still exceeded 10%: the
+comparator opens later the less current it draws, and its bias copied the threshold of a single NB unit in the
+reference and a single PMOS unit in its fast reference. The reference's NB diode is now nine units and the fast
+reference four (the comparator's notes, section "Bias spread at ss_cold"). Against the comparator before these
+two repairs, PCE at 6.78 MHz is 1.9 points lower at tt (80.0% against 81.9%) and 3.5 points lower at ff_hot
+(76.8% against 80.3%), because each switch now opens earlier with forward current and the fast range draws
+24 uA more at tt.
 
 The coil is a 12 nH inductor at Q 30 for 6.78 MHz (8.2 uH for 125 kHz), tuned by a parallel capacitor, with the
 EMF set so that the open-circuit peak across ACP and ACN is the corner's coil amplitude. The voltage conversion

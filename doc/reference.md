@@ -10,7 +10,7 @@ the loop is running.
 | port | direction | function |
 |---|---|---|
 | RANGE | in | range select, not used by this cell |
-| NB | out | gate and drain of the unit diode M1 (nfet_01v8 W=1 L=1) |
+| NB | out | gate and drain of the NB diode M1, nine nfet_01v8 W=1 L=1 units, three in series in each of three columns |
 | WAKE | out | logic high when the rail is above the wake threshold and the loop runs |
 | VDD | inout | control supply (VDDC, tied to VOUT) |
 | VSS | inout | ground |
@@ -19,7 +19,12 @@ Iu and both wake thresholds are the same in the two ranges, so RANGE is left unc
 
 ## Beta multiplier
 
-M1 is the NB diode. M2 (K = 8, eight fingers) has R1 in its source, and the pfet_01v8_lvt pair MP1/MP2
+M1 is the NB diode: nine units of the comparators' NMOS unit (nfet_01v8 W=1 L=1), three in series in each of
+three parallel columns. The array has the W/L of one unit, so NB sits near a unit's gate voltage for Iu and the
+comparators' unit copies keep nearly their ratio (a unit copy with its drain at the rail carries 5% more than
+with the single-unit diode at tt), and it has nine times a unit's area, so its threshold spreads a third
+as far. Every bias current of the comparators copies NB, so this threshold moves all of them at once (the
+comparator's notes, section "Bias spread at ss_cold"). M2 (K = 8, eight fingers) has R1 in its source, and the pfet_01v8_lvt pair MP1/MP2
 closes the loop. The loop runs in weak to moderate inversion, where Iu is set by the nearly PTAT drop across R1, so Iu rises
 with temperature. R1 is a single res_high_po W=0.35 L=425 (about 0.39 Mohm).
 
@@ -74,7 +79,7 @@ The detector draws about Iu/16 from the rail. The reference's slow-range current
 
 | device | size | reason |
 |---|---|---|
-| M1 | nfet_01v8 W=1 L=1 | the unit diode that the other blocks mirror |
+| M1 | nfet_01v8 W=1 L=1, 3 x 3 units, three in series in each column | the NB diode that the other blocks mirror, the W/L of one unit at nine times its area |
 | M2 | nfet_01v8 W=16 L=2 nf=8 | K = 8, long to keep Iu off the rail |
 | R1 | res_high_po W=0.35 L=425 | sets Iu = 0.25 uA at tt |
 | MP1, MP2 | pfet_01v8_lvt W=8 L=4 | low-Vt so the loop runs at 0.8 V at ss_cold |
@@ -96,31 +101,33 @@ The detector draws about Iu/16 from the rail. The reference's slow-range current
 ## Results
 
 The figures below come from the schematic netlist (build/sch/reference.spice), from the testbench
-benches/reference_wake.sp in runs of `signoff sim signoff/violin_bridge.toml reference_wake --corner
-CORNER` at tt, ss_cold and ff_hot, made with the brown-out detector.
+benches/reference_wake.sp in the `.ci/run` of commit afc2ea3 at tt, ss_cold and ff_hot, with M1 at nine units.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Iu at vdd (iu_ua, uA) | 0.250 | 0.199 | 0.325 |
-| Iu at a 0.95 V rail (iu_ss_095_ua, uA) | 0.212 | 0.169 | 0.270 |
-| WAKE rise (wake_rise_v, V) | 1.006 | 1.002 | 1.040 |
-| WAKE fall (wake_fall_v, V) | 0.810 | 0.824 | 0.815 |
-| Iu when WAKE rises (iu_at_wake_ua, uA) | 0.217 | 0.176 | 0.277 |
-| Iu when WAKE falls (iu_at_fall_ua, uA) | 0.200 | 0.158 | 0.258 |
-| supply current, slow range (i_total_slow_ua, uA) | 0.632 | 0.525 | 0.872 |
-| Iu within 10 %, 2 us ramp (t_start_2us_us, us) | 4.09 | 4.61 | 3.37 |
-| Iu error at the end of the 100 us ramp (err_100us_pct, %) | 0.016 | 0.041 | 0.005 |
-| brown-out, WAKE fall after the rail crosses 0.8 V (brown_fall_us, us) | 1.17 | 0.231 | 0.95 |
-| brown-out, rail when WAKE falls (brown_fall_v, V) | 0.600 | 0.695 | 0.600 |
-| brown-out, WAKE rise after the rail is back (brown_rise_us, us) | 1.32 | 2.10 | 1.02 |
+| Iu at vdd (iu_ua, uA) | 0.262 | 0.204 | 0.345 |
+| Iu at a 0.95 V rail (iu_ss_095_ua, uA) | 0.222 | 0.172 | 0.285 |
+| WAKE rise (wake_rise_v, V) | 1.008 | 1.003 | 1.044 |
+| WAKE fall (wake_fall_v, V) | 0.812 | 0.825 | 0.818 |
+| Iu when WAKE rises (iu_at_wake_ua, uA) | 0.227 | 0.180 | 0.294 |
+| Iu when WAKE falls (iu_at_fall_ua, uA) | 0.209 | 0.162 | 0.273 |
+| supply current, slow range (i_total_slow_ua, uA) | 0.642 | 0.530 | 0.888 |
+| Iu within 10 %, 2 us ramp (t_start_2us_us, us) | 4.23 | 4.76 | 3.50 |
+| Iu error at the end of the 100 us ramp (err_100us_pct, %) | 0.024 | 0.054 | 0.011 |
+| brown-out, WAKE fall after the rail crosses 0.8 V (brown_fall_us, us) | 1.16 | 0.224 | 0.93 |
+| brown-out, rail when WAKE falls (brown_fall_v, V) | 0.600 | 0.698 | 0.600 |
+| brown-out, WAKE rise after the rail is back (brown_rise_us, us) | 1.32 | 2.09 | 1.02 |
+
+Against the single-unit M1 (`signoff sim signoff/violin_bridge.toml reference_wake` on commit 9667ba2), Iu on the
+replica is 2% to 6% higher (5% at tt) and WAKE rises 1 to 4 mV higher.
 
 The brown-out copy ramps the rail from vdd to 0.6 V in 1.5 us, holds it for 2 us and restores it in
 1 us. At tt and ff_hot the brown-out detector trips below 0.6 V, and WAKE falls through the rail detector
 about 1 us after the crossing, as before. That is still later than the 0.5 us aimed at for every corner.
 
-Iu is read through the testbench replica, whose drain sits at the rail. At tt the replica reads
-0.250 uA while M1 itself carries 0.217 uA (operating point of the schematic at 1.45 V), because the
-replica's drain-induced barrier lowering at L=1 adds about 15 %. A mirror of NB with a lower drain
+Iu is read through the testbench replica, a single unit whose drain sits at the rail. With the single-unit
+M1 the replica read 0.250 uA at tt while M1 itself carried 0.217 uA (operating point of the schematic at
+1.45 V), because the replica's drain-induced barrier lowering at L=1 adds about 15 %. A mirror of NB with a lower drain
 voltage carries correspondingly less.
 
 ## Testbench
@@ -150,7 +157,7 @@ netlist and run the same deck. In that run of the schematic at tt and ff_hot, th
 - In a separate transient of the schematic at ss_cold, with the rail swinging between 0.84 and 1.40 V
   at 125 kHz and 6.78 MHz, WAKE stays high and the average Iu is unchanged. Iu varies by 37 nA peak to
   peak with the 125 kHz swing, because Iu on the replica follows the rail by about 15 % per 0.5 V.
-- The supply current at ff_hot (0.81 uA) is above the slow-range budget of 0.8 uA, which is set
+- The supply current at ff_hot (0.89 uA) is above the slow-range budget of 0.8 uA, which is set
   at tt, because Iu is PTAT.
 
 ## Design notes
@@ -177,6 +184,14 @@ netlist and run the same deck. In that run of the schematic at tt and ff_hot, th
   mirror MP1/MP2 set most of that spread. The sample with the lowest Iu is also the one whose switch
   opens latest at the wake threshold, so a better matched beta multiplier would give the comparator
   margin too.
+- M1 was a single W=1 L=1 unit, and at ss_cold its threshold set most of the spread of the comparators' bias
+  currents: 15% of a comparator's supply current in a DC deck over 200 mismatch seeds, against 7.6% for the
+  mirror MP1/MP2 (the comparator's notes, section "Bias spread at ss_cold"). M1 is now nine units, three in
+  series in each of three columns, and Iu on the testbench's replica rose by 5% at tt (0.262 uA against 0.250 uA,
+  run `signoff sim COPY reference_wake --corner tt`, COPY the configuration in a copy of the project with M1
+  changed). MP1 and MP2 at W=16 L=8 matched better but moved WAKE's thresholds out of their rows, with the
+  detector's copies MP3, MP4 and MP6 scaled alike and without, and slowed the start-up at ss_cold to 9.2 to
+  11.3 us, so they stay at W=8 L=4.
 - With the whole rectifier at 6.78 MHz and RANGE low (`range_switch` at ss_cold, schematic), the rail fell
   from 1.3 V to about 0.61 V in 10 to 15 cycles while WAKE stayed high and followed the rail. On that rail
   both comparator outputs sat high, so both high-side switches were closed together for 210 ns (RANGE
