@@ -97,6 +97,8 @@ lappend tail_b [unit MTS $nfet NB TAIL VSS]
 # NB units and the fast-range switches
 set bias [list \
     [single MR1 $nfet 1 1 RS NB BP] [single MR2 $nfet 1 1 VSS NB RS] \
+    [single MRF_0 $nfet 1 1 VSS NB RFD] [single MRF_1 $nfet 1 1 VSS NB RFD] \
+    [single MRF_2 $nfet 1 1 VSS NB RFD] [single MRF_3 $nfet 1 1 VSS NB RFD] \
     [single MCBN2_0 $nfet 1 1 VSS NB VCD] [single MCBN2_1 $nfet 1 1 VCD NB VSS] \
     [single MCBN2_2 $nfet 1 1 VSS NB VCD] [single MCBN2_3 $nfet 1 1 VCD NB VSS] \
     [single MCBN2_4 $nfet 1 1 VSS NB VCD] [single MCBN2_5 $nfet 1 1 VCD NB VSS] \
@@ -105,12 +107,6 @@ set bias [list \
     [single MNF0_0 $nlvt 1 1 VSS VBNF VBNF] [single MNF0_1 $nlvt 1 1 VBNF VBNF VSS] \
     [single MNF0_2 $nlvt 1 1 VSS VBNF VBNF] [single MNF0_3 $nlvt 1 1 VBNF VBNF VSS] [single MSF $nlvt 1 0.15 RFD RH BPF] \
     [single MSC $nlvt 0.42 0.15 VCD RH VCP]]
-
-# Put the fast reference's 16 NB units, as two-finger units, in a row of their own
-set bias_f {}
-for {set k 0} {$k < 8} {incr k} {
-    lappend bias_f [unit MRF_$k $nfet NB RFD VSS]
-}
 
 # Range decode
 set logic_n [list \
@@ -186,13 +182,13 @@ proc boost_row {side} {
 set boost_e1 [boost_row 1]
 set boost_e2 [boost_row 2]
 
-# Slow and fast PMOS references with their cascodes, kept apart from the pair
+# Slow and fast PMOS references with their cascodes, kept apart from the pair. MPF0 is two pairs of
+# units in series through FM, and the four units share their stripes.
 set reference [list \
     [single MP0 $plvt 1 1 VDD BP DR0] [single MP0C $plvt 2 0.35 DR0 VCP BP] \
-    [single MPF0_0 $plvt 1 1 VDD BPF DRF] [single MPF0_1 $plvt 1 1 DRF BPF VDD] \
-    [single MPF0_2 $plvt 1 1 VDD BPF DRF] [single MPF0_3 $plvt 1 1 DRF BPF VDD] \
-    [single MPFC_0 $plvt 2 0.35 DRF VCP BPF] [single MPFC_1 $plvt 2 0.35 BPF VCP DRF] \
-    [single MPFC_2 $plvt 2 0.35 DRF VCP BPF] [single MPFC_3 $plvt 2 0.35 BPF VCP DRF] \
+    [single MPF0A_0 $plvt 1 1 VDD BPF FM] [single MPF0B_0 $plvt 1 1 FM BPF DRF] \
+    [single MPF0B_1 $plvt 1 1 DRF BPF FM] [single MPF0A_1 $plvt 1 1 FM BPF VDD] \
+    [single MPFC $plvt 2 0.35 DRF VCP BPF] \
     [single MPFN_0 $plvt 1 1 VDD BPF DRN] [single MPFN_1 $plvt 1 1 DRN BPF VDD] \
     [single MPFN_2 $plvt 1 1 VDD BPF DRN] [single MPFN_3 $plvt 1 1 DRN BPF VDD] \
     [single MPFNC_0 $plvt 2 0.35 DRN VCP VBNF] [single MPFNC_1 $plvt 2 0.35 VBNF VCP DRN] \
@@ -204,7 +200,6 @@ set reference [list \
 # supply track take their supply stripes up to the next row's tap rail.
 set rows [list \
     [list bias n {NB VBNF RH} {RS BP RFD VCD NOKB VCP VBNF BPF} $bias] \
-    [list bias_f n {NB} {RFD} $bias_f] \
     [list logic_n n {RANGE RL} {RL RH VBNF} $logic_n] \
     [list tail_a n {VBNF} {=TAIL} $tail_a] \
     [list tail_b n {VBNF NB} {=TAIL} $tail_b] \
@@ -218,7 +213,7 @@ set rows [list \
     [list boost_e1 p {BPF} {=E1} $boost_e1] \
     [list boost_e2 p {BPF} {=E2} $boost_e2] \
     [list logic_p p {RANGE RL} {RL RH NOKB} $logic_p] \
-    [list reference p {BP BPF RH VCP} {VDD DR0 DRF DRN BP BPF VBNF} $reference]]
+    [list reference p {BP BPF RH VCP} {VDD DR0 DRF DRN BP BPF VBNF FM} $reference]]
 
 # Return the first stripe x of each device of a row, counted from the row's left diffusion
 # edge, and the row's width
