@@ -6,15 +6,16 @@
 .param freq=6.78e6
 .csparam p_freq={freq}
 
-* rail held at 0.75 V from an operating point, then ramped slowly through the wake threshold, 0.96 V to 1.07 V
-* in 11 us
+* rail held at 0.90 V from an operating point, dipped to 0.76 V, then ramped slowly through the wake threshold,
+* 0.96 V to 1.07 V in 9.6 us
 * The ramp runs past 1.05 V, the highest WAKE that row wake_rise allows, so that the cycles after any such WAKE
 * fit in the run. The run stops 13 cycles after WAKE.
-* It holds 0.75 V, under the falling threshold of WAKE (0.81 V or more without mismatch) and over the brown-out
-* detector's trip (0.70 V at ss_cold), where the reference can only be asleep, and climbs to 0.96 V at
-* 420 mV/us, below the lowest WAKE of the mismatch samples at ss_cold (0.980 V), because the rail below it only
-* costs run time.
-vsup sup 0 pwl(0 0.75 0.5u 0.75 1u 0.96 12u 1.07)
+* Between WAKE's falling and rising thresholds the reference holds either state, and the operating point at
+* 0.90 V found some mismatch samples awake whatever the guesses. The dip to 0.76 V, under every falling
+* threshold (0.81 V or more without mismatch) and over the brown-out detector's trip (0.70 V at ss_cold), puts
+* the reference to sleep for 1.5 us while its loop keeps running. The climb to 0.96 V stays below the lowest
+* WAKE of the mismatch samples at ss_cold (0.982 V), because the rail below it only costs run time.
+vsup sup 0 pwl(0 0.90 0.2u 0.90 0.4u 0.76 1.9u 0.76 2.4u 0.96 12u 1.07)
 rsup sup vddc 1
 
 * coil terminal of the active diode under test crosses the rail near its 1.2 V peak
@@ -37,18 +38,17 @@ rrange range vddc 1k
 vrep vddc drep 0
 xrep drep nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 
-* start from an operating point on the 0.75 V rail with WAKE guessed low
-* Between its falling and rising thresholds the reference holds either state: from an operating point on a
-* 0.90 V rail three of the ten mismatch samples at ss_cold started awake.
+* start from an operating point on the 0.90 V rail with the reference's loop guessed on
+* The beta multiplier also holds a state without current, which the slow ramp does not leave.
 * The operating point gives the reference its settled current at once, where the earlier start from 0 V with
 * uic held the rail for 3 us while the reference settled.
-.nodeset v(wake)=0
+.nodeset v(wake)=0 v(nb)=0.58 v(xref.pb)=0.42 v(xref.nr)=0.09 v(xref.s)=0
 .tran 0.25n 12u 0 0.25n
 .save v(vddc) v(wake) v(gp1f) v(gp1s) i(vrep) v(acp)
 
 .control
-* skip the first 0.2 us
-stop when time > 0.2u
+* skip the hold and the dip, whose WAKE may be high from the operating point
+stop when time > 2.4u
 run
 
 * stop 13 cycles after WAKE, because the measure reads 12
