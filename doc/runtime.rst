@@ -162,9 +162,23 @@ time are known.
        fifty samples
      - 90.4
      - 15.0
-     - exit 2: ``control_wake`` gave no value in one mismatch sample that started awake, and the slip
-       ``pair_ratio_inverted`` was caught, so its pending row matched nothing; the figures of the README's
-       results table
+     - exit 2: ``control_wake`` gave no value in one mismatch sample that started awake, the slip
+       ``pair_ratio_inverted`` was caught, so its pending row matched nothing, and three rows of
+       ``range_switch`` failed at ss_cold
+   * - 1ffaa44: as afc2ea3, ``control_wake`` from a 0.75 V rail and the pending list brought up to date
+     - 85.1
+     - 14.4
+     - exit 2: the three rows of ``range_switch`` at ss_cold
+   * - ff28a9a: MPF0 as 2 x 2 units in series and parallel, MRF at four units again
+     - 105.5
+     - 17.7
+     - exit 0, SIGNOFF OPEN, the figures of the README's results table; ``control_wake`` gave no value in one
+       mismatch sample whose beta multiplier started without current, under the row's pending entry, and the
+       bench changed after it; four debug runs of about a minute shared the machine
+
+The run of commit ff28a9a adds up to 105.5 CPU-minutes and took 17.7 minutes, under both budgets: ``pce_fast``
+took 1665.7 s over 74 analyses, ``startup`` 1020.6 s, ``control_wake`` 834.7 s, ``pce_slow`` 639.5 s,
+``range_switch`` 422.0 s, the planted slip ``pair_ratio_inverted`` 382.8 s and ``model`` 356.3 s.
 
 The run of commit afc2ea3 adds up to 90.4 CPU-minutes and took 15.0 minutes. ``pce_fast`` took 1437.6 s over 74
 analyses, with its fifty mismatch samples at ss_cold, ``startup`` 690.4 s, ``control_wake`` 647.3 s, ``pce_slow``

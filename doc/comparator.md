@@ -75,18 +75,19 @@ scaled to the area of the whole side, which is the draw of one common-centroid d
 
 Every bias current is a copy count of one unit device, because the kit's model bins do not keep a
 ratio between devices of different widths or finger counts. The NMOS unit is the reference's own
-W=1 L=1 device (the reference's NB diode is nine of them) and the PMOS unit is a pfet_01v8_lvt W=1 L=1. NB
-drives MR1 and MR2 (two units
+W=1 L=1 device (the reference's NB diode is nine of them) and the PMOS unit is a pfet_01v8_lvt W=1 L=1 (the
+fast PMOS reference MPF0 is four of them). NB drives MR1 and MR2 (two units
 in series, about 0.12 uA into the slow PMOS reference BP), MTS (the 0.5 uA slow tail, on in both
-ranges), MCBN1 (about 0.06 uA into VCP), MOKN, MRF (16 units, 4 uA into the fast PMOS reference
-BPF, whose diode MPF0 has four units) and MCBN2 (6 units, 1.5 uA more into VCP). MRF and MCBN2 reach their loads through the drain switches
+ranges), MCBN1 (about 0.06 uA into VCP), MOKN, MRF (4 units, 1 uA into the fast PMOS reference
+BPF) and MCBN2 (6 units, 1.5 uA more into VCP). MRF and MCBN2 reach their loads through the drain switches
 MSF and MSC, which RH closes in the fast range. The fast tail comes from a local multiplier: MPFN
 (4 units) copies BPF into the low-Vt diode MNF0 (4 units, 4 uA), and MTF mirrors it with 38 units at 1 uA
 each. The tail must stay below the sum of the folding currents (53 units) in every mismatch sample, or
 neither cascode drives X once M1 takes the tail (section "Mismatch at ss_cold_high_coil"). MPF0 feeds both
 the folding sources and MPFN, so its own error cancels from that ratio, and the ratio's spread comes from
-MPFN and MNF0; four units of each halve it. The level of every fast current follows NB and BPF: sixteen units
-in MRF and four in MPF0 halve the spread that these copies add to the reference's own (section "Bias spread at
+MPFN and MNF0; four units of each halve it. The level of every fast current follows NB and BPF. MPF0 is two
+pairs of units in series, the W/L of one unit at four times its area, which halves the spread that BPF adds to
+the reference's own; a unit copy of BPF carries about 17% more than the 1 uA in MPF0 (section "Bias spread at
 ss_cold").
 
 The PMOS references BP and BPF are cascoded diodes. MP0C and MPFC hold the drains of MP0 and MPF0,
@@ -137,12 +138,12 @@ fast turn-off at ss_cold (section the comparator's own row at ss_cold below).
 | MNF0 | nfet lvt | 1 | 1 | 4 | diode for MTF at 1 uA a unit, 4 units for half the spread of the tail |
 | MR1, MR2 | nfet | 1 | 1 | 1 each | series pair, about 0.12 uA into BP |
 | MOKN | nfet | 1 | 1 | 1 | NB unit |
-| MRF | nfet | 1 | 1 | 16 | 4 uA fast reference, 16 units for half the spread of its copy of NB |
+| MRF | nfet | 1 | 1 | 4 | 1 uA fast reference |
 | MCBN1 | nfet | 1 | 4 | 1 | about 0.06 uA into VCP |
 | MCBN2 | nfet | 1 | 1 | 6 | 1.5 uA more into VCP in the fast range, the fast folding sources in saturation |
 | MSF, MSC | nfet lvt | 1, 0.42 | 0.15 | 1 | drain switches, closed in the fast range |
 | MP0 | pfet lvt | 1 | 1 | 1 | PMOS unit, slow reference, 1 um2 for matching and low leakage |
-| MPF0 | pfet lvt | 1 | 1 | 4 | fast reference diode at 1 uA a unit, 4 units for half the spread of BPF |
+| MPF0 | pfet lvt | 1 | 1 | 2 x 2 | fast reference diode at 1 uA, two pairs in series, the W/L of one unit at four times its area |
 | MPFN | pfet lvt | 1 | 1 | 4 | tail feed, 4 uA into MNF0, 4 units for half the spread of the tail |
 | MP1C, MP2C | pfet lvt | 1 | 1 | 4 | 0.5 uA each, 0.25 uA folded in the slow range |
 | MP1F | pfet lvt | 1 | 1 | 32 | 11 more than MP2F, early turn-off at ss and -40 C |
@@ -151,7 +152,7 @@ fast turn-off at ss_cold (section the comparator's own row at ss_cold below).
 | MSE1, MSE2 | pfet lvt | 2 | 0.35 | 1 | boost switches, closed while Z is low |
 | MSR1, MSR2 | pfet lvt | 2 | 0.35 | 1 | series switches on RL, keep E1 and E2 off D1 and D2 in the slow range |
 | MC1, MC2 | pfet lvt | 2 | 0.35 | 1 | cascodes, VSG below that of MCB |
-| MP0C, MPFC | pfet lvt | 2 | 0.35 | 1, 4 | copy the V_SD of the folding sources, MPFC with a unit for each unit of MPF0 |
+| MP0C, MPFC | pfet lvt | 2 | 0.35 | 1 | copy the V_SD of the folding sources |
 | MPFNC | pfet lvt | 2 | 0.35 | 4 | gives MPFN the V_SD of MPF0, 4 units like MPFN |
 | MCB | pfet lvt | 0.42 | 2 | 1 | VCP diode, VSG well above that of MC1 |
 | MPFOFF | pfet lvt | 0.42 | 0.35 | 1 | holds BPF at VDD in the slow range |
@@ -881,26 +882,42 @@ run of sample 32 below separates the reference's part from the comparators' own.
 
 Each attempt ran the same DC deck and then `pce_fast` at ss_cold over the 200 samples (`signoff sim COPY
 pce_fast --corner ss_cold --samples 200`, COPY the configuration in a copy of the project with the change).
-Rows marked drawn ran on a redrawn and extracted comparator.
+Rows marked drawn ran on a redrawn and extracted comparator. Each added device takes draws of its own, so the
+samples of one attempt are other circuits than those of the next.
 
 | Attempt | Supply current of each comparator, standard deviation (DC deck) | Reverse charge over 200 samples (%) | Control current over 200 samples (uA) | Kept |
 |---|---|---|---|---|
 | Comparator of the section above | 20.4%, 18.2% | 0.59 to 11.71, mean 3.42, sd 2.09 | 72.3 to 150.6, sd 14.7 | |
 | 1. M1 as 2 x 2 units in series and parallel | 14.2%, 15.3% | not run | | no, 3 x 3 matches better |
-| 2. M1 as 3 x 3 units | 13.7%, 14.9% | not run | | yes, with 5 |
+| 2. M1 as 3 x 3 units | 13.7%, 14.9% | 0.59 to 10.31, mean 2.82, sd 1.59; sample 32 over 10% | 82.9 to 137.7, sd 9.4 | yes, with 6 |
 | 3. 2, and MP1, MP2, MP3, MP4 and MP6 at twice their W and L | 11.5%, 12.6% | not run | | no |
-| 4. 3, and MPF0 and MPFC at 4 units with MRF at 16, drawn | 7.8%, 8.7% (not drawn) | 0.80 to 7.20, mean 2.69, sd 1.19; before the redraw, with the devices changed in the extracted netlist, 0.90 to 8.30 over the first fifty samples | 97.8 to 134.1, sd 6.3 | no, WAKE rose at 0.881 V at ss_cold, and the reference took 11.3 us to start there |
-| 5. 2, and MPF0 and MPFC at 4 units with MRF at 16, drawn | 10.5%, 11.1% | 0.68 to 8.59, mean 2.74, sd 1.32 | 91.3 to 135.1, sd 8.5 | yes |
+| 4. 3, and MPF0 and MPFC at 4 parallel units with MRF at 16, drawn | 7.8%, 8.7% (not drawn) | 0.80 to 7.20, mean 2.69, sd 1.19; before the redraw, with the devices changed in the extracted netlist, 0.90 to 8.30 over the first fifty samples | 97.8 to 134.1, sd 6.3 | no, WAKE rose at 0.881 V at ss_cold, and the reference took 11.3 us to start there |
+| 5. 2, and MPF0 and MPFC at 4 parallel units with MRF at 16, drawn | 10.5%, 11.1% | 0.68 to 8.59, mean 2.74, sd 1.32 | 91.3 to 135.1, sd 8.5 | no, `range_switch` at ss_cold |
+| 6. 2, and MPF0 as 2 x 2 units in series and parallel, drawn | 11.5%, 11.6% | 0.60 to 6.11, mean 1.91, sd 0.95 | 98.4 to 145.0, sd 9.2 | yes |
 
 M1 is now nine W=1 L=1 units, three columns of three in series: the W/L of one unit at nine times its area, so
 NB sits near where a unit's gate sits at Iu, and the comparators' copies of it keep nearly their ratio (Iu
 read on the testbench's replica, a unit with its drain at the rail, rose by 5% at tt, 0.262 uA against
-0.250 uA). Its own share of the spread falls by three.
-In the comparator MPF0 and its cascode MPFC have four units each, fed by sixteen NB units in MRF, at the same
-1 uA per PMOS unit and 0.25 uA per NB unit. Each comparator draws 3 uA more in the fast range. The sixteen MRF
-units fill a row of their own under the bias row, which sheds its four, and the cell becomes narrower (52.3 um
-by 102.9 um, 5379 um2); DRC, LVS and extraction are clean (`signoff run signoff/comparator.toml --only
+0.250 uA). Its own share of the spread falls by three. Alone (attempt 2) it left sample 32 at 10.31%.
+
+MPF0 is now four PMOS units, two in parallel from VDD to FM and two from FM to DRF, at the same 1 uA from MRF's
+four NB units: the W/L of one unit at four times its area, so BPF spreads half as far. The stack needs more gate
+drive than one unit for the same current, so a unit copy of BPF carries about 17% more (each comparator's supply
+46.8 uA against 39.9 uA, the tail 28.0 uA against 23.5 uA, in the DC deck at ss_cold without mismatch), and every
+fast current rises by that much. The four units share their stripes in the reference row, and the cell is
+60.5 um by 99.6 um (6024 um2); DRC, LVS and extraction are clean (`signoff run signoff/comparator.toml --only
 drc,lvs,pex`).
+
+Attempt 5 reached its spread with four parallel units in MPF0, fed by sixteen NB units at 4 uA, but the
+`.ci/run` of commit afc2ea3 then failed three rows of `range_switch` at ss_cold that had held: with RANGE held
+low both sides closed for 5.5 ns, and a gate closed twice in a cycle in both runs. There the rail collapses and
+WAKE cycles, and the overlap came just before a rise of WAKE on a 0.72 V rail. `range_switch` at ss_cold (`signoff
+sim COPY range_switch --corner ss_cold --samples 0`) met its rows with attempt 2 alone and failed them again
+with the devices of attempt 5 put into the extracted netlist of the comparator before the change (6.02 ns with
+RANGE held low), so the sixteen NB units and their current, not the redrawn wiring, made the difference. A
+smaller NB bypass with attempt 5 (C1 at 20 x 20 um and 18 x 18 um) moved the overlaps (2.84 ns with RANGE
+switched, and 5.06 ns and 2.90 ns) but did not remove them. Attempt 6 keeps MRF and the NB load as they were, and
+meets the four rows of `range_switch` at all four corners.
 
 The reference's mirror MP1 and MP2 is now the largest share (7.6%). A larger mirror (attempt 3, W=16 L=8)
 narrowed the spread further but moved WAKE's thresholds, which follow the ratio of MP1 to the detector's copies
@@ -909,69 +926,76 @@ schematic). With the copies scaled alike (attempt 4) WAKE rose at 0.881 V at ss_
 `wake_rise`, and the reference took 11.3 us to start at ss_cold against the 10 us of `ref_startup`, because PB
 carries four times the gate area. With the copies left at W=4 L=4 and W=1 L=4 WAKE rose at 1.078 V at ff_hot,
 over 1.05 V, fell at 0.852 V at ss_cold, over 0.85 V, and the reference took 9.2 us to start at ss_cold. The
-mirror and the detector are left as they were. With the kept repair, `reference_wake` and `ref_startup` on the
+mirror and the detector are left as they were. With M1 at nine units, `reference_wake` and `ref_startup` on the
 same copy gave WAKE rising at 1.003, 1.008 and 1.044 V and falling at 0.825, 0.812 and 0.818 V at ss_cold, tt
 and ff_hot, and the reference starting within 4.41 us.
 
-A debug copy of the whole-circuit run of sample 32, the worst of the 200 after the repair (its deck and
+A debug copy of the whole-circuit run of sample 59, the worst of the 200 with attempt 6 (its deck and
 `cells.spice`, run with `ngspice -b run.sp`, NB and each comparator's BPF and VBNF saved), shows what is left.
-NB sits at 0.639 V against 0.652 V without mismatch. With the reference's draws removed (every reference device
-at `mult` 10^6 in that copy) the control current returns to 113.6 uA and the reverse charge falls to 4.72%, the
-latest opening to 2.62 ns after the terminal's fall; with the comparators' draws removed instead the run keeps
-91.9 uA and gives 5.43% and 2.25 ns. The reference's part of the low bias and the comparators' own offset each
-stay under the limit, and together they read 8.59%.
+NB sits at 0.645 V against 0.652 V without mismatch, and the control current at 104.9 uA against 123.0 uA. With
+the reference's draws removed (every reference device at `mult` 10^6 in that copy) the run gives 117.0 uA, 4.35%
+and its latest opening 2.07 ns after the terminal's fall; with the comparators' draws removed instead it gives
+110.6 uA, 2.32% and 1.40 ns. Together they read 6.11% and 2.47 ns. The same copy of sample 32 with attempt 5 gave
+8.59% together, 4.72% without the reference's draws and 5.43% without the comparators'.
 
 #### Results of the bias repair
 
-The figures below come from the `.ci/run` of commit afc2ea3 (extracted bridge and comparator, the driver and
-the reference on their schematics). `comparator_delay`, the comparator's own bench:
+The figures below come from the `.ci/run` of commit ff28a9a (extracted bridge and comparator, the driver and
+the reference on their schematics), except those of `control_wake`. `comparator_delay`, the comparator's own
+bench:
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_cold_high_coil |
 |---|---|---|---|---|---|
-| net_off_gate_fast_ns | 2.5 | -0.71 | 1.76 | -2.75 | 0.43 |
-| net_off_gate_slow_ns | 80 | 40.7 | 75.0 | -22.3 | 57.7 |
-| vos_close_fast_mv, vos_open_fast_mv | | 77.2, 75.1 | 61.2, 55.7 | 97.0, 95.0 | 62.5, 60.5 |
-| i_fast_ua | | 59.7 | 43.6 | 83.2 | 52.3 |
+| net_off_gate_fast_ns | 2.5 | -1.12 | 1.43 | -2.90 | -0.03 |
+| net_off_gate_slow_ns | 80 | 40.7 | 75.0 | -22.3 | 57.6 |
+| vos_close_fast_mv, vos_open_fast_mv | | 80.9, 79.1 | 64.4, 58.7 | 100.1, 96.8 | 66.2, 64.0 |
+| i_fast_ua | | 64.5 | 47.8 | 82.6 | 57.5 |
+
+The inversion coefficient of the fast tail at tt is 8.19 (`comparator_dc`, 7 or more), against 7.33 before.
 
 `pce_fast`, 12 cycles, the last 5 measured:
 
 | Corner | PCE (%) | VCR | Reverse charge (%) | Latest opening after the terminal's fall (ns) | Control current (uA) |
 |---|---|---|---|---|---|
-| tt | 80.04 | 0.8998 | 0.61 | -1.57 | 157.6 |
-| ss_cold | 80.48 | 0.8820 | 2.35 | 1.41 | 113.9 |
-| ff_hot | 76.81 | 0.8979 | 0.55 | -4.41 | 228.8 |
-| ss_cold_high_coil | 83.19 | 0.9116 | 0.67 | -0.04 | 147.8 |
-| ss_cold, fifty samples | 79.55 to 81.11 | 0.8698 to 0.8855 | 0.82 to 8.59, mean 2.75, sd 1.40 | 0.75 to 3.42 | 91.3 to 126.7 |
-| ss_cold_high_coil, ten samples | 82.36 to 83.72 | 0.9085 to 0.9129 | 0.67 to 0.89 | -0.42 to 0.65 | 137.3 to 162.8 |
-| tt, ten samples | 79.00 to 80.48 | 0.8959 to 0.9008 | 0.60 to 0.61 | -1.96 to -0.80 | 146.9 to 170.6 |
+| tt | 79.20 | 0.8987 | 0.61 | -2.21 | 167.5 |
+| ss_cold | 79.97 | 0.8840 | 1.44 | 1.01 | 123.0 |
+| ff_hot | 76.72 | 0.8966 | 0.55 | -4.82 | 227.3 |
+| ss_cold_high_coil | 82.53 | 0.9123 | 0.68 | -0.61 | 159.1 |
+| ss_cold, fifty samples | 78.26 to 80.96 | 0.8795 to 0.8877 | 0.60 to 4.47, mean 1.86, sd 0.87 | 0.23 to 2.45 | 108.3 to 142.2 |
+| ss_cold_high_coil, ten samples | 80.87 to 83.45 | 0.9095 to 0.9135 | 0.67 to 1.00 | -1.32 to 0.74 | 144.4 to 181.7 |
+| tt, ten samples | 77.16 to 80.50 | 0.8926 to 0.9016 | 0.59 to 0.61 | -3.02 to -0.86 | 153.6 to 188.2 |
 
-Row `reverse_fast_cold_mismatch` is met over its fifty samples. Against `make check` on commit 6bf3713, PCE at
-6.78 MHz is 0.75 points lower at tt and 1.8 points lower at ff_hot, and the fast range draws 10 uA more at tt
-and 26 uA more at ff_hot: each comparator's fast reference draws 3 uA more, the comparators' NB units copy
-about 5% more current from the nine-unit diode, and with more current the deliberate offset is larger, so each
-switch opens earlier with forward current (3.8 mA at tt, 11.2 mA at ff_hot). The opening at ss_cold still comes
-after the current's reversal, 1.41 ns after the terminal's fall without mismatch and up to 3.42 ns in sample 32.
-At ss_cold_high_coil without mismatch each gate now closes once per cycle; in six of the ten samples there and
-four of the fifty at ss_cold a gate closes a second time in a cycle, with the reverse charge of those runs at
-3.05% or less. `pce_slow` over the twenty samples at ss_cold_high_coil reads 0.46% to 5.22% (0.79% to 6.43%
-before), and `range_switch` at ss_cold_high_coil 25.9 ns with both sides closed.
+Row `reverse_fast_cold_mismatch` is met over its fifty samples, with more than half of the limit to spare.
+Against `make check` on commit 6bf3713, PCE at 6.78 MHz is 1.6 points lower at tt and 1.9 points lower at
+ff_hot, and the fast range draws 20 uA more at tt and 25 uA more at ff_hot: the comparators' unit copies of NB
+carry about 5% more current from the nine-unit diode and the copies of BPF about 17% more from the four-unit
+MPF0, and with more current the deliberate offset is larger, so each switch opens earlier with forward current
+(5.1 mA at tt, 12.0 mA at ff_hot). The opening at ss_cold still comes after the current's reversal, 1.01 ns
+after the terminal's fall without mismatch and up to 2.45 ns over the fifty samples. Without mismatch each
+gate closes once per cycle at every corner; in two of the ten samples at ss_cold_high_coil and twelve of the
+fifty at ss_cold a gate closes a second time in a cycle after an opening near the current's reversal, with the
+reverse charge of those runs at 2.11% or less. `pce_slow` over the twenty samples at ss_cold_high_coil reads
+0.77% to 5.38% (0.79% to 6.43% before, over other draws), and `range_switch` holds its four rows at the four
+corners, with 0 ns of both sides closed at ss_cold_high_coil (25.96 ns before), so that row has left
+`signoff/pending`.
 
-The draws of every mismatch sample are new: the reference's NB diode takes nine draws where it took one, and
-the kit draws in the order of the devices, so sample N is another circuit than before. `control_wake` then found
-the reference awake at the start of its 0.90 V rail in three of its ten samples at ss_cold, inside the
-detector's hysteresis, and in one of them no opening followed the crossing, so the mismatch row had no value.
-The bench now starts on a 0.75 V rail, under every falling threshold of WAKE; from there the same three samples
-woke at 0.989 to 1.027 V (debug copies of the `.ci/run`'s deck with the new start). `signoff sim
+The draws of every mismatch sample are new: the reference's NB diode takes nine draws where it took one and
+MPF0 two where it took one, and the kit draws in the order of the devices, so sample N is another circuit than
+before. From an operating point on its 0.90 V rail, `control_wake` then found the reference awake in some of
+its ten samples at ss_cold, inside the detector's hysteresis, whatever the guesses of the operating point, and
+on a 0.75 V rail one sample started with its beta multiplier off. The bench now dips the rail to 0.76 V for
+1.5 us after the operating point, under every falling threshold of WAKE, so that the reference is asleep and
+its loop runs when the ramp starts; every sample then woke at 0.982 to 1.029 V. `signoff sim
 signoff/violin_bridge.toml control_wake --corner tt,ss_cold,ff_hot,ss_cold_high_coil --samples 0` and `--corner
-ss_cold --samples 10` with that start give 4.40 to 4.68 ns at ss_cold and 3.32 to 5.67 ns over the ten samples
-(4.45 to 4.73 and 3.76 to 5.06 ns before, over the earlier draws), so rows `net_turn_off_at_wake` and its
-mismatch row stay listed.
+ss_cold --samples 10` with that start give 4.13 to 4.46 ns at ss_cold and 3.16 to 6.22 ns over the ten samples
+(4.45 to 4.73 and 3.76 to 5.06 ns before, over other draws), so rows `net_turn_off_at_wake` and its mismatch row
+stay listed.
 
 ## Layout
 
 The layout is drawn by `layout/comparator.tcl`, which places devices from the kit's Magic generators in rows
 and wires them by hand. `make layout` runs it and writes `build/layout/comparator.gds`, and `make plots`
-redraws the picture below. The cell is 52.3 um by 102.9 um (5379 um2).
+redraws the picture below. The cell is 60.5 um by 99.6 um (6024 um2).
 
 ![Comparator layout, drawn by layout/plot.py from build/layout/comparator.gds](comparator_layout.png)
 
@@ -987,8 +1011,7 @@ aligned on the right, next to the spines.
 
 | Row, from the bottom | Devices |
 |---|---|
-| bias | MR1, MR2, MCBN2 (6 units), MOKN, MCBN1, MNF0 (4 units), MSF, MSC |
-| bias_f | MRF (8 two-finger units) |
+| bias | MR1, MR2, MRF (4 units), MCBN2 (6 units), MOKN, MCBN1, MNF0 (4 units), MSF, MSC |
 | logic_n | MRI1N, MRI2N, MNFOFF |
 | tail_a, tail_b | MTF (19 two-finger units), MTS (one two-finger unit) |
 | pair | M1 and M2 with dummies, then MCL next to the spines |
@@ -997,7 +1020,7 @@ aligned on the right, next to the spines.
 | fold_d2_low, fold_d1_low, fold_d1_high, fold_d2_high | MP1F, MP2F, MP1C, MP2C |
 | boost_e1, boost_e2 | MP1E, MP2E (ten two-finger units each) |
 | logic_p | MRI1P, MRI2P, MOKP |
-| reference | MP0, MP0C, MPF0 (4 units), MPFC (4 units), MPFN (4 units), MPFNC (4 units), MPFOFF |
+| reference | MP0, MP0C, MPF0 (2 x 2 units), MPFC, MPFN (4 units), MPFNC (4 units), MPFOFF |
 
 The rows are stacked so that the nets of the signal path stay short. The tail rows lie right under the
 pair, the mirror and the output pull-downs lie between the pair and the cascodes, and the output pull-ups

@@ -50,12 +50,11 @@ tt); in the slow range it closes S alone (209 ohm), which the slow comparator ca
 | Coil | 12 nH at Q 30 (6.78 MHz) or 8.2 uH at Q 30 (125 kHz), tuned by a parallel capacitor |
 
 Keep RANGE matched to the input frequency. With RANGE high at 125 kHz every closing re-trips the fast
-comparator: each gate closes 29 to 30 times per cycle and PCE falls to 32.4%, though the sides never close
+comparator: each gate closes 31 to 32 times per cycle and PCE falls to 30.7%, though the sides never close
 together (`wrong_range` at tt, `make special_cases`). With RANGE low at 6.78 MHz the slow comparators cannot
 follow, the rail collapses, and the brown-out detector makes the part cycle between its passive start and
-wake-up. You may switch RANGE while the part runs at 6.78 MHz: at tt, ss_cold and ff_hot the sides never close
-together, and at ss, -40 C with a 1.95 V coil they do for 26 ns in the cycles after RANGE returns high
-(`range_switch`; the driver's notes give about 38 pC from the store for the earlier 67 ns overlap). Below a 1.5 V coil the part may not
+wake-up. You may switch RANGE while the part runs at 6.78 MHz: at the four corners the sides never close
+together (`range_switch`). Below a 1.5 V coil the part may not
 hold its rail: with 1.2 V at ss_cold WAKE falls four times in 20 us (`wake_low`). A removed field leaves both
 switches open, and the store discharges through the load and the control alone (`field_removed`). No bridge
 device sees more than 1.940 V in steady state at ff_hot with a 1.95 V coil and a 20 kohm load, and 1.9504 V in
@@ -78,9 +77,9 @@ Each figure has three rows, by source:
 
 - Schematic: all four cells on their schematics with estimated wire loads, `signoff sim
   signoff/violin_bridge.toml pce_fast pce_slow startup --schematic --corner tt,ss_cold,ff_hot,ss_cold_high_coil
-  --samples 0` on commit afc2ea3 (not a sign-off).
+  --samples 0` on commit ff28a9a (not a sign-off).
 - Extracted: the sign-off netlists, the bridge and the comparator from their extracted layouts (capacitance
-  only) with the driver and the reference on their schematics, in `make check` in the `.ci/run` of commit afc2ea3.
+  only) with the driver and the reference on their schematics, in `make check` in the `.ci/run` of commit ff28a9a.
 - Model: the Python model fitted at each corner by the command testbench `model` in the same run.
 
 The mismatch column is the worst of the ten mismatch samples at tt on the extraction, and where more samples run
@@ -90,55 +89,54 @@ figure of the crossings comes from it.
 
 | Figure | Specification | Source | tt | ss_cold | ff_hot | ss_cold_high_coil | Mismatch, worst | Crossings, worst |
 |---|---|---|---|---|---|---|---|---|
-| PCE at 6.78 MHz (%) | 70 or more | schematic | 79.9 | 81.6 | 74.3 | 83.5 |  |  |
-|  |  | extracted | 80.0 | 80.5 | 76.8 | 83.2 | 79.0 (tt sample 10); 82.4 at ss_cold_high_coil (sample 2); 79.6 at ss_cold (sample 40 of fifty) | 74.2 (ff_hot_low_coil) |
-|  |  | model | 80.8 | 80.5 | 77.2 | 83.8 |  |  |
-| VCR at 6.78 MHz | 0.85 or more | schematic | 0.899 | 0.896 | 0.893 | 0.915 |  |  |
-|  |  | extracted | 0.900 | 0.882 | 0.898 | 0.912 | 0.896 (tt sample 1); 0.909 at ss_cold_high_coil (sample 9); 0.870 at ss_cold (sample 32 of fifty) | 0.871 (ss_hot_low_coil) |
-|  |  | model | 0.901 | 0.881 | 0.900 | 0.912 |  |  |
-| Reverse charge at 6.78 MHz (%) | 10 or less | schematic | 0.47 | 0.55 | 0.54 | 0.55 |  |  |
-|  |  | extracted | 0.61 | 2.35 | 0.55 | 0.67 | 0.61 (tt sample 4); 0.89 at ss_cold_high_coil (sample 5); 8.59 at ss_cold (sample 32 of fifty) | 0.76 (ss_cold_low_passives) |
-|  |  | model | 0.00 | 4.18 | 0.00 | 0.50 |  |  |
-| Latest opening after the terminal falls through VOUT, 6.78 MHz (ns) | none | schematic | -4.59 | -1.15 | -3.85 | -2.68 |  |  |
-|  |  | extracted | -1.57 | 1.41 | -4.41 | -0.04 | -0.80 (tt sample 5); 0.65 at ss_cold_high_coil (sample 5); 3.42 at ss_cold (sample 32 of fifty) | 0.53 (ss_cold_low_passives) |
-|  |  | model, mean opening | -1.07 | 1.96 | -3.64 | 0.59 |  |  |
-| Control current, fast range (uA) | 200 or less at tt | schematic | 156.3 | 114.6 | 273.0 | 146.8 |  |  |
-|  |  | extracted | 157.6 | 113.9 | 228.8 | 147.8 | 170.6 (tt sample 2) | 189 (ff_hot_low_coil) |
-|  |  | model | 150.4 | 110.1 | 229.2 | 138.1 |  |  |
+| PCE at 6.78 MHz (%) | 70 or more | schematic | 78.9 | 80.8 | 74.2 | 82.6 |  |  |
+|  |  | extracted | 79.2 | 80.0 | 76.7 | 82.5 | 77.2 (tt sample 5); 80.9 at ss_cold_high_coil (sample 5); 78.3 at ss_cold (sample 5 of fifty) | 74.3 (ff_hot_low_coil) |
+|  |  | model | 80.0 | 80.1 | 77.2 | 83.3 |  |  |
+| VCR at 6.78 MHz | 0.85 or more | schematic | 0.896 | 0.895 | 0.891 | 0.913 |  |  |
+|  |  | extracted | 0.899 | 0.884 | 0.897 | 0.912 | 0.893 (tt sample 5); 0.910 at ss_cold_high_coil (sample 5); 0.879 at ss_cold (sample 11 of fifty) | 0.870 (ss_hot_low_coil) |
+|  |  | model | 0.900 | 0.883 | 0.899 | 0.912 |  |  |
+| Reverse charge at 6.78 MHz (%) | 10 or less | schematic | 0.47 | 0.55 | 0.53 | 0.55 |  |  |
+|  |  | extracted | 0.61 | 1.44 | 0.55 | 0.68 | 0.61 (tt sample 8); 1.00 at ss_cold_high_coil (sample 8); 4.47 at ss_cold (sample 3 of fifty) | 0.60 (ss_cold_low_passives) |
+|  |  | model | 0.00 | 2.78 | 0.00 | 0.01 |  |  |
+| Latest opening after the terminal falls through VOUT, 6.78 MHz (ns) | none | schematic | -5.36 | -1.55 | -4.38 | -3.40 |  |  |
+|  |  | extracted | -2.21 | 1.01 | -4.82 | -0.61 | -0.86 (tt sample 8); 0.74 at ss_cold_high_coil (sample 8); 2.45 at ss_cold (sample 44 of fifty) | 0.19 (ss_cold_low_passives) |
+|  |  | model, mean opening | -1.49 | 1.61 | -3.88 | 0.08 |  |  |
+| Control current, fast range (uA) | 200 or less at tt | schematic | 165.7 | 123.4 | 271.3 | 157.7 |  |  |
+|  |  | extracted | 167.5 | 123.0 | 227.3 | 159.1 | 188.2 (tt sample 5) | 186 (ff_hot_low_coil) |
+|  |  | model | 160.0 | 118.6 | 227.9 | 148.7 |  |  |
 | PCE at 125 kHz (%) | 80 or more | schematic | 90.3 | 89.4 | 87.3 | 91.6 |  |  |
-|  |  | extracted | 90.2 | 89.3 | 87.0 | 91.5 | 89.6 (tt sample 4); 91.0 at ss_cold_high_coil (sample 17) | 85.8 (ff_hot_low_coil) |
+|  |  | extracted | 90.2 | 89.3 | 87.1 | 91.5 | 89.9 (tt sample 5); 90.7 at ss_cold_high_coil (sample 12) | 85.8 (ff_hot_low_coil) |
 |  |  | model | 90.2 | 89.7 | 87.2 | 91.5 |  |  |
-| Reverse charge at 125 kHz (%) | 5 or less | schematic | 0.07 | 0.14 | 0.17 | 0.14 |  |  |
-|  |  | extracted | 0.91 | 1.26 | 0.25 | 1.54 | 2.76 (tt sample 5); 5.22 at ss_cold_high_coil (sample 17), over 5% | 0.76 (ss_cold_low_passives) |
-|  |  | model | 0.90 | 1.78 | 0.04 | 1.55 |  |  |
-| Control current, slow range (uA) | 6 or less at tt | schematic | 3.22 | 2.35 | 7.13 | 2.80 |  |  |
-|  |  | extracted | 3.37 | 2.37 | 7.78 | 2.93 | 3.95 (tt sample 4) | 7.00 (ff_hot_high_passives) |
+| Reverse charge at 125 kHz (%) | 5 or less | schematic | 0.08 | 0.15 | 0.17 | 0.14 |  |  |
+|  |  | extracted | 0.95 | 1.26 | 0.25 | 1.52 | 2.29 (tt sample 1); 5.38 at ss_cold_high_coil (sample 12), over 5% | 0.73 (ss_cold_low_passives) |
+|  |  | model | 0.89 | 1.78 | 0.04 | 1.55 |  |  |
+| Control current, slow range (uA) | 6 or less at tt | schematic | 3.21 | 2.35 | 7.13 | 2.80 |  |  |
+|  |  | extracted | 3.37 | 2.37 | 7.76 | 2.93 | 3.59 (tt sample 9) | 7.01 (ff_hot_high_passives) |
 |  |  | model | 3.22 | 2.32 | 7.68 | 2.72 |  |  |
-| Start-up to 90% from an empty store, 6.78 MHz (us) | 10 or less | schematic | 3.48 | 3.67 | 3.44 | 3.41 |  |  |
-|  |  | extracted | 3.49 | 3.73 | 3.45 | 3.42 | 3.50 (tt sample 7) | 3.80 (ss_hot_low_coil) |
-| Reference start-up, worse range (us) | 10 or less | extracted | 1.66 | 4.41 | 2.21 | 2.96 | | 4.30 (ss_cold_low_passives) |
+| Start-up to 90% from an empty store, 6.78 MHz (us) | 10 or less | schematic | 3.46 | 3.67 | 3.44 | 3.41 |  |  |
+|  |  | extracted | 3.49 | 3.74 | 3.47 | 3.42 | 3.51 (tt sample 3) | 3.80 (ss_hot_low_coil) |
+| Reference start-up, worse range (us) | 10 or less | extracted | 2.08 | 3.93 | 2.17 | 2.44 | | 3.95 (ss_cold_low_passives) |
 | Closings of each gate per cycle, both ranges | 1 | extracted | 1 | 1 | 1 | 1 | | |
-| Model PCE less the transistors', 6.78 MHz (points) | 3 or less | model against extracted | 0.77 | 0.04 | 0.38 | 0.64 | | |
-| Model PCE less the transistors', 125 kHz (points) | 3 or less | model against extracted | 0.02 | 0.36 | 0.20 | 0.01 | | |
+| Model PCE less the transistors', 6.78 MHz (points) | 3 or less | model against extracted | 0.83 | 0.14 | 0.45 | 0.75 | | |
+| Model PCE less the transistors', 125 kHz (points) | 3 or less | model against extracted | 0.03 | 0.33 | 0.11 | 0.03 | | |
 
 The schematic's comparator is faster than its layout, so on the schematic the switch opens before the
 terminal falls through VOUT and the reverse charge stays under 1%; the extraction adds the wiring of the input
 pair's drains. At ff_hot the schematic's F gates close twice in most cycles (the comparator's notes), which
-raises its control current to 273 uA. The mismatch rows at tt hold every locked limit. In six of the ten
-samples at ss_cold_high_coil and four of the fifty at ss_cold, a gate opens near the current's reversal and
-closes once more in the same cycle, with the reverse charge of those runs at 3.05% or less (the same run).
+raises its control current to 271 uA. The mismatch rows at tt hold every locked limit. In two of the ten
+samples at ss_cold_high_coil and twelve of the fifty at ss_cold, a gate opens near the current's reversal and
+closes once more in the same cycle, with the reverse charge of those runs at 2.11% or less (the same run).
 
-The reverse charge at 6.78 MHz over the fifty samples at ss_cold, a row of the project's own, reads 0.82% to
-8.59% (mean 2.75%, standard deviation 1.40%), under 10% in every sample. Over 200 samples (`make reverse_spread`
-on commit afc2ea3) it reads 0.68% to 8.59%, and the control current spreads from 91.3 to 135.1 uA around
-113.9 uA without mismatch. The reverse charge at 125 kHz over the twenty samples at ss_cold_high_coil, also a
-row of the project's own, fails the specification's 5% in two samples (5.22% in sample 17 and 5.12% in sample
-5; mean 2.20%, standard deviation 1.42%).
+The reverse charge at 6.78 MHz over the fifty samples at ss_cold, a row of the project's own, reads 0.60% to
+4.47% (mean 1.86%, standard deviation 0.87%), under 10% in every sample. Over 200 samples (`make reverse_spread`
+on commit ff28a9a) it reads 0.60% to 6.11%, and the control current spreads from 98.4 to 145.0 uA around
+123.0 uA without mismatch. The reverse charge at 125 kHz over the twenty samples at ss_cold_high_coil, also a
+row of the project's own, fails the specification's 5% in one sample (5.38% in sample 12; mean 2.50%, standard
+deviation 1.21%).
 
 The rows that the IP still misses are in `signoff/pending`, each with its figure and its recorded attempts:
-the reverse charge at 125 kHz over the twenty samples at ss_cold_high_coil (5.22%), the turn-off on a rail at
-the wake threshold (4.68 ns against 2.5 ns), the start-up with a 1.2 V coil, below the specified amplitude, and
-RANGE switched back at ss_cold_high_coil (26 ns with both sides closed).
+the reverse charge at 125 kHz over the twenty samples at ss_cold_high_coil (5.38%), the turn-off on a rail at
+the wake threshold (4.46 ns against 2.5 ns) and the start-up with a 1.2 V coil, below the specified amplitude.
 
 ## The model
 
@@ -159,12 +157,12 @@ the whole circuit's PCE in both ranges and prints the difference.
 
 | Fitted figure | tt | ss_cold | ff_hot | ss_cold_high_coil |
 |---|---|---|---|---|
-| Fast tail Ib (uA), Vov (mV), residual (% of Ib) | 39.7, 208, 3.1 | 34.5, 180, 4.3 | 44.0, 226, 2.3 | 40.8, 187, 3.7 |
+| Fast tail Ib (uA), Vov (mV), residual (% of Ib) | 45.5, 219, 3.0 | 40.1, 189, 4.2 | 45.6, 229, 2.2 | 47.2, 197, 3.6 |
 | Slow tail Ib, kappa, residual (% of Ib) | 525 nA, 0.593, 1.1 | 498 nA, 0.534, 1.4 | 548 nA, 0.628, 0.9 | 532 nA, 0.538, 1.3 |
-| Fast trip point, switch open / closed (mV) | 76.6 / 75.6 | 58.5 / 58.3 | 95.3 / 96.6 | 61.1 / 61.7 |
-| Slow trip point, switch open / closed (mV) | 17.2 / 21.9 | 12.0 / 19.3 | 30.0 / 34.0 | 13.6 / 21.6 |
-| Input-referred noise, fast / slow (uV rms) | 974 / 526 | 4959 / 434 | 1163 / 691 | 711 / 419 |
-| Opening jitter, fast / slow (ps) | 62 / 1099 | 268 / 903 | 77 / 1441 | 41 / 776 |
+| Fast trip point, switch open / closed (mV) | 79.3 / 80.6 | 61.6 / 61.4 | 98.5 / 98.3 | 64.5 / 65.5 |
+| Slow trip point, switch open / closed (mV) | 17.2 / 22.0 | 12.0 / 19.3 | 30.1 / 33.9 | 13.6 / 21.6 |
+| Input-referred noise, fast / slow (uV rms) | 930 / 526 | 4504 / 435 | 1150 / 692 | 677 / 419 |
+| Opening jitter, fast / slow (ps) | 60 / 1100 | 246 / 903 | 76 / 1441 | 40 / 776 |
 
 The noise is an estimate from `.noise`, integrated from a tenth of each range's frequency to a hundred times
 it, because ngspice has no periodic noise analysis and its devices are silent in transient; the jitter is that
@@ -185,17 +183,17 @@ its trip point to close than to open. The fit therefore runs the trip ramps of `
 
 A planted slip, the input pair's width ratio inverted in the layout and the schematic
 (`tests/faults/pair_ratio_inverted.patch`, so LVS still matches), moves the fitted trip point with the switch
-closed from 75.6 mV to 27.3 mV at tt (the command testbench on a copy of the project with the patch applied, in
-the planted-fault run of `.ci/run` on commit afc2ea3), which row `model_offset_fast` (40 mV or more) refuses,
-as it does at ss_cold (20.6 mV), ff_hot (33.9 mV) and ss_cold_high_coil (22.1 mV). The model's PCE error stays
-at 0.56 points or less there, so the fitted figure, not the PCE, is what moves. The unequal folding currents
-alone keep that trip point above zero, so the bound sits under the present comparator's least figure (58.3 mV
+closed from 80.6 mV to 27.5 mV at tt (the command testbench on a copy of the project with the patch applied, in
+the planted-fault run of `.ci/run` on commit ff28a9a), which row `model_offset_fast` (40 mV or more) refuses,
+as it does at ss_cold (20.9 mV), ff_hot (34.5 mV) and ss_cold_high_coil (22.6 mV). The model's PCE error stays
+at 0.62 points or less there, so the fitted figure, not the PCE, is what moves. The unequal folding currents
+alone keep that trip point above zero, so the bound sits under the present comparator's least figure (61.4 mV
 at ss_cold) and above the slip's.
 
 The model's PCE over the coil amplitude and the load at each corner is in the page "Model sweep over coil amplitude and
 load", which `make sweep` writes after it fits the model at the four corners. Away from the specification's loads those
 figures have no limit. The model's reverse charge at 6.78 MHz runs higher than the transistors' at ss_cold
-(4.18% against 2.35%), because its opening comes later after the terminal's fall, and lower at tt and ff_hot,
+(2.78% against 1.44%), because its opening comes later after the terminal's fall, and lower at tt and ff_hot,
 where its switch opens with forward current; its PCE stays within 0.8 points.
 
 ## Plots

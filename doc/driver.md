@@ -505,7 +505,10 @@ three cycles after RANGE rose, and 727 pC in the next, once the fast comparators
 thus costs about a third of one cycle's load charge, WAKE does not fall (wake_falls 0), and the rail is at 1.75
 V again two cycles later. It happens only on the 1.0 V rail that the slow range leaves at 6.78 MHz, so
 `range_switch_overlap` stayed in `signoff/pending` with 66.8 ns. The charge of the 26.0 ns overlap of the
-repaired comparator was not measured.
+repaired comparator was not measured. With the comparator's and the reference's bias repair (the comparator's
+notes, section "Bias spread at ss_cold"), whose fast currents are about 17% larger, the `.ci/run` of commit
+ff28a9a gave 0 ns at ss_cold_high_coil and at the three other corners, so the row is met and has left
+`signoff/pending`; the driver is unchanged, and why the overlap went was not traced.
 
 ## Design notes
 

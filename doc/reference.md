@@ -101,7 +101,7 @@ The detector draws about Iu/16 from the rail. The reference's slow-range current
 ## Results
 
 The figures below come from the schematic netlist (build/sch/reference.spice), from the testbench
-benches/reference_wake.sp in the `.ci/run` of commit afc2ea3 at tt, ss_cold and ff_hot, with M1 at nine units.
+benches/reference_wake.sp in the `.ci/run` of commit ff28a9a at tt, ss_cold and ff_hot, with M1 at nine units.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
