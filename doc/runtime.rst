@@ -175,6 +175,10 @@ time are known.
      - exit 0, SIGNOFF OPEN, the figures of the README's results table; ``control_wake`` gave no value in one
        mismatch sample whose beta multiplier started without current, under the row's pending entry, and the
        bench changed after it; four debug runs of about a minute shared the machine
+   * - c68dd10: as ff28a9a, ``control_wake`` with the dip of the rail, the documents
+     - 90.3
+     - 15.0
+     - exit 0, SIGNOFF OPEN, the same figures as ff28a9a outside ``control_wake``, whose samples all woke
 
 The run of commit ff28a9a adds up to 105.5 CPU-minutes and took 17.7 minutes, under both budgets: ``pce_fast``
 took 1665.7 s over 74 analyses, ``startup`` 1020.6 s, ``control_wake`` 834.7 s, ``pce_slow`` 639.5 s,
