@@ -137,10 +137,9 @@ that covers it. Status says what the project runs today. A case marked *open* is
        which both comparator outputs sat high at ss_cold.
      - ``range_switch`` at every corner (rows ``range_switch_overlap``, ``range_low_overlap``,
        ``range_switch_closings``, ``range_low_closings``), ``reference_wake`` (row ``brownout_wake_fall``).
-     - met at tt, ss_cold and ff_hot on the comparator with the folding boost and the driver's S enable chain
-       (``signoff sim`` of ``range_switch`` at every corner, the driver's notes, section "The S enable chain");
-       open at ss_cold_high_coil, where both sides close for 65.7 ns in the cycles after RANGE returns high,
-       listed in ``signoff/pending`` after three recorded attempts on the driver
+     - met at every corner in the ``.ci/run`` of commit ff28a9a, with the bias repair of the comparator and the
+       reference; before it, ss_cold_high_coil closed both sides for 25.9 ns in the cycles after RANGE returned
+       high (the driver's notes)
    * - Found in the review of the first circuit: with a charged store, WAKE low and the coil at rest, each gate
        followed the opposite terminal and all four switches conducted, up to 92 mA from the store.
      - costs margin
@@ -226,7 +225,7 @@ that covers it. Status says what the project runs today. A case marked *open* is
      - blocks the specification
      - Twenty-sample rows at ss_cold and ``ss_cold_high_coil`` (125 kHz); comparator repaired.
      - ``reverse_fast_cold_mismatch``, ``reverse_slow_high_coil_mismatch``
-     - fast met; slow missed (6.43%), listed
+     - fast met; slow missed (5.38%), listed
    * - Twenty samples held no low-bias sample; one reached 11.71% at ss_cold.
      - blocks the specification
      - Fifty-sample row; NB diode nine units, MPF0 four.
