@@ -5,9 +5,13 @@ import os
 import re
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from model import fit  # noqa: E402
+
 FIGURES = ("ictl_ua", "reverse_pct", "delay_off_max_ns", "pce_pct", "vcr")
-SAMPLE = re.compile(r"_sample_(\d+)$")
-LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class SpreadError(Exception):
@@ -15,21 +19,15 @@ class SpreadError(Exception):
 
 
 def read_figures(path):
-    """Return the figures that a run's post.log prints as 'name = number'."""
+    """Return the figures of FIGURES that a run's post.log prints as 'name = number'."""
     if not os.path.exists(path):
         raise SpreadError(f"{path} is missing")
-    figures = {}
-    for line in open(path):
-        match = LINE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SpreadError(f"{path}: '{line.strip()}' is not a number") from None
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise SpreadError(f"{path} gives no {', '.join(missing)}")
-    return figures
+    with open(path) as handle:
+        text = handle.read()
+    try:
+        return fit.read_figures(text, FIGURES, path)
+    except fit.FitError as error:
+        raise SpreadError(str(error)) from None
 
 
 def read_runs(folder, corner):
@@ -39,8 +37,8 @@ def read_runs(folder, corner):
     nominal = read_figures(os.path.join(folder, corner, "post.log"))
     samples = {}
     for name in os.listdir(folder):
-        match = SAMPLE.search(name)
-        if name.startswith(f"{corner}_sample_") and match:
+        match = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", name)
+        if match:
             samples[int(match.group(1))] = read_figures(os.path.join(folder, name, "post.log"))
     if not samples:
         raise SpreadError(f"{folder} holds no mismatch sample of {corner}")

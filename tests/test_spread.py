@@ -90,12 +90,12 @@ def test_a_lost_sample_fails(tmp_path):
 def test_run_without_a_figure_fails(tmp_path):
     folder = bench(tmp_path, {1: (90.0, 1.0)})
     write_run(folder, "ss_cold_sample_2", 0, 0, text="measure: the output moved 3.1 mV over the window\n")
-    with pytest.raises(spread.SpreadError, match="gives no"):
+    with pytest.raises(spread.SpreadError, match="no value for"):
         spread.read_runs(folder, "ss_cold")
 
 
 def test_garbled_number_fails(tmp_path):
     folder = bench(tmp_path, {1: (90.0, 1.0)})
     write_run(folder, "ss_cold_sample_2", 0, 0, text="ictl_ua = 9x.1\nreverse_pct = 1\n")
-    with pytest.raises(spread.SpreadError, match="not a number"):
+    with pytest.raises(spread.SpreadError, match="cannot read the line"):
         spread.read_runs(folder, "ss_cold")
